@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""Halsum lane bench"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = deck.ROOT
+UI = 1e-9
+EDGE = 50e-12
+SOURCE_OHM = 100
+SETTLE = 20e-9
+
+BLOCK_DECKS = ["txdrv", "frontend", "slicer", "strobe"]
+
+READ_SEED = 0x7F
+WRITE_SEED = 0x35
+NEIGHBOUR_SEEDS = (0x5A, 0x13)
+
+LANE_STOP = 180e-9
+ECHO_STOP = 90e-9
+MAX_LAG = 24
+
+# bench timing, in ns from the start of the run
+READ_LAUNCH = 2.0
+CK0_RISE = 0.5
+SERIALISER_DELAY = 0.15
+CK_H_PHASE = 0.0
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+
+
+def nrz(bits, start, high, edge=EDGE):
+    """PWL points of an NRZ stream whose bit k starts at start + k UI."""
+    points = [(0.0, high * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            time = start + index * UI
+            points.append((time - edge / 2, high * bits[index - 1]))
+            points.append((time + edge / 2, high * bits[index]))
+    return points
+
+
+def pwl_source(name, node, points, series_ohm=SOURCE_OHM):
+    """Voltage source with points, through a real source impedance."""
+    text = " ".join(f"{time:.4e} {value:.4f}" for time, value in points)
+    if series_ohm:
+        return [f"v{name} {node}_src 0 pwl({text})", f"r{name} {node}_src {node} {series_ohm}"]
+    return [f"v{name} {node} 0 pwl({text})"]
+
+
+def clock(period, rise_at, stop, high, edge=EDGE):
+    """PWL points of a 50% clock whose first rising edge is at rise_at."""
+    points = [(0.0, 0.0)]
+    time = rise_at % period - period
+    while time < stop:
+        for edge_time, level in ((time, high), (time + period / 2, 0.0)):
+            if edge_time - edge / 2 > points[-1][0]:
+                points.append((edge_time - edge / 2, high - level))
+                points.append((edge_time + edge / 2, level))
+        time += period
+    return points
+
+
+def static_source(name, node, level):
+    return [f"v{name} {node}_src 0 {level:.4f}", f"r{name} {node}_src {node} 1k"]
+
+
+def stimulus(vdd, stop, weight, far_end=True, neighbours=True, local=True):
+    """Bench sources of one lane run, and the bits that they send."""
+    count = int(stop / UI) + 8
+    lines = ["* bench sources written by bench/lane.py"]
+
+    # memory side: read data and the edge-aligned read strobe
+    read = measure.prbs7(count, READ_SEED)
+    start = READ_LAUNCH * 1e-9
+    if far_end:
+        lines += pwl_source("read_data", "read_data", nrz(read, start, vdd), 0)
+    else:
+        lines += [f"vread_data read_data 0 {vdd / 2:.4f}"]
+    strobe = np.arange(count) % 2 == 0
+    lines += pwl_source("read_strobe", "read_strobe", nrz(strobe.astype(int), start, vdd), 0)
+
+    # neighbouring bits
+    for index, seed in enumerate(NEIGHBOUR_SEEDS, start=1):
+        if neighbours:
+            aggressor = measure.prbs7(count, seed)
+            lines += pwl_source(f"neighbour{index}", f"neighbour{index}",
+                                nrz(aggressor, start, vdd), 0)
+        else:
+            lines += [f"vneighbour{index} neighbour{index} 0 {vdd / 2:.4f}"]
+
+    # write words from the serialiser, launched on ck0
+    write = measure.prbs7(count, WRITE_SEED)
+    word_start = (CK0_RISE + SERIALISER_DELAY) * 1e-9
+    for lane_bit in range(4):
+        # each parallel bit holds one serial bit for a whole 4 UI word
+        parallel = write[lane_bit::4]
+        points = [(0.0, vdd * parallel[0])]
+        for word in range(1, len(parallel)):
+            if parallel[word] != parallel[word - 1]:
+                time = word_start + word * 4 * UI
+                points.append((time - EDGE / 2, vdd * parallel[word - 1]))
+                points.append((time + EDGE / 2, vdd * parallel[word]))
+        lines += pwl_source(f"d{lane_bit}", f"d{lane_bit}", points)
+
+    # quarter-rate and half-rate clocks
+    for phase, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        rise = (CK0_RISE + phase) * 1e-9
+        lines += pwl_source(name, name, clock(4 * UI, rise, stop, vdd))
+    lines += pwl_source("ck_h", "ck_h", clock(2 * UI, CK_H_PHASE * 1e-9 + UI, stop, vdd))
+
+    # static controls
+    lines += static_source("idle", "idle", 0.0 if local else vdd)
+    for bit in range(6):
+        lines += static_source(f"w{bit}", f"w{bit}", vdd * ((weight >> bit) & 1))
+        lines += static_source(f"os_e{bit}", f"os_e{bit}", 0.0)
+        lines += static_source(f"os_o{bit}", f"os_o{bit}", 0.0)
+    lines += pwl_source("rst", "rst", [(0.0, vdd), (5e-9, vdd), (5e-9 + EDGE, 0.0)])
+    return "\n".join(lines) + "\n", {"read": read, "write": write}
+
+
+class Runner:
+    def __init__(self, workdir, header, netlist):
+        self.workdir = Path(workdir)
+        self.header = header
+        self.netlist = netlist
+
+    def deck(self, path, name, params=None):
+        progress(f"running {name}")
+        try:
+            return deck.run(ROOT / "bench" / path, self.workdir / name, self.header,
+                            self.netlist, params=params, name=name)
+        except deck.DeckError as error:
+            raise LaneError(str(error)) from error
+
+    def lane(self, name, vdd, stop, weight, **conditions):
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        text, bits = stimulus(vdd, stop, weight, **conditions)
+        (folder / "stimulus.spice").write_text(text)
+        figures = self.deck("lane.sp", name, {"tstop": f"{stop:.4e}"})
+        if figures.get("lane_done") != 1:
+            raise LaneError(f"{name}: the deck did not finish")
+        table = measure.read_table(folder / "lane.txt", WAVES)
+        return table, bits
+
+
+WAVES = ["time", "v(xdut.xrx.outp)", "v(xdut.xrx.outn)", "v(xdut.cke)", "v(xdut.cko)",
+         "v(ck4)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(fwd)", "v(dqs_w_far)",
+         "v(vtt)", "v(dq)", "i(vsupply)"]
+
+
+def sampling_instants(table, vdd, start):
+    """Rising edges of cke and cko after start: the slicers' sampling instants."""
+    times = []
+    for name in ("v(xdut.cke)", "v(xdut.cko)"):
+        edges = measure.crossings(table["time"], table[name], vdd / 2, "rise")
+        times.append(edges[edges > start])
+    instants = np.sort(np.concatenate(times))
+    if len(instants) < 16:
+        raise LaneError("the read strobe path gives too few sampling edges")
+    return instants
+
+
+def read_bits(table, vdd):
+    """Demux words at mid-period of ck4, earliest bit first."""
+    time = table["time"]
+    rises = measure.crossings(time, table["v(ck4)"], vdd / 2, "rise")
+    rises = rises[rises > SETTLE]
+    if len(rises) < 8:
+        raise LaneError("ck4 has too few edges")
+    middles = (rises[:-1] + rises[1:]) / 2
+    words = [measure.sample(time, table[f"v(q{bit})"], middles) > vdd / 2 for bit in range(4)]
+    bits = np.column_stack(words).reshape(-1).astype(int)
+    return bits, middles[0]
+
+
+def write_bits(table):
+    """Bits at the memory's tap, sampled on both edges of the received DQS_W."""
+    time = table["time"]
+    vtt = table["v(vtt)"]
+    edges = measure.crossings(time, table["v(dqs_w_far)"] - vtt, 0.0, "both")
+    edges = edges[edges > SETTLE]
+    if len(edges) < 16:
+        raise LaneError("DQS_W has too few edges at the memory")
+    forward = measure.sample(time, table["v(fwd)"] - vtt, edges)
+    return (forward > 0).astype(int), edges[0]
+
+
+def sent_from(bits, time, start_ns):
+    """Sent bits from the one launched at or after time."""
+    return bits[int(np.ceil((time - start_ns * 1e-9) / UI)):]
+
+
+def echo_residual(table, vdd):
+    """Slicer-input residual at the sampling instants, and over the whole UI."""
+    time = table["time"]
+    differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
+    instants = sampling_instants(table, vdd, SETTLE)
+    values = measure.sample(time, differential, instants)
+    at_instants = measure.residual(values)
+    over_ui = measure.residual_over_ui(time, differential, UI, instants[0])
+    return at_instants, over_ui, values
+
+
+def search_weight(runner, vdd):
+    """Echo weight from the echo at codes 0 and 63, linear in the code."""
+    samples = {}
+    for code in (0, 63):
+        table, _ = runner.lane(f"echo_w{code}", vdd, ECHO_STOP, code,
+                               far_end=False, neighbours=False)
+        instants = sampling_instants(table, vdd, SETTLE)
+        differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
+        samples[code] = measure.sample(table["time"], differential, instants)
+    count = min(len(samples[0]), len(samples[63]))
+    low, high = samples[0][:count], samples[63][:count]
+    best = min(range(64), key=lambda code: measure.residual(low + (high - low) * code / 63))
+    return best
+
+
+def run_lane(runner, vdd):
+    figures = {}
+
+    # block benches
+    for name in BLOCK_DECKS:
+        figures.update(runner.deck(f"blocks/{name}.sp", f"block_{name}"))
+
+    # echo weight, stand-in for the calibration logic
+    weight = search_weight(runner, vdd)
+    figures["echo_weight"] = weight
+    progress(f"echo weight {weight}")
+
+    # residual echo, far end and neighbours silent
+    table, _ = runner.lane("echo", vdd, ECHO_STOP, weight, far_end=False, neighbours=False)
+    at_instants, over_ui, _ = echo_residual(table, vdd)
+    figures["echo_residual_mv"] = at_instants * 1e3
+    figures["echo_residual_ui_mv"] = over_ui * 1e3
+
+    # both directions with the neighbours
+    table, bits = runner.lane("both", vdd, LANE_STOP, weight)
+    received, first_read = read_bits(table, vdd)
+    sent = sent_from(bits["read"], first_read, READ_LAUNCH)
+    read_errors, read_count, read_lag = measure.compare_bits(sent, received, MAX_LAG)
+
+    written, first_write = write_bits(table)
+    write_start = CK0_RISE + SERIALISER_DELAY
+    sent = sent_from(bits["write"], first_write, write_start)
+    write_errors, write_count, write_lag = measure.compare_bits(sent, written, MAX_LAG)
+
+    figures["read_errors"] = read_errors
+    figures["write_errors"] = write_errors
+    figures["errors"] = read_errors + write_errors
+    figures["read_bits"] = read_count
+    figures["write_bits"] = write_count
+    figures["read_latency_ui"] = read_lag
+    figures["write_latency_ui"] = write_lag
+
+    # eye at the slicer input, both directions active
+    time = table["time"]
+    differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
+    keep = time > SETTLE
+    skip = int(np.ceil((SETTLE - READ_LAUNCH * 1e-9) / UI)) + 2
+    count = int((time[-1] - SETTLE) / UI) - 12
+    window = bits["read"][skip:skip + count]
+    launch = READ_LAUNCH * 1e-9 + skip * UI
+    first = measure.align_eye(time[keep], differential[keep], UI, window,
+                              (launch, launch + 8 * UI))
+    eye = measure.eye(time[keep], differential[keep], UI, first, window)
+    figures["eye_height_mv"] = eye["height"] * 1e3
+    figures["eye_width_ui"] = eye["width"]
+
+    # sampling instant against the eye centre
+    instants = sampling_instants(table, vdd, SETTLE)
+    centre = first + eye["phase"] * UI
+    offsets = ((instants - centre) / UI + 0.5) % 1.0 - 0.5
+    figures["sample_offset_ui"] = float(np.mean(offsets))
+
+    # energy per bit, 2 Gb/s per pin
+    figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(
+        time, -table["i(vsupply)"], vdd, SETTLE, time[-1])
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Halsum lane bench")
+    parser.add_argument("--corner", help="corner for a run outside signoff")
+    parser.add_argument("--dir", help="run folder for a run outside signoff")
+    args = parser.parse_args()
+
+    if args.corner:
+        if not args.dir:
+            parser.error("--corner needs --dir")
+        workdir = Path(args.dir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        header.write_text(deck.corner_header(args.corner))
+        netlist = deck.built_netlist(workdir)
+        vdd = deck.CORNERS[args.corner]["vdd"]
+    else:
+        needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            print(f"lane: {', '.join(missing)} not set; run under signoff or give --corner and --dir")
+            return 2
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (header, netlist):
+            if not Path(path).exists():
+                print(f"lane: {path} is missing")
+                return 2
+
+    try:
+        figures = run_lane(Runner(workdir, header, netlist), vdd)
+    except (LaneError, deck.DeckError, ValueError) as error:
+        print(f"lane: FAILED: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

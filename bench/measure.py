@@ -1,0 +1,274 @@
+"""Lane measurements"""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, names):
+    """Named vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames), with "time"."""
+    path = Path(path)
+    if isinstance(names, str):
+        names = [names]
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # Find the columns
+    header = [name.lower() for name in lines[0][1]]
+    if header[0] != "time":
+        raise MeasureError(f"{path}: first column is {lines[0][1][0]!r}, not time")
+    columns = {}
+    for name in names:
+        if name.lower() == "time":
+            continue
+        if header.count(name.lower()) != 1:
+            found = "twice" if name.lower() in header else "missing"
+            raise MeasureError(f"{path}: vector {name} {found} (header: {' '.join(lines[0][1])})")
+        columns[name] = header.index(name.lower())
+
+    # Parse the rows
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
+    for number, fields in rows:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        data = None
+    if data is None or not np.all(np.isfinite(data)):
+        for number, fields in rows:
+            for field in fields:
+                try:
+                    if np.isfinite(float(field)):
+                        continue
+                except ValueError:
+                    pass
+                raise MeasureError(f"{path}:{number}: bad number {field!r}")
+
+    # Check the time axis
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0):
+        number = rows[int(np.argmax(steps <= 0)) + 1][0]
+        raise MeasureError(f"{path}:{number}: time does not increase")
+
+    table = {"time": data[:, 0]}
+    table.update({name: data[:, column] for name, column in columns.items()})
+    return table
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and value shapes differ: {t.shape} and {v.shape}")
+    if len(t) < 2:
+        raise MeasureError("waveform has fewer than 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform has a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def _bits(bits, what):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"{what} must be a 1-D array of 0 and 1")
+    return bits.astype(np.uint8)
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 bits (x^7 + x^6 + 1): bit n = bit n-7 XOR bit n-6.
+
+    The seed holds the 7 bits before the first, the latest in its LSB.
+    """
+    if not 1 <= seed <= 0x7F:
+        raise MeasureError(f"PRBS7 seed {seed:#x} must be 1 to 0x7f")
+    if count < 0:
+        raise MeasureError(f"bit count {count} is negative")
+    state = seed
+    bits = np.zeros(count, dtype=np.uint8)
+    for n in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits[n] = bit
+    return bits
+
+
+def crossings(t, v, level, edge):
+    """Times at which v crosses level, by linear interpolation.
+
+    A rising crossing goes from below level to at or above it, a falling one back.
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge {edge!r} must be rise, fall or both")
+    t, v = _waveform(t, v)
+    above = v >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    chosen = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
+    k = np.flatnonzero(chosen)
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def sample(t, v, times):
+    """Values of v at times, by linear interpolation. Every time must lie on the waveform."""
+    t, v = _waveform(t, v)
+    times = np.asarray(times, dtype=float)
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("sample time is not finite")
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError(f"sample times {times.min():.4g} to {times.max():.4g} s "
+                           f"leave the waveform ({t[0]:.4g} to {t[-1]:.4g} s)")
+    return np.interp(times, t, v)
+
+
+def compare_bits(sent, received, max_lag, min_compared=64):
+    """Compare received[k] with sent[k - lag] at the lag (0 to max_lag) with the lowest error ratio.
+
+    Returns (errors, compared, lag). Ties go to the smaller lag, and every lag
+    must overlap by at least min_compared bits.
+    """
+    sent = _bits(sent, "sent bits")
+    received = _bits(received, "received bits")
+    if max_lag < 0:
+        raise MeasureError(f"max_lag {max_lag} is negative")
+    shortest = min(len(received) - max_lag, len(sent))
+    if shortest < min_compared:
+        raise MeasureError(f"only {max(shortest, 0)} bits overlap at lag {max_lag}, need {min_compared}")
+
+    best = None
+    for lag in range(max_lag + 1):
+        compared = min(len(received) - lag, len(sent))
+        errors = int(np.count_nonzero(received[lag:lag + compared] != sent[:compared]))
+        if best is None or errors * best[1] < best[0] * compared:
+            best = (errors, compared, lag)
+    return best
+
+
+def _eye_bits(bits, ui, phases):
+    bits = _bits(bits, "bits")
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasureError("eye needs both ones and zeros")
+    if ui <= 0 or phases < 2:
+        raise MeasureError("ui must be positive and phases at least 2")
+    return bits
+
+
+def _open_region(positions, heights, best):
+    """Span of positive height around best, interpolated to the zero on each side."""
+    left = best
+    while left > 0 and heights[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < len(heights) - 1 and heights[right + 1] > 0:
+        right += 1
+    start = positions[left]
+    if left > 0:
+        step = positions[left] - positions[left - 1]
+        start -= step * heights[left] / (heights[left] - heights[left - 1])
+    stop = positions[right]
+    if right < len(heights) - 1:
+        step = positions[right + 1] - positions[right]
+        stop += step * heights[right] / (heights[right] - heights[right + 1])
+    return start, stop
+
+
+def eye(t, v, ui, first, bits, phases=64):
+    """Eye of v against the bits, bit k lying in [first + k*ui, first + (k+1)*ui).
+
+    At each of phases + 1 points across the interval, the height is the lowest
+    one minus the highest zero. Returns the best height (V), its phase (UI) and
+    the width (UI) of the open region around it, interpolated between points.
+    """
+    bits = _eye_bits(bits, ui, phases)
+    offsets = np.arange(phases + 1) / phases
+    values = sample(t, v, first + (np.arange(len(bits))[:, None] + offsets[None, :]) * ui)
+    heights = values[bits == 1].min(axis=0) - values[bits == 0].max(axis=0)
+    best = int(np.argmax(heights))
+    result = {"height": float(heights[best]), "phase": float(offsets[best]), "width": 0.0}
+    if heights[best] > 0:
+        start, stop = _open_region(offsets, heights, best)
+        result["width"] = float(stop - start)
+    return result
+
+
+def align_eye(t, v, ui, bits, search, phases=64):
+    """The first (s) that puts the middle of the open eye at mid-UI.
+
+    The eye is found by the highest mid-UI height over first in search =
+    (earliest, latest), in steps of ui/phases. Centring the open region rather
+    than the peak keeps a lopsided eye clear of the interval ends, so eye() does
+    not cut its width short. A closed eye returns the least closed first.
+    """
+    bits = _eye_bits(bits, ui, phases)
+    earliest, latest = search
+    if not latest >= earliest:
+        raise MeasureError(f"search window {earliest:.4g} to {latest:.4g} s is empty")
+    candidates = np.arange(earliest, latest + ui / (2 * phases), ui / phases)
+    values = sample(t, v, candidates[:, None] + (np.arange(len(bits)) + 0.5)[None, :] * ui)
+    heights = (np.where(bits == 1, values, np.inf).min(axis=1)
+               - np.where(bits == 0, values, -np.inf).max(axis=1))
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return float(candidates[best])
+    start, stop = _open_region(candidates, heights, best)
+    if start <= candidates[0] or stop >= candidates[-1]:
+        raise MeasureError(f"eye is still open at an end of the search window "
+                           f"{earliest:.4g} to {latest:.4g} s: widen it")
+    return float((start + stop) / 2)
+
+
+def residual(values):
+    """Largest deviation from the mean, max |v - mean(v)|."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("residual needs a non-empty 1-D array of finite values")
+    return float(np.max(np.abs(values - values.mean())))
+
+
+def residual_over_ui(t, v, ui, first, phases=64, count=None):
+    """Largest residual over phases points across the UI, each taken over count UIs from first.
+
+    The mean is removed at each phase on its own. count defaults to every whole
+    UI from first to the end of the data.
+    """
+    if count is None:
+        count = int(np.floor((t[-1] - first) / ui + 1e-6)) if len(t) else 0
+    if ui <= 0 or count < 2 or phases < 1:
+        raise MeasureError(f"residual over the UI needs ui > 0, at least 2 UIs (have {count}) and 1 phase")
+    offsets = np.arange(phases) / phases
+    values = sample(t, v, first + (np.arange(count)[:, None] + offsets[None, :]) * ui)
+    return float(np.max(np.abs(values - values.mean(axis=0))))
+
+
+def energy_pj_per_bit(t, i_supply, vdd, t0, t1, bit_rate=2e9):
+    """Mean supply power over [t0, t1] (trapezoidal) divided by bit_rate, in pJ.
+
+    i_supply is the current delivered by the supply, which is minus ngspice's
+    i(vsource). A negative mean power means the sign is flipped and raises.
+    """
+    t, current = _waveform(t, i_supply)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"energy window {t0:.4g} to {t1:.4g} s is empty or leaves the data "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    if bit_rate <= 0:
+        raise MeasureError(f"bit rate {bit_rate} must be positive")
+    power = vdd * current
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    watts = np.concatenate(([np.interp(t0, t, power)], power[inside], [np.interp(t1, t, power)]))
+    mean_power = np.sum((watts[1:] + watts[:-1]) * np.diff(times)) / 2 / (t1 - t0)
+    if mean_power < 0:
+        raise MeasureError(f"mean supply power {mean_power:.4g} W is negative: check the current's sign")
+    return float(mean_power / bit_rate * 1e12)

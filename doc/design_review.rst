@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the slice was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below is a case that fails on the plan as first written, worked by hand. The plan was fixed for each, and no limit was eased. The last column names the run that covers the finding, or the row of ``signoff/pending`` that says its part is not built yet.
+
+Figures named ``lane.*`` are printed by the lane bench (``bench/lane.py``) at every corner it runs, and the project's own rows in ``signoff/halsum.toml`` hold them at the typical corner.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With both NMOS steering gates high, the driver's shared source rose above the pad, so the sink stopped while the PMOS source still pushed 2 mA. About 1 mA entered the stage in idle (54 to 180 mV at the slicer), which the offset step trimmed in and run mode then showed as a threshold error.
+     - critical
+     - txdrv and echo_dac steer an NMOS sink and a PMOS source each between the pad and a dummy of its own, and idle sends both to their dummies. A second offset pass runs after the echo step, with local PRBS at the frozen weight.
+     - ``lane.txdrv_idle_ua``, ``lane.txdrv_mean_ua``, ``lane.echo_dac_idle_ua``, ``lane.echo_dac_mean_ua``. The second offset pass waits for the logic (pending ``offset_calibration``).
+   * - R2
+     - Sign-sign LMS with one update per word clock overshoots by the 4 to 5 word clocks of decision latency and cycles over about 10 codes, so the echo step times out or freezes 4 codes off (about 14 mV at the slicer).
+     - serious
+     - One update per 8 word clocks from words taken after the last change, starting at code 47, in steps of 4, 2 and 1, freezing the rounded mean of the last 8 codes, time-out 512 word clocks.
+     - Logic bench on the model with the real pipeline delay, frozen code within one code of the model's optimum (pending ``echo_lms``).
+   * - R3
+     - At the slow corner with R_in of 66 ohm and a converter gain at the low end (about 0.83 for an inverter over a same-size shorted inverter), the signal at the slicer fell to about 135 mV and the eye to 41 to 47 mV. The residual echo had been counted once, though it closes the eye from both sides.
+     - serious
+     - The eye budget is rebuilt at the slow corner with low-end gains and twice the residual echo. The balanced converter gives a differential gain of about 1.4.
+     - ``lane.fe_rin_ohm``, ``lane.fe_zt_ohm``, ``lane.s2d_gain`` at every corner the lane runs, and the row ``eye_height`` at the slow corner.
+   * - R4
+     - With the echo removed only in the difference of the converter outputs, the side fed by the stage carried 630 mV into a follower whose range at the slow corner is about 0.35 to 0.40 V, so bits where signal and echo add were clipped.
+     - serious
+     - The echo is subtracted inside the converter. Inverters A (stage) and B (copy, carrying the echo inverted) sum into one node over a shorted inverter, so each follower carries only the received signal.
+     - ``lane.fvf_p_swing_mv``, ``lane.fvf_n_swing_mv``, ``lane.fvf_gain_error_pct``, with both drivers active.
+   * - R5
+     - The quarter-scale copy drove a converter inverter as large as the stage's, so its output time constant was 1.4 to 1.7 times the stage's, leaving 13 to 31 mV at the slicer 0.25 to 0.45 UI after a local edge. The copy's input also lacked the line that shares the echo current at the pad.
+     - serious
+     - The stage output carries three dummy converter-input gates, so stage and copy see one load per unit of drive, and the copy's input has a quarter-scale pad side (200 ohm to a shorted-inverter reference and a quarter of the pad and driver capacitance).
+     - ``lane.echo_replica_diff_pct`` over one UI after a local edge, and the row ``echo_residual``.
+   * - R6
+     - The strobe copy of the front end has the converter mismatch and the trip-point offset that the data slicers trim, but no trim. At about 0.27 mV/ps, 15 to 20 mV moves the rising and falling crossings 55 to 75 ps apart, so one slicer samples near 0.77 UI at the slow corner.
+     - serious
+     - clk_shaper is AC-coupled into self-biased inverters. The strobe toggles continuously, so there is no baseline wander.
+     - ``lane.strobe_duty_e_pct`` and ``lane.strobe_duty_o_pct`` with 30 mV injected at the strobe followers.
+   * - R7
+     - res_high_po rises about 19 % and the MIM capacitance 11 to 14 % at the slow corner, so an RC delay grows about 1.35 times, as much as the gates. A 0.5 UI strobe path moved to 0.71 UI, 0.06 UI from the edge of a 0.55 UI eye.
+     - serious
+     - strobe_delay is a phase lag of two RC sections at omega R C of about 0.55, half the sensitivity of a delay line, and the typical total is 0.47 UI, so the slow and fast corners land within 0.15 UI of the eye centre.
+     - ``lane.sample_point_ui`` at every corner the lane runs, and the row ``prbs_corners``.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification after the first fixes. Nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The demux divider and the 4:16 counter start on whichever strobe edge comes first after reset, so a memory sending 0x0001 can read as 0x0010 or 0x0400, differently after each reset. A PRBS checker and a bit-stream comparison lock at any rotation, so no row sees it.
+     - serious
+     - A 0 to 15 bit rotation after des4to16, and an alignment step after the echo step in which the memory sends a known word, tested from all 16 starting positions.
+     - Pending ``read_word_alignment`` (the logic is not written yet).
+   * - S2
+     - When the read strobe samples the local echo at its transitions, each changing bit reads as the old or the new bit, and with 30 ps of even and odd skew the slicers read different bits. No lag from 0 to 127 then gives read bits equal to sent bits, and training fails on that board at every retry.
+     - serious
+     - The lag step captures 127 read bits and takes the lag with the most agreements, and the LMS uses only bits equal to both sent neighbours. The logic bench sweeps the strobe phase over one UI.
+     - Pending ``loopback_lag_majority`` (the logic is not written yet).
+   * - S3
+     - The echo before cancellation is about 435 mV at the slicer and moves at about 1.7 mV/ps on a local edge, so 10 ps between stage and copy leaves about 17 mV during each local transition. A lane with one channel delay and one launch phase can place those transitions away from the sampling instant, and the rows pass.
+     - serious
+     - The lane prints the residual echo over every phase of the local UI (``lane.echo_residual_ui_mv``) next to the residual at the sampling instant, from the same run.
+     - ``lane.echo_residual_ui_mv``. A row on it is pending ``echo_residual_any_phase``.
+   * - S4
+     - The second offset search runs with local PRBS and a residual echo of up to 12 mV, so at a trial offset below the residual each decision follows the sent bit, and the majority of 16 decisions reflects the count of ones. The final offset can reach about 11 mV against 8 mV.
+     - serious
+     - The second search is done once on decisions whose sent bit is one and once on zeros, and the mean code is stored (96 word clocks against the 128 allowed).
+     - Pending ``offset_calibration`` (the logic is not written yet).
