@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
@@ -25,14 +26,16 @@ WRITE_SEED = 0x35
 NEIGHBOUR_SEEDS = (0x5A, 0x13)
 
 LANE_STOP = 180e-9
-ECHO_STOP = 90e-9
+ECHO_STOP = 60e-9
+SEARCH_LOW = 40
+SEARCH_HIGH = 56
 MAX_LAG = 24
 
 # bench timing, in ns from the start of the run
 READ_LAUNCH = 2.0
 CK0_RISE = 0.5
 SERIALISER_DELAY = 0.15
-CK_H_PHASE = 0.0
+CK_H_PHASE = 0.32
 
 
 class LaneError(RuntimeError):
@@ -64,7 +67,8 @@ def pwl_source(name, node, points, series_ohm=SOURCE_OHM):
 
 def clock(period, rise_at, stop, high, edge=EDGE):
     """PWL points of a 50% clock whose first rising edge is at rise_at."""
-    points = [(0.0, 0.0)]
+    phase = (-rise_at) % period
+    points = [(0.0, high if phase < period / 2 else 0.0)]
     time = rise_at % period - period
     while time < stop:
         for edge_time, level in ((time, high), (time + period / 2, 0.0)):
@@ -218,18 +222,28 @@ def echo_residual(table, vdd):
 
 
 def search_weight(runner, vdd):
-    """Echo weight from the echo at codes 0 and 63, linear in the code."""
-    samples = {}
-    for code in (0, 63):
-        table, _ = runner.lane(f"echo_w{code}", vdd, ECHO_STOP, code,
-                               far_end=False, neighbours=False)
+    """Echo weight from the slicer input at two codes either side of nominal.
+
+    The converter compresses a large echo, so the two codes sit close to the
+    nominal 47, where the residual is small and linear in the code.
+    """
+    codes = (SEARCH_LOW, SEARCH_HIGH)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda code: runner.lane(
+            f"echo_w{code}", vdd, ECHO_STOP, code, far_end=False, neighbours=False), codes))
+    samples = []
+    for table, _ in runs:
         instants = sampling_instants(table, vdd, SETTLE)
         differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
-        samples[code] = measure.sample(table["time"], differential, instants)
-    count = min(len(samples[0]), len(samples[63]))
-    low, high = samples[0][:count], samples[63][:count]
-    best = min(range(64), key=lambda code: measure.residual(low + (high - low) * code / 63))
-    return best
+        samples.append(measure.sample(table["time"], differential, instants))
+    count = min(len(samples[0]), len(samples[1]))
+    low, high = samples[0][:count], samples[1][:count]
+    span = SEARCH_HIGH - SEARCH_LOW
+
+    def predicted(code):
+        return measure.residual(low + (high - low) * (code - SEARCH_LOW) / span)
+
+    return min(range(64), key=predicted)
 
 
 def run_lane(runner, vdd):

@@ -1,0 +1,206 @@
+Read strobe block bench
+
+* defaults a caller may change
+.param offset=30m
+.param cclock=15f
+.param tstart=14n
+.param tstop=34n
+.csparam tstart={tstart}
+.csparam tstop={tstop}
+.csparam vdd_level={vdd}
+
+.include $ROOT/bench/channel.spice
+.include $ROOT/bench/memory.spice
+
+* supplies, one for each power that is printed
+vstrobe vdd_strobe 0 {vdd}
+vpath vdd_path 0 {vdd}
+vfront vdd_front 0 {vdd}
+vdata vdd_data 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vtt vtt 0 {vdd/2}
+
+* bias from the bench reference
+iref vdd_bias iref 100u
+xbias iref vbn vbp vdd_bias 0 bias
+
+* memory side: DQ (PRBS7) and DQS_R launched edge-aligned at 2 ns
+* Both drivers rest at mid level until the launch, so the strobe's mean at the
+* shaper's coupling capacitors is right from the first edge.
+vread_strobe read_strobe 0 pwl(
++ 0.000n {vdd/2} 1.975n {vdd/2} 2.025n {vdd} 2.975n {vdd} 3.025n 0 3.975n 0
++ 4.025n {vdd} 4.975n {vdd} 5.025n 0 5.975n 0 6.025n {vdd} 6.975n {vdd}
++ 7.025n 0 7.975n 0 8.025n {vdd} 8.975n {vdd} 9.025n 0 9.975n 0
++ 10.025n {vdd} 10.975n {vdd} 11.025n 0 11.975n 0 12.025n {vdd} 12.975n {vdd}
++ 13.025n 0 13.975n 0 14.025n {vdd} 14.975n {vdd} 15.025n 0 15.975n 0
++ 16.025n {vdd} 16.975n {vdd} 17.025n 0 17.975n 0 18.025n {vdd} 18.975n {vdd}
++ 19.025n 0 19.975n 0 20.025n {vdd} 20.975n {vdd} 21.025n 0 21.975n 0
++ 22.025n {vdd} 22.975n {vdd} 23.025n 0 23.975n 0 24.025n {vdd} 24.975n {vdd}
++ 25.025n 0 25.975n 0 26.025n {vdd} 26.975n {vdd} 27.025n 0 27.975n 0
++ 28.025n {vdd} 28.975n {vdd} 29.025n 0 29.975n 0 30.025n {vdd} 30.975n {vdd}
++ 31.025n 0 31.975n 0 32.025n {vdd} 32.975n {vdd} 33.025n 0 33.975n 0
++ 34.025n {vdd} 34.975n {vdd} 35.025n 0 35.975n 0 36.025n {vdd} 36.975n {vdd}
++ 37.025n 0)
+vread_data read_data 0 pwl(
++ 0.000n {vdd/2} 1.975n {vdd/2} 2.025n {vdd} 2.975n {vdd} 3.025n 0 3.975n 0
++ 4.025n {vdd} 7.975n {vdd} 8.025n 0 8.975n 0 9.025n {vdd} 10.975n {vdd}
++ 11.025n 0 13.975n 0 14.025n {vdd} 15.975n {vdd} 16.025n 0 16.975n 0
++ 17.025n {vdd} 17.975n {vdd} 18.025n 0 19.975n 0 20.025n {vdd} 20.975n {vdd}
++ 21.025n 0 21.975n 0 22.025n {vdd} 24.975n {vdd} 25.025n 0 25.975n 0
++ 26.025n {vdd} 28.975n {vdd} 29.025n 0 30.975n 0 31.025n {vdd} 32.975n {vdd}
++ 33.025n 0 34.975n 0 35.025n {vdd} 35.975n {vdd} 36.025n 0 36.975n 0
++ 37.025n {vdd})
+xmemory_dqs dqs_far read_strobe vtt mem_driver
+xchannel_dqs dqs dqs_far channel
+xmemory_dq dq_far read_data vtt mem_driver
+xchannel_dq dq dq_far channel
+xmemory_dqs2 dqs2_far read_strobe vtt mem_driver
+xchannel_dqs2 dqs2 dqs2_far channel
+
+* strobe receiver clocking the data receiver
+xstrobe dqs cke cko ck4ref vbp vdd_strobe 0 strobe_rx
+xrx dq rep_d cke cko ck4ref rst
++ code0 code0 code0 code0 code0 code0 code0 code0 code0 code0 code0 code0
++ q3 q2 q1 q0 ck4 vbn vbp vdd_data 0 rx
+vcode code0 0 0
+vreset reset_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+rreset reset_src rst 1k
+
+* second strobe path, offset in series with the follower outputs
+* Its clocks carry an estimate of the slicers' and demux's clock pins.
+xfront2 dqs2 rep2 follower2p follower2n vbp vdd_front 0 frontend
+voffsetp offset2p follower2p {offset/2}
+voffsetn offset2n follower2n {-offset/2}
+xdelay2 offset2p offset2n delay2p delay2n vdd_path 0 strobe_delay
+xshaper2 delay2p delay2n shaper2 shaper2b vdd_path 0 clk_shaper
+xclkbuf2 shaper2 cke2 cko2 ck4ref2 vdd_path 0 clkbuf
+ccke2 cke2 0 {cclock}
+ccko2 cko2 0 {cclock}
+cck4ref2 ck4ref2 0 {cclock}
+
+.tran 2p {tstop} 0 2p
+
+.control
+run
+let ui = 1n
+let vmid = vdd_level / 2
+let t0 = tstart
+
+* supply power over whole strobe periods
+meas tran istrobe avg i(vstrobe) from=$&tstart to=$&tstop > /dev/null
+meas tran ipath avg i(vpath) from=$&tstart to=$&tstop > /dev/null
+meas tran ibias avg i(vbias) from=$&tstart to=$&tstop > /dev/null
+let strobe_power = -istrobe * vdd_level * 1e3
+let path_power = -ipath * vdd_level * 1e3
+let bias_power = -ibias * vdd_level * 1e3
+echo "strobe_power_mw = $&strobe_power"
+echo "strobe_path_power_mw = $&path_power"
+echo "bias_power_mw = $&bias_power"
+
+* duty cycle of the offset path over four periods
+* A failed meas keeps its old value, so each result starts negative and is checked.
+let high_e = 0
+let high_o = 0
+let k = 1
+while k <= 4
+  let te_rise = -1
+  let te_fall = -1
+  let to_rise = -1
+  let to_fall = -1
+  meas tran te_rise when v(cke2)=$&vmid rise=$&k td=$&t0 > /dev/null
+  meas tran te_fall when v(cke2)=$&vmid fall=1 td=$&te_rise > /dev/null
+  meas tran to_rise when v(cko2)=$&vmid rise=$&k td=$&t0 > /dev/null
+  meas tran to_fall when v(cko2)=$&vmid fall=1 td=$&to_rise > /dev/null
+  if te_rise < 0 | te_fall < 0 | to_rise < 0 | to_fall < 0
+    echo "strobe duty edge $&k failed"
+  end
+  let high_e = high_e + te_fall - te_rise
+  let high_o = high_o + to_fall - to_rise
+  let k = k + 1
+end
+let te_first = -1
+let te_last = -1
+let to_first = -1
+let to_last = -1
+meas tran te_first when v(cke2)=$&vmid rise=1 td=$&t0 > /dev/null
+meas tran te_last when v(cke2)=$&vmid rise=5 td=$&t0 > /dev/null
+meas tran to_first when v(cko2)=$&vmid rise=1 td=$&t0 > /dev/null
+meas tran to_last when v(cko2)=$&vmid rise=5 td=$&t0 > /dev/null
+if te_first < 0 | te_last < 0 | to_first < 0 | to_last < 0
+  echo "strobe duty period failed"
+end
+let duty_e = 100 * high_e / (te_last - te_first)
+let duty_o = 100 * high_o / (to_last - to_first)
+echo "strobe_duty_e_pct = $&duty_e"
+echo "strobe_duty_o_pct = $&duty_o"
+
+* delay from the pad, through the follower outputs, to cke
+* Pad and follower crossings are taken at their own means.
+let pad = v(dqs)
+let follower = v(xstrobe.outp) - v(xstrobe.outn)
+let delayed = v(xstrobe.delayp) - v(xstrobe.delayn)
+meas tran pad_mean avg pad from=$&tstart to=$&tstop > /dev/null
+meas tran follower_mean avg follower from=$&tstart to=$&tstop > /dev/null
+meas tran delayed_mean avg delayed from=$&tstart to=$&tstop > /dev/null
+let front_sum = 0
+let lag_sum = 0
+let path_sum = 0
+let k = 1
+while k <= 4
+  let tpad = -1
+  let tfollower = -1
+  let tdelayed = -1
+  let tcke = -1
+  meas tran tpad when pad=$&pad_mean rise=$&k td=$&t0 > /dev/null
+  meas tran tfollower when follower=$&follower_mean rise=1 td=$&tpad > /dev/null
+  meas tran tdelayed when delayed=$&delayed_mean rise=1 td=$&tfollower > /dev/null
+  meas tran tcke when v(cke)=$&vmid rise=1 td=$&tfollower > /dev/null
+  if tpad < 0 | tfollower < 0 | tdelayed < 0 | tcke < 0
+    echo "strobe delay edge $&k failed"
+  end
+  let front_sum = front_sum + tfollower - tpad
+  let lag_sum = lag_sum + tdelayed - tfollower
+  let path_sum = path_sum + tcke - tpad
+  let k = k + 1
+end
+let frontend_delay = front_sum / 4 / ui
+let strobe_delay = (path_sum - front_sum) / 4 / ui
+let lag = lag_sum / 4 / (2 * ui) * 360
+echo "strobe_frontend_delay_ui = $&frontend_delay"
+echo "strobe_delay_ui = $&strobe_delay"
+echo "strobe_lag_deg = $&lag"
+
+* cke against the data eye centre at the slicer input, aperture not included
+* Phases are taken modulo one UI from the first cke edge. Data crossings sit near
+* 0.5 UI and cke edges near 0, so neither wraps.
+let data = v(xrx.outp) - v(xrx.outn)
+let tref = -1
+meas tran tref when v(cke)=$&vmid rise=1 td=$&t0 > /dev/null
+let clock_sum = 0
+let k = 1
+while k <= 8
+  let tedge = -1
+  meas tran tedge when v(cke)=$&vmid rise=$&k td=$&t0 > /dev/null
+  if tref < 0 | tedge < 0
+    echo "strobe cke edge $&k failed"
+  end
+  let phase = (tedge - tref) / ui + 0.5
+  let clock_sum = clock_sum + phase - floor(phase) - 0.5
+  let k = k + 1
+end
+let cross_sum = 0
+let k = 1
+while k <= 10
+  let tcross = -1
+  meas tran tcross when data=0 cross=$&k td=$&t0 > /dev/null
+  if tcross < 0
+    echo "strobe data crossing $&k failed"
+  end
+  let phase = (tcross - tref) / ui
+  let cross_sum = cross_sum + phase - floor(phase)
+  let k = k + 1
+end
+let sample_point = 0.5 - (cross_sum / 10 - clock_sum / 8)
+echo "sample_point_ui = $&sample_point"
+.endc
+.end

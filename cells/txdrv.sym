@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 140 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=dp dir=in}
+L 4 -100 0 -80 0 {}
+T {dp} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=dn dir=in}
+L 4 -100 20 -80 20 {}
+T {dn} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=pp dir=in}
+L 4 -100 40 -80 40 {}
+T {pp} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=pn dir=in}
+L 4 -100 60 -80 60 {}
+T {pn} -75 54 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=pad dir=inout}
+L 4 80 0 100 0 {}
+T {pad} 75 -6 0 1 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vbn dir=in}
+L 4 -100 80 -80 80 {}
+T {vbn} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbp dir=in}
+L 4 -100 100 -80 100 {}
+T {vbp} -75 94 0 0 0.2 0.2 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+L 4 0 -40 0 -20 {}
+T {vdd} 5 -35 0 0 0.2 0.2 {}
+B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+L 4 0 160 0 140 {}
+T {vss} 5 145 0 0 0.2 0.2 {}
+T {@symname} -40 -35 0 0 0.2 0.2 {}
+T {@name} 40 -35 0 0 0.2 0.2 {}
