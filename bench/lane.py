@@ -4,10 +4,10 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
@@ -26,6 +26,8 @@ WRITE_SEED = 0x35
 NEIGHBOUR_SEEDS = (0x5A, 0x13)
 
 LANE_STOP = 180e-9
+LANE_STEP = 20e-12
+ECHO_STEP = 10e-12
 ECHO_STOP = 60e-9
 SEARCH_LOW = 40
 SEARCH_HIGH = 56
@@ -35,7 +37,7 @@ MAX_LAG = 24
 READ_LAUNCH = 2.0
 CK0_RISE = 0.5
 SERIALISER_DELAY = 0.15
-CK_H_PHASE = 0.32
+CK_H_PHASE = 0.70
 
 
 class LaneError(RuntimeError):
@@ -151,12 +153,12 @@ class Runner:
         except deck.DeckError as error:
             raise LaneError(str(error)) from error
 
-    def lane(self, name, vdd, stop, weight, **conditions):
+    def lane(self, name, vdd, stop, weight, step=ECHO_STEP, **conditions):
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         text, bits = stimulus(vdd, stop, weight, **conditions)
         (folder / "stimulus.spice").write_text(text)
-        figures = self.deck("lane.sp", name, {"tstop": f"{stop:.4e}"})
+        figures = self.deck("lane.sp", name, {"tstop": f"{stop:.4e}", "tmax": f"{step:.4e}"})
         if figures.get("lane_done") != 1:
             raise LaneError(f"{name}: the deck did not finish")
         table = measure.read_table(folder / "lane.txt", WAVES)
@@ -221,18 +223,14 @@ def echo_residual(table, vdd):
     return at_instants, over_ui, values
 
 
-def search_weight(runner, vdd):
+def choose_weight(low_run, high_run, vdd):
     """Echo weight from the slicer input at two codes either side of nominal.
 
     The converter compresses a large echo, so the two codes sit close to the
     nominal 47, where the residual is small and linear in the code.
     """
-    codes = (SEARCH_LOW, SEARCH_HIGH)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda code: runner.lane(
-            f"echo_w{code}", vdd, ECHO_STOP, code, far_end=False, neighbours=False), codes))
     samples = []
-    for table, _ in runs:
+    for table in (low_run, high_run):
         instants = sampling_instants(table, vdd, SETTLE)
         differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
         samples.append(measure.sample(table["time"], differential, instants))
@@ -246,26 +244,63 @@ def search_weight(runner, vdd):
     return min(range(64), key=predicted)
 
 
+def eye_at(time, wave, bits, launch_ns, search_ui):
+    """Eye of a stream launched at launch_ns, seen after an unknown delay."""
+    keep = time > SETTLE
+    skip = int(np.ceil((SETTLE - launch_ns * 1e-9) / UI)) + 2
+    count = int((time[-1] - SETTLE) / UI) - search_ui - 4
+    window = bits[skip:skip + count]
+    launch = launch_ns * 1e-9 + skip * UI
+    first = measure.align_eye(time[keep], wave[keep], UI, window,
+                              (launch, launch + search_ui * UI))
+    eye = measure.eye(time[keep], wave[keep], UI, first, window)
+    return eye, first + eye["phase"] * UI
+
+
+def offset_ui(instants, centre):
+    """Mean distance of sampling instants from the eye centre, in UI."""
+    return float(np.mean(((instants - centre) / UI + 0.5) % 1.0 - 0.5))
+
+
 def run_lane(runner, vdd):
     figures = {}
 
-    # block benches
-    for name in BLOCK_DECKS:
-        figures.update(runner.deck(f"blocks/{name}.sp", f"block_{name}"))
+    # block benches, and the echo at two codes for the weight
+    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS) + 2) as pool:
+        blocks = [pool.submit(runner.deck, f"blocks/{name}.sp", f"block_{name}")
+                  for name in BLOCK_DECKS]
+        echoes = [pool.submit(runner.lane, f"echo_w{code}", vdd, ECHO_STOP, code,
+                              far_end=False, neighbours=False)
+                  for code in (SEARCH_LOW, SEARCH_HIGH)]
+        for future in blocks:
+            figures.update(future.result())
+        low_run, high_run = (future.result()[0] for future in echoes)
 
     # echo weight, stand-in for the calibration logic
-    weight = search_weight(runner, vdd)
+    weight = choose_weight(low_run, high_run, vdd)
     figures["echo_weight"] = weight
     progress(f"echo weight {weight}")
 
-    # residual echo, far end and neighbours silent
-    table, _ = runner.lane("echo", vdd, ECHO_STOP, weight, far_end=False, neighbours=False)
-    at_instants, over_ui, _ = echo_residual(table, vdd)
+    # residual echo with far end and neighbours silent, and both directions
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        silent = pool.submit(runner.lane, "echo", vdd, ECHO_STOP, weight,
+                             far_end=False, neighbours=False)
+        active = pool.submit(runner.lane, "both", vdd, LANE_STOP, weight, LANE_STEP)
+        echo_table, _ = silent.result()
+        table, bits = active.result()
+
+    at_instants, over_ui, _ = echo_residual(echo_table, vdd)
     figures["echo_residual_mv"] = at_instants * 1e3
     figures["echo_residual_ui_mv"] = over_ui * 1e3
+    figures.update(lane_figures(table, bits, vdd))
+    return figures
 
-    # both directions with the neighbours
-    table, bits = runner.lane("both", vdd, LANE_STOP, weight)
+
+def lane_figures(table, bits, vdd):
+    """Bit comparison, eyes and energy of the run with both directions active."""
+    figures = {}
+
+    # bits both ways
     received, first_read = read_bits(table, vdd)
     sent = sent_from(bits["read"], first_read, READ_LAUNCH)
     read_errors, read_count, read_lag = measure.compare_bits(sent, received, MAX_LAG)
@@ -286,22 +321,18 @@ def run_lane(runner, vdd):
     # eye at the slicer input, both directions active
     time = table["time"]
     differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
-    keep = time > SETTLE
-    skip = int(np.ceil((SETTLE - READ_LAUNCH * 1e-9) / UI)) + 2
-    count = int((time[-1] - SETTLE) / UI) - 12
-    window = bits["read"][skip:skip + count]
-    launch = READ_LAUNCH * 1e-9 + skip * UI
-    first = measure.align_eye(time[keep], differential[keep], UI, window,
-                              (launch, launch + 8 * UI))
-    eye = measure.eye(time[keep], differential[keep], UI, first, window)
+    eye, centre = eye_at(time, differential, bits["read"], READ_LAUNCH, 8)
     figures["eye_height_mv"] = eye["height"] * 1e3
     figures["eye_width_ui"] = eye["width"]
+    figures["sample_offset_ui"] = offset_ui(sampling_instants(table, vdd, SETTLE), centre)
 
-    # sampling instant against the eye centre
-    instants = sampling_instants(table, vdd, SETTLE)
-    centre = first + eye["phase"] * UI
-    offsets = ((instants - centre) / UI + 0.5) % 1.0 - 0.5
-    figures["sample_offset_ui"] = float(np.mean(offsets))
+    # write eye at the memory's tap, against the received write strobe
+    forward = table["v(fwd)"] - table["v(vtt)"]
+    eye, centre = eye_at(time, forward, bits["write"], write_start, 12)
+    figures["write_eye_height_mv"] = eye["height"] * 1e3
+    figures["write_eye_width_ui"] = eye["width"]
+    strobe = measure.crossings(time, table["v(dqs_w_far)"] - table["v(vtt)"], 0.0, "both")
+    figures["write_sample_offset_ui"] = offset_ui(strobe[strobe > SETTLE], centre)
 
     # energy per bit, 2 Gb/s per pin
     figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(

@@ -1,5 +1,6 @@
 Halsum lane: DQ, DQS_R and DQS_W through their channels
 .param tstop=180n
+.param tmax=10p
 .include $ROOT/bench/channel.spice
 .include $ROOT/bench/memory.spice
 .include stimulus.spice
@@ -30,7 +31,7 @@ xterm dqs_w_far vtt mem_term
 xnext1 dq neighbour1 vtt next_source
 xnext2 dq neighbour2 vtt next_source
 
-.tran 5p {tstop} 0 10p
+.tran 5p {tstop} 0 {tmax}
 .save v(xdut.xrx.outp) v(xdut.xrx.outn) v(xdut.cke) v(xdut.cko) v(ck4) v(q3) v(q2) v(q1) v(q0)
 + v(fwd) v(dqs_w_far) v(vtt) v(dq) i(vsupply)
 .control

@@ -2,7 +2,7 @@ Read strobe block bench
 
 * defaults a caller may change
 .param offset=30m
-.param cclock=15f
+.param cclock=10f
 .param tstart=14n
 .param tstop=34n
 .csparam tstart={tstart}
@@ -67,7 +67,8 @@ vreset reset_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 rreset reset_src rst 1k
 
 * second strobe path, offset in series with the follower outputs
-* Its clocks carry an estimate of the slicers' and demux's clock pins.
+* Its clocks carry an estimate of one slicer or demux clock pin each. The wires
+* to them are estimated inside clkbuf.
 xfront2 dqs2 rep2 follower2p follower2n vbp vdd_front 0 frontend
 voffsetp offset2p follower2p {offset/2}
 voffsetn offset2n follower2n {-offset/2}
@@ -170,10 +171,15 @@ echo "strobe_frontend_delay_ui = $&frontend_delay"
 echo "strobe_delay_ui = $&strobe_delay"
 echo "strobe_lag_deg = $&lag"
 
-* cke against the data eye centre at the slicer input, aperture not included
-* Phases are taken modulo one UI from the first cke edge. Data crossings sit near
-* 0.5 UI and cke edges near 0, so neither wraps.
+* cke at the slicer clock pin against the data eye centre at the slicer input
+* The slicer's aperture is not included. Data crossings are taken at the middle of
+* the data's swing, where the trimmed slicer decides. Phases are taken modulo one
+* UI from the first cke edge: data crossings sit near 0.5 UI and cke edges near 0,
+* so neither wraps.
 let data = v(xrx.outp) - v(xrx.outn)
+meas tran data_max max data from=$&tstart to=$&tstop > /dev/null
+meas tran data_min min data from=$&tstart to=$&tstop > /dev/null
+let data_mid = (data_max + data_min) / 2
 let tref = -1
 meas tran tref when v(cke)=$&vmid rise=1 td=$&t0 > /dev/null
 let clock_sum = 0
@@ -192,7 +198,7 @@ let cross_sum = 0
 let k = 1
 while k <= 10
   let tcross = -1
-  meas tran tcross when data=0 cross=$&k td=$&t0 > /dev/null
+  meas tran tcross when data=$&data_mid cross=$&k td=$&t0 > /dev/null
   if tcross < 0
     echo "strobe data crossing $&k failed"
   end

@@ -1,0 +1,68 @@
+"""Deck runner tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import deck  # noqa: E402
+
+
+def test_figures_are_whole_lines():
+    print("parse name = value lines, skip measure results with trailing fields")
+    text = "\n".join([
+        "fe_rin_ohm = 49.33",
+        "tp                  =  4.970168e-11 targ=  3.076e-09 trig=  3.026e-09",
+        "  gain_db = -3.5e+00  ",
+        "note: rin is 49 ohm",
+    ])
+    figures, failures = deck.parse_figures(text)
+    assert figures == {"fe_rin_ohm": 49.33, "gain_db": -3.5}
+    assert failures == []
+
+
+def test_error_lines_fail_unless_expected():
+    print("an ngspice error line is a failure, unless the deck expects it")
+    text = "Error: measure  tp  :  failed!\nvalue = 2"
+    figures, failures = deck.parse_figures(text)
+    assert figures == {"value": 2.0}
+    assert len(failures) == 1
+    _, failures = deck.parse_figures(text, may_fail=("tp",))
+    assert failures == []
+
+
+def test_compose_overrides_params_and_roots_paths():
+    print("compose puts models and cells first and overrides declared params")
+    text = "bench title\n.param w=47\n.include $ROOT/bench/memory.spice\n.end\n"
+    out = deck.compose(text, "h.spice", "n.spice", {"w": 12}, levels=[])
+    lines = out.splitlines()
+    assert lines[:3] == ["bench title", ".include h.spice", ".include n.spice"]
+    assert ".param w=12" in lines and ".param w=47" not in lines
+    assert f".include {deck.ROOT}/bench/memory.spice" in lines
+
+
+def test_compose_refuses_unknown_param_and_missing_title():
+    print("an override without its .param, or a deck without a title, fails")
+    with pytest.raises(deck.DeckError):
+        deck.compose("title\n.end\n", "h", "n", {"w": 1}, levels=[])
+    with pytest.raises(deck.DeckError):
+        deck.compose("\n.end\n", "h", "n", levels=[])
+    with pytest.raises(deck.DeckError):
+        deck.compose("title\n.end\n", "h", "n", levels=["no_such_level"])
+
+
+def test_missing_deck_fails(tmp_path):
+    print("a missing deck fails before ngspice runs")
+    with pytest.raises(deck.DeckError):
+        deck.run(tmp_path / "absent.sp", tmp_path, "h", "n")
+
+
+def test_corner_headers_differ():
+    print("each corner names its own process, rescap file, temperature and supply")
+    typical = deck.corner_header("tt")
+    slow = deck.corner_header("ss")
+    assert "parameters_fet_tt.spice" in typical and ".temp 27" in typical
+    assert "res_high__cap_high.spice" in slow and ".param vdd=1.71" in slow
+    with pytest.raises(deck.DeckError):
+        deck.corner_header("nokit")

@@ -1,0 +1,128 @@
+"""Lane bench measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import lane  # noqa: E402
+
+VDD = 1.8
+UI = lane.UI
+
+
+def level_at(points, time):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def square(time, period, rise_at):
+    """Ideal clock sampled on time, high for the first half period after rise_at."""
+    return np.where(((time - rise_at) % period) < period / 2, VDD, 0.0)
+
+
+def test_nrz_places_each_bit_in_its_interval():
+    print("NRZ points: bit k holds from start + k UI to start + (k + 1) UI")
+    bits = [0, 1, 1, 0, 1]
+    points = lane.nrz(bits, 2e-9, VDD)
+    for index, bit in enumerate(bits):
+        middle = 2e-9 + (index + 0.5) * UI
+        assert level_at(points, middle) == pytest.approx(VDD * bit)
+    assert level_at(points, 3e-9 - 30e-12) == pytest.approx(0.0)
+    assert level_at(points, 3e-9 + 30e-12) == pytest.approx(VDD)
+
+
+def test_clock_starts_at_its_level_and_rises_on_time():
+    print("clock points: level at t = 0 follows the phase, rising edge where asked")
+    late = lane.clock(4e-9, 2.5e-9, 12e-9, VDD)
+    assert late[0][1] == pytest.approx(VDD)
+    assert level_at(late, 2.5e-9 - 30e-12) == pytest.approx(0.0)
+    assert level_at(late, 2.5e-9 + 30e-12) == pytest.approx(VDD)
+    assert level_at(late, 4.5e-9 + 30e-12) == pytest.approx(0.0)
+    early = lane.clock(4e-9, 0.5e-9, 12e-9, VDD)
+    assert early[0][1] == pytest.approx(0.0)
+
+
+def test_read_bits_take_q0_first():
+    print("demux words sampled mid-period of ck4, q0 the earliest bit")
+    time = np.arange(0, 60e-9, 5e-12)
+    ck4 = square(time, 4e-9, 0.3e-9)
+    words = np.array([[1, 0, 0, 0], [0, 1, 1, 0], [1, 1, 0, 1]] * 6)
+    table = {"time": time, "v(ck4)": ck4}
+    word_index = np.clip(np.floor((time - 0.3e-9 - 0.1e-9) / 4e-9).astype(int), 0, len(words) - 1)
+    for bit in range(4):
+        table[f"v(q{bit})"] = VDD * words[word_index, bit]
+    bits, first = lane.read_bits(table, VDD)
+    assert first > lane.SETTLE
+    start = int(round((first - 0.3e-9 - 2e-9) / 4e-9))
+    expected = words[start:start + len(bits) // 4].reshape(-1)
+    assert np.array_equal(bits, expected)
+
+
+def test_read_bits_fail_without_clock():
+    print("a dead ck4 is a failure, not an empty stream")
+    time = np.arange(0, 60e-9, 5e-12)
+    table = {"time": time, "v(ck4)": np.zeros_like(time)}
+    for bit in range(4):
+        table[f"v(q{bit})"] = np.zeros_like(time)
+    with pytest.raises(lane.LaneError):
+        lane.read_bits(table, VDD)
+
+
+def test_write_bits_sample_on_both_strobe_edges():
+    print("write bits sampled on both edges of DQS_W, sign of the forward wave")
+    time = np.arange(0, 60e-9, 5e-12)
+    vtt = np.full_like(time, VDD / 2)
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1] * 8)
+    index = np.clip(np.floor(time / UI).astype(int), 0, len(bits) - 1)
+    forward = VDD / 2 + 0.05 * (2 * bits[index] - 1)
+    strobe = VDD / 2 + 0.1 * np.sign(np.sin(np.pi * (time - 0.5e-9) / UI))
+    table = {"time": time, "v(vtt)": vtt, "v(fwd)": forward, "v(dqs_w_far)": strobe}
+    sampled, first = lane.write_bits(table)
+    start = int(round((first - 0.5e-9) / UI))
+    assert np.array_equal(sampled, bits[start:start + len(sampled)])
+
+
+def test_offset_ui_sign_and_wrap():
+    print("sampling offset: late is positive, wraps into half a UI")
+    centre = 10.5e-9
+    late = centre + np.arange(5) * UI + 0.2 * UI
+    early = centre + np.arange(5) * UI - 0.3 * UI + 3 * UI
+    assert lane.offset_ui(late, centre) == pytest.approx(0.2)
+    assert lane.offset_ui(early, centre) == pytest.approx(-0.3)
+
+
+def test_sent_from_starts_at_the_first_bit_launched_after():
+    print("sent window starts with the bit launched at or after the first sample")
+    bits = np.arange(40)
+    assert lane.sent_from(bits, 12.0e-9, 2.0)[0] == 10
+    assert lane.sent_from(bits, 12.3e-9, 2.0)[0] == 11
+
+
+def test_choose_weight_finds_the_zero_of_a_linear_echo():
+    print("weight search: echo linear in the code, zero at code 50, both orders")
+    time = np.arange(0, 60e-9, 5e-12)
+    cke = square(time, 2 * UI, 0.4e-9)
+    cko = square(time, 2 * UI, 1.4e-9)
+    pattern = np.sign(np.sin(2 * np.pi * time / 7.3e-9) + 0.1)
+
+    def run(code, zero):
+        echo = 0.02 * (zero - code) * pattern
+        return {"time": time, "v(xdut.cke)": cke, "v(xdut.cko)": cko,
+                "v(xdut.xrx.outp)": 1.3 + echo / 2, "v(xdut.xrx.outn)": 1.3 - echo / 2}
+
+    low, high = lane.SEARCH_LOW, lane.SEARCH_HIGH
+    assert lane.choose_weight(run(low, 50), run(high, 50), VDD) == 50
+    assert lane.choose_weight(run(low, 43), run(high, 43), VDD) == 43
+
+
+def test_stimulus_silences_the_far_end():
+    print("far end silent: the read data source sits at VTT")
+    text, bits = lane.stimulus(VDD, 20e-9, 47, far_end=False, neighbours=False)
+    assert f"vread_data read_data 0 {VDD / 2:.4f}" in text
+    assert "vneighbour1 neighbour1 0" in text
+    assert len(bits["read"]) >= 20
+    active, _ = lane.stimulus(VDD, 20e-9, 47)
+    assert "vread_data read_data 0 pwl(" in active

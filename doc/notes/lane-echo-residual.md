@@ -1,0 +1,15 @@
+# Lane: residual echo above 12 mV
+
+The residual local echo at the slicer input, with the far end and the neighbours silent, is held to 12 mV at the sampling instant. The lane misses it at the typical corner. Each attempt below is a lane bench run on the schematic netlists.
+
+## Attempt 1: weight from codes 0 and 63
+
+The lane script ran the far-end-silent lane at codes 0 and 63, interpolated the sampled slicer input linearly in the code, and chose code 49. The residual was 26.1 mV at the sampling instants (35.0 mV over the whole UI).
+
+A least-squares fit of the sampled residual on the local bits at lags 0 to 13 UI showed one large term at the lag of the main echo. A rerun with the channel replaced by a lumped 50 ohm termination and its 200 fF pad gave 17.9 mV from that one term alone (-16.6 mV per bit), so the chosen code was off. The converter compresses the full echo at code 0, so a straight line from code 0 to code 63 crosses zero about two codes low.
+
+## Attempt 2: weight from codes 40 and 56
+
+The two search runs now sit either side of the nominal code 47, where the residual is small and linear in the code. The search chose code 48 and the residual fell to 20.7 mV at the sampling instants (29.4 mV over the UI), from `signoff sim signoff/halsum.toml lane --corner tt`.
+
+The same fit on the run through the channel leaves a tail after the main echo of about +6.9, +4.4 and +3.5 mV at lags 1 to 3 UI and -2 mV at lags 5 and 6 UI. The lumped termination shows no tail. The tail is the channel's own near-end echo. The first channel fit put 4 dB at 500 MHz into a 2 ns line almost entirely as series resistance (3.6 ohm at DC, 36 ohm of skin resistance at 500 MHz), so the line's characteristic impedance rises well above 50 ohm below a few hundred MHz, and the pad voltage after a local current step creeps up over several nanoseconds. A single-weight replica copies only the step, so it cannot cancel that tail.
