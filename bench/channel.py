@@ -18,21 +18,48 @@ NETLIST = ROOT / "bench" / "channel.spice"
 
 # line
 Z0 = 50.0
-DELAY = 2e-9
 NYQUIST = 500e6
 LOSS_DB = 4.0
 PAD_CAP = 200e-15
 
-# ladder: loss cells 40 ps apart (an eighth of a wavelength at 3 GHz), joined by lossless lines
-CELL_DELAY = 40e-12
+# stripline: 5 mil wide, 1 oz smooth copper centred between two planes in FR4
+WIDTH = 127e-6
+THICKNESS = 35e-6
+PERMITTIVITY = 4.0
+LOSS_TANGENT = 0.02
+CONDUCTIVITY = 5.8e7
+MU0 = 4e-7 * math.pi
+LIGHT = 299792458.0
+
+# per metre, lossless part
+INDUCTANCE = Z0 * math.sqrt(PERMITTIVITY) / LIGHT
+CAPACITANCE = math.sqrt(PERMITTIVITY) / (LIGHT * Z0)
+
+# plane spacing for Z0 from the IPC-2141 stripline formula, 381 um (15 mil)
+PLANE_SPACING = (0.8 * WIDTH + THICKNESS) / 1.9 * math.exp(Z0 * math.sqrt(PERMITTIVITY) / 60)
+
+# DC resistance of the strip alone
+DC_RESISTANCE = 1 / (CONDUCTIVITY * WIDTH * THICKNESS)
+
+# Wheeler's incremental-inductance rule on the same formula gives
+# R = Rs / pi * (1 / b + 1.8 / (0.8 w + t)), so Rs / w times a return-path factor of 0.64.
+# The strip carries current on both faces and the two planes share the return.
+RETURN_FACTOR = WIDTH / math.pi * (1 / PLANE_SPACING + 1.8 / (0.8 * WIDTH + THICKNESS))
+
+# Per metre this gives R_dc 3.88 ohm, and at 500 MHz R_skin 29.3 ohm (Rs 5.83 mohm, skin depth
+# 2.96 um), L 333.6 nH, C 133.4 pF and G 8.38 mS, so 2.55 dB/m of conductor and 1.82 dB/m of
+# dielectric loss. The solved length for 4.00 dB with the pads is 921.5 mm, 6.15 ns, 77 loss cells.
+
+# ladder: loss cells about 80 ps apart, joined by lossless lines
+# The lumping error follows the loss per cell. At 80 ps it is 0.01 dB and 0.02 degrees up to 3 GHz.
+# Halving the spacing brings it to 0.002 dB but makes the lane run 30 % longer.
+CELL_DELAY = 80e-12
 
 # conductor
-SKIN_ONSET = 5e6
 SKIN_TOP = 20e9
 SKIN_BRANCHES_PER_DECADE = 2
 
 # dielectric
-LOSS_TANGENT = 0.02
 DIELECTRIC_LOW = 10e6
 DIELECTRIC_TOP = 20e9
 DIELECTRIC_BRANCHES_PER_DECADE = 1
@@ -47,12 +74,17 @@ class ChannelError(RuntimeError):
 @dataclass
 class Line:
     """Totals over the whole line, shared evenly by the cells."""
+    length: float
     cells: int
     r_dc: float
     l_ext: float
     skin: list          # (R_k, L_k): parallel R-L in the series arm
     c_ext: float
     dielectric: list    # (R_k, C_k): series R-C in the shunt arm
+
+    @property
+    def delay(self):
+        return self.length * math.sqrt(PERMITTIVITY) / LIGHT
 
     @property
     def line_impedance(self):
@@ -63,6 +95,15 @@ class Line:
         return math.sqrt(self.l_ext * self.c_ext)
 
 
+def surface_resistance(f):
+    return np.sqrt(np.pi * np.asarray(f, dtype=float) * MU0 / CONDUCTIVITY)
+
+
+def skin_resistance(f):
+    """Skin resistance per metre of the stripline."""
+    return surface_resistance(f) * RETURN_FACTOR / WIDTH
+
+
 def corners(low, high, per_decade):
     """Branch corners in rad/s at the log centres of equal bands from low to high, and the band ratio."""
     ratio = 10 ** (1 / per_decade)
@@ -70,32 +111,37 @@ def corners(low, high, per_decade):
     return 2 * math.pi * low * ratio ** (np.arange(count) + 0.5), ratio
 
 
-def design(skin_resistance):
-    """Line whose skin resistance at NYQUIST is skin_resistance (ohm, whole line)."""
+def design(length, cells=None):
+    """Line of the stripline geometry and the given length (m)."""
     w_nyquist = 2 * math.pi * NYQUIST
-    l_total = Z0 * DELAY
-    c_total = DELAY / Z0
+    l_total = INDUCTANCE * length
+    c_total = CAPACITANCE * length
+    r_dc = DC_RESISTANCE * length
 
     # skin: Z = K sqrt(jw) = (1/pi) integral of K s/(s + w) dw/sqrt(w), one R || L per band
-    k = skin_resistance / math.sqrt(w_nyquist / 2)
-    w_skin, ratio = corners(SKIN_ONSET, SKIN_TOP, SKIN_BRANCHES_PER_DECADE)
+    k = skin_resistance(NYQUIST) * length / math.sqrt(w_nyquist / 2)
+
+    # start the bands where those below would add up to the DC resistance, (2/pi) K sqrt(w)
+    onset = (math.pi * r_dc / (2 * k)) ** 2 / (2 * math.pi)
+    w_skin, ratio = corners(onset, SKIN_TOP, SKIN_BRANCHES_PER_DECADE)
     r_skin = k * math.log(ratio) / math.pi * np.sqrt(w_skin)
     l_skin = r_skin / w_skin
-
-    # the bands below the onset add up to a plain resistance
-    r_dc = 2 / math.pi * k * math.sqrt(2 * math.pi * SKIN_ONSET)
 
     # dielectric: G = w C tan(delta) from C_k = (2/pi) C tan(delta) ln(r) in series with 1/(w_k C_k)
     w_dielectric, ratio = corners(DIELECTRIC_LOW, DIELECTRIC_TOP, DIELECTRIC_BRANCHES_PER_DECADE)
     c_dielectric = np.full(len(w_dielectric), 2 / math.pi * c_total * LOSS_TANGENT * math.log(ratio))
     r_dielectric = 1 / (w_dielectric * c_dielectric)
 
-    # L and C at NYQUIST are Z0 * DELAY and DELAY / Z0 with the branches included
+    # L and C at NYQUIST are the stripline's own with the branches included
     l_ext = l_total - np.sum(l_skin / (1 + (w_nyquist / w_skin) ** 2))
     c_ext = c_total - np.sum(c_dielectric / (1 + (w_nyquist / w_dielectric) ** 2))
+    if l_ext <= 0 or c_ext <= 0:
+        raise ChannelError("loss branches hold more than the line's own L or C")
 
+    delay = length * math.sqrt(PERMITTIVITY) / LIGHT
     return Line(
-        cells=round(DELAY / CELL_DELAY),
+        length=length,
+        cells=cells or max(1, round(delay / CELL_DELAY)),
         r_dc=r_dc,
         l_ext=l_ext,
         skin=list(zip(r_skin, l_skin)),
@@ -197,12 +243,19 @@ def loss_db(s):
 
 def channel():
     """Line whose ladder has exactly LOSS_DB at NYQUIST."""
-    def excess(r):
-        return loss_db(s21(ladder(design(r), NYQUIST)))[0] - LOSS_DB
+    def excess(length, model, cells=None):
+        return loss_db(s21(model(design(length, cells), NYQUIST)))[0] - LOSS_DB
 
-    # keep the branches' internal inductance below the line's own
-    largest = Z0 * DELAY / (Z0 * DELAY - design(1.0).l_ext)
-    return design(brentq(excess, 0.01, 0.99 * largest, xtol=1e-9))
+    # size on the continuous line first, so that the cell count does not jump inside the solve
+    estimate = brentq(excess, 1e-3, 100.0, args=(distributed,), xtol=1e-9)
+    cells = design(estimate).cells
+    length = brentq(excess, 0.5 * estimate, 2 * estimate, args=(ladder, cells), xtol=1e-12)
+    return design(length, cells)
+
+
+def characteristic_impedance(line, f):
+    """Z0 of the continuous line, pads excluded."""
+    return np.sqrt(series_impedance(line, f) / shunt_admittance(line, f))
 
 
 def value(x):
@@ -215,8 +268,11 @@ def netlist(line):
     loss = loss_db(s21(ladder(line, NYQUIST)))[0]
     out = [
         "* Channel ladder generated by bench/channel.py, do not edit",
-        f"* {Z0:g} ohm, {DELAY * 1e12:g} ps and {loss:.2f} dB at {NYQUIST / 1e6:g} MHz with "
+        f"* {Z0:g} ohm, {line.delay * 1e12:.1f} ps and {loss:.2f} dB at {NYQUIST / 1e6:g} MHz with "
         f"{PAD_CAP * 1e15:g} fF pads, {n} loss cells",
+        f"* stripline {WIDTH * 1e6:g} um wide, {THICKNESS * 1e6:g} um copper, planes "
+        f"{PLANE_SPACING * 1e6:.0f} um apart, er {PERMITTIVITY:g}, tan delta {LOSS_TANGENT:g}, "
+        f"{line.length * 1e3:.1f} mm",
         "",
         ".subckt channel near far",
         "",
@@ -381,15 +437,34 @@ def main():
     # solve and write the ladder
     line = channel()
     NETLIST.write_text(netlist(line))
-    skin = skin_impedance(line, NYQUIST).real - line.r_dc
-    conductance = dielectric_admittance(line, NYQUIST).real
     print(f"wrote {NETLIST.relative_to(ROOT)}: {line.cells} loss cells, "
           f"lossless lines of {line.line_impedance:.2f} ohm and {line.line_delay * 1e12:.1f} ps in all")
-    print(f"r_dc = {line.r_dc:.3f} ohm, skin r at 500 MHz = {skin:.3f} ohm, "
+
+    # report the geometry and the per-metre values
+    omega = 2 * math.pi * NYQUIST
+    print(f"stripline {WIDTH * 1e6:g} x {THICKNESS * 1e6:g} um, planes {PLANE_SPACING * 1e6:.1f} um apart, "
+          f"return-path factor {RETURN_FACTOR:.3f}")
+    print(f"per metre: r_dc {DC_RESISTANCE:.3f} ohm, r at 500 MHz {skin_resistance(NYQUIST):.2f} ohm, "
+          f"l {INDUCTANCE * 1e9:.1f} nH, c {CAPACITANCE * 1e12:.1f} pF, "
+          f"g at 500 MHz {omega * CAPACITANCE * LOSS_TANGENT * 1e3:.3f} mS")
+    print(f"length {line.length * 1e3:.1f} mm, delay {line.delay * 1e12:.1f} ps")
+
+    # report the totals as the netlist holds them
+    resistance = skin_impedance(line, NYQUIST).real
+    conductance = dielectric_admittance(line, NYQUIST).real
+    print(f"r_dc = {line.r_dc:.3f} ohm, r at 500 MHz = {resistance:.3f} ohm, "
           f"g at 500 MHz = {conductance * 1e3:.3f} mS")
-    print(f"conductor {8.686 * (skin + line.r_dc) / (2 * Z0):.2f} dB and dielectric "
+    print(f"conductor {8.686 * resistance / (2 * Z0):.2f} dB and dielectric "
           f"{8.686 * conductance * Z0 / 2:.2f} dB at 500 MHz (low-loss estimate)")
     print(f"ladder loss at 500 MHz = {loss_db(s21(ladder(line, NYQUIST)))[0]:.3f} dB")
+
+    # report the impedance away from 500 MHz
+    f = np.array([10e6, 50e6, 100e6, 500e6])
+    deviation = 100 * (np.abs(characteristic_impedance(line, f)) / Z0 - 1)
+    print("|Z0| - 50 ohm at 10, 50, 100, 500 MHz: " + ", ".join(f"{d:+.2f}" for d in deviation) + " %")
+    f = np.linspace(1e6, NYQUIST, 500)
+    reflection = np.abs(s11(ladder(line, f)))
+    print(f"|S11| up to 500 MHz at most {reflection.max():.3f} (at {f[np.argmax(reflection)] / 1e6:.0f} MHz)")
 
     # plot from ngspice
     if args.plot:

@@ -14,6 +14,8 @@ COMBINED = "libs.tech/combined"
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE_LINE = re.compile(r"error|failed|not found|could not|singular|aborted", re.IGNORECASE)
+# ngspice goes on to true gmin stepping after this warning, and reports an error if that fails too
+RECOVERED_LINE = re.compile(r"^warning: dynamic gmin stepping failed$", re.IGNORECASE)
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": None, "cap": None},
@@ -119,6 +121,8 @@ def parse_figures(text, may_fail=()):
         match = FIGURE_LINE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
+            continue
+        if RECOVERED_LINE.match(line.strip()):
             continue
         if FAILURE_LINE.search(line) and not any(name in line for name in may_fail):
             failures.append(line.strip())

@@ -321,14 +321,14 @@ def lane_figures(table, bits, vdd):
     # eye at the slicer input, both directions active
     time = table["time"]
     differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
-    eye, centre = eye_at(time, differential, bits["read"], READ_LAUNCH, 8)
+    eye, centre = eye_at(time, differential, bits["read"], READ_LAUNCH, 12)
     figures["eye_height_mv"] = eye["height"] * 1e3
     figures["eye_width_ui"] = eye["width"]
     figures["sample_offset_ui"] = offset_ui(sampling_instants(table, vdd, SETTLE), centre)
 
     # write eye at the memory's tap, against the received write strobe
     forward = table["v(fwd)"] - table["v(vtt)"]
-    eye, centre = eye_at(time, forward, bits["write"], write_start, 12)
+    eye, centre = eye_at(time, forward, bits["write"], write_start, 16)
     figures["write_eye_height_mv"] = eye["height"] * 1e3
     figures["write_eye_width_ui"] = eye["width"]
     strobe = measure.crossings(time, table["v(dqs_w_far)"] - table["v(vtt)"], 0.0, "both")

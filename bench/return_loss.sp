@@ -2,25 +2,30 @@ Return loss at the DQ pad
 
 * the signoff runner adds no SPICE levels, so this deck brings its own
 .include $ROOT/spice/frontend.spice
+.include $ROOT/spice/tx.spice
 
 * defaults a caller may change
 .param rport=50
 .param cpad=200f
-.param cdrv=150f
 .param cslicer=10f
 
-* supplies and bias line
+* supplies and bias
 vdd vdd 0 {vdd}
-xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0
-ibias vbp 0 100u
+iref vdd iref 100u
+xbias iref vbn vbp vdd 0 bias
+
+* transmitter idle, clocks and data parked, weight at nominal code 47
+vidle idle 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+xtx low low low low low low high high idle high low high high high high pad rep vbn vbp vdd 0 tx
 
 * 50 ohm port at the line's termination voltage
 vport port 0 dc {vdd/2} ac 1
 rport port pad {rport}
 
-* pad, driver output and the front end; the copy's input is left to its own pad side
+* pad and the front end, the copy fed by the idle replica driver
 cpad pad 0 {cpad}
-cdrv pad 0 {cdrv}
 xfe pad rep outp outn vbp vdd 0 frontend
 cl1 outp 0 {cslicer}
 cl2 outn 0 {cslicer}

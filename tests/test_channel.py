@@ -221,7 +221,7 @@ rload far 0 50
     print(f"step: 50 % at {delay * 1e12:.0f} ps, 20-80 {rise * 1e12:.0f} ps, "
           f"final {v[-1] * 1e3:.1f} mV (dc {final * 1e3:.1f}), "
           f"1, 3, 10 UI after 50 %: " + ", ".join(f"{100 * a:.1f}" for a in after) + " % of final")
-    assert delay == pytest.approx(channel.DELAY, rel=0.15)
+    assert delay == pytest.approx(line.delay, rel=0.15)
 
 
 # memory side

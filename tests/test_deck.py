@@ -66,3 +66,12 @@ def test_corner_headers_differ():
     assert "res_high__cap_high.spice" in slow and ".param vdd=1.71" in slow
     with pytest.raises(deck.DeckError):
         deck.corner_header("nokit")
+
+
+def test_recovered_gmin_warning_is_not_a_failure():
+    print("dynamic gmin stepping that ngspice recovers from is not a failure, a failed op is")
+    text = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nx = 1"
+    _, failures = deck.parse_figures(text)
+    assert failures == []
+    _, failures = deck.parse_figures(text + "\nError: True gmin stepping failed")
+    assert len(failures) == 1
