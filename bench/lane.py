@@ -196,15 +196,31 @@ def read_bits(table, vdd):
 
 
 def write_bits(table):
-    """Bits at the memory's tap, sampled on both edges of the received DQS_W."""
+    """Bits at the memory's tap, sampled on both edges of the received DQS_W.
+
+    The memory compares the forward wave with its own mean over the run, as a
+    trained reference (VrefDQ) would, because the line's DC level is the stage's
+    trip point and not VTT.
+    """
     time = table["time"]
     vtt = table["v(vtt)"]
     edges = measure.crossings(time, table["v(dqs_w_far)"] - vtt, 0.0, "both")
     edges = edges[edges > SETTLE]
     if len(edges) < 16:
         raise LaneError("DQS_W has too few edges at the memory")
-    forward = measure.sample(time, table["v(fwd)"] - vtt, edges)
-    return (forward > 0).astype(int), edges[0]
+    forward = table["v(fwd)"] - vtt
+    reference = mean_after(time, forward, SETTLE)
+    sampled = measure.sample(time, forward, edges)
+    return (sampled > reference).astype(int), edges[0]
+
+
+def mean_after(time, wave, start):
+    """Time average of a waveform from start to its end."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise LaneError("no waveform after the settling time")
+    span = time[keep][-1] - time[keep][0]
+    return float(np.trapezoid(wave[keep], time[keep]) / span)
 
 
 def sent_from(bits, time, start_ns):

@@ -72,12 +72,12 @@ def test_read_bits_fail_without_clock():
 
 
 def test_write_bits_sample_on_both_strobe_edges():
-    print("write bits sampled on both edges of DQS_W, sign of the forward wave")
+    print("write bits sampled on both edges of DQS_W against the wave's own mean")
     time = np.arange(0, 60e-9, 5e-12)
     vtt = np.full_like(time, VDD / 2)
     bits = np.array([1, 0, 0, 1, 1, 1, 0, 1] * 8)
     index = np.clip(np.floor(time / UI).astype(int), 0, len(bits) - 1)
-    forward = VDD / 2 + 0.05 * (2 * bits[index] - 1)
+    forward = VDD / 2 - 0.06 + 0.05 * (2 * bits[index] - 1)
     strobe = VDD / 2 + 0.1 * np.sign(np.sin(np.pi * (time - 0.5e-9) / UI))
     table = {"time": time, "v(vtt)": vtt, "v(fwd)": forward, "v(dqs_w_far)": strobe}
     sampled, first = lane.write_bits(table)
@@ -126,3 +126,13 @@ def test_stimulus_silences_the_far_end():
     assert len(bits["read"]) >= 20
     active, _ = lane.stimulus(VDD, 20e-9, 47)
     assert "vread_data read_data 0 pwl(" in active
+
+
+def test_mean_after_weights_time():
+    print("time average on uneven steps, and a failure with nothing after the start")
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    wave = np.array([0.0, 2.0, 2.0, 0.0])
+    assert lane.mean_after(time, wave, 0.0) == pytest.approx(6.0 / 4.0)
+    assert lane.mean_after(time, wave, 1.0) == pytest.approx(5.0 / 3.0)
+    with pytest.raises(lane.LaneError):
+        lane.mean_after(time, wave, 3.5)

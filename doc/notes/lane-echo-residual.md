@@ -13,3 +13,7 @@ A least-squares fit of the sampled residual on the local bits at lags 0 to 13 UI
 The two search runs now sit either side of the nominal code 47, where the residual is small and linear in the code. The search chose code 48 and the residual fell to 20.7 mV at the sampling instants (29.4 mV over the UI), from `signoff sim signoff/halsum.toml lane --corner tt`.
 
 The same fit on the run through the channel leaves a tail after the main echo of about +6.9, +4.4 and +3.5 mV at lags 1 to 3 UI and -2 mV at lags 5 and 6 UI. The lumped termination shows no tail. The tail is the channel's own near-end echo. The first channel fit put 4 dB at 500 MHz into a 2 ns line almost entirely as series resistance (3.6 ohm at DC, 36 ohm of skin resistance at 500 MHz), so the line's characteristic impedance rises well above 50 ohm below a few hundred MHz, and the pad voltage after a local current step creeps up over several nanoseconds. A single-weight replica copies only the step, so it cannot cancel that tail.
+
+## Attempt 3: channel refit to a stated trace
+
+The channel was refitted from a stated geometry and material (a 5 mil, 1 oz copper stripline in FR4 with epsilon_r 4.0 and tan delta 0.02, see doc/notes/channel-model.md), with no value chosen for the slice's figures. It needs 92 cm (6.15 ns) for 4 dB at 500 MHz, and its characteristic impedance stays within 1.6 % of 50 ohm above 50 MHz, against 13.8 % for the first fit. The lane at the typical corner then chose code 45 and gave 6.1 mV at the sampling instants and 18.3 mV over the whole UI. The figure at the sampling instant meets 12 mV. The figure over the whole UI, which a read phase that places local transitions at the sampling instant would see, does not, and stays open.
