@@ -1,0 +1,285 @@
+Halsum DQ slice
+===============
+
+Halsum is the controller-side DQ slice of a simultaneous bidirectional DRAM interface in SKY130 at 1.8 V. Each DQ pin carries 1 Gb/s out and 1 Gb/s in at the same time, so a memory controller needs half the DQ pins of a conventional bus. The write strobe (DQS_W) and the read strobe (DQS_R) are forwarded on pins of their own.
+
+The slice terminates the line with the input resistance of its receive stage, an inverter with a kit poly resistor R_F from output to input, whose input resistance R_F/(1+|A0|) is about 50 ohm. The pin's current is the sum of both drivers, so the stage sees the memory's wave and the slice's own transmitted current together. The local echo is removed after the stage, never at the pin, where a subtraction would also cancel the wave sent to the memory. A quarter-scale replica of the local driver, weighted by a 6-bit DAC and fed with inverted data, drives a quarter-scale copy of the stage. The stage and its copy drive the two input inverters of the single-to-differential converter, which sum into one node over a shorted inverter, so the echo cancels there and each follower carries only the received signal. At zero weight the copy is the usual shorted-inverter reference of such a converter.
+
+The design follows the inverter-based shunt-feedback stage and the two-inverter single-to-differential converter of "A 500 MHz, 0.5% THD with 400 mVpp Linear Transimpedance Amplifier (TIA) for Analog Optical and In-memory Computing Applications" (its Figs. 4 to 6), moved to SKY130 at 1.8 V. What changed for this process is listed under Front end.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.8 V, 1.71 V to 1.89 V
+   * - Temperature
+     - -40 °C to 110 °C
+   * - Data rate
+     - 1 Gb/s each way on one pin, 2 Gb/s counted per pin
+   * - Word clock
+     - 62.5 MHz, 16-bit words
+   * - Reference current
+     - 100 µA into iref
+   * - Corners simulated
+     - tt (1.8 V, 27 °C), ss (1.71 V, 110 °C, res and cap high), ff (1.89 V, -40 °C, res and cap low)
+
+Ports
+-----
+
+The SPICE top level is ``halsum_dq`` in ``spice/halsum_dq.spice``. Digital inputs and outputs swing from vss to vdd. Bits are single pins, most significant first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - dq
+     - inout
+     - DQ pad: write data out, read data in, at once
+   * - dqs_r
+     - in
+     - read strobe pad, 500 MHz, edge-aligned with the read data
+   * - dqs_w
+     - out
+     - write strobe pad, 500 MHz, edges centred on the write bits
+   * - d0 to d3
+     - in
+     - write bits from the serialiser at 250 Mb/s, launched on the rising edge of ck0, d0 sent first
+   * - ck0, ck90, ck180, ck270
+     - in
+     - quarter-rate write clocks, 250 MHz, 90° apart
+   * - ck_h
+     - in
+     - half-rate write-strobe phase, 500 MHz
+   * - idle
+     - in
+     - high steers both DQ driver sources to their dummies, so the pad current is zero
+   * - w5 to w0
+     - in
+     - echo weight, unsigned, nominal code 47
+   * - os_e5 to os_e0, os_o5 to os_o0
+     - in
+     - offset trim of the even and odd slicers, two's complement, LSB about 3 mV
+   * - rst
+     - in
+     - resets the demux divider, active high, clocks running
+   * - iref
+     - in
+     - 100 µA reference current
+   * - q3 to q0
+     - out
+     - four read bits, q0 the earliest, changing just after the rising edge of ck4
+   * - ck4
+     - out
+     - read word clock, 250 MHz, divided from the read strobe
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Blocks
+------
+
+Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` with the kit's junction areas, and the reason for each size stands beside its device. The levels above them are hand-written SPICE in ``spice/``. Currents and powers below are from the block decks in ``bench/blocks/`` at the typical corner, run by the lane bench (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell or level
+     - Function
+     - Power at tt
+   * - mux4
+     - 4:1 mux of latches and series transmission gates, clocked by ck0 to ck270
+     - in tx, 6.81 mW
+   * - predrv
+     - steering gates crossing near VDD/2, shared by txdrv and echo_dac
+     - in tx
+   * - txdrv
+     - 2 mA NMOS sink and 2 mA PMOS source, each steered between the pad and a dummy of its own; idle puts exactly zero into the pad
+     - in tx
+   * - echo_dac
+     - quarter-scale driver with inverted data, binary-weighted sub-units, w/63 × 1.33 × 0.5 mA
+     - in tx
+   * - tia
+     - 40 low-Vt inverter units with 4 × 820 ohm R_F, R_in 49.3 ohm, Z_T 155 ohm, three dummy converter gates
+     - in frontend, 9.57 mW
+   * - tia_copy
+     - 10 units with one R_F unit, quarter-scale pad side to a reference at twice the trip point less VDD/2
+     - in frontend
+   * - s2d
+     - five one-unit inverters, the echo removed at the sum node, differential gain 1.56
+     - in frontend
+   * - fvf
+     - low-Vt PMOS flipped voltage follower, one per side, output near 1.33 V
+     - in frontend
+   * - slicer
+     - StrongARM with SR latch and a trim pair set by a 64-unit current-steering DAC, clock to q 285 ps
+     - 0.08 mW each
+   * - demux
+     - 2:4 demux with a divide-by-2, 75 devices
+     - 0.07 mW
+   * - strobe_delay
+     - two RC sections of res_xhigh_po and MIM per side, 8° of lag at 500 MHz
+     - in strobe_rx
+   * - clk_shaper
+     - AC-coupled self-biased inverters to a full-swing clock
+     - in strobe_rx, 0.96 mW with strobe_delay and clkbuf
+   * - clkbuf
+     - cke, cko and ck4ref for both slicers and the demux, skew 0.1 ps
+     - 0.34 mW
+   * - bias
+     - vbn and vbp from the 100 µA reference, unit devices nfet 4/0.5 and pfet 12/0.5 µm at 100 µA
+     - 0.35 mW with the reference
+   * - strobe_rx
+     - frontend copy at zero weight, strobe_delay, clk_shaper, clkbuf
+     - 10.50 mW
+   * - strobe_tx
+     - predrv and txdrv on ck_h
+     - about 5.8 mW
+
+The whole slice draws 33.3 mW at tt in the lane, 16.6 pJ per bit at 2 Gb/s per pin. The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
+
+Front end
+---------
+
+For SKY130 at 1.8 V every inverter of the front end is one low-Vt unit (nfet_01v8_lvt 1/0.15 µm with pfet_01v8_lvt 3.76/0.42 µm). A mix of standard and low-Vt devices put the input resistance at 70 ohm at the slow corner. The stage is 40 units with R_F of 4 × 820 ohm of res_high_po, and must stay linear with both drivers' currents summed at its input: about ±1 mA of echo and ±0.63 mA of received current, ±350 mV at its output, within 3 % at the typical corner. The copy is 10 units with one R_F unit. Its pad side is a 28 ohm resistor in series with a quarter-scale reference whose output impedance makes up the rest of 200 ohm, because a small shorted inverter alone is not an AC ground. The reference sits at twice the trip point less VDD/2, so that both drivers idle give a slicer input near zero at every corner.
+
+Channel
+-------
+
+The channel is the project's own single-ended 50 ohm RLGC model of package and board trace. It stands for 921 mm of stripline, 5 mil wide in 1 oz copper between two planes in FR4 (εr = 4.0, tan δ = 0.02), whose length is set by the loss. It is generated as 77 loss cells joined by lossless line sections. Each cell carries skin loss as parallel R-L branches in its series arm (R rising as the square root of frequency, from 3.6 ohm at DC to 27 ohm at 500 MHz over the whole line, as the copper's surface resistance gives) and dielectric loss as series R-C branches in its shunt arm, with 200 fF at each pad. The delay is 6.15 ns. The insertion loss between 50 ohm ends is 4.00 dB at 500 MHz and 14.9 dB at 3 GHz, and |S11| stays below 0.05 up to 500 MHz. A 1 V pulse of 1 UI arrives with a peak of 0.82 V and a first post-cursor of 8.6 % of that peak. S21 was taken from an ngspice ac run of the channel netlist. The pulse response from an ngspice transient run agrees with the inverse FFT of that S21 within 0.02 % of its peak, and the ladder is within 0.010 dB and 0.017° of the continuous line up to 3 GHz (tests/test_channel.py).
+
+The memory side of the bench is a current-mode driver of 4 mA swing with 50 ohm to VTT and about 100 ps edges, on DQ and on DQS_R, edge-aligned like a DRAM read. Write data are taken by an ideal directional tap at the memory pad and compared, on both edges of the received DQS_W, with the forward wave's own mean over the run, as a trained reference would do, because the line's DC level is the stage's trip point and not VTT. Two neighbouring DQ bits are coupled at the DQ pad with -26 dB of near-end crosstalk at 500 MHz, each from its own PRBS7.
+
+Calibration
+-----------
+
+The lane bench uses offset codes of zero and an echo weight found by a search inside the bench script, which runs the far-end-silent lane at codes 40 and 56, interpolates the slicer input at every sampling instant linearly in the code, and takes the code with the smallest largest residual. This search stands in for the calibration logic until the logic runs on the model. The logic that is not built yet must keep these rules, each from a failing case of the design review:
+
+- The loopback lag step captures 127 read bits and takes the lag with the most agreements, and the echo LMS counts only bits equal to both of their sent neighbours, so that a read strobe that samples the local echo at its transitions still trains.
+- The second offset search runs once on decisions whose sent bit is one and once on zeros, and stores the mean code, so that a residual echo cannot decide the majority.
+- A word alignment step after the echo step, with the memory sending a known word, sets a 0 to 15 bit rotation after the 4:16 deserialiser, so that read words keep the memory's framing after every reset.
+- The echo LMS updates once per 8 word clocks from words taken after the last change, in steps of 4, 2 and 1 from code 47, and freezes the rounded mean of the last 8 codes.
+
+Results
+-------
+
+The figures below are from one run of ``signoff run signoff/halsum.toml`` on commit 117735d, on the schematic netlists at each corner. No block is drawn yet, so nothing is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - PRBS7 errors, both directions and neighbours active
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Read and write bits compared
+     - at least 127 each
+     - 142 and 149
+     - 142 and 149
+     - 143 and 149
+   * - Eye height at the slicer input
+     - at least 50 mV at ss
+     - 220 mV
+     - 204 mV
+     - 231 mV
+   * - Eye width at the slicer input
+     - at least 0.55 UI at ss
+     - 0.89 UI
+     - 0.88 UI
+     - 0.89 UI
+   * - Residual echo at the sampling instant
+     - at most 12 mV
+     - 6.6 mV
+     - 7.4 mV
+     - 6.2 mV
+   * - Residual echo over the whole local UI
+     - (open)
+     - 17.2 mV
+     - 17.0 mV
+     - 12.3 mV
+   * - Echo weight found by the bench's search
+     -
+     - 45
+     - 44
+     - 49
+   * - Return loss at the pad up to 500 MHz
+     - at least 10 dB
+     - 33.6 dB
+     - 17.5 dB
+     - 18.1 dB
+   * - Energy per bit
+     - at most 25 pJ at tt (14 pJ stretch)
+     - 16.6 pJ
+     - 13.0 pJ
+     - 22.8 pJ
+   * - Stage input resistance
+     - 38 to 66 ohm
+     - 49.3 ohm
+     - 64.6 ohm
+     - 38.8 ohm
+   * - Stage transimpedance
+     -
+     - 155 ohm
+     - 175 ohm
+     - 135 ohm
+   * - Converter differential gain
+     - at least 1.3
+     - 1.56
+     - 1.60
+     - 1.53
+   * - Echo against replica step, largest difference over one UI
+     - at most 2.8 %
+     - 0.11 %
+     - 2.67 %
+     - 3.04 %
+   * - txdrv run-mode mean pad current
+     - within ±100 µA
+     - -60.5 µA
+     - -44.8 µA
+     - -73.3 µA
+   * - echo_dac run-mode mean current
+     - within ±25 µA
+     - -13.2 µA
+     - 1.2 µA
+     - -32.6 µA
+   * - Strobe duty cycle of cke and cko, 30 mV injected
+     - 47.5 to 52.5 %
+     - 49.1, 50.9 %
+     - 47.8, 52.3 %
+     - 49.9, 50.2 %
+   * - cke against the data eye centre, strobe block bench
+     - within ±0.15 UI
+     - +0.02 UI
+     - +0.19 UI
+     - -0.12 UI
+   * - Read sampling instant against the eye centre, lane
+     -
+     - -0.17 UI
+     - +0.02 UI
+     - -0.31 UI
+   * - Slicer residual offset after trim, 16 mismatch samples at tt
+     - at most 8 mV
+     - 14.2 mV on one sample, 2.9 mV or less on the others
+     -
+     -
+
+The review rows (``r1`` to ``r7`` in ``signoff/halsum.toml``) are held at tt. At ff the echo and replica steps differ by 3.04 % and the echo_dac mean is -32.6 µA, and at ss the strobe lands 0.19 UI late, so those rows are listed in ``signoff/pending`` until they are held at every corner. The lane with both directions costs about 1.5 CPU seconds per simulated bit at tt, and the far-end-silent runs, at a 10 ps largest step, about 2.4.
+
+Benches and runs
+----------------
+
+``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks, then the echo search, then the far-end-silent lane and the lane with both directions and the neighbours active, all on the schematic netlists with the corner's kit models. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right.
+
+The measurements are in ``bench/measure.py``, with tests in ``tests/test_measure.py``. The eye height is the lowest one less the highest zero at the best phase of the UI, over every bit after a 20 ns settling time, and the eye width is the part of the UI around that phase where the height stays above zero. The residual echo is the largest distance of the slicer input from its mean at the rising edges of cke and cko, with the far end and the neighbours silent. The energy per bit is the mean power of the slice's supply, 100 µA of reference included, divided by 2 Gb/s.
