@@ -9,7 +9,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists test lane bench signoff plots clean
+.PHONY: all venv netlists test lane bench signoff plots eye clean
 
 all: netlists
 
@@ -51,3 +51,8 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# eye of the slow-corner lane of the last whole run (signoff run)
+eye: venv
+	$(PYTHON) bench/plot_eye.py build/signoff/halsum/spec/lane/ss/both --vdd 1.71 \
+	  --title "slicer input at ss, both directions, schematic lane" doc/plots/eye_ss.png
