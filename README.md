@@ -38,6 +38,8 @@ Every figure below comes from one run of `signoff run signoff/halsum.toml` on co
 
 The echo weight in these runs comes from a search in the lane script (codes 45, 44 and 49 at tt, ss and ff), and the offset codes are zero. The residual echo over the whole local UI is 17.2, 17.0 and 12.3 mV, which is why a read phase that puts the local edges at the sampling instant is still listed as open.
 
+`doc/plots/eye_ss.png` is the eye at the slicer input at ss from the same run (`make eye` draws it), and `doc/plots/channel_loss.png` the channel's loss from an ngspice ac run (`make plots`).
+
 Figures not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Running
