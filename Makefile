@@ -1,5 +1,6 @@
 # Halsum DQ slice
 
+PDK_ROOT ?= /opt/pdk
 PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
