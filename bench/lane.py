@@ -85,7 +85,7 @@ def static_source(name, node, level):
     return [f"v{name} {node}_src 0 {level:.4f}", f"r{name} {node}_src {node} 1k"]
 
 
-def stimulus(vdd, stop, weight, far_end=True, neighbours=True, local=True):
+def stimulus(vdd, stop, weight, far_end=True, neighbours=True):
     """Bench sources of one lane run, and the bits that they send."""
     count = int(stop / UI) + 8
     lines = ["* bench sources written by bench/lane.py"]
@@ -130,7 +130,7 @@ def stimulus(vdd, stop, weight, far_end=True, neighbours=True, local=True):
     lines += pwl_source("ck_h", "ck_h", clock(2 * UI, CK_H_PHASE * 1e-9 + UI, stop, vdd))
 
     # static controls
-    lines += static_source("idle", "idle", 0.0 if local else vdd)
+    lines += static_source("idle", "idle", 0.0)
     for bit in range(6):
         lines += static_source(f"w{bit}", f"w{bit}", vdd * ((weight >> bit) & 1))
         lines += static_source(f"os_e{bit}", f"os_e{bit}", 0.0)
@@ -228,15 +228,22 @@ def sent_from(bits, time, start_ns):
     return bits[int(np.ceil((time - start_ns * 1e-9) / UI)):]
 
 
+def slicer_input(table):
+    """Differential slicer input, outp - outn."""
+    return table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
+
+
+def sampled_slicer_input(table, vdd):
+    """Slicer input at the sampling instants after the settling time."""
+    instants = sampling_instants(table, vdd, SETTLE)
+    return measure.sample(table["time"], slicer_input(table), instants), instants
+
+
 def echo_residual(table, vdd):
     """Slicer-input residual at the sampling instants, and over the whole UI."""
-    time = table["time"]
-    differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
-    instants = sampling_instants(table, vdd, SETTLE)
-    values = measure.sample(time, differential, instants)
-    at_instants = measure.residual(values)
-    over_ui = measure.residual_over_ui(time, differential, UI, instants[0])
-    return at_instants, over_ui, values
+    values, instants = sampled_slicer_input(table, vdd)
+    over_ui = measure.residual_over_ui(table["time"], slicer_input(table), UI, instants[0])
+    return measure.residual(values), over_ui
 
 
 def choose_weight(low_run, high_run, vdd):
@@ -245,11 +252,7 @@ def choose_weight(low_run, high_run, vdd):
     The converter compresses a large echo, so the two codes sit close to the
     nominal 47, where the residual is small and linear in the code.
     """
-    samples = []
-    for table in (low_run, high_run):
-        instants = sampling_instants(table, vdd, SETTLE)
-        differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
-        samples.append(measure.sample(table["time"], differential, instants))
+    samples = [sampled_slicer_input(table, vdd)[0] for table in (low_run, high_run)]
     count = min(len(samples[0]), len(samples[1]))
     low, high = samples[0][:count], samples[1][:count]
     span = SEARCH_HIGH - SEARCH_LOW
@@ -305,7 +308,7 @@ def run_lane(runner, vdd):
         echo_table, _ = silent.result()
         table, bits = active.result()
 
-    at_instants, over_ui, _ = echo_residual(echo_table, vdd)
+    at_instants, over_ui = echo_residual(echo_table, vdd)
     figures["echo_residual_mv"] = at_instants * 1e3
     figures["echo_residual_ui_mv"] = over_ui * 1e3
     figures.update(lane_figures(table, bits, vdd))
@@ -336,8 +339,7 @@ def lane_figures(table, bits, vdd):
 
     # eye at the slicer input, both directions active
     time = table["time"]
-    differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
-    eye, centre = eye_at(time, differential, bits["read"], READ_LAUNCH, 12)
+    eye, centre = eye_at(time, slicer_input(table), bits["read"], READ_LAUNCH, 12)
     figures["eye_height_mv"] = eye["height"] * 1e3
     figures["eye_width_ui"] = eye["width"]
     figures["sample_offset_ui"] = offset_ui(sampling_instants(table, vdd, SETTLE), centre)

@@ -43,7 +43,7 @@ def main():
     table = measure.read_table(Path(args.run) / "lane.txt", lane.WAVES)
     _, bits = lane.stimulus(args.vdd, lane.LANE_STOP, weight)
     time = table["time"]
-    differential = table["v(xdut.xrx.outp)"] - table["v(xdut.xrx.outn)"]
+    differential = lane.slicer_input(table)
     eye, centre = lane.eye_at(time, differential, bits["read"], lane.READ_LAUNCH, 12)
     print(f"plot_eye: height {eye['height'] * 1e3:.1f} mV, width {eye['width']:.3f} UI")
 
