@@ -37,7 +37,7 @@ MAX_LAG = 24
 READ_LAUNCH = 2.0
 CK0_RISE = 0.5
 SERIALISER_DELAY = 0.15
-CK_H_PHASE = 0.70
+CK_H_RISE = CK0_RISE + 0.5
 
 
 class LaneError(RuntimeError):
@@ -123,11 +123,15 @@ def stimulus(vdd, stop, weight, far_end=True, neighbours=True):
                 points.append((time + EDGE / 2, vdd * parallel[word]))
         lines += pwl_source(f"d{lane_bit}", f"d{lane_bit}", points)
 
-    # quarter-rate and half-rate clocks
+    # quarter-rate write clocks
     for phase, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         rise = (CK0_RISE + phase) * 1e-9
         lines += pwl_source(name, name, clock(4 * UI, rise, stop, vdd))
-    lines += pwl_source("ck_h", "ck_h", clock(2 * UI, CK_H_PHASE * 1e-9 + UI, stop, vdd))
+
+    # half-rate strobe phases, half a UI after the quarter-rate edges
+    for shift, name in enumerate(("ck_h", "ck_hb")):
+        rise = (CK_H_RISE + shift) * 1e-9
+        lines += pwl_source(name, name, clock(2 * UI, rise, stop, vdd))
 
     # static controls
     lines += static_source("idle", "idle", 0.0)
@@ -195,23 +199,33 @@ def read_bits(table, vdd):
     return bits, middles[0]
 
 
-def write_bits(table):
-    """Bits at the memory's tap, sampled on both edges of the received DQS_W.
+def dqs_w_edges(table):
+    """Both edges of the received DQS_W after the settling time: the memory's sampling instants."""
+    time = table["time"]
+    edges = measure.crossings(time, table["v(dqs_w_far)"] - table["v(vtt)"], 0.0, "both")
+    edges = edges[edges > SETTLE]
+    if len(edges) < 16:
+        raise LaneError("DQS_W has too few edges at the memory")
+    return edges
+
+
+def forward_wave(table):
+    """Wave from the slice at the memory's tap, against VTT."""
+    return table["v(fwd)"] - table["v(vtt)"]
+
+
+def write_samples(table):
+    """Forward wave at the memory's sampling instants, less its mean, and the instants.
 
     The memory compares the forward wave with its own mean over the run, as a
     trained reference (VrefDQ) would, because the line's DC level is the stage's
     trip point and not VTT.
     """
     time = table["time"]
-    vtt = table["v(vtt)"]
-    edges = measure.crossings(time, table["v(dqs_w_far)"] - vtt, 0.0, "both")
-    edges = edges[edges > SETTLE]
-    if len(edges) < 16:
-        raise LaneError("DQS_W has too few edges at the memory")
-    forward = table["v(fwd)"] - vtt
+    edges = dqs_w_edges(table)
+    forward = forward_wave(table)
     reference = mean_after(time, forward, SETTLE)
-    sampled = measure.sample(time, forward, edges)
-    return (sampled > reference).astype(int), edges[0]
+    return measure.sample(time, forward, edges) - reference, edges
 
 
 def mean_after(time, wave, start):
@@ -263,8 +277,12 @@ def choose_weight(low_run, high_run, vdd):
     return min(range(64), key=predicted)
 
 
-def eye_at(time, wave, bits, launch_ns, search_ui):
-    """Eye of a stream launched at launch_ns, seen after an unknown delay."""
+def eye_at(time, wave, bits, launch_ns, search_ui, instants):
+    """Eye of a stream launched at launch_ns, seen after an unknown delay.
+
+    Returns the eye and the mean offset (UI) of the sampling instants from the
+    middle of its open region.
+    """
     keep = time > SETTLE
     skip = int(np.ceil((SETTLE - launch_ns * 1e-9) / UI)) + 2
     count = int((time[-1] - SETTLE) / UI) - search_ui - 4
@@ -273,12 +291,8 @@ def eye_at(time, wave, bits, launch_ns, search_ui):
     first = measure.align_eye(time[keep], wave[keep], UI, window,
                               (launch, launch + search_ui * UI))
     eye = measure.eye(time[keep], wave[keep], UI, first, window)
-    return eye, first + eye["phase"] * UI
-
-
-def offset_ui(instants, centre):
-    """Mean distance of sampling instants from the eye centre, in UI."""
-    return float(np.mean(((instants - centre) / UI + 0.5) % 1.0 - 0.5))
+    offset = measure.sampling_offset(time[keep], wave[keep], UI, first, window, instants)
+    return eye, offset
 
 
 def run_lane(runner, vdd):
@@ -317,45 +331,43 @@ def run_lane(runner, vdd):
 
 def lane_figures(table, bits, vdd):
     """Bit comparison, eyes and energy of the run with both directions active."""
-    figures = {}
-
-    # bits both ways
-    received, first_read = read_bits(table, vdd)
-    sent = sent_from(bits["read"], first_read, READ_LAUNCH)
-    read_errors, read_count, read_lag = measure.compare_bits(sent, received, MAX_LAG)
-
-    written, first_write = write_bits(table)
-    write_start = CK0_RISE + SERIALISER_DELAY
-    sent = sent_from(bits["write"], first_write, write_start)
-    write_errors, write_count, write_lag = measure.compare_bits(sent, written, MAX_LAG)
-
-    figures["read_errors"] = read_errors
-    figures["write_errors"] = write_errors
-    figures["errors"] = read_errors + write_errors
-    figures["read_bits"] = read_count
-    figures["write_bits"] = write_count
-    figures["read_latency_ui"] = read_lag
-    figures["write_latency_ui"] = write_lag
-
-    # eye at the slicer input, both directions active
-    time = table["time"]
-    eye, centre = eye_at(time, slicer_input(table), bits["read"], READ_LAUNCH, 12)
-    figures["eye_height_mv"] = eye["height"] * 1e3
-    figures["eye_width_ui"] = eye["width"]
-    figures["sample_offset_ui"] = offset_ui(sampling_instants(table, vdd, SETTLE), centre)
-
-    # write eye at the memory's tap, against the received write strobe
-    forward = table["v(fwd)"] - table["v(vtt)"]
-    eye, centre = eye_at(time, forward, bits["write"], write_start, 16)
-    figures["write_eye_height_mv"] = eye["height"] * 1e3
-    figures["write_eye_width_ui"] = eye["width"]
-    strobe = measure.crossings(time, table["v(dqs_w_far)"] - table["v(vtt)"], 0.0, "both")
-    figures["write_sample_offset_ui"] = offset_ui(strobe[strobe > SETTLE], centre)
+    figures = read_figures(table, bits, vdd)
+    figures.update(write_figures(table, bits))
+    figures["errors"] = figures["read_errors"] + figures["write_errors"]
 
     # energy per bit, 2 Gb/s per pin
+    time = table["time"]
     figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(
         time, -table["i(vsupply)"], vdd, SETTLE, time[-1])
     return figures
+
+
+def read_figures(table, bits, vdd):
+    """Read bits, and the eye at the slicer input against the read strobe's sampling edges."""
+    received, first = read_bits(table, vdd)
+    sent = sent_from(bits["read"], first, READ_LAUNCH)
+    errors, count, lag = measure.compare_bits(sent, received, MAX_LAG)
+
+    instants = sampling_instants(table, vdd, SETTLE)
+    eye, offset = eye_at(table["time"], slicer_input(table), bits["read"], READ_LAUNCH, 12, instants)
+    return {"read_errors": errors, "read_bits": count, "read_latency_ui": lag,
+            "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width"],
+            "sample_offset_ui": offset}
+
+
+def write_figures(table, bits):
+    """Write bits, and the write eye at the memory's tap against the received DQS_W."""
+    values, instants = write_samples(table)
+    launch = CK0_RISE + SERIALISER_DELAY
+    sent = sent_from(bits["write"], instants[0], launch)
+    errors, count, lag = measure.compare_bits(sent, (values > 0).astype(int), MAX_LAG)
+
+    # gap at the memory's own sampling instants, and the eye over the whole UI
+    gap = measure.eye_gap(values[lag:lag + count], sent[:count])
+    eye, offset = eye_at(table["time"], forward_wave(table), bits["write"], launch, 16, instants)
+    return {"write_errors": errors, "write_bits": count, "write_latency_ui": lag,
+            "write_eye_height_mv": gap * 1e3, "write_eye_peak_mv": eye["height"] * 1e3,
+            "write_eye_width_ui": eye["width"], "write_sample_offset_ui": offset}
 
 
 def main():

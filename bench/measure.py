@@ -188,19 +188,55 @@ def eye(t, v, ui, first, bits, phases=64):
     """Eye of v against the bits, bit k lying in [first + k*ui, first + (k+1)*ui).
 
     At each of phases + 1 points across the interval, the height is the lowest
-    one minus the highest zero. Returns the best height (V), its phase (UI) and
-    the width (UI) of the open region around it, interpolated between points.
+    one minus the highest zero. Returns the best height (V), its phase (UI), and
+    the start, stop and width (UI) of the open region around it, interpolated
+    between points. A closed eye has width 0 and no start or stop (None).
     """
     bits = _eye_bits(bits, ui, phases)
     offsets = np.arange(phases + 1) / phases
     values = sample(t, v, first + (np.arange(len(bits))[:, None] + offsets[None, :]) * ui)
     heights = values[bits == 1].min(axis=0) - values[bits == 0].max(axis=0)
     best = int(np.argmax(heights))
-    result = {"height": float(heights[best]), "phase": float(offsets[best]), "width": 0.0}
+    result = {"height": float(heights[best]), "phase": float(offsets[best]), "width": 0.0,
+              "start": None, "stop": None}
     if heights[best] > 0:
         start, stop = _open_region(offsets, heights, best)
-        result["width"] = float(stop - start)
+        result.update(width=float(stop - start), start=float(start), stop=float(stop))
     return result
+
+
+def sampling_offset(t, v, ui, first, bits, instants, phases=64):
+    """Mean distance (UI) of the sampling instants from the middle of the eye's open region.
+
+    The eye is eye(t, v, ui, first, bits, phases). Late is positive, and each
+    instant is first wrapped to within half a UI of the middle. The peak height
+    is not used, because on a flat-topped eye it can sit anywhere across the
+    opening. A closed eye, or one still open at an end of its interval, has no
+    middle to measure from and raises.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasureError("sampling instants must be a non-empty 1-D array of finite times")
+    result = eye(t, v, ui, first, bits, phases)
+    if result["width"] <= 0:
+        raise MeasureError(f"eye is closed ({result['height'] * 1e3:.3g} mV): no middle to measure from")
+    if result["start"] <= 0 or result["stop"] >= 1:
+        raise MeasureError("eye is open at an end of its interval: centre it first (align_eye)")
+    middle = first + (result["start"] + result["stop"]) / 2 * ui
+    return float(np.mean(((instants - middle) / ui + 0.5) % 1.0 - 0.5))
+
+
+def eye_gap(values, bits):
+    """Lowest value of a one minus highest value of a zero, each value taken at its own instant."""
+    values = np.asarray(values, dtype=float)
+    bits = _bits(bits, "bits")
+    if values.ndim != 1 or values.shape != bits.shape:
+        raise MeasureError(f"values and bits differ in shape: {values.shape} and {bits.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a sampled value is not finite")
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasureError("eye gap needs both ones and zeros")
+    return float(values[bits == 1].min() - values[bits == 0].max())
 
 
 def align_eye(t, v, ui, bits, search, phases=64):

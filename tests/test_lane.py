@@ -71,8 +71,8 @@ def test_read_bits_fail_without_clock():
         lane.read_bits(table, VDD)
 
 
-def test_write_bits_sample_on_both_strobe_edges():
-    print("write bits sampled on both edges of DQS_W against the wave's own mean")
+def test_write_samples_on_both_strobe_edges():
+    print("write samples taken on both edges of DQS_W against the wave's own mean")
     time = np.arange(0, 60e-9, 5e-12)
     vtt = np.full_like(time, VDD / 2)
     bits = np.array([1, 0, 0, 1, 1, 1, 0, 1] * 8)
@@ -80,18 +80,55 @@ def test_write_bits_sample_on_both_strobe_edges():
     forward = VDD / 2 - 0.06 + 0.05 * (2 * bits[index] - 1)
     strobe = VDD / 2 + 0.1 * np.sign(np.sin(np.pi * (time - 0.5e-9) / UI))
     table = {"time": time, "v(vtt)": vtt, "v(fwd)": forward, "v(dqs_w_far)": strobe}
-    sampled, first = lane.write_bits(table)
-    start = int(round((first - 0.5e-9) / UI))
-    assert np.array_equal(sampled, bits[start:start + len(sampled)])
+    values, instants = lane.write_samples(table)
+    assert np.diff(instants) == pytest.approx(np.full(len(instants) - 1, UI), abs=0.01 * UI)
+    start = int(round((instants[0] - 0.5e-9) / UI))
+    sent = bits[start:start + len(values)]
+    assert np.array_equal((values > 0).astype(int), sent)
+    assert values[sent == 1] - values[sent == 0].mean() == pytest.approx(np.full(np.count_nonzero(sent), 0.1))
 
 
-def test_offset_ui_sign_and_wrap():
-    print("sampling offset: late is positive, wraps into half a UI")
-    centre = 10.5e-9
-    late = centre + np.arange(5) * UI + 0.2 * UI
-    early = centre + np.arange(5) * UI - 0.3 * UI + 3 * UI
-    assert lane.offset_ui(late, centre) == pytest.approx(0.2)
-    assert lane.offset_ui(early, centre) == pytest.approx(-0.3)
+def write_table(delay_ns, late_ui):
+    """Memory tap of a 100 mV write stream and DQS_W late_ui after each bit middle.
+
+    Edges take 0.1 UI and start 0.05 UI early and late on alternate bits, so the
+    eye is open from 0.05 to 0.95 UI of each bit and its height falls by 2 mV
+    for every 0.001 UI beyond.
+    """
+    time = np.arange(0, 140e-9, 5e-12)
+    bits = lane.stimulus(VDD, 140e-9, 47)[1]["write"]
+    start = (lane.CK0_RISE + lane.SERIALISER_DELAY + delay_ns) * 1e-9
+    points = [(0.0, 0.1 * bits[0])]
+    for index in np.flatnonzero(np.diff(bits)) + 1:
+        edge = start + (index + (0.05 if index % 2 else -0.05)) * UI
+        points += [(edge - 0.05 * UI, 0.1 * bits[index - 1]), (edge + 0.05 * UI, 0.1 * bits[index])]
+    forward = VDD / 2 - 0.05 + np.interp(time, *zip(*points))
+    phase = time - start - (0.5 + late_ui) * UI
+    strobe = VDD / 2 + 0.1 * np.sin(np.pi * phase / UI)
+    table = {"time": time, "v(vtt)": np.full_like(time, VDD / 2), "v(fwd)": forward,
+             "v(dqs_w_far)": strobe}
+    return table, {"write": bits}
+
+
+@pytest.mark.parametrize("late_ui", [0.0, 0.2, -0.35])
+def test_write_figures_against_the_eye_middle(late_ui):
+    print(f"write eye: 100 mV stream, 0.9 UI open, DQS_W {late_ui:+} UI from the bit middle")
+    table, bits = write_table(6.4, late_ui)
+    figures = lane.write_figures(table, bits)
+    print("  " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+    assert figures["write_errors"] == 0
+    assert figures["write_bits"] >= 64
+    assert figures["write_sample_offset_ui"] == pytest.approx(late_ui, abs=0.002)
+    assert figures["write_eye_width_ui"] == pytest.approx(0.9, abs=0.002)
+    assert figures["write_eye_height_mv"] == pytest.approx(100, abs=1)
+
+
+def test_write_figures_gap_in_the_edge():
+    print("write eye: DQS_W 0.425 UI late samples where the early edges are a quarter done")
+    table, bits = write_table(6.4, 0.425)
+    figures = lane.write_figures(table, bits)
+    assert figures["write_errors"] == 0
+    assert figures["write_eye_height_mv"] == pytest.approx(50, abs=2)
 
 
 def test_sent_from_starts_at_the_first_bit_launched_after():

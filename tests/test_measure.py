@@ -218,6 +218,8 @@ def test_eye_known(peak):
     assert result["height"] == pytest.approx(height, abs=1e-3)
     assert result["phase"] == pytest.approx(peak, abs=1 / 64)
     assert result["width"] == pytest.approx(width, abs=0.005)
+    assert result["start"] == pytest.approx(peak / 3, abs=0.005)
+    assert result["stop"] == pytest.approx((2 + peak) / 3, abs=0.005)
 
 
 def test_eye_closed():
@@ -228,6 +230,7 @@ def test_eye_closed():
     result = measure.eye(t, v, UI, 2e-9, 1 - bits)
     assert result["height"] == pytest.approx(-0.1, abs=1e-3)
     assert result["width"] == 0.0
+    assert result["start"] is None and result["stop"] is None
 
 
 @pytest.mark.parametrize("peak", [0.85, 0.15])
@@ -262,6 +265,75 @@ def test_eye_rejects():
         measure.align_eye(t, v, UI, bits, (2e-9, 1e-9))
     with pytest.raises(MeasureError, match="widen"):
         measure.align_eye(t, v, UI, bits, (1.9e-9, 2.1e-9))
+
+
+# sampling_offset and eye_gap
+
+@pytest.mark.parametrize("peak, shift", [(0.8, 0.0), (0.8, 0.2), (0.8, -0.15), (0.2, 0.1), (0.2, -0.2),
+                                         (0.8, 0.45), (0.2, -0.45)])
+def test_sampling_offset_from_middle(peak, shift):
+    print(f"sampling_offset: eye peaking at {peak} UI, strobe {shift:+} UI from the middle")
+    bits = measure.prbs7(127)
+    shape, _, _, centre = eye_shape(peak)
+    assert centre == pytest.approx((1 + peak) / 3)
+    t, v = bit_wave(bits, 2e-9, shape)
+    instants = 2e-9 + (np.arange(3, 120, 7) + centre + shift) * UI
+    offset = measure.sampling_offset(t, v, UI, 2e-9, bits, instants)
+    print(f"  offset {offset:+.4f} UI, peak {peak - centre:+.4f} UI from the middle")
+    assert offset == pytest.approx(shift, abs=0.005)
+
+
+def test_sampling_offset_ignores_the_peak():
+    print("sampling_offset: a strobe on the peak of a lopsided eye is 0.2 UI late, not centred")
+    bits = measure.prbs7(127)
+    shape, _, _, _ = eye_shape(0.8)
+    t, v = bit_wave(bits, 2e-9, shape)
+    on_peak = 2e-9 + (np.arange(10, 100) + 0.8) * UI
+    assert measure.sampling_offset(t, v, UI, 2e-9, bits, on_peak) == pytest.approx(0.2, abs=0.005)
+    assert measure.sampling_offset(t, v, UI, 2e-9, bits, on_peak - 0.4 * UI) == pytest.approx(-0.2, abs=0.005)
+
+
+def test_sampling_offset_rejects():
+    print("sampling_offset: rejects a closed eye, an eye cut by its interval and garbled input")
+    bits = measure.prbs7(127)
+    shape, _, _, _ = eye_shape(0.5)
+    t, v = bit_wave(bits, 2e-9, shape)
+    instants = 2e-9 + (np.arange(10, 20) + 0.5) * UI
+    with pytest.raises(MeasureError, match="closed"):
+        measure.sampling_offset(t, v, UI, 2e-9, 1 - bits, instants)
+    with pytest.raises(MeasureError, match="end of its interval"):
+        measure.sampling_offset(t, v, UI, 2.5e-9, bits, instants)
+    for bad in ([], [np.nan, 12e-9], [[12e-9]]):
+        with pytest.raises(MeasureError):
+            measure.sampling_offset(t, v, UI, 2e-9, bits, bad)
+    with pytest.raises(MeasureError):
+        measure.sampling_offset(t, np.where(t > 50e-9, np.nan, v), UI, 2e-9, bits, instants)
+    with pytest.raises(MeasureError):
+        measure.sampling_offset(t, v, UI, 2e-9, np.where(bits == 1, 2, 0), instants)
+
+
+@pytest.mark.parametrize("values, bits, gap", [
+    ([0.05, 0.03, -0.04, -0.01], [1, 1, 0, 0], 0.04),
+    ([-0.01, -0.04, 0.03, 0.05], [0, 0, 1, 1], 0.04),
+    ([0.05, -0.02, 0.01, -0.06], [1, 0, 1, 0], 0.03),
+    ([0.05, 0.02, -0.06, 0.04], [1, 0, 0, 1], 0.02),
+    ([0.05, 0.02, -0.06, -0.01], [0, 1, 0, 1], -0.06),
+])
+def test_eye_gap(values, bits, gap):
+    print(f"eye_gap: lowest one less highest zero of {values} is {gap * 1e3:.0f} mV")
+    assert measure.eye_gap(values, bits) == pytest.approx(gap)
+
+
+def test_eye_gap_rejects():
+    print("eye_gap: rejects one-sided bits, unequal lengths and garbled input")
+    with pytest.raises(MeasureError):
+        measure.eye_gap([0.1, 0.2], [1, 1])
+    with pytest.raises(MeasureError):
+        measure.eye_gap([0.1, -0.2, 0.3], [1, 0])
+    with pytest.raises(MeasureError):
+        measure.eye_gap([0.1, np.nan], [1, 0])
+    with pytest.raises(MeasureError):
+        measure.eye_gap([0.1, -0.2], [2, 0])
 
 
 # residual and residual_over_ui
