@@ -57,3 +57,37 @@ clean:
 eye: venv
 	$(PYTHON) bench/plot_eye.py build/signoff/halsum/spec/lane/ss/both --vdd 1.71 \
 	  --title "slicer input at ss, both directions, schematic lane" doc/plots/eye_ss.png
+
+# slice logic
+RTL_PKG := rtl/halsum_pkg.sv
+RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
+UNIT_BENCHES := $(basename $(notdir $(sort $(wildcard tb/unit/*_tb.sv))))
+
+.PHONY: rtl reset-test logic-unit
+
+# lint and synthesis check of the logic
+rtl:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module halsum_logic $(RTL)
+	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); hierarchy -top halsum_logic; synth -top halsum_logic; check -assert; tee -o build/rtl/stat.txt stat'
+	@grep -E '^ +[0-9]+ +cells' build/rtl/stat.txt
+
+# reset test in Icarus, which keeps X and Z
+reset-test:
+	@mkdir -p build/reset
+	iverilog -g2012 -o build/reset/reset_tb.vvp -s reset_tb $(RTL) tb/reset_tb.sv
+	vvp -n build/reset/reset_tb.vvp
+
+# unit benches of the logic in Verilator
+logic-unit:
+	@mkdir -p build/unit
+	@status=0; \
+	for bench in $(UNIT_BENCHES); do \
+	  echo "logic-unit: building $$bench"; \
+	  if ! verilator --binary --timing --no-sched-zero-delay -j 2 --timescale 1ps/1ps --top-module $$bench -Mdir build/unit/$$bench \
+	      -o $$bench $(RTL) tb/unit/$$bench.sv >build/unit/$$bench.log 2>&1; then \
+	    cat build/unit/$$bench.log; echo "logic-unit: $$bench did not build"; status=1; continue; \
+	  fi; \
+	  build/unit/$$bench/$$bench +verilator+quiet || { echo "logic-unit: $$bench failed"; status=1; }; \
+	done; \
+	exit $$status

@@ -1,0 +1,161 @@
+// Echo weight search, sign-sign LMS
+
+module halsum_echo_lms
+  import halsum_pkg::*;
+(
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        start_i,
+  input  logic [15:0] rx_word_i,
+  input  logic [17:0] sent_i,
+  output logic        done_o,
+  output logic        range_o,
+  output logic [5:0]  weight_o
+);
+
+  typedef enum logic [1:0] {
+    LmsIdle,
+    LmsRun,
+    LmsDone
+  } lms_state_e;
+
+  lms_state_e   state_q;
+  logic [2:0]   phase_q;
+  logic [5:0]   updates_q;
+  logic [5:0]   weight_q;
+  logic [5:0]   agree_q;
+  logic [5:0]   disagree_q;
+  logic [41:0]  recent_q;
+  logic [2:0]   rail_q;
+  logic         range_q;
+
+  logic [15:0]  steady;
+  logic [15:0]  match;
+  logic [5:0]   agree_next;
+  logic [5:0]   disagree_next;
+  logic         counting;
+  logic         last_word;
+  logic [5:0]   step;
+  logic [6:0]   raised;
+  logic [5:0]   weight_next;
+  logic [47:0]  recent_next;
+  logic [5:0]   recent_min;
+  logic [5:0]   recent_max;
+  logic [8:0]   recent_sum;
+  logic [5:0]   frozen;
+  logic         settled;
+  logic         railed;
+
+  assign counting  = phase_q >= 3'(DecisionSkip);
+  assign last_word = phase_q == 3'(EchoUpdateWords - 1);
+
+  // Count decisions on bits equal to both sent neighbours
+  // At a transition the strobe may sample the local echo in its crossing, so those bits
+  // are left out.
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      steady[i] = sent_i[i] == sent_i[i+1] && sent_i[i+1] == sent_i[i+2];
+      match[i]  = rx_word_i[i] == sent_i[i+1];
+    end
+  end
+
+  assign agree_next    = agree_q + (counting ? 6'(popcount16(steady & match)) : 6'd0);
+  assign disagree_next = disagree_q + (counting ? 6'(popcount16(steady & ~match)) : 6'd0);
+
+  // Update by 4, then 2, then 1
+  // Decisions that mostly agree with the sent bit mean the echo is under-cancelled.
+  always_comb begin
+    if (updates_q < 6'(EchoCoarseUpdates)) begin
+      step = 6'd4;
+    end else if (updates_q < 6'(EchoCoarseUpdates + EchoMediumUpdates)) begin
+      step = 6'd2;
+    end else begin
+      step = 6'd1;
+    end
+    raised = {1'b0, weight_q} + {1'b0, step};
+    if (agree_next > disagree_next) begin
+      weight_next = raised > 7'(EchoMax) ? EchoMax : raised[5:0];
+    end else if (agree_next < disagree_next) begin
+      weight_next = weight_q > step ? weight_q - step : 6'd0;
+    end else begin
+      weight_next = weight_q;
+    end
+  end
+
+  // Last eight codes
+  assign recent_next = {weight_next, recent_q};
+
+  always_comb begin
+    recent_min = recent_next[5:0];
+    recent_max = recent_next[5:0];
+    recent_sum = '0;
+    for (int i = 0; i < 8; i++) begin
+      if (recent_next[6*i +: 6] < recent_min) begin
+        recent_min = recent_next[6*i +: 6];
+      end
+      if (recent_next[6*i +: 6] > recent_max) begin
+        recent_max = recent_next[6*i +: 6];
+      end
+      recent_sum = recent_sum + 9'(recent_next[6*i +: 6]);
+    end
+  end
+
+  assign frozen  = 6'((recent_sum + 9'd4) >> 3);
+  assign settled = updates_q >= 6'(EchoCoarseUpdates + EchoMediumUpdates + EchoFineUpdates - 1) &&
+                   (recent_max - recent_min) <= 6'(EchoSettledSpan);
+  assign railed  = (weight_q == 6'd0 || weight_q == EchoMax) && weight_next == weight_q;
+
+  // One update per eight word clocks
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q    <= LmsIdle;
+      phase_q    <= '0;
+      updates_q  <= '0;
+      weight_q   <= EchoNominal;
+      agree_q    <= '0;
+      disagree_q <= '0;
+      recent_q   <= '0;
+      rail_q     <= '0;
+      range_q    <= 1'b0;
+    end else if (start_i) begin
+      state_q    <= LmsRun;
+      phase_q    <= '0;
+      updates_q  <= '0;
+      weight_q   <= EchoNominal;
+      agree_q    <= '0;
+      disagree_q <= '0;
+      recent_q   <= '0;
+      rail_q     <= '0;
+      range_q    <= 1'b0;
+    end else if (state_q == LmsRun) begin
+      phase_q <= phase_q + 3'd1;
+      if (!last_word) begin
+        agree_q    <= agree_next;
+        disagree_q <= disagree_next;
+      end else begin
+        agree_q    <= '0;
+        disagree_q <= '0;
+        recent_q   <= recent_next[47:6];
+        if (updates_q != 6'd63) begin
+          updates_q <= updates_q + 6'd1;
+        end
+        rail_q <= railed ? rail_q + 3'd1 : 3'd0;
+        if (railed && rail_q == 3'(EchoRailUpdates - 1)) begin
+          state_q  <= LmsDone;
+          range_q  <= 1'b1;
+          weight_q <= weight_next;
+        end else if (settled) begin
+          state_q  <= LmsDone;
+          weight_q <= frozen;
+        end else begin
+          weight_q <= weight_next;
+        end
+      end
+    end
+  end
+
+  assign done_o   = state_q == LmsDone;
+  assign range_o  = range_q;
+  assign weight_o = weight_q;
+
+endmodule

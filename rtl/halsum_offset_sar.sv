@@ -1,0 +1,149 @@
+// Slicer offset search
+
+module halsum_offset_sar
+  import halsum_pkg::*;
+(
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        start_i,
+  input  logic [15:0] rx_word_i,
+  input  logic [15:0] sent_i,
+  output logic        done_o,
+  output logic        range_o,
+  output logic [5:0]  code_even_o,
+  output logic [5:0]  code_odd_o
+);
+
+  typedef enum logic [1:0] {
+    SarIdle,
+    SarOnes,
+    SarZeros,
+    SarDone
+  } sar_state_e;
+
+  // Codes are kept in offset binary here (0 is -32, 32 is 0, 63 is +31)
+  sar_state_e       state_q;
+  logic [2:0]       bit_q;
+  logic [3:0]       phase_q;
+  logic [1:0][5:0]  level_q;
+  logic [1:0][5:0]  ones_level_q;
+  logic [1:0][5:0]  final_q;
+  logic [1:0][4:0]  count_q;
+  logic [1:0][4:0]  ones_q;
+  logic             range_q;
+
+  logic             polarity;
+  logic             counting;
+  logic             last_word;
+  logic [1:0][5:0]  trial;
+  logic [1:0][4:0]  count_next;
+  logic [1:0][4:0]  ones_next;
+  logic [1:0][5:0]  level_next;
+  logic [1:0][6:0]  mean;
+  logic             at_rail;
+
+  assign polarity  = state_q == SarOnes;
+  assign counting  = phase_q >= 4'(DecisionSkip);
+  assign last_word = phase_q == 4'(OffsetTrialWords - 1);
+
+  // Count the first 16 decisions on the sent level
+  // Even read bits are even-slicer decisions and odd bits odd-slicer decisions.
+  always_comb begin
+    for (int s = 0; s < 2; s++) begin
+      logic [4:0] need;
+      logic [3:0] seen;
+      need = 5'(OffsetDecisions) - count_q[s];
+      seen = '0;
+      count_next[s] = count_q[s];
+      ones_next[s]  = ones_q[s];
+      for (int k = 0; k < 8; k++) begin
+        if (sent_i[2*k+s] == polarity) begin
+          if (counting && {1'b0, seen} < need) begin
+            count_next[s] = count_next[s] + 5'd1;
+            ones_next[s]  = ones_next[s] + 5'(rx_word_i[2*k+s]);
+          end
+          seen = seen + 4'd1;
+        end
+      end
+    end
+  end
+
+  // Decide the trial bit
+  // Decisions mostly one mean the trial code is too high, so its bit is dropped.
+  always_comb begin
+    for (int s = 0; s < 2; s++) begin
+      trial[s]      = level_q[s] | (6'd1 << bit_q);
+      level_next[s] = ({ones_next[s], 1'b0} > {1'b0, count_next[s]}) ? level_q[s] : trial[s];
+      mean[s]       = ({1'b0, ones_level_q[s]} + {1'b0, level_next[s]} + 7'd1) >> 1;
+    end
+  end
+
+  assign at_rail = level_next[0] == 6'd0 || level_next[0] == 6'd63 ||
+                   level_next[1] == 6'd0 || level_next[1] == 6'd63;
+
+  // Step through six bits, on ones and then on zeros
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q      <= SarIdle;
+      bit_q        <= 3'd5;
+      phase_q      <= '0;
+      level_q      <= '0;
+      ones_level_q <= '0;
+      final_q      <= {6'd32, 6'd32};
+      count_q      <= '0;
+      ones_q       <= '0;
+      range_q      <= 1'b0;
+    end else if (start_i) begin
+      state_q <= SarOnes;
+      bit_q   <= 3'd5;
+      phase_q <= '0;
+      level_q <= '0;
+      count_q <= '0;
+      ones_q  <= '0;
+      range_q <= 1'b0;
+    end else if (state_q == SarOnes || state_q == SarZeros) begin
+      if (!last_word) begin
+        phase_q <= phase_q + 4'd1;
+        count_q <= count_next;
+        ones_q  <= ones_next;
+      end else begin
+        phase_q <= '0;
+        count_q <= '0;
+        ones_q  <= '0;
+        if (bit_q != 3'd0) begin
+          bit_q   <= bit_q - 3'd1;
+          level_q <= level_next;
+        end else begin
+          bit_q   <= 3'd5;
+          level_q <= '0;
+          if (at_rail) begin
+            range_q <= 1'b1;
+          end
+          if (state_q == SarOnes) begin
+            state_q      <= SarZeros;
+            ones_level_q <= level_next;
+          end else begin
+            state_q    <= SarDone;
+            final_q[0] <= mean[0][5:0];
+            final_q[1] <= mean[1][5:0];
+          end
+        end
+      end
+    end
+  end
+
+  // Trial codes while searching, the mean afterwards, in two's complement
+  always_comb begin
+    if (state_q == SarOnes || state_q == SarZeros) begin
+      code_even_o = trial[0] ^ 6'h20;
+      code_odd_o  = trial[1] ^ 6'h20;
+    end else begin
+      code_even_o = final_q[0] ^ 6'h20;
+      code_odd_o  = final_q[1] ^ 6'h20;
+    end
+  end
+
+  assign done_o  = state_q == SarDone;
+  assign range_o = range_q;
+
+endmodule

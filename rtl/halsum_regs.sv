@@ -1,0 +1,128 @@
+// Register block
+
+module halsum_regs
+  import halsum_pkg::*;
+(
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        we_i,
+  input  logic [3:0]  addr_i,
+  input  logic [15:0] wdata_i,
+  output logic [15:0] rdata_o,
+
+  // control
+  output logic        start_o,
+  output logic        clear_errors_o,
+  output logic        user_data_o,
+  output logic        force_echo_o,
+  output logic        force_even_o,
+  output logic        force_odd_o,
+  output logic        force_lag_o,
+  output logic        force_rotation_o,
+  output logic [5:0]  force_echo_value_o,
+  output logic [5:0]  force_even_value_o,
+  output logic [5:0]  force_odd_value_o,
+  output logic [6:0]  force_lag_value_o,
+  output logic [3:0]  force_rotation_value_o,
+
+  // status
+  input  logic        done_i,
+  input  logic        cal_fail_i,
+  input  logic        echo_range_i,
+  input  logic        offset_range_i,
+  input  step_e       timeout_step_i,
+  input  step_e       step_i,
+  input  logic        checking_i,
+  input  logic        reading_i,
+  input  logic [5:0]  echo_i,
+  input  logic [5:0]  even_i,
+  input  logic [5:0]  odd_i,
+  input  logic [6:0]  lag_i,
+  input  logic [3:0]  rotation_i,
+  input  logic [15:0] errors_i,
+  input  logic [15:0] checked_i,
+  input  logic [15:0] cal_words_i
+);
+
+  logic       start_q;
+  logic       clear_q;
+  logic [5:0] control_q;
+  logic [5:0] echo_q;
+  logic [5:0] even_q;
+  logic [5:0] odd_q;
+  logic [6:0] lag_q;
+  logic [3:0] rotation_q;
+  logic       write_control;
+
+  assign write_control = we_i && addr_i == RegControl;
+
+  // Writes
+  // Start and clear read back as zero and act for one word clock.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      start_q    <= 1'b0;
+      clear_q    <= 1'b0;
+      control_q  <= '0;
+      echo_q     <= '0;
+      even_q     <= '0;
+      odd_q      <= '0;
+      lag_q      <= '0;
+      rotation_q <= '0;
+    end else begin
+      start_q <= write_control && wdata_i[CtrlStart];
+      clear_q <= write_control && wdata_i[CtrlClearErrors];
+      if (write_control) begin
+        control_q <= wdata_i[CtrlForceRotation:CtrlUserData];
+      end
+      if (we_i) begin
+        unique case (addr_i)
+          RegForceEchoWeight: echo_q     <= wdata_i[5:0];
+          RegForceOffsetEven: even_q     <= wdata_i[5:0];
+          RegForceOffsetOdd:  odd_q      <= wdata_i[5:0];
+          RegForceLag:        lag_q      <= wdata_i[6:0];
+          RegForceRotation:   rotation_q <= wdata_i[3:0];
+          default: begin
+          end
+        endcase
+      end
+    end
+  end
+
+  assign start_o                = start_q;
+  assign clear_errors_o         = clear_q;
+  assign user_data_o            = control_q[CtrlUserData - 1];
+  assign force_echo_o           = control_q[CtrlForceEcho - 1];
+  assign force_even_o           = control_q[CtrlForceEven - 1];
+  assign force_odd_o            = control_q[CtrlForceOdd - 1];
+  assign force_lag_o            = control_q[CtrlForceLag - 1];
+  assign force_rotation_o       = control_q[CtrlForceRotation - 1];
+  assign force_echo_value_o     = echo_q;
+  assign force_even_value_o     = even_q;
+  assign force_odd_value_o      = odd_q;
+  assign force_lag_value_o      = lag_q;
+  assign force_rotation_value_o = rotation_q;
+
+  // Reads
+  always_comb begin
+    unique case (addr_i)
+      RegControl:         rdata_o = {9'b0, control_q, 1'b0};
+      RegStatus:          rdata_o = {3'b0, checking_i, reading_i, step_i, 1'b0, timeout_step_i,
+                                     offset_range_i, echo_range_i, cal_fail_i, done_i};
+      RegEchoWeight:      rdata_o = {10'b0, echo_i};
+      RegOffsetEven:      rdata_o = {10'b0, even_i};
+      RegOffsetOdd:       rdata_o = {10'b0, odd_i};
+      RegLag:             rdata_o = {9'b0, lag_i};
+      RegRotation:        rdata_o = {12'b0, rotation_i};
+      RegForceEchoWeight: rdata_o = {10'b0, echo_q};
+      RegForceOffsetEven: rdata_o = {10'b0, even_q};
+      RegForceOffsetOdd:  rdata_o = {10'b0, odd_q};
+      RegForceLag:        rdata_o = {9'b0, lag_q};
+      RegForceRotation:   rdata_o = {12'b0, rotation_q};
+      RegErrors:          rdata_o = errors_i;
+      RegCheckedWords:    rdata_o = checked_i;
+      RegCalWords:        rdata_o = cal_words_i;
+      default:            rdata_o = '0;
+    endcase
+  end
+
+endmodule
