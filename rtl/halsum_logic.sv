@@ -65,6 +65,7 @@ module halsum_logic
   logic        offset_range;
   step_e       timeout_step;
   logic [15:0] cal_words;
+  logic        check_enable_q;
   logic        checking;
   logic [15:0] errors;
   logic [15:0] checked;
@@ -157,10 +158,20 @@ module halsum_logic
   assign rdata_o = aligned_q;
 
   // Read PRBS check
+  // The check starts one word clock into run, because the word aligned on the edge that
+  // enters run was still rotated the old way.
+  always_ff @(posedge clk_w_i or negedge rst_w_n) begin
+    if (!rst_w_n) begin
+      check_enable_q <= 1'b0;
+    end else begin
+      check_enable_q <= step == StRun;
+    end
+  end
+
   halsum_prbs_check u_check (
     .clk_i    (clk_w_i),
     .rst_ni   (rst_w_n),
-    .enable_i (step == StRun),
+    .enable_i (check_enable_q && step == StRun),
     .clear_i  (start || clear_errors),
     .word_i   (aligned_q),
     .started_o(checking),

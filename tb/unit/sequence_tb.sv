@@ -1,0 +1,417 @@
+// Bring-up sequence bench on a bit-level stand-in of the slice
+
+`timescale 1ps / 1ps
+
+module sequence_tb;
+
+  import halsum_pkg::*;
+
+  localparam int unsigned MaxBits = 1 << 17;
+  localparam real LsbMv = 3.0;
+  localparam real FarMv = 116.0;
+  localparam real EchoMv = 218.0;
+
+  int unsigned passed = 0;
+  int unsigned failed = 0;
+
+  logic        clk_w = 1'b0;
+  logic        ck_q = 1'b0;
+  logic        ck4 = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [3:0]  q = '0;
+  logic [15:0] wdata = 16'h0;
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+
+  logic [3:0]  d;
+  logic        idle;
+  logic [5:0]  w;
+  logic [5:0]  os_e;
+  logic [5:0]  os_o;
+  logic [1:0]  far_mode;
+  logic [15:0] rdata;
+  logic [15:0] reg_rdata;
+
+  halsum_logic dut (
+    .clk_w_i    (clk_w),
+    .rst_ni     (rst_n),
+    .ck_q_i     (ck_q),
+    .d_o        (d),
+    .ck4_i      (ck4),
+    .q_i        (q),
+    .idle_o     (idle),
+    .w_o        (w),
+    .os_e_o     (os_e),
+    .os_o_o     (os_o),
+    .far_mode_o (far_mode),
+    .wdata_i    (wdata),
+    .rdata_o    (rdata),
+    .reg_we_i   (reg_we),
+    .reg_addr_i (reg_addr),
+    .reg_wdata_i(reg_wdata),
+    .reg_rdata_o(reg_rdata)
+  );
+
+  task automatic report(string name, bit ok, string detail);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+    end
+    $display("sequence_tb: %-40s %s  %s", name, ok ? "pass" : "FAIL", detail);
+  endtask
+
+  // Stand-in conditions
+  real         best_weight;
+  real         offset_even_mv;
+  real         offset_odd_mv;
+  real         run_offset_mv;
+  real         noise_mv;
+  int          sample_ps;
+  int          echo_delay_ps;
+  int          demux_ps;
+  int unsigned first_even;
+  int unsigned word_offset;
+  int          stuck_even;
+  bit          memory_deaf;
+
+  // ck_q and clk_w from one source, rising together at multiples of 16 ns
+  initial begin
+    forever begin
+      for (int phase = 0; phase < 4; phase++) begin
+        ck_q = 1'b1;
+        if (phase == 0) begin
+          clk_w = 1'b1;
+        end else if (phase == 2) begin
+          clk_w = 1'b0;
+        end
+        #2000 ck_q = 1'b0;
+        #2000;
+      end
+    end
+  end
+
+  // Sent bits
+  // The group launched on the ck_q edge at 4000n ps leaves bit k on the pad from
+  // 4000n + 3000 + 1000k ps, so sent bit b spans 1000b + 3000 to 1000b + 4000 ps.
+  bit          sent_bits [MaxBits];
+  bit          sent_active [MaxBits];
+  bit          decisions [MaxBits];
+
+  always @(posedge ck_q) begin
+    int unsigned group;
+    #1;
+    group = int'(($time - 1) / 4000);
+    for (int k = 0; k < 4; k++) begin
+      sent_bits[(4 * group + k) % MaxBits] = d[k];
+      sent_active[(4 * group + k) % MaxBits] = !idle;
+    end
+  end
+
+  function automatic real noise(int unsigned seed);
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < 4; k++) begin
+      sum += real'($urandom(seed * 4 + k) % 10000) / 10000.0 - 0.5;
+    end
+    return sum * 1.732;
+  endfunction
+
+  // Memory: its own word framing, known word on mode 1, PRBS7 from the seed on mode 2
+  logic [1:0]  memory_mode;
+  logic [6:0]  memory_state;
+
+  function automatic real far_level(int unsigned j);
+    int unsigned position;
+    bit          far_bit;
+    position = (j + 16 - word_offset) % 16;
+    if (position == 0) begin
+      if (far_mode == FarPrbs && memory_mode != FarPrbs) begin
+        memory_state = PrbsSeed;
+      end
+      memory_mode = memory_deaf ? FarIdle : far_mode;
+    end
+    unique case (memory_mode)
+      FarKnown: far_bit = KnownWord[position];
+      FarPrbs: begin
+        far_bit = memory_state[0] ^ memory_state[1];
+        memory_state = {far_bit, memory_state[6:1]};
+      end
+      default: return 0.0;
+    endcase
+    return far_bit ? FarMv : -FarMv;
+  endfunction
+
+  // Slicer decisions, one a UI
+  // Decision j is taken at 1000j + sample_ps. The local echo is the sent bit seen through
+  // echo_delay_ps, ramping over 100 ps at each of its transitions.
+  initial begin
+    int unsigned j;
+    longint      when;
+    real         level;
+    real         echo;
+    real         position;
+    int unsigned bit_index;
+    real         fraction;
+    real         now_bit;
+    real         last_bit;
+    real         far;
+
+    j = 0;
+    forever begin
+      when = 1000 * longint'(j) + longint'(sample_ps);
+      if (when > $time) begin
+        #(when - $time);
+      end
+      far = far_level(j);
+      echo = 0.0;
+      position = real'(when - longint'(echo_delay_ps) - 3000) / 1000.0;
+      if (position >= 1.0) begin
+        bit_index = int'($floor(position));
+        fraction = position - $floor(position);
+        now_bit = sent_active[bit_index % MaxBits] ? (sent_bits[bit_index % MaxBits] ? 1.0 : -1.0)
+                                                   : 0.0;
+        last_bit = sent_active[(bit_index - 1) % MaxBits] ?
+                   (sent_bits[(bit_index - 1) % MaxBits] ? 1.0 : -1.0) : 0.0;
+        echo = fraction < 0.1 ? last_bit + (now_bit - last_bit) * fraction / 0.1 : now_bit;
+        echo = echo * EchoMv * (1.0 - real'(w) / best_weight) +
+               (sent_active[bit_index % MaxBits] ? run_offset_mv : 0.0);
+      end
+      level = far + echo + noise_mv * noise(j);
+      if (j % 2 == 0) begin
+        level += offset_even_mv + real'($signed(os_e)) * LsbMv;
+      end else begin
+        level += offset_odd_mv + real'($signed(os_o)) * LsbMv;
+      end
+      decisions[j % MaxBits] = level > 0.0;
+      if (j % 2 == 0 && stuck_even >= 0) begin
+        decisions[j % MaxBits] = 1'(stuck_even);
+      end
+      j++;
+    end
+  end
+
+  // Demux: ck4 rises demux_ps after the last decision of each group, q follows 200 ps later
+  initial begin
+    int unsigned group;
+    int unsigned last;
+    longint      when;
+    group = 0;
+    forever begin
+      last = first_even + 4 * group + 3;
+      when = 1000 * longint'(last) + longint'(sample_ps) + longint'(demux_ps);
+      if (when > $time) begin
+        #(when - $time);
+      end
+      ck4 = 1'b1;
+      #200;
+      for (int k = 0; k < 4; k++) begin
+        q[k] = decisions[(first_even + 4 * group + k) % MaxBits];
+      end
+      #1800 ck4 = 1'b0;
+      group++;
+    end
+  end
+
+  // Print each step as training enters it
+  step_e       step_last = StFail;
+  int unsigned step_words = 0;
+
+  always @(posedge clk_w) begin
+    #1;
+    step_words++;
+    if (!rst_n) begin
+      step_last = StFail;
+      step_words = 0;
+    end else if (dut.step != step_last) begin
+      if (step_last != StFail) begin
+        $display("sequence_tb:   %-13s %0d word clocks, then w %0d, os_e %0d, os_o %0d",
+                 step_last.name(), step_words, w, $signed(os_e), $signed(os_o));
+      end
+      step_last = dut.step;
+      step_words = 0;
+    end
+  end
+
+  // Register access on clk_w
+  task automatic write_register(reg_addr_e address, logic [15:0] value);
+    @(negedge clk_w);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = value;
+    @(negedge clk_w);
+    reg_we = 1'b0;
+  endtask
+
+  // Snapshot of every register
+  logic [15:0] registers [16];
+
+  task automatic read_registers();
+    for (int a = 0; a < 16; a++) begin
+      reg_addr = 4'(a);
+      #1;
+      registers[a] = reg_rdata;
+    end
+  endtask
+
+  // Train from reset and check codes, status and the run
+  task automatic sequence_case(string name, bit expect_fail, int unsigned run_words);
+    int unsigned words;
+    logic [15:0] status;
+    int          want_even;
+    int          want_odd;
+    int          got_even;
+    int          got_odd;
+    int          weight;
+    int          target;
+    bit          ok;
+    logic [15:0] errors;
+    logic [15:0] checked;
+
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk_w);
+    #3000 rst_n = 1'b1;
+
+    words = 0;
+    do begin
+      @(posedge clk_w);
+      words++;
+      #1000;
+      read_registers();
+    end while (!registers[RegStatus][0] && words < 1400);
+    repeat (run_words) @(posedge clk_w);
+    #1000;
+
+    read_registers();
+    status = registers[RegStatus];
+    errors = registers[RegErrors];
+    checked = registers[RegCheckedWords];
+    weight = int'(registers[RegEchoWeight]);
+    got_even = int'($signed(registers[RegOffsetEven][5:0]));
+    got_odd = int'($signed(registers[RegOffsetOdd][5:0]));
+    want_even = $rtoi(-(offset_even_mv + run_offset_mv) / LsbMv +
+                      ((offset_even_mv + run_offset_mv) > 0.0 ? -0.5 : 0.5));
+    want_odd = $rtoi(-(offset_odd_mv + run_offset_mv) / LsbMv +
+                     ((offset_odd_mv + run_offset_mv) > 0.0 ? -0.5 : 0.5));
+    target = $rtoi(best_weight + 0.5);
+
+    $display("sequence_tb: %s", name);
+    $display("sequence_tb:   done %0b, cal_fail %0b, echo_range %0b, offset_range %0b, timeout_step %0d, %0d word clocks",
+             status[0], status[1], status[2], status[3], status[6:4],
+             registers[RegCalWords]);
+    $display("sequence_tb:   w %0d for %.1f, os_e %0d for %0d, os_o %0d for %0d, lag %0d, rotation %0d",
+             weight, best_weight, got_even, want_even, got_odd, want_odd,
+             registers[RegLag], registers[RegRotation]);
+    $display("sequence_tb:   %0d errors in %0d words checked", errors, checked);
+
+    if (expect_fail) begin
+      ok = status[0] && status[1];
+    end else begin
+      ok = status[0] && !status[1] && weight >= target - 1 && weight <= target + 1 &&
+           got_even >= want_even - 1 && got_even <= want_even + 1 &&
+           got_odd >= want_odd - 1 && got_odd <= want_odd + 1 &&
+           errors == 0 && int'(checked) >= int'(run_words) - 40 &&
+           int'(registers[RegCalWords]) <= 1152;
+    end
+    report(name, ok, "");
+  endtask
+
+  task automatic set_nominal();
+    best_weight = 47.6;
+    offset_even_mv = 12.0;
+    offset_odd_mv = -20.0;
+    run_offset_mv = 0.0;
+    noise_mv = 3.0;
+    sample_ps = 500;
+    echo_delay_ps = 300;
+    demux_ps = 1500;
+    first_even = 0;
+    word_offset = 5;
+    stuck_even = -1;
+    memory_deaf = 1'b0;
+  endtask
+
+  initial begin
+    logic [15:0] errors;
+
+    set_nominal();
+    $display("sequence_tb: stand-in with %.0f mV far end, %.0f mV echo at w = 0", FarMv, EchoMv);
+
+    sequence_case("nominal", 1'b0, 2000);
+
+    // Local echo edges at the sampling instant, then the same with forced w = 0 in run
+    set_nominal();
+    sample_ps = 300;
+    word_offset = 11;
+    first_even = 2;
+    sequence_case("echo crossing at the sampling instant", 1'b0, 2000);
+
+    set_nominal();
+    best_weight = 40.3;
+    offset_even_mv = -30.0;
+    offset_odd_mv = 8.0;
+    run_offset_mv = 25.0;
+    demux_ps = 3900;
+    word_offset = 0;
+    sequence_case("run offset 25 mV, late demux", 1'b0, 2000);
+
+    set_nominal();
+    best_weight = 55.0;
+    run_offset_mv = -25.0;
+    sample_ps = 850;
+    word_offset = 15;
+    first_even = 6;
+    sequence_case("run offset -25 mV, best weight 55", 1'b0, 2000);
+
+    read_registers();
+    errors = registers[RegErrors];
+    write_register(RegForceEchoWeight, 16'd0);
+    write_register(RegControl, 16'(1 << CtrlForceEcho));
+    repeat (200) @(posedge clk_w);
+    #1000;
+    read_registers();
+    report("w forced to 0 in run counts errors", registers[RegErrors] > errors + 100,
+           $sformatf("%0d errors after 200 words", registers[RegErrors] - errors));
+    write_register(RegControl, 16'(1 << CtrlStart));
+    repeat (1300) @(posedge clk_w);
+    #1000;
+    read_registers();
+    report("retrain after releasing the force",
+           registers[RegStatus][1:0] == 2'b01 && registers[RegErrors] == 0 &&
+           int'(registers[RegEchoWeight]) >= 54 && int'(registers[RegEchoWeight]) <= 56,
+           $sformatf("status 16'h%h, w %0d, %0d errors", registers[RegStatus],
+                     registers[RegEchoWeight], registers[RegErrors]));
+
+    set_nominal();
+    best_weight = 66.0;
+    sequence_case("echo beyond the replica (best 66)", 1'b1, 10);
+    report("  echo_range set", registers[RegStatus][2] == 1'b1, "");
+
+    // At w = 47 the residual echo of one sent level then exceeds the trim range
+    set_nominal();
+    best_weight = 80.0;
+    sequence_case("echo far beyond the replica (best 80)", 1'b1, 10);
+    report("  offset_range set in the first offset step",
+           registers[RegStatus][3:2] == 2'b10 && registers[RegCalWords] < 16'd400,
+           $sformatf("ended after %0d word clocks", registers[RegCalWords]));
+
+    set_nominal();
+    memory_deaf = 1'b1;
+    sequence_case("memory never sends the known word", 1'b1, 10);
+    report("  alignment times out", registers[RegStatus][6:4] == 3'(StAlign),
+           $sformatf("timeout_step %0d", registers[RegStatus][6:4]));
+
+    set_nominal();
+    stuck_even = 1;
+    sequence_case("even slicer stuck at one", 1'b1, 10);
+    report("  offset_range set", registers[RegStatus][3] == 1'b1, "");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) begin
+      $fatal(1, "sequence_tb: failed");
+    end
+    $finish;
+  end
+
+endmodule
