@@ -82,7 +82,7 @@ module halsum_echo_lms
     end
   end
 
-  // Last eight codes
+  // Track the last eight codes
   assign recent_next = {weight_next, recent_q};
 
   always_comb begin
@@ -105,7 +105,7 @@ module halsum_echo_lms
                    (recent_max - recent_min) <= 6'(EchoSettledSpan);
   assign railed  = (weight_q == 6'd0 || weight_q == EchoMax) && weight_next == weight_q;
 
-  // One update per eight word clocks
+  // Update once per eight word clocks
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q    <= LmsIdle;

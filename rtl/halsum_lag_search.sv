@@ -36,7 +36,7 @@ module halsum_lag_search
   logic [6:0]   best_q;
   logic [6:0]   best_lag_q;
 
-  // Agreements at the lag under test
+  // Count agreements at the lag under test
   // The sent bits span one PRBS period, so rotating them by one bit moves the lag by one bit.
   assign same = {1'b0, rx_q[126:0] ~^ shifted_q};
 

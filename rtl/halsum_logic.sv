@@ -70,7 +70,7 @@ module halsum_logic
   logic [15:0] errors;
   logic [15:0] checked;
 
-  // Reset release in each clock domain
+  // Synchronise reset release in each domain
   halsum_reset_sync u_rst_w (
     .clk_i (clk_w_i),
     .rst_ni(rst_ni),
@@ -89,7 +89,7 @@ module halsum_logic
     .rst_no(rst_ck4_n)
   );
 
-  // Transmit word
+  // Build the transmit word
   // The generator runs from reset and never restarts, so the sent stream stays periodic
   // across every training step.
   halsum_prbs_gen u_prbs (
@@ -118,7 +118,7 @@ module halsum_logic
     .d_o          (d_o)
   );
 
-  // Read word
+  // Gather the read word
   halsum_des4to16 u_des (
     .ck4_i     (ck4_i),
     .rst_ck4_ni(rst_ck4_n),
@@ -157,7 +157,7 @@ module halsum_logic
 
   assign rdata_o = aligned_q;
 
-  // Read PRBS check
+  // Check the read PRBS
   // The check starts one word clock into run, because the word aligned on the edge that
   // enters run was still rotated the old way.
   always_ff @(posedge clk_w_i or negedge rst_w_n) begin
@@ -179,7 +179,7 @@ module halsum_logic
     .checked_o(checked)
   );
 
-  // Training
+  // Train the codes
   halsum_sequencer u_sequencer (
     .clk_i            (clk_w_i),
     .rst_ni           (rst_w_n),
@@ -211,7 +211,7 @@ module halsum_logic
   assign os_e_o     = force_even ? force_even_value : even;
   assign os_o_o     = force_odd ? force_odd_value : odd;
 
-  // Registers
+  // Expose the registers
   halsum_regs u_regs (
     .clk_i                 (clk_w_i),
     .rst_ni                (rst_w_n),

@@ -132,7 +132,7 @@ module halsum_offset_sar
     end
   end
 
-  // Trial codes while searching, the mean afterwards, in two's complement
+  // Drive trial codes while searching and the mean afterwards
   always_comb begin
     if (state_q == SarOnes || state_q == SarZeros) begin
       code_even_o = trial[0] ^ 6'h20;

@@ -99,7 +99,7 @@ package halsum_pkg;
   localparam int unsigned CtrlForceRotation = 6;
   localparam int unsigned CtrlClearErrors   = 7;
 
-  // Next 16 PRBS7 bits, bit 0 first
+  // Make the next 16 PRBS7 bits, bit 0 first
   // The state holds the last seven bits, the oldest in bit 0, so bit n of the stream is
   // state bit 0 XOR state bit 1 and the state after a word is word[15:9]. Seed 7'h7F is the
   // state before the first bit, which makes the first word from the seed 16'h3040.
@@ -114,7 +114,7 @@ package halsum_pkg;
 
   localparam logic [15:0] PrbsFirstWord = prbs7_word(PrbsSeed);
 
-  // Set bits in a word, added as a tree
+  // Count set bits in a tree
   function automatic logic [4:0] popcount16(logic [15:0] word);
     logic [15:0] pairs;
     logic [11:0] quads;

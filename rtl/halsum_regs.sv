@@ -56,7 +56,7 @@ module halsum_regs
 
   assign write_control = we_i && addr_i == RegControl;
 
-  // Writes
+  // Take writes
   // Start and clear read back as zero and act for one word clock.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -102,7 +102,7 @@ module halsum_regs
   assign force_lag_value_o      = lag_q;
   assign force_rotation_value_o = rotation_q;
 
-  // Reads
+  // Read back
   always_comb begin
     unique case (addr_i)
       RegControl:         rdata_o = {9'b0, control_q, 1'b0};

@@ -22,7 +22,7 @@ module halsum_rx_fifo (
   logic        running_q;
   logic        read;
 
-  // Write side
+  // Write each gathered word
   assign wbin_next = wbin_q + 3'd1;
 
   always_ff @(posedge wclk_i or negedge wrst_ni) begin
@@ -54,7 +54,7 @@ module halsum_rx_fifo (
   assign wbin_sync = {wgray_sync[2], wgray_sync[2] ^ wgray_sync[1],
                       wgray_sync[2] ^ wgray_sync[1] ^ wgray_sync[0]};
 
-  // Read side
+  // Read a word on every clk_w edge
   // Both sides move one word per clk_w period, so once the first word is visible the read side
   // takes a word on every clk_w edge. A word is then read 32 to 48 ns after it was written, and
   // its slot is written again no sooner than 16 ns after the read. Reading only when the

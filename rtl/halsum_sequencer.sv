@@ -68,7 +68,7 @@ module halsum_sequencer
   logic        timed_out;
   logic        training;
 
-  // Sent bits behind each read word
+  // Find the sent bits behind each read word
   assign lag = force_lag_i ? force_lag_value_i : lag_q;
 
   halsum_tx_history u_history (
@@ -80,7 +80,7 @@ module halsum_sequencer
     .sent_o   (sent)
   );
 
-  // Steps
+  // Run the steps
   assign start_lag    = enter_q && state_q == StLag;
   assign start_offset = enter_q && (state_q == StOffset || state_q == StOffsetAgain);
   assign start_echo   = enter_q && state_q == StEcho;
@@ -129,7 +129,7 @@ module halsum_sequencer
     .rotation_o(align_rotation)
   );
 
-  // Codes in use
+  // Select the codes in use
   always_comb begin
     unique case (state_q)
       StBias, StLag: begin
@@ -160,7 +160,7 @@ module halsum_sequencer
     endcase
   end
 
-  // End of a step
+  // Detect the end of a step
   // A step module still shows the end of its previous run while it is being started.
   always_comb begin
     step_done = 1'b0;
@@ -197,7 +197,7 @@ module halsum_sequencer
   assign timed_out = timeout != '0 && step_words_q == timeout - 10'd1 && !step_done;
   assign training  = state_q != StRun && state_q != StFail;
 
-  // Next step
+  // Choose the next step
   // A range flag or a time-out stops training with the codes held.
   always_comb begin
     state_d = state_q;
@@ -284,7 +284,7 @@ module halsum_sequencer
     end
   end
 
-  // Far-end request
+  // Request the far-end mode
   always_comb begin
     unique case (state_q)
       StAlign: far_mode_o = FarKnown;

@@ -55,7 +55,7 @@ module reset_tb;
     .reg_rdata_o(reg_rdata)
   );
 
-  // Clocks from one source
+  // Run the clocks from one source
   // clk_w rises with every fourth ck_q rise. ck4 runs at the ck_q rate with a phase of its own.
   initial begin
     forever begin

@@ -51,8 +51,8 @@ module echo_tb;
     return sum * 1.732;
   endfunction
 
-  // Slicer input: residual echo proportional to the weight error, with the sign of the sent
-  // bit, an offset, noise, and a large disturbance of random sign on bits next to a transition.
+  // Slice the residual echo, proportional to the weight error and signed by the sent bit
+  // Offset, noise and a large disturbance of random sign on bits next to a transition are added.
   task automatic echo_case(string name, real best, real mv_per_code, real offset_mv,
                            real noise_mv, real edge_mv, int unsigned delay_bits,
                            bit expect_range, bit trace);

@@ -18,7 +18,7 @@ module fifo_tb;
   logic [15:0] word;
   logic        running;
 
-  // Source groups
+  // Record the source groups
   int unsigned group_count;
   logic [3:0]  groups [1 << 16];
   longint      group_time [1 << 16];
@@ -42,14 +42,14 @@ module fifo_tb;
     $display("fifo_tb: %-40s %s  %s", name, ok ? "pass" : "FAIL", detail);
   endtask
 
-  // Word clock, rising at multiples of 16 ns
+  // Run the word clock, rising at multiples of 16 ns
   initial begin
     forever begin
       #(WordPs / 2) clk_w = ~clk_w;
     end
   end
 
-  // Write pointer must move one Gray bit at a time
+  // Count write pointer moves of more than one Gray bit
   logic [2:0]  gray_last;
   int unsigned gray_faults;
 
@@ -61,7 +61,7 @@ module fifo_tb;
     gray_last = dut.u_fifo.wgray_q;
   end
 
-  // ck4 on a grid of its own phase with edge jitter, and q just after each rising edge
+  // Drive ck4 on a grid of its own phase with edge jitter, and q just after each rise
   task automatic drive_ck4(longint start, int jitter_ps, int unsigned edges, int unsigned seed);
     longint rise;
     int     offset;
@@ -81,7 +81,7 @@ module fifo_tb;
     end
   endtask
 
-  // One phase of ck4 against clk_w
+  // Check one phase of ck4 against clk_w
   task automatic run_case(int phase_ps, int jitter_ps, int unsigned seed);
     longint      start;
     longint      read_time;
@@ -149,7 +149,7 @@ module fifo_tb;
   initial begin
     $display("fifo_tb: %0d words through the FIFO at each ck4 phase", CheckWords);
 
-    // Word phases across one clk_w period, and close to its edge
+    // Sweep word phases across one clk_w period, and close to its edge
     for (int phase = 0; phase < 16000; phase += 500) begin
       run_case(phase, 0, 11 + phase);
     end
@@ -157,7 +157,7 @@ module fifo_tb;
     run_case(15999, 0, 5);
     run_case(-1, 0, 7);
 
-    // Edges that wander across the clk_w edge
+    // Let the edges wander across the clk_w edge
     run_case(0, 30, 13);
     run_case(4000 - 10, 30, 17);
     run_case(12000 + 10, 30, 19);

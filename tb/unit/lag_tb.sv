@@ -50,7 +50,7 @@ module lag_tb;
   bit sent [16 * StreamWords];
   bit received [16 * StreamWords];
 
-  // Sent stream: inverted PRBS7 from an arbitrary state
+  // Make the sent stream, inverted PRBS7 from an arbitrary state
   task automatic make_sent(logic [6:0] state);
     logic [6:0] history;
     bit         bit_value;
@@ -62,7 +62,7 @@ module lag_tb;
     end
   endtask
 
-  // Received stream: the sent bits delayed, with decisions spoiled at transitions
+  // Delay the sent bits into the read stream and spoil decisions at transitions
   task automatic make_received(int unsigned delay, corruption_e corruption, int unsigned seed);
     int unsigned source;
     bit          transition;
@@ -105,7 +105,7 @@ module lag_tb;
     make_received(delay, corruption, delay * 31 + corruption);
     expected = delay % PrbsPeriod;
 
-    // Start after the delayed stream has begun
+    // Start once the delayed stream has begun
     words = 0;
     for (int c = 0; c < StreamWords; c++) begin
       for (int i = 0; i < 16; i++) begin

@@ -45,7 +45,7 @@ module offset_tb;
     $display("offset_tb: %-46s %s  %s", name, ok ? "pass" : "FAIL", detail);
   endtask
 
-  // Noise of roughly unit deviation from four uniform draws
+  // Draw noise of about unit deviation from four uniform draws
   function automatic real noise(int unsigned seed);
     real sum;
     sum = 0.0;
@@ -59,7 +59,7 @@ module offset_tb;
     return int'($signed(code));
   endfunction
 
-  // Slicer: offset, residual echo with the sign of the sent bit, trim and noise
+  // Slice offset, residual echo with the sign of the sent bit, trim and noise
   // stuck is -1 for a working slicer, else the level it is stuck at.
   task automatic offset_case(string name, real offset_even_mv, real offset_odd_mv,
                              real residual_mv, real noise_mv, int unsigned delay_bits,

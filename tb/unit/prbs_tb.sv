@@ -12,7 +12,7 @@ module prbs_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
 
-  // Serial reference from the seed
+  // Keep the serial reference from the seed
   localparam int unsigned StreamBits = 16 * PrbsPeriod * 4;
   bit reference [StreamBits];
 
@@ -35,7 +35,7 @@ module prbs_tb;
 
   always #8000 clk = ~clk;
 
-  // Generator
+  // Generate words
   logic [15:0] gen_word;
 
   halsum_prbs_gen u_gen (
@@ -44,7 +44,7 @@ module prbs_tb;
     .word_o(gen_word)
   );
 
-  // Checker
+  // Check words
   logic        check_enable = 1'b0;
   logic        check_clear = 1'b0;
   logic [15:0] check_word = '0;
@@ -63,7 +63,7 @@ module prbs_tb;
     .checked_o(check_words)
   );
 
-  // Whole logic for the transmit stream
+  // Take the transmit stream from the whole logic
   logic        ck_q = 1'b0;
   logic        clk_w = 1'b0;
   logic [3:0]  d;
@@ -75,7 +75,7 @@ module prbs_tb;
   logic [15:0] rdata;
   logic [15:0] reg_rdata;
 
-  // ck_q and clk_w from one source, rising together
+  // Run ck_q and clk_w from one source, rising together
   initial begin
     forever begin
       for (int phase = 0; phase < 4; phase++) begin
@@ -141,7 +141,7 @@ module prbs_tb;
            $sformatf("16'h%h", reference_word(0)));
     report("first word differs from the known word", PrbsFirstWord != KnownWord, "");
 
-    // Generator against the recurrence
+    // Compare the generator with the recurrence
     repeat (3) @(posedge clk);
     #3000 rst_n = 1'b1;
     mismatches = 0;
@@ -161,7 +161,7 @@ module prbs_tb;
     report("generator period is 127 words", first_repeat == PrbsPeriod,
            $sformatf("first repeat after %0d words", first_repeat));
 
-    // Transmit stream on d_o, bit 0 of each group first
+    // Collect the transmit stream on d_o, bit 0 of each group first
     // Wait for the serialiser to run, then collect 512 bits on ck_q.
     repeat (8) @(posedge clk_w);
     @(posedge ck_q);
@@ -187,7 +187,7 @@ module prbs_tb;
     report("transmit bits follow the inverted recurrence", inverted_fail == 0,
            $sformatf("%0d of 505 bits break it", inverted_fail));
 
-    // Checker waits for the first word that is not the known word
+    // Wait in the checker for the first word that is not the known word
     check_enable = 1'b1;
     repeat (5) feed(KnownWord);
     report("checker idle on the known word", !check_started && check_words == 0,
@@ -198,7 +198,7 @@ module prbs_tb;
     report("clean PRBS counts no errors", check_errors == 0 && check_words == 500,
            $sformatf("%0d errors in %0d words", check_errors, check_words));
 
-    // Three single-bit errors
+    // Flip three single bits
     for (int c = 500; c < 600; c++) begin
       word = reference_word(c);
       if (c == 510 || c == 550) begin
@@ -212,7 +212,7 @@ module prbs_tb;
     report("three flipped bits count three errors", check_errors == 3,
            $sformatf("%0d errors", check_errors));
 
-    // A one-bit slip is never resynchronised
+    // Slip the stream by one bit
     errors_before = int'(check_errors);
     for (int c = 600; c < 700; c++) begin
       for (int i = 0; i < 16; i++) begin
@@ -223,7 +223,7 @@ module prbs_tb;
     report("one-bit slip keeps counting errors", int'(check_errors) - errors_before > 600,
            $sformatf("%0d errors in 100 words", int'(check_errors) - errors_before));
 
-    // Inverted PRBS, as the local echo would give
+    // Feed inverted PRBS, as the local echo would give
     check_clear = 1'b1;
     feed(16'h0);
     check_clear = 1'b0;
@@ -250,7 +250,7 @@ module prbs_tb;
            check_errors > 700 && check_errors < 900,
            $sformatf("%0d errors in %0d words", check_errors, check_words));
 
-    // Saturation
+    // Saturate the error count
     for (int c = 0; c < 4200; c++) begin
       feed(~u_check.expected);
     end

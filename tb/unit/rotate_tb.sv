@@ -47,7 +47,7 @@ module rotate_tb;
     $display("rotate_tb: %-48s %s  %s", name, ok ? "pass" : "FAIL", detail);
   endtask
 
-  // Serial stream of read bits, sent word by word
+  // Send a serial stream of read bits word by word
   bit stream [8192];
 
   task automatic send_word(int unsigned index);
@@ -93,7 +93,7 @@ module rotate_tb;
       #1000;
     end
 
-    // Aligned words from the found rotation
+    // Align words with the found rotation
     all_known = 1'b1;
     rotation = found;
     for (int k = 0; k < 8; k++) begin
@@ -119,7 +119,7 @@ module rotate_tb;
     int unsigned bad;
     int unsigned seed;
 
-    // Rotation against the bit stream
+    // Compare rotations with the bit stream
     seed = 1;
     bad = 0;
     for (int trial = 0; trial < 200; trial++) begin
@@ -139,7 +139,7 @@ module rotate_tb;
     end
     report("rotations of 200 word pairs", bad == 0, $sformatf("%0d of 3200 wrong", bad));
 
-    // Known word rotations all differ
+    // Check that known word rotations all differ
     bad = 0;
     for (int r = 1; r < 16; r++) begin
       if ($countones(KnownWord ^ ((KnownWord >> r) | (KnownWord << (16 - r)))) < 8) begin
@@ -149,7 +149,7 @@ module rotate_tb;
     report("known word rotations differ in 8 bits or more", bad == 0,
            $sformatf("%0d rotations closer", bad));
 
-    // Alignment at every offset
+    // Align at every offset
     repeat (2) @(posedge clk);
     #1000 rst_n = 1'b1;
     for (int offset = 0; offset < 16; offset++) begin

@@ -62,13 +62,14 @@ module sequence_tb;
     $display("sequence_tb: %-40s %s  %s", name, ok ? "pass" : "FAIL", detail);
   endtask
 
-  // Stand-in conditions
+  // Set the stand-in conditions
   real         best_weight;
   real         offset_even_mv;
   real         offset_odd_mv;
   real         run_offset_mv;
   real         noise_mv;
   int          sample_ps;
+  int          odd_skew_ps;
   int          echo_delay_ps;
   int          demux_ps;
   int unsigned first_even;
@@ -76,7 +77,7 @@ module sequence_tb;
   int          stuck_even;
   bit          memory_deaf;
 
-  // ck_q and clk_w from one source, rising together at multiples of 16 ns
+  // Run ck_q and clk_w from one source, rising together at multiples of 16 ns
   initial begin
     forever begin
       for (int phase = 0; phase < 4; phase++) begin
@@ -92,7 +93,7 @@ module sequence_tb;
     end
   end
 
-  // Sent bits
+  // Record the sent bits
   // The group launched on the ck_q edge at 4000n ps leaves bit k on the pad from
   // 4000n + 3000 + 1000k ps, so sent bit b spans 1000b + 3000 to 1000b + 4000 ps.
   bit          sent_bits [MaxBits];
@@ -118,7 +119,8 @@ module sequence_tb;
     return sum * 1.732;
   endfunction
 
-  // Memory: its own word framing, known word on mode 1, PRBS7 from the seed on mode 2
+  // Send from the memory in its own word framing
+  // It sends the known word on mode 1 and PRBS7 from the seed on mode 2.
   logic [1:0]  memory_mode;
   logic [6:0]  memory_state;
 
@@ -143,9 +145,9 @@ module sequence_tb;
     return far_bit ? FarMv : -FarMv;
   endfunction
 
-  // Slicer decisions, one a UI
-  // Decision j is taken at 1000j + sample_ps. The local echo is the sent bit seen through
-  // echo_delay_ps, ramping over 100 ps at each of its transitions.
+  // Take slicer decisions, one a UI
+  // Decision j is taken at 1000j + sample_ps, odd ones odd_skew_ps later. The local echo is the
+  // sent bit seen through echo_delay_ps, ramping over 100 ps at each of its transitions.
   initial begin
     int unsigned j;
     longint      when;
@@ -160,7 +162,7 @@ module sequence_tb;
 
     j = 0;
     forever begin
-      when = 1000 * longint'(j) + longint'(sample_ps);
+      when = 1000 * longint'(j) + longint'(sample_ps) + (j % 2 == 1 ? longint'(odd_skew_ps) : 0);
       if (when > $time) begin
         #(when - $time);
       end
@@ -192,7 +194,7 @@ module sequence_tb;
     end
   end
 
-  // Demux: ck4 rises demux_ps after the last decision of each group, q follows 200 ps later
+  // Demultiplex, with ck4 rising demux_ps after the last decision of each group
   initial begin
     int unsigned group;
     int unsigned last;
@@ -234,7 +236,7 @@ module sequence_tb;
     end
   end
 
-  // Register access on clk_w
+  // Write a register on clk_w
   task automatic write_register(reg_addr_e address, logic [15:0] value);
     @(negedge clk_w);
     reg_we = 1'b1;
@@ -244,7 +246,7 @@ module sequence_tb;
     reg_we = 1'b0;
   endtask
 
-  // Snapshot of every register
+  // Read every register
   logic [15:0] registers [16];
 
   task automatic read_registers();
@@ -324,6 +326,7 @@ module sequence_tb;
     run_offset_mv = 0.0;
     noise_mv = 3.0;
     sample_ps = 500;
+    odd_skew_ps = 0;
     echo_delay_ps = 300;
     demux_ps = 1500;
     first_even = 0;
@@ -340,12 +343,13 @@ module sequence_tb;
 
     sequence_case("nominal", 1'b0, 2000);
 
-    // Local echo edges at the sampling instant, then the same with forced w = 0 in run
+    // Put the local echo crossing at the sampling instant, with even/odd skew
     set_nominal();
-    sample_ps = 300;
+    sample_ps = 350;
+    odd_skew_ps = 30;
     word_offset = 11;
     first_even = 2;
-    sequence_case("echo crossing at the sampling instant", 1'b0, 2000);
+    sequence_case("echo crossing at the sampling instant, 30 ps skew", 1'b0, 2000);
 
     set_nominal();
     best_weight = 40.3;
