@@ -12,7 +12,7 @@ module halsum_des4to16 (
 
   logic [1:0]  group_q;
   logic [11:0] gather_q;
-  logic        write;
+  logic        write_q;
 
   // Gather four groups
   // The counter starts on the first ck4 edge after reset, so the word boundary is arbitrary
@@ -21,19 +21,19 @@ module halsum_des4to16 (
     if (!rst_ck4_ni) begin
       group_q  <= '0;
       gather_q <= '0;
+      write_q  <= 1'b0;
     end else begin
       group_q  <= group_q + 2'd1;
       gather_q <= {q_i, gather_q[11:4]};
+      write_q  <= group_q == 2'd2;
     end
   end
-
-  assign write = group_q == 2'd3;
 
   // Cross into clk_w
   halsum_rx_fifo u_fifo (
     .wclk_i   (ck4_i),
     .wrst_ni  (rst_ck4_ni),
-    .write_i  (write),
+    .write_i  (write_q),
     .wdata_i  ({q_i, gather_q}),
     .rclk_i   (clk_w_i),
     .rrst_ni  (rst_w_ni),

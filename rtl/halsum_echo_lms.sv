@@ -25,9 +25,10 @@ module halsum_echo_lms
   logic [5:0]   weight_q;
   logic [5:0]   agree_q;
   logic [5:0]   disagree_q;
-  logic [41:0]  recent_q;
+  logic [47:0]  recent_q;
   logic [2:0]   rail_q;
   logic         range_q;
+  logic         review_q;
 
   logic [15:0]  steady;
   logic [15:0]  match;
@@ -38,13 +39,14 @@ module halsum_echo_lms
   logic [5:0]   step;
   logic [6:0]   raised;
   logic [5:0]   weight_next;
-  logic [47:0]  recent_next;
+  logic         railed;
   logic [5:0]   recent_min;
   logic [5:0]   recent_max;
   logic [8:0]   recent_sum;
-  logic [5:0]   frozen;
+  logic [5:0]   spread_q;
+  logic [5:0]   frozen_q;
+  logic         review_late_q;
   logic         settled;
-  logic         railed;
 
   assign counting  = phase_q >= 3'(DecisionSkip);
   assign last_word = phase_q == 3'(EchoUpdateWords - 1);
@@ -82,73 +84,99 @@ module halsum_echo_lms
     end
   end
 
-  // Track the last eight codes
-  assign recent_next = {weight_next, recent_q};
+  assign railed = (weight_q == 6'd0 || weight_q == EchoMax) && weight_next == weight_q;
 
+  // Review the last eight codes
+  // The spread and the mean are taken as trees and registered in the word clock after an
+  // update, and acted on one word clock later, so that they stay out of the update path.
   always_comb begin
-    recent_min = recent_next[5:0];
-    recent_max = recent_next[5:0];
-    recent_sum = '0;
-    for (int i = 0; i < 8; i++) begin
-      if (recent_next[6*i +: 6] < recent_min) begin
-        recent_min = recent_next[6*i +: 6];
-      end
-      if (recent_next[6*i +: 6] > recent_max) begin
-        recent_max = recent_next[6*i +: 6];
-      end
-      recent_sum = recent_sum + 9'(recent_next[6*i +: 6]);
+    logic [23:0] low4;
+    logic [23:0] high4;
+    logic [27:0] sum4;
+    logic [11:0] low2;
+    logic [11:0] high2;
+    logic [15:0] sum2;
+    for (int i = 0; i < 4; i++) begin
+      logic [5:0] a;
+      logic [5:0] b;
+      a = recent_q[12*i +: 6];
+      b = recent_q[12*i+6 +: 6];
+      low4[6*i +: 6]  = a < b ? a : b;
+      high4[6*i +: 6] = a < b ? b : a;
+      sum4[7*i +: 7]  = {1'b0, a} + {1'b0, b};
+    end
+    for (int i = 0; i < 2; i++) begin
+      low2[6*i +: 6]  = low4[12*i +: 6] < low4[12*i+6 +: 6] ? low4[12*i +: 6] : low4[12*i+6 +: 6];
+      high2[6*i +: 6] = high4[12*i +: 6] > high4[12*i+6 +: 6] ? high4[12*i +: 6] :
+                                                                high4[12*i+6 +: 6];
+      sum2[8*i +: 8]  = {1'b0, sum4[14*i +: 7]} + {1'b0, sum4[14*i+7 +: 7]};
+    end
+    recent_min = low2[5:0] < low2[11:6] ? low2[5:0] : low2[11:6];
+    recent_max = high2[5:0] > high2[11:6] ? high2[5:0] : high2[11:6];
+    recent_sum = {1'b0, sum2[7:0]} + {1'b0, sum2[15:8]};
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      spread_q <= '0;
+      frozen_q <= EchoNominal;
+    end else begin
+      spread_q <= recent_max - recent_min;
+      frozen_q <= 6'((recent_sum + 9'd4) >> 3);
     end
   end
 
-  assign frozen  = 6'((recent_sum + 9'd4) >> 3);
-  assign settled = updates_q >= 6'(EchoCoarseUpdates + EchoMediumUpdates + EchoFineUpdates - 1) &&
-                   (recent_max - recent_min) <= 6'(EchoSettledSpan);
-  assign railed  = (weight_q == 6'd0 || weight_q == EchoMax) && weight_next == weight_q;
+  assign settled = updates_q >= 6'(EchoCoarseUpdates + EchoMediumUpdates + EchoFineUpdates) &&
+                   spread_q <= 6'(EchoSettledSpan);
 
   // Update once per eight word clocks
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q    <= LmsIdle;
-      phase_q    <= '0;
-      updates_q  <= '0;
-      weight_q   <= EchoNominal;
-      agree_q    <= '0;
-      disagree_q <= '0;
-      recent_q   <= '0;
-      rail_q     <= '0;
-      range_q    <= 1'b0;
+      state_q       <= LmsIdle;
+      phase_q       <= '0;
+      updates_q     <= '0;
+      weight_q      <= EchoNominal;
+      agree_q       <= '0;
+      disagree_q    <= '0;
+      recent_q      <= '0;
+      rail_q        <= '0;
+      range_q       <= 1'b0;
+      review_q      <= 1'b0;
+      review_late_q <= 1'b0;
     end else if (start_i) begin
-      state_q    <= LmsRun;
-      phase_q    <= '0;
-      updates_q  <= '0;
-      weight_q   <= EchoNominal;
-      agree_q    <= '0;
-      disagree_q <= '0;
-      recent_q   <= '0;
-      rail_q     <= '0;
-      range_q    <= 1'b0;
+      state_q       <= LmsRun;
+      phase_q       <= '0;
+      updates_q     <= '0;
+      weight_q      <= EchoNominal;
+      agree_q       <= '0;
+      disagree_q    <= '0;
+      recent_q      <= '0;
+      rail_q        <= '0;
+      range_q       <= 1'b0;
+      review_q      <= 1'b0;
+      review_late_q <= 1'b0;
     end else if (state_q == LmsRun) begin
-      phase_q <= phase_q + 3'd1;
-      if (!last_word) begin
+      phase_q       <= phase_q + 3'd1;
+      review_q      <= last_word;
+      review_late_q <= review_q;
+      if (review_late_q && settled) begin
+        state_q  <= LmsDone;
+        weight_q <= frozen_q;
+      end else if (!last_word) begin
         agree_q    <= agree_next;
         disagree_q <= disagree_next;
       end else begin
         agree_q    <= '0;
         disagree_q <= '0;
-        recent_q   <= recent_next[47:6];
+        weight_q   <= weight_next;
+        recent_q   <= {weight_next, recent_q[47:6]};
         if (updates_q != 6'd63) begin
           updates_q <= updates_q + 6'd1;
         end
         rail_q <= railed ? rail_q + 3'd1 : 3'd0;
         if (railed && rail_q == 3'(EchoRailUpdates - 1)) begin
-          state_q  <= LmsDone;
-          range_q  <= 1'b1;
-          weight_q <= weight_next;
-        end else if (settled) begin
-          state_q  <= LmsDone;
-          weight_q <= frozen;
-        end else begin
-          weight_q <= weight_next;
+          state_q <= LmsDone;
+          range_q <= 1'b1;
         end
       end
     end

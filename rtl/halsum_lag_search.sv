@@ -29,6 +29,7 @@ module halsum_lag_search
   logic [6:0]   scan_q;
   logic [127:0] same;
   logic [39:0]  part;
+  logic [23:0]  pairs;
   logic [6:0]   agree;
   logic [6:0]   agree_q;
   logic [6:0]   agree_lag_q;
@@ -44,10 +45,11 @@ module halsum_lag_search
     for (int i = 0; i < 8; i++) begin
       part[5*i +: 5] = popcount16(same[16*i +: 16]);
     end
-    agree = '0;
-    for (int i = 0; i < 8; i++) begin
-      agree = agree + 7'(part[5*i +: 5]);
+    for (int i = 0; i < 4; i++) begin
+      pairs[6*i +: 6] = {1'b0, part[10*i +: 5]} + {1'b0, part[10*i+5 +: 5]};
     end
+    agree = 7'(({1'b0, pairs[5:0]} + {1'b0, pairs[11:6]}) +
+               ({1'b0, pairs[17:12]} + {1'b0, pairs[23:18]}));
   end
 
   // Capture, then scan lags 0 to 126

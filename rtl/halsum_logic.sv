@@ -28,6 +28,7 @@ module halsum_logic
 
   logic [15:0] prbs_word;
   logic [15:0] tx_next;
+  logic [15:0] tx_after;
   logic [15:0] tx_word_q;
   logic        word_toggle_q;
 
@@ -98,7 +99,8 @@ module halsum_logic
     .word_o(prbs_word)
   );
 
-  assign tx_next = (step == StRun && user_data) ? wdata_i : ~prbs_word;
+  assign tx_next  = (step == StRun && user_data) ? wdata_i : ~prbs_word;
+  assign tx_after = ~prbs7_word(prbs_word[15:9]);
 
   always_ff @(posedge clk_w_i or negedge rst_w_n) begin
     if (!rst_w_n) begin
@@ -188,6 +190,7 @@ module halsum_logic
     .rx_prev_i        (rx_prev_q),
     .tx_word_i        (tx_word_q),
     .tx_next_i        (tx_next),
+    .tx_after_i       (tx_after),
     .force_lag_i      (force_lag),
     .force_lag_value_i(force_lag_value),
     .step_o           (step),

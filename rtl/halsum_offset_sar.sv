@@ -14,10 +14,11 @@ module halsum_offset_sar
   output logic [5:0]  code_odd_o
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     SarIdle,
     SarOnes,
     SarZeros,
+    SarMean,
     SarDone
   } sar_state_e;
 
@@ -41,6 +42,16 @@ module halsum_offset_sar
   logic [1:0][5:0]  level_next;
   logic [1:0][6:0]  mean;
   logic             at_rail;
+  logic [15:0]      decisions;
+
+  // Split the read word by slicer
+  always_comb begin
+    for (int s = 0; s < 2; s++) begin
+      for (int k = 0; k < 8; k++) begin
+        decisions[8*s+k] = rx_word_i[2*k+s];
+      end
+    end
+  end
 
   assign polarity  = state_q == SarOnes;
   assign counting  = phase_q >= 4'(DecisionSkip);
@@ -50,21 +61,25 @@ module halsum_offset_sar
   // Even read bits are even-slicer decisions and odd bits odd-slicer decisions.
   always_comb begin
     for (int s = 0; s < 2; s++) begin
+      logic [7:0] level_bits;
+      logic [7:0] taken;
       logic [4:0] need;
-      logic [3:0] seen;
+      logic [3:0] earlier;
       need = 5'(OffsetDecisions) - count_q[s];
-      seen = '0;
-      count_next[s] = count_q[s];
-      ones_next[s]  = ones_q[s];
       for (int k = 0; k < 8; k++) begin
-        if (sent_i[2*k+s] == polarity) begin
-          if (counting && {1'b0, seen} < need) begin
-            count_next[s] = count_next[s] + 5'd1;
-            ones_next[s]  = ones_next[s] + 5'(rx_word_i[2*k+s]);
-          end
-          seen = seen + 4'd1;
-        end
+        level_bits[k] = sent_i[2*k+s] == polarity;
       end
+      for (int k = 0; k < 8; k++) begin
+        earlier = '0;
+        for (int m = 0; m < 8; m++) begin
+          if (m < k) begin
+            earlier = earlier + 4'(level_bits[m]);
+          end
+        end
+        taken[k] = counting && level_bits[k] && {1'b0, earlier} < need;
+      end
+      count_next[s] = count_q[s] + popcount16({8'b0, taken});
+      ones_next[s]  = ones_q[s] + popcount16({8'b0, taken & decisions[8*s +: 8]});
     end
   end
 
@@ -74,7 +89,7 @@ module halsum_offset_sar
     for (int s = 0; s < 2; s++) begin
       trial[s]      = level_q[s] | (6'd1 << bit_q);
       level_next[s] = ({ones_next[s], 1'b0} > {1'b0, count_next[s]}) ? level_q[s] : trial[s];
-      mean[s]       = ({1'b0, ones_level_q[s]} + {1'b0, level_next[s]} + 7'd1) >> 1;
+      mean[s]       = ({1'b0, ones_level_q[s]} + {1'b0, level_q[s]} + 7'd1) >> 1;
     end
   end
 
@@ -123,12 +138,15 @@ module halsum_offset_sar
             state_q      <= SarZeros;
             ones_level_q <= level_next;
           end else begin
-            state_q    <= SarDone;
-            final_q[0] <= mean[0][5:0];
-            final_q[1] <= mean[1][5:0];
+            state_q <= SarMean;
+            level_q <= level_next;
           end
         end
       end
+    end else if (state_q == SarMean) begin
+      state_q    <= SarDone;
+      final_q[0] <= mean[0][5:0];
+      final_q[1] <= mean[1][5:0];
     end
   end
 
@@ -137,6 +155,9 @@ module halsum_offset_sar
     if (state_q == SarOnes || state_q == SarZeros) begin
       code_even_o = trial[0] ^ 6'h20;
       code_odd_o  = trial[1] ^ 6'h20;
+    end else if (state_q == SarMean) begin
+      code_even_o = mean[0][5:0] ^ 6'h20;
+      code_odd_o  = mean[1][5:0] ^ 6'h20;
     end else begin
       code_even_o = final_q[0] ^ 6'h20;
       code_odd_o  = final_q[1] ^ 6'h20;

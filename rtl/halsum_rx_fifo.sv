@@ -13,6 +13,7 @@ module halsum_rx_fifo (
 
   logic [15:0] mem_q [4];
   logic [2:0]  wbin_q;
+  logic [3:0]  wslot_q;
   logic [2:0]  wbin_next;
   logic [2:0]  wgray_q;
   logic [2:0]  wgray_sync;
@@ -29,15 +30,20 @@ module halsum_rx_fifo (
     if (!wrst_ni) begin
       wbin_q  <= '0;
       wgray_q <= '0;
+      wslot_q <= 4'b0001;
     end else if (write_i) begin
       wbin_q  <= wbin_next;
       wgray_q <= wbin_next ^ (wbin_next >> 1);
+      wslot_q <= {wslot_q[2:0], wslot_q[3]};
     end
   end
 
+  // Write through one-hot slot enables, one gate from a flop at 250 MHz
   always_ff @(posedge wclk_i) begin
-    if (write_i) begin
-      mem_q[wbin_q[1:0]] <= wdata_i;
+    for (int i = 0; i < 4; i++) begin
+      if (write_i && wslot_q[i]) begin
+        mem_q[i] <= wdata_i;
+      end
     end
   end
 

@@ -10,6 +10,7 @@ module halsum_sequencer
   input  logic [15:0] rx_prev_i,
   input  logic [15:0] tx_word_i,
   input  logic [15:0] tx_next_i,
+  input  logic [15:0] tx_after_i,
   input  logic        force_lag_i,
   input  logic [6:0]  force_lag_value_i,
   output step_e       step_o,
@@ -72,12 +73,13 @@ module halsum_sequencer
   assign lag = force_lag_i ? force_lag_value_i : lag_q;
 
   halsum_tx_history u_history (
-    .clk_i    (clk_i),
-    .rst_ni   (rst_ni),
-    .tx_word_i(tx_word_i),
-    .tx_next_i(tx_next_i),
-    .lag_i    (lag),
-    .sent_o   (sent)
+    .clk_i     (clk_i),
+    .rst_ni    (rst_ni),
+    .tx_word_i (tx_word_i),
+    .tx_next_i (tx_next_i),
+    .tx_after_i(tx_after_i),
+    .lag_i     (lag),
+    .sent_o    (sent)
   );
 
   // Run the steps

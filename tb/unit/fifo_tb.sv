@@ -13,7 +13,7 @@ module fifo_tb;
 
   logic        clk_w = 1'b0;
   logic        ck4 = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic [3:0]  q = '0;
   logic [15:0] word;
   logic        running;
@@ -93,6 +93,7 @@ module fifo_tb;
     int unsigned bad;
     logic [15:0] expected;
 
+    // Assert reset by its falling edge, because ck4 is stopped while it is held
     rst_n = 1'b0;
     ck4 = 1'b0;
     group_count = 0;
