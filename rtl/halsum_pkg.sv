@@ -15,10 +15,11 @@ package halsum_pkg;
   localparam logic [6:0] PrbsSeed = 7'h7F;
 
   // Decision pipeline
-  // Words read from the FIFO this many word clocks after a code change carry only decisions
-  // made after it. The worst case from a code edge to the FIFO output is 4.5 word clocks
-  // (demux, 4:16 gather, two synchroniser flops and the read register), and one more word
-  // clock covers the other synchroniser latency.
+  // Words read from the FIFO this many word clocks after a code register changes carry only
+  // decisions made after the change. Codes reach the pins without a further register, and a
+  // decision reaches the FIFO output at most 4.5 word clocks after it is made (demux, 4:16
+  // gather, two synchroniser flops and the read register, at the worst ck4 phase). The sixth
+  // word clock covers the other synchroniser latency and the settling of the DACs.
   localparam int unsigned DecisionSkip = 6;
 
   // Bias wait
