@@ -299,13 +299,12 @@ module sequence_tb;
     target = $rtoi(best_weight + 0.5);
 
     $display("sequence_tb: %s", name);
-    $display({"sequence_tb:   done %0b, cal_fail %0b, echo_range %0b, offset_range %0b, ",
-              "timeout_step %0d, %0d word clocks"},
-             status[0], status[1], status[2], status[3], status[6:4], registers[RegCalWords]);
-    $display({"sequence_tb:   w %0d for %.1f, os_e %0d for %0d, os_o %0d for %0d, ",
-              "lag %0d, rotation %0d"},
-             weight, best_weight, got_even, want_even, got_odd, want_odd,
-             registers[RegLag], registers[RegRotation]);
+    $display("sequence_tb:   done %0b, cal_fail %0b, echo_range %0b, offset_range %0b",
+             status[0], status[1], status[2], status[3]);
+    $display("sequence_tb:   timeout_step %0d, %0d word clocks, lag %0d, rotation %0d",
+             status[6:4], registers[RegCalWords], registers[RegLag], registers[RegRotation]);
+    $display("sequence_tb:   w %0d for %.1f, os_e %0d for %0d, os_o %0d for %0d",
+             weight, best_weight, got_even, want_even, got_odd, want_odd);
     $display("sequence_tb:   %0d errors in %0d words checked", errors, checked);
 
     if (expect_fail) begin
