@@ -93,8 +93,12 @@ module halsum_offset_sar
     end
   end
 
-  assign at_rail = level_next[0] == 6'd0 || level_next[0] == 6'd63 ||
-                   level_next[1] == 6'd0 || level_next[1] == 6'd63;
+  // Flag the range on the stored mean only
+  // A residual echo beyond the trim range drives the one and zero searches to
+  // opposite ends with a good mean, and the echo step then judges the echo. An
+  // offset beyond the range, or a stuck slicer, puts both at one end.
+  assign at_rail = mean[0][5:0] == 6'd0 || mean[0][5:0] == 6'd63 ||
+                   mean[1][5:0] == 6'd0 || mean[1][5:0] == 6'd63;
 
   // Step through six bits, on ones and then on zeros
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -131,9 +135,6 @@ module halsum_offset_sar
         end else begin
           bit_q   <= 3'd5;
           level_q <= '0;
-          if (at_rail) begin
-            range_q <= 1'b1;
-          end
           if (state_q == SarOnes) begin
             state_q      <= SarZeros;
             ones_level_q <= level_next;
@@ -145,6 +146,7 @@ module halsum_offset_sar
       end
     end else if (state_q == SarMean) begin
       state_q    <= SarDone;
+      range_q    <= at_rail;
       final_q[0] <= mean[0][5:0];
       final_q[1] <= mean[1][5:0];
     end
