@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd vbn 100u
 Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
-* clock through a driver resistance, one decision per run
+* clock through a driver resistance at the half-rate strobe frequency
 Vclk clkr 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
 Rclk clkr clk 200
 
@@ -41,19 +41,33 @@ setplot const
 let unsigned = 0
 let trial = 0
 let weight = 32
+let ones = 0
+let k = 0
 let lo = -0.04
 let hi = 0.04
 let it = 0
 
-* search code + 32 from the top bit, one decision per step at zero input
+* search code + 32 from the top bit, a majority of 16 decisions a step at zero input
+* Drop the first decision of a step. The operating point leaves the output latch metastable and the tail node high, so that decision has an offset of its own.
 while weight >= 1
   let const.trial = unsigned + weight
   let signed = trial - 32
   alterparam code = $&signed
   reset
-  tran 5p 1.5n 0 10p
-  meas tran qk find v(q) at=1.4n > /dev/null
-  if qk < v(vdd)[0]/2
+  tran 5p 33.5n 0 10p
+  let const.ones = 0
+  let const.k = 1
+  while k < 17
+    let tk = 1.4e-9 + k*2e-9
+    meas tran qk find v(q) at=$&tk > /dev/null
+    if qk > v(vdd)[0]/2
+      let const.ones = ones + 1
+    end
+    let const.k = k + 1
+  end
+
+  * a tie of 8 ones counts as zero and keeps the trial bit
+  if ones < 9
     let const.unsigned = trial
   end
   destroy all

@@ -168,12 +168,12 @@ C {devices/lab_pin.sym} 20 1590 0 1 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l106 lab=vb}
 T {vbn unit scaled to W=0.42: about 10 uA} -60 1610 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 1560 0 0 {name=M27 W=0.42 L=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1560 0 0 {name=M27 W=0.84 L=8 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1590 0 1 {name=l107 lab=vpl}
 C {devices/lab_pin.sym} 360 1530 0 1 {name=l108 lab=vdd}
 C {devices/lab_pin.sym} 360 1560 0 1 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 320 1560 0 0 {name=l110 lab=vpl}
-T {64 DAC units: 0.16 uA each} 280 1610 0 0 0.18 0.18 {}
+T {64 units of the DAC size: 0.16 uA each} 280 1610 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1560 0 0 {name=M28 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1530 0 1 {name=l111 lab=cm}
 C {devices/lab_pin.sym} 700 1590 0 1 {name=l112 lab=vss}
@@ -185,12 +185,12 @@ C {devices/lab_pin.sym} 1020 1530 0 1 {name=l115 lab=k}
 C {devices/lab_pin.sym} 1020 1590 0 1 {name=l116 lab=cm}
 C {devices/lab_pin.sym} 1000 1560 0 0 {name=l117 lab=vss}
 T {20 kohm: 0.2 V lifts tp, tn to 1.26 V} 960 1610 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1360 1560 0 0 {name=R2 W=0.35 L=3.9 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1360 1560 0 0 {name=R2 W=0.35 L=3.72 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 1530 0 1 {name=l118 lab=tp}
 C {devices/lab_pin.sym} 1360 1590 0 1 {name=l119 lab=k}
 C {devices/lab_pin.sym} 1340 1560 0 0 {name=l120 lab=vss}
-T {29 kohm: 2 units = 9 mV at tp-tn = 3 mV at the input} 1300 1610 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1700 1560 0 0 {name=R3 W=0.35 L=3.9 model=res_xhigh_po spiceprefix=X mult=1}
+T {27 kohm: 2 units = 8.8 mV at tp-tn = 3.2 mV at the input} 1300 1610 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1700 1560 0 0 {name=R3 W=0.35 L=3.72 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 1530 0 1 {name=l121 lab=tn}
 C {devices/lab_pin.sym} 1700 1590 0 1 {name=l122 lab=k}
 C {devices/lab_pin.sym} 1680 1560 0 0 {name=l123 lab=vss}
@@ -281,12 +281,12 @@ C {devices/lab_pin.sym} 1720 2340 0 1 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 1680 2340 0 0 {name=l179 lab=os0}
 T {static, minimum} 1640 2390 0 0 0.18 0.18 {}
 T {steering DAC, two units per LSB at tp-tn} -60 2510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=M43 W=0.42 L=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=M43 W=0.84 L=8 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l180 lab=dac5}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l182 lab=vdd}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l183 lab=vpl}
-T {32 units} -60 2650 0 0 0.18 0.18 {}
+T {32 units. 0.84/8: 2.3 mV of Vth mismatch, 1.6 to 2.3 % a unit, saturated at code 31 at ss} -60 2650 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 2600 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 2630 0 1 {name=l184 lab=tp}
 C {devices/lab_pin.sym} 360 2570 0 1 {name=l185 lab=dac5}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 700 2570 0 1 {name=l189 lab=dac5}
 C {devices/lab_pin.sym} 700 2600 0 1 {name=l190 lab=vdd}
 C {devices/lab_pin.sym} 660 2600 0 0 {name=l191 lab=osb5}
 T {complement switch} 620 2650 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 2600 0 0 {name=M46 W=0.42 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2600 0 0 {name=M46 W=0.84 L=8 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2630 0 1 {name=l192 lab=dac4}
 C {devices/lab_pin.sym} 1040 2570 0 1 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 1040 2600 0 1 {name=l194 lab=vdd}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 1720 2570 0 1 {name=l201 lab=dac4}
 C {devices/lab_pin.sym} 1720 2600 0 1 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 1680 2600 0 0 {name=l203 lab=os4}
 T {complement switch} 1640 2650 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=M49 W=0.42 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=M49 W=0.84 L=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2890 0 1 {name=l204 lab=dac3}
 C {devices/lab_pin.sym} 20 2830 0 1 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 20 2860 0 1 {name=l206 lab=vdd}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 700 2830 0 1 {name=l213 lab=dac3}
 C {devices/lab_pin.sym} 700 2860 0 1 {name=l214 lab=vdd}
 C {devices/lab_pin.sym} 660 2860 0 0 {name=l215 lab=os3}
 T {complement switch} 620 2910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 2860 0 0 {name=M52 W=0.42 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2860 0 0 {name=M52 W=0.84 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 2890 0 1 {name=l216 lab=dac2}
 C {devices/lab_pin.sym} 1040 2830 0 1 {name=l217 lab=vdd}
 C {devices/lab_pin.sym} 1040 2860 0 1 {name=l218 lab=vdd}
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 1720 2830 0 1 {name=l225 lab=dac2}
 C {devices/lab_pin.sym} 1720 2860 0 1 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 1680 2860 0 0 {name=l227 lab=os2}
 T {complement switch} 1640 2910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=M55 W=0.42 L=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=M55 W=0.84 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3150 0 1 {name=l228 lab=dac1}
 C {devices/lab_pin.sym} 20 3090 0 1 {name=l229 lab=vdd}
 C {devices/lab_pin.sym} 20 3120 0 1 {name=l230 lab=vdd}
@@ -371,12 +371,12 @@ C {devices/lab_pin.sym} 700 3090 0 1 {name=l237 lab=dac1}
 C {devices/lab_pin.sym} 700 3120 0 1 {name=l238 lab=vdd}
 C {devices/lab_pin.sym} 660 3120 0 0 {name=l239 lab=os1}
 T {complement switch} 620 3170 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 3120 0 0 {name=M58 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 3120 0 0 {name=M58 W=0.84 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 3150 0 1 {name=l240 lab=dac0}
 C {devices/lab_pin.sym} 1040 3090 0 1 {name=l241 lab=vdd}
 C {devices/lab_pin.sym} 1040 3120 0 1 {name=l242 lab=vdd}
 C {devices/lab_pin.sym} 1000 3120 0 0 {name=l243 lab=vpl}
-T {1 units} 960 3170 0 0 0.18 0.18 {}
+T {1 unit} 960 3170 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 3120 0 0 {name=M59 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 3150 0 1 {name=l244 lab=tp}
 C {devices/lab_pin.sym} 1380 3090 0 1 {name=l245 lab=dac0}
@@ -389,7 +389,7 @@ C {devices/lab_pin.sym} 1720 3090 0 1 {name=l249 lab=dac0}
 C {devices/lab_pin.sym} 1720 3120 0 1 {name=l250 lab=vdd}
 C {devices/lab_pin.sym} 1680 3120 0 0 {name=l251 lab=os0}
 T {complement switch} 1640 3170 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3380 0 0 {name=M61 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3380 0 0 {name=M61 W=0.84 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3410 0 1 {name=l252 lab=tn}
 C {devices/lab_pin.sym} 20 3350 0 1 {name=l253 lab=vdd}
 C {devices/lab_pin.sym} 20 3380 0 1 {name=l254 lab=vdd}

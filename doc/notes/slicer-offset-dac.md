@@ -23,3 +23,6 @@ Block bench (schematic): LSB 3.24 mV and range ±99 mV at tt, 3.12 mV and ±96 m
 ## Trim-node kickback
 
 Without capacitors on tp and tn, the offset at code 0 was -16 mV and at code -1 +14 mV, though both codes put 32 units on each side. The switch nodes of the DAC (up to 32 unit drains) hang on tp or tn depending on the code, and the trim pair's Cgd kicks each node by an amount set by its capacitance. M29 and M30, NMOS gate capacitors of 125 fF each in inversion at 1.25 V, swamp the difference. With them the final cell gives -2.7 mV, -0.4 mV and +2.7 mV at codes -1, 0 and +1 at tt.
+
+## Unit size
+The units above were 0.42/0.5 in weak inversion, which left the DAC's sign-bit step with a sigma of 1.5 LSB on mismatch. They are now 0.84/8 and R2, R3 are 27 kohm (slicer-trim-mismatch.md).
