@@ -85,8 +85,13 @@ def static_source(name, node, level):
     return [f"v{name} {node}_src 0 {level:.4f}", f"r{name} {node}_src {node} 1k"]
 
 
-def stimulus(vdd, stop, weight, far_end=True, neighbours=True):
-    """Bench sources of one lane run, and the bits that they send."""
+def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True):
+    """Bench sources of one lane run, and the bits that they send.
+
+    codes holds the echo weight w and the slicer trims os_e and os_o that the
+    logic found on the model, and write the bit stream that the logic sends,
+    repeated to fill the run.
+    """
     count = int(stop / UI) + 8
     lines = ["* bench sources written by bench/lane.py"]
 
@@ -110,7 +115,7 @@ def stimulus(vdd, stop, weight, far_end=True, neighbours=True):
             lines += [f"vneighbour{index} neighbour{index} 0 {vdd / 2:.4f}"]
 
     # write words from the serialiser, launched on ck0
-    write = measure.prbs7(count, WRITE_SEED)
+    write = np.resize(np.asarray(write, dtype=np.uint8), count)
     word_start = (CK0_RISE + SERIALISER_DELAY) * 1e-9
     for lane_bit in range(4):
         # each parallel bit holds one serial bit for a whole 4 UI word
@@ -135,10 +140,10 @@ def stimulus(vdd, stop, weight, far_end=True, neighbours=True):
 
     # static controls
     lines += static_source("idle", "idle", 0.0)
-    for bit in range(6):
-        lines += static_source(f"w{bit}", f"w{bit}", vdd * ((weight >> bit) & 1))
-        lines += static_source(f"os_e{bit}", f"os_e{bit}", 0.0)
-        lines += static_source(f"os_o{bit}", f"os_o{bit}", 0.0)
+    for name in ("w", "os_e", "os_o"):
+        code = int(codes[name]) & 0x3F
+        for bit in range(6):
+            lines += static_source(f"{name}{bit}", f"{name}{bit}", vdd * ((code >> bit) & 1))
     lines += pwl_source("rst", "rst", [(0.0, vdd), (5e-9, vdd), (5e-9 + EDGE, 0.0)])
     return "\n".join(lines) + "\n", {"read": read, "write": write}
 

@@ -144,6 +144,103 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
 
 The whole slice draws 33.3 mW at tt in the lane, 16.6 pJ per bit at 2 Gb/s per pin. The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
 
+Logic
+-----
+
+The logic is synthesisable SystemVerilog in ``rtl/``, with ``halsum_logic`` on top. It runs on the word clock clk_w, except the serialiser (ck_q) and the deserialiser with the write side of the read FIFO (ck4, divided from the read strobe). Read words cross into clk_w through a four-word FIFO with Gray pointers, because ck4 has an unknown phase to clk_w.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_w_i
+     - in
+     - word clock, 62.5 MHz
+   * - rst_ni
+     - in
+     - reset, active low, asserted asynchronously and released through a synchroniser
+   * - ck_q_i
+     - in
+     - serial clock, 250 MHz, rising edges aligned with those of clk_w
+   * - d_o[3:0]
+     - out
+     - write bits to mux4, four a ck_q period, d_o[0] sent first
+   * - ck4_i, q_i[3:0]
+     - in
+     - read word clock and read bits from the demux, q_i[0] the earliest, sampled on the rising edge of ck4
+   * - idle_o
+     - out
+     - driver idle, high during the bias wait and after a failed training
+   * - w_o[5:0]
+     - out
+     - echo weight, unsigned
+   * - os_e_o[5:0], os_o_o[5:0]
+     - out
+     - trims of the even and odd slicers, two's complement; a positive code moves the decision towards one
+   * - far_mode_o[1:0]
+     - out
+     - request to the memory: 0 idle, 1 the known word 0xE516, 2 PRBS7 from seed 0x7F
+   * - wdata_i[15:0]
+     - in
+     - write word, sent in run mode when CONTROL bit 1 is set, bit 0 first
+   * - rdata_o[15:0]
+     - out
+     - aligned read word, bit 0 the earliest
+   * - reg_we_i, reg_addr_i[3:0], reg_wdata_i[15:0]
+     - in
+     - register write, on clk_w
+   * - reg_rdata_o[15:0]
+     - out
+     - register read of reg_addr_i, combinational
+
+Every register is 16 bits wide and resets to zero, except STATUS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x0
+     - CONTROL
+     - RW
+     - [0] start training again (self-clearing), [1] send wdata_i in run mode instead of inverted PRBS7, [2] to [6] force w, os_e, os_o, lag and rotation from their FORCE registers, [7] clear the error counts (self-clearing)
+   * - 0x1
+     - STATUS
+     - RO
+     - [0] done (training ended, passed or failed), [1] cal_fail, [2] echo_range, [3] offset_range, [6:4] step that timed out (0 for none), [10:8] current step (1 to 6 training, 7 run, 0 failed), [11] read FIFO running, [12] read checker started. Resets to 0x0100.
+   * - 0x2 to 0x4
+     - W, OS_E, OS_O
+     - RO
+     - [5:0] codes in use, frozen after training
+   * - 0x5
+     - LAG
+     - RO
+     - [6:0] loopback lag in bits, modulo 127
+   * - 0x6
+     - ROTATION
+     - RO
+     - [3:0] read word rotation
+   * - 0x7 to 0xB
+     - FORCE_W, FORCE_OS_E, FORCE_OS_O, FORCE_LAG, FORCE_ROTATION
+     - RW
+     - values used while the matching CONTROL bit is set
+   * - 0xC
+     - ERRORS
+     - RO
+     - read bit errors in run mode, saturating at 0xFFFF
+   * - 0xD
+     - CHECKED
+     - RO
+     - read words checked, saturating at 0xFFFF
+   * - 0xE
+     - CAL_WORDS
+     - RO
+     - word clocks from the start of training to done
+
 Front end
 ---------
 

@@ -87,3 +87,55 @@ These cases were found by reading the plan and the specification after the first
      - serious
      - The second search is done once on decisions whose sent bit is one and once on zeros, and the mean code is stored (96 word clocks against the 128 allowed).
      - Pending ``offset_calibration`` (the logic is not written yet).
+
+Review of the first lane and of the revised calibration plan
+------------------------------------------------------------
+
+The first transistor lane (schematic, tt, ss and ff) was read as a designer reads a lane: netlists, the eye at the slicer input and the write wave at the memory, each folded on its own sampling instants. The revised plan (write strobe, calibration sequence, model) was then read against the specification by a reviewer who had no part in it. Nothing was simulated for T1 to T4 in that reading. The cases in the last column are files in ``tests/cases/logic/``, run by the logic bench (``tb/logic_bench.py``) on the real logic around the real-number model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Folding the forward wave at the memory's tap on the received DQS_W crossings put the write-data crossings 0.15, 0.27 and 0.06 UI after the strobe crossings at tt, ss and ff, where they belong 0.5 UI away. At ff the gap between the lowest one and the highest zero at the memory's sampling instants was about 3 mV. DQ passed mux4, predrv and txdrv, DQS_W only predrv and txdrv.
+     - serious
+     - DQS_W passes ``strobe_mux``, a copy of mux4's selection gates and output buffer sending 1010 from two half-rate phases, then predrv and txdrv, and its predrv carries a copy of echo_dac at code zero as load. It is launched half a UI after the data.
+     - Rows ``write_sample_offset`` (within 0.15 UI) and ``write_eye_height`` at tt, ss and ff, from ``lane.write_sample_offset_ui`` and ``lane.write_eye_height_mv``.
+   * - L2
+     - The read and write sampling offsets were taken against the phase of greatest eye height, which on a flat-topped eye can sit anywhere across the opening: 0.03 UI for the write strobe at tt where the crossings gave 0.35, and -0.31 UI for the read strobe at ff where they gave -0.13.
+     - serious
+     - Every sampling offset is measured from the middle of the eye's open region (``measure.sampling_offset``).
+     - ``tests/test_measure.py``: a lopsided eye whose peak lies 0.2 UI from the middle, early and late strobes, a factor of 2, a closed eye and garbled input.
+   * - L3
+     - One slicer mismatch sample trimmed to 14.2 mV against 8 mV, stopping at code -1 beside the trim DAC's sign-bit step, with one decision a step.
+     - serious
+     - The offset at every code of that sample showed a sign-bit step of 15.2 mV against a mean step of 4 mV, because the trim DAC's 0.42/0.5 µm units ran in weak inversion with about 20 % current mismatch each. The units are now 0.84/8 µm in strong inversion (about 2 %), and the mismatch deck searches as the offset calibration does, with a majority of 16 clocked decisions a step (``doc/notes/slicer-trim-mismatch.md``).
+     - Row ``slicer_offset`` on 16 mismatch samples (4.5 mV or less at tt, ss and ff, schematic).
+   * - T1
+     - The only trim before the echo step was made with both drivers idle. With local PRBS7 running, the run-mode mean currents of txdrv and echo_dac shift the slicer input by about 14 mV at tt and 24 mV at ff, so every decision near the optimum weight carries the offset's sign and sign-sign LMS is blind within 4 to 7 codes of it.
+     - critical
+     - The offset step runs with local PRBS7 at w = 47 after the lag step, on ones and on zeros apart, and again after the echo step.
+     - ``run_offset_high.case`` and ``run_offset_low.case`` (±25 mV in run mode, frozen code within one of the model's best).
+   * - T2
+     - A decision reaches the logic about 5 word clocks after it is made, and the synchroniser can add one. Offset steps of 8 word clocks counted stale decisions, and a tie at the second step left the code 16 LSB off.
+     - serious
+     - A step lasts 12 word clocks and counts only words read 6 or more word clocks after the code changed (``DecisionSkip``). Each offset step has 160 word clocks.
+     - ``sync_latency.case`` (ck4 phase over a whole word clock).
+   * - T3
+     - Both directions carried PRBS7 of one polynomial, so with the canceller off each decision is the local bit, a self-synchronising checker locks on it, and a slip that loses the trained weight in run mode passes.
+     - serious
+     - The write direction sends inverted PRBS7, which fails the read checker's recurrence on every bit, and the read checker starts its reference at the phase fixed by word alignment.
+     - ``weight_zero_run.case`` (w forced to 0 in run mode must count errors).
+   * - T4
+     - S2 fails only where the slicers sample the local echo inside its crossing, a window of about 30 ps at w = 0. A strobe sweep in eighths of a UI, or a model that samples on a 1/32 UI grid, never lands there, so the exact-match lag rule passes.
+     - serious
+     - The model's slicers sample at any instant by linear interpolation between its 1/32 UI points.
+     - ``strobe_sweep.case`` (1/32 UI steps), ``echo_crossing.case``, and the planted fault ``tests/faults/lag_exact_match.patch``, which the logic bench must catch.
+
+A large residual echo in the first offset step drives the search on ones and the search on zeros to opposite ends of the trim range with a good mean, so ``offset_range`` is raised only when the stored mean code lies at -32 or +31. An offset beyond the range and a stuck slicer put both searches at one end and raise it, and an echo beyond the replica's range reaches the echo step and raises ``echo_range`` there (``offset_range.case``, ``stuck_slicer.case``, ``echo_range.case``).
