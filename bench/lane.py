@@ -3,6 +3,8 @@
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,18 +21,17 @@ EDGE = 50e-12
 SOURCE_OHM = 100
 SETTLE = 20e-9
 
-BLOCK_DECKS = ["txdrv", "frontend", "slicer", "strobe"]
+BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
+               "channel_pulse.sp"]
+MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
 
 READ_SEED = 0x7F
-WRITE_SEED = 0x35
 NEIGHBOUR_SEEDS = (0x5A, 0x13)
 
 LANE_STOP = 180e-9
 LANE_STEP = 20e-12
 ECHO_STEP = 10e-12
 ECHO_STOP = 60e-9
-SEARCH_LOW = 40
-SEARCH_HIGH = 56
 MAX_LAG = 24
 
 # bench timing, in ns from the start of the run
@@ -162,10 +163,10 @@ class Runner:
         except deck.DeckError as error:
             raise LaneError(str(error)) from error
 
-    def lane(self, name, vdd, stop, weight, step=ECHO_STEP, **conditions):
+    def lane(self, name, vdd, stop, codes, write, step=ECHO_STEP, **conditions):
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
-        text, bits = stimulus(vdd, stop, weight, **conditions)
+        text, bits = stimulus(vdd, stop, codes, write, **conditions)
         (folder / "stimulus.spice").write_text(text)
         figures = self.deck("lane.sp", name, {"tstop": f"{stop:.4e}", "tmax": f"{step:.4e}"})
         if figures.get("lane_done") != 1:
@@ -265,23 +266,6 @@ def echo_residual(table, vdd):
     return measure.residual(values), over_ui
 
 
-def choose_weight(low_run, high_run, vdd):
-    """Echo weight from the slicer input at two codes either side of nominal.
-
-    The converter compresses a large echo, so the two codes sit close to the
-    nominal 47, where the residual is small and linear in the code.
-    """
-    samples = [sampled_slicer_input(table, vdd)[0] for table in (low_run, high_run)]
-    count = min(len(samples[0]), len(samples[1]))
-    low, high = samples[0][:count], samples[1][:count]
-    span = SEARCH_HIGH - SEARCH_LOW
-
-    def predicted(code):
-        return measure.residual(low + (high - low) * (code - SEARCH_LOW) / span)
-
-    return min(range(64), key=predicted)
-
-
 def eye_at(time, wave, bits, launch_ns, search_ui, instants):
     """Eye of a stream launched at launch_ns, seen after an unknown delay.
 
@@ -300,30 +284,110 @@ def eye_at(time, wave, bits, launch_ns, search_ui, instants):
     return eye, offset
 
 
-def run_lane(runner, vdd):
+def block_figures(runner):
+    """Block decks and the channel's step, run side by side."""
     figures = {}
-
-    # block benches, and the echo at two codes for the weight
-    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS) + 2) as pool:
-        blocks = [pool.submit(runner.deck, f"blocks/{name}.sp", f"block_{name}")
-                  for name in BLOCK_DECKS]
-        echoes = [pool.submit(runner.lane, f"echo_w{code}", vdd, ECHO_STOP, code,
-                              far_end=False, neighbours=False)
-                  for code in (SEARCH_LOW, SEARCH_HIGH)]
-        for future in blocks:
+    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS)) as pool:
+        futures = [pool.submit(runner.deck, path, Path(path).stem if "/" not in path
+                               else f"block_{Path(path).stem}") for path in BLOCK_DECKS]
+        for future in futures:
             figures.update(future.result())
-        low_run, high_run = (future.result()[0] for future in echoes)
 
-    # echo weight, stand-in for the calibration logic
-    weight = choose_weight(low_run, high_run, vdd)
-    figures["echo_weight"] = weight
-    progress(f"echo weight {weight}")
+    # leave the step tables to the model's parameter file
+    return {name: value for name, value in figures.items() if not re.search(r"_\d+$", name)}
+
+
+def script(args, what):
+    """Output of one of the project's scripts or the model, which must exit 0."""
+    progress(f"running {what}")
+    result = subprocess.run([str(arg) for arg in args], cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        tail = " | ".join(text.strip().splitlines()[-3:]) or "no output"
+        raise LaneError(f"{what} exited {result.returncode}: {tail}")
+    figures, failures = deck.parse_figures(result.stdout)
+    fatal = [line for line in failures if "fatal" in line.lower() or "failed" in line.lower()]
+    if fatal:
+        raise LaneError(f"{what}: {fatal[0]}")
+    return figures
+
+
+def read_write_bits(path):
+    """Bits that the logic sent in run mode, one line of 0 and 1."""
+    path = Path(path)
+    if not path.is_file():
+        raise LaneError(f"{path}: the model wrote no write bits")
+    text = "".join(path.read_text().split())
+    if len(text) < 256 or set(text) - {"0", "1"}:
+        raise LaneError(f"{path}: {len(text)} write bits, or a character other than 0 and 1")
+    return np.array([int(bit) for bit in text], dtype=np.uint8)
+
+
+def train(workdir):
+    """Model parameters from this run's decks, then the logic on the model from reset to run.
+
+    Returns the codes that the logic found, the write bits that it sent in run
+    mode, and the model's figures. A training that ends in cal_fail is not done:
+    the bench then prints the word clocks that it waited as cal_word_clocks.
+    """
+    workdir = Path(workdir)
+    if not MODEL_BINARY.exists():
+        raise LaneError(f"{MODEL_BINARY} is missing (make model)")
+    params = workdir / "model.params"
+    figures = {f"param_{name}": value for name, value in script(
+        [sys.executable, ROOT / "model" / "params.py", workdir, "--out", params],
+        "model parameters").items()}
+    figures.update({f"budget_{name}": value for name, value in script(
+        [sys.executable, ROOT / "model" / "budget.py", workdir], "budget").items()})
+
+    eye_file = workdir / "model_eye.txt"
+    write_file = workdir / "model_write_bits.txt"
+    model = script([MODEL_BINARY, f"+params={params}", f"+eye_file={eye_file}",
+                    f"+write_file={write_file}"], "logic on the model")
+    needed = ["cal_word_clocks", "waited_word_clocks", "done", "cal_fail", "w", "os_e", "os_o",
+              "lag", "rotation", "read_errors", "read_bits_checked", "w_best", "os_e_best",
+              "os_o_best"]
+    missing = [name for name in needed if name not in model]
+    if missing:
+        raise LaneError(f"the model run printed no {', '.join(missing)}")
+    trained = model["done"] == 1 and model["cal_fail"] == 0
+    if not trained:
+        model["cal_word_clocks"] = model["waited_word_clocks"]
+        progress(f"training did not pass: cal_fail {model['cal_fail']:g}, "
+                 f"waited {model['waited_word_clocks']:g} word clocks")
+    figures.update({name if name.startswith("cal_") else f"model_{name}": value
+                    for name, value in model.items()})
+
+    eye = script([sys.executable, ROOT / "model" / "eye.py", eye_file], "model eye")
+    for name in ("eye_height_mv", "eye_width_ui", "sample_offset_ui", "timing_margin_ui",
+                 "noise_sigma_mv", "jitter_sigma_ui", "bits"):
+        if name not in eye:
+            raise LaneError(f"model/eye.py printed no {name}")
+    figures.update({f"model_{name}": value for name, value in eye.items()})
+    figures["timing_margin_ui"] = eye["timing_margin_ui"]
+
+    codes = {"w": int(model["w"]), "os_e": int(model["os_e"]), "os_o": int(model["os_o"])}
+    return codes, read_write_bits(write_file), figures
+
+
+def run_model(runner):
+    """Bench model: block decks, the model's parameters and the logic on the model."""
+    figures = block_figures(runner)
+    codes, write, trained = train(runner.workdir)
+    figures.update(trained)
+    return figures, codes, write
+
+
+def run_lane(runner, vdd):
+    figures, codes, write = run_model(runner)
+    progress(f"codes from the logic on the model: w {codes['w']}, os_e {codes['os_e']}, "
+             f"os_o {codes['os_o']}")
 
     # residual echo with far end and neighbours silent, and both directions
     with ThreadPoolExecutor(max_workers=2) as pool:
-        silent = pool.submit(runner.lane, "echo", vdd, ECHO_STOP, weight,
+        silent = pool.submit(runner.lane, "echo", vdd, ECHO_STOP, codes, write,
                              far_end=False, neighbours=False)
-        active = pool.submit(runner.lane, "both", vdd, LANE_STOP, weight, LANE_STEP)
+        active = pool.submit(runner.lane, "both", vdd, LANE_STOP, codes, write, LANE_STEP)
         echo_table, _ = silent.result()
         table, bits = active.result()
 
@@ -331,7 +395,16 @@ def run_lane(runner, vdd):
     figures["echo_residual_mv"] = at_instants * 1e3
     figures["echo_residual_ui_mv"] = over_ui * 1e3
     figures.update(lane_figures(table, bits, vdd))
+    figures["model_eye_error_pct"] = eye_error_pct(figures["model_eye_height_mv"],
+                                                   figures["eye_height_mv"])
     return figures
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    """Model eye height against the transistors', in percent of the transistors'."""
+    if not transistor_mv > 0:
+        raise LaneError(f"the transistor eye is closed ({transistor_mv:.3g} mV)")
+    return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
 def lane_figures(table, bits, vdd):
@@ -379,6 +452,8 @@ def main():
     parser = argparse.ArgumentParser(description="Halsum lane bench")
     parser.add_argument("--corner", help="corner for a run outside signoff")
     parser.add_argument("--dir", help="run folder for a run outside signoff")
+    parser.add_argument("--model", action="store_true",
+                        help="stop after the logic has trained on the model (bench model)")
     args = parser.parse_args()
 
     if args.corner:
@@ -406,7 +481,8 @@ def main():
                 return 2
 
     try:
-        figures = run_lane(Runner(workdir, header, netlist), vdd)
+        runner = Runner(workdir, header, netlist)
+        figures = run_model(runner)[0] if args.model else run_lane(runner, vdd)
     except (LaneError, deck.DeckError, ValueError) as error:
         print(f"lane: FAILED: {error}")
         return 1

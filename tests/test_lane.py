@@ -11,6 +11,8 @@ import lane  # noqa: E402
 
 VDD = 1.8
 UI = lane.UI
+CODES = {"w": 47, "os_e": -3, "os_o": 5}
+WRITE = [1, 0, 0, 1, 1, 1, 0, 1]
 
 
 def level_at(points, time):
@@ -96,7 +98,7 @@ def write_table(delay_ns, late_ui):
     for every 0.001 UI beyond.
     """
     time = np.arange(0, 140e-9, 5e-12)
-    bits = lane.stimulus(VDD, 140e-9, 47)[1]["write"]
+    bits = lane.stimulus(VDD, 140e-9, CODES, lane.measure.prbs7(127, 0x35))[1]["write"]
     start = (lane.CK0_RISE + lane.SERIALISER_DELAY + delay_ns) * 1e-9
     points = [(0.0, 0.1 * bits[0])]
     for index in np.flatnonzero(np.diff(bits)) + 1:
@@ -138,30 +140,61 @@ def test_sent_from_starts_at_the_first_bit_launched_after():
     assert lane.sent_from(bits, 12.3e-9, 2.0)[0] == 11
 
 
-def test_choose_weight_finds_the_zero_of_a_linear_echo():
-    print("weight search: echo linear in the code, zero at code 50, both orders")
-    time = np.arange(0, 60e-9, 5e-12)
-    cke = square(time, 2 * UI, 0.4e-9)
-    cko = square(time, 2 * UI, 1.4e-9)
-    pattern = np.sign(np.sin(2 * np.pi * time / 7.3e-9) + 0.1)
+def test_stimulus_sets_codes_in_twos_complement():
+    print("codes: w 47 = 101111, os_e -3 = 111101, os_o 5 = 000101, bit 0 first")
+    text, _ = lane.stimulus(VDD, 20e-9, CODES, WRITE)
+    levels = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines()
+              if line.startswith(("vw", "vos_"))}
+    assert [levels[f"vw{bit}"] for bit in range(6)] == [VDD, VDD, VDD, VDD, 0.0, VDD]
+    assert [levels[f"vos_e{bit}"] for bit in range(6)] == [VDD, 0.0, VDD, VDD, VDD, VDD]
+    assert [levels[f"vos_o{bit}"] for bit in range(6)] == [VDD, 0.0, VDD, 0.0, 0.0, 0.0]
 
-    def run(code, zero):
-        echo = 0.02 * (zero - code) * pattern
-        return {"time": time, "v(xdut.cke)": cke, "v(xdut.cko)": cko,
-                "v(xdut.xrx.outp)": 1.3 + echo / 2, "v(xdut.xrx.outn)": 1.3 - echo / 2}
 
-    low, high = lane.SEARCH_LOW, lane.SEARCH_HIGH
-    assert lane.choose_weight(run(low, 50), run(high, 50), VDD) == 50
-    assert lane.choose_weight(run(low, 43), run(high, 43), VDD) == 43
+def test_stimulus_sends_the_logic_write_bits():
+    print("write bits: the logic's stream repeats to fill the run, d0 to d3 start with bits 0 to 3")
+    text, bits = lane.stimulus(VDD, 40e-9, CODES, WRITE)
+    assert list(bits["write"][:16]) == WRITE + WRITE
+    for lane_bit in range(4):
+        line = [line for line in text.splitlines() if line.startswith(f"vd{lane_bit} ")][0]
+        first = line.split("pwl(")[1].rstrip(")").split()[1]
+        assert first == f"{VDD * WRITE[lane_bit]:.4f}"
+
+
+def test_eye_error_in_both_orders():
+    print("model eye error: |model - transistor| / transistor, in percent")
+    assert lane.eye_error_pct(180.0, 200.0) == pytest.approx(10.0)
+    assert lane.eye_error_pct(220.0, 200.0) == pytest.approx(10.0)
+    assert lane.eye_error_pct(100.0, 200.0) == pytest.approx(50.0)
+    with pytest.raises(lane.LaneError):
+        lane.eye_error_pct(100.0, 0.0)
+
+
+@pytest.mark.parametrize("text", ["", "0101" * 10, "01x1" * 100])
+def test_write_bits_garbled_or_short_fail(tmp_path, text):
+    print(f"write bits file {text[:12]!r}... fails")
+    path = tmp_path / "bits.txt"
+    path.write_text(text)
+    with pytest.raises(lane.LaneError):
+        lane.read_write_bits(path)
+    with pytest.raises(lane.LaneError):
+        lane.read_write_bits(tmp_path / "missing.txt")
+
+
+def test_write_bits_read_in_order(tmp_path):
+    print("write bits file: 300 bits in order, line breaks ignored")
+    bits = (np.arange(300) * 7 % 3 == 0).astype(int)
+    path = tmp_path / "bits.txt"
+    path.write_text("".join(map(str, bits[:100])) + "\n" + "".join(map(str, bits[100:])) + "\n")
+    assert list(lane.read_write_bits(path)) == list(bits)
 
 
 def test_stimulus_silences_the_far_end():
     print("far end silent: the read data source sits at VTT")
-    text, bits = lane.stimulus(VDD, 20e-9, 47, far_end=False, neighbours=False)
+    text, bits = lane.stimulus(VDD, 20e-9, CODES, WRITE, far_end=False, neighbours=False)
     assert f"vread_data read_data 0 {VDD / 2:.4f}" in text
     assert "vneighbour1 neighbour1 0" in text
     assert len(bits["read"]) >= 20
-    active, _ = lane.stimulus(VDD, 20e-9, 47)
+    active, _ = lane.stimulus(VDD, 20e-9, CODES, WRITE)
     assert "vread_data read_data 0 pwl(" in active
 
 
