@@ -131,6 +131,16 @@ meas tran d1 find db at=3.9n > /dev/null
 let step_echo = d1 - d0
 set echo_step = "$&step_echo"
 
+* echo step at the followers, 1/32 UI apart from 4 points before the edge midpoint
+let follower = v(outb1) - v(outb2)
+let index = 0
+while index < 96
+  let at = 1.05n + (index - 4)*31.25p
+  meas tran level find follower at=$&at > /dev/null
+  echo "fe_echo_step_$&index = $&level"
+  let index = index + 1
+end
+
 * replica step alone at the nominal weight
 alterparam echo=0
 alterparam weight=1
@@ -141,6 +151,16 @@ meas tran d0 find db at=0.95n > /dev/null
 meas tran d1 find db at=3.9n > /dev/null
 let step_replica = d1 - d0
 set replica_step = "$&step_replica"
+
+* replica step at the followers, 1/32 UI apart from 4 points before the edge midpoint
+let follower = v(outb1) - v(outb2)
+let index = 0
+while index < 96
+  let at = 1.05n + (index - 4)*31.25p
+  meas tran level find follower at=$&at > /dev/null
+  echo "fe_replica_step_$&index = $&level"
+  let index = index + 1
+end
 let w = -$echo_step/step_replica
 set weight_match = "$&w"
 
@@ -201,5 +221,17 @@ let dev = vecmax(abs(y - my - slope*(x - mx)))
 let span = vecmax(y) - vecmin(y)
 let linearity = 100*dev/span
 echo "fvf_gain_error_pct = $&linearity"
+echo "fvf_gain = $&slope"
+
+* offset and noise at the slicer input, drivers quiet
+alterparam drive=0
+reset
+op
+let offset = 1000*(v(outpm) - v(outnm))
+echo "fe_idle_offset_mv = $&offset"
+* The integrated noise is the current plot after the noise run.
+noise v(outpm,outnm) im dec 20 1meg 30g
+let noise = 1000*onoise_total
+echo "fe_noise_mv = $&noise"
 .endc
 .end

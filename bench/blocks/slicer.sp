@@ -283,5 +283,93 @@ echo "demux_ok = $demux_ok"
 echo "clkbuf_skew_ps = $skew_ps"
 echo "clkbuf_power_mw = $clkbuf_mw"
 echo "demux_power_mw = $demux_mw"
+
+* offset at code 0, midway between the trips at codes 8 and -8
+let offset_mv_v = -(trip0 + trip1)/2*1e3
+echo "slicer_offset_mv = $&offset_mv_v"
+
+* Find the aperture: the delay from the cke crossing to the instant at which the even
+* decision follows an input edge. The input rises at 5 ns, so a late clock reads a one.
+destroy all
+setplot const
+let buffer = 0
+let lo = -400e-12
+let hi = 400e-12
+let edge = 0
+let aperture = 0
+alterparam code_e = 0
+alterparam code_o = 0
+alterparam vin = 0.1
+alterparam tclk = 0.28n
+reset
+alter voffe dc = 0
+alter voffo dc = 0
+tran 5p 2.5n 0 20p
+meas tran tfirst when v(cke)=$&vh rise=1 > /dev/null
+let const.buffer = tfirst - 0.28e-9
+destroy all
+let const.it = 0
+while it < 10
+  let shift = (lo + hi)/2
+  let start = 1e-9 - buffer + shift
+  alterparam tclk = $&start
+  reset
+  alter voffe dc = 0
+  alter voffo dc = 0
+  tran 5p 6.5n 0 20p
+  meas tran tclock when v(cke)=$&vh rise=1 td=4.4n > /dev/null
+  let tread = tclock + 0.9e-9
+  meas tran level find v(de) at=$&tread > /dev/null
+  if level > vh
+    let const.hi = shift
+  else
+    let const.lo = shift
+  end
+  let const.edge = tclock
+  destroy all
+  let const.it = it + 1
+end
+let const.aperture = (5e-9 - edge)*1e12
+echo "slicer_aperture_ps = $&aperture"
+
+* time ck4 after its ck4ref edge, and each q change after ck4
+* A q wire is timed only at an edge where its mid-period value changes.
+destroy all
+setplot const
+let ck4_delay = 0
+let q_delay = 0
+let q_count = 0
+let edge_index = 2
+alterparam tclk = 0.28n
+alterparam vin = 0.02
+reset
+alter voffe dc = 0
+alter voffo dc = 0
+tran 5p 30n 0 20p
+while edge_index < 6
+  meas tran tck4 when v(ck4)=$&vh rise=$&edge_index > /dev/null
+  let from = tck4 - 1.9e-9
+  meas tran tref when v(ck4ref)=$&vh rise=1 td=$&from > /dev/null
+  let const.ck4_delay = ck4_delay + (tck4 - tref)/4
+  let before = tck4 - 2e-9
+  let after = tck4 + 2e-9
+  foreach wire q0 q1 q2 q3
+    meas tran old find v($wire) at=$&before > /dev/null
+    meas tran new find v($wire) at=$&after > /dev/null
+    if (old > vh) ne (new > vh)
+      meas tran tq when v($wire)=$&vh cross=1 td=$&tck4 > /dev/null
+      let const.q_delay = q_delay + tq - tck4
+      let const.q_count = q_count + 1
+    end
+  end
+  let const.edge_index = edge_index + 1
+end
+if q_count < 1
+  echo "demux timing failed: no q change in four ck4 periods"
+end
+let const.ck4_delay = ck4_delay*1e12
+let const.q_delay = q_delay/q_count*1e12
+echo "demux_ck4_delay_ps = $&ck4_delay"
+echo "demux_clk_q_ps = $&q_delay"
 .endc
 .end

@@ -126,6 +126,22 @@ echo "echo_dac_mean_ua = $&echo_mean"
 echo "echo_dac_w47_ua = $&echo_w47"
 echo "tx_power_mw = $&tx_power"
 echo "txdrv_one_width_ps = $&width"
+
+* delay from the ck270 rise to the pad current crossing, mean of a fall at 32 ns and a
+* rise at 44 ns, and the echo_dac crossing against it
+let vmid = vsupply/2
+let pad_mid = (pad_one + pad_zero)/2
+let rep_mid = (rep_one + rep_zero)/2
+meas tran ck_first when v(ck270)=$&vmid rise=1 td=31.5n > /dev/null
+meas tran pad_fall when i(vpad)=$&pad_mid fall=1 td=31.5n > /dev/null
+meas tran rep_rise when i(vrep)=$&rep_mid rise=1 td=31.5n > /dev/null
+meas tran ck_second when v(ck270)=$&vmid rise=1 td=43.5n > /dev/null
+meas tran pad_rise when i(vpad)=$&pad_mid rise=1 td=43.5n > /dev/null
+meas tran rep_fall when i(vrep)=$&rep_mid fall=1 td=43.5n > /dev/null
+let delay = ((pad_fall - ck_first) + (pad_rise - ck_second))/2*1e12
+let skew = ((rep_rise - pad_fall) + (rep_fall - pad_rise))/2*1e12
+echo "tx_delay_ps = $&delay"
+echo "echo_dac_skew_ps = $&skew"
 setplot ac1
 let cone = -imag(i(vcone))/(2*pi*500e6)*1e15
 let czero = -imag(i(vczero))/(2*pi*500e6)*1e15
