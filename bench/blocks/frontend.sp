@@ -13,6 +13,7 @@ Front end block bench
 .param cdrv=150f
 .param rline=50
 .csparam irx_peak={irx}
+.csparam itx_peak={itx}
 .csparam vdd_level={vdd}
 
 * supplies and bias line
@@ -206,6 +207,53 @@ meas tran snmin min v(xm.sn) from=10n to=130n > /dev/null
 meas tran iavg avg i(vdm) from=10n to=130n > /dev/null
 let power = -1000*vdd_level*iavg
 echo "frontend_power_mw = $&power"
+
+* levels at the followers by received and local bit, late in each UI, for the converter's
+* mix of echo and signal
+let diff = v(outpm) - v(outnm)
+let sum_11 = 0
+let sum_10 = 0
+let sum_01 = 0
+let sum_00 = 0
+let count_11 = 0
+let count_10 = 0
+let count_01 = 0
+let count_00 = 0
+let k = 12
+while k < 128
+  let at = k*1n + 0.9n
+  meas tran level find diff at=$&at > /dev/null
+  meas tran received find v(rxbits) at=$&at > /dev/null
+  meas tran sent find v(txbits) at=$&at > /dev/null
+  if received > 0
+    if sent > 0
+      let sum_11 = sum_11 + level
+      let count_11 = count_11 + 1
+    else
+      let sum_10 = sum_10 + level
+      let count_10 = count_10 + 1
+    end
+  else
+    if sent > 0
+      let sum_01 = sum_01 + level
+      let count_01 = count_01 + 1
+    else
+      let sum_00 = sum_00 + level
+      let count_00 = count_00 + 1
+    end
+  end
+  let k = k + 1
+end
+let mix_one = 1000*(sum_11/count_11 - sum_10/count_10)
+let mix_zero = 1000*(sum_01/count_01 - sum_00/count_00)
+let rx_swing = 500*(sum_11/count_11 + sum_10/count_10 - sum_01/count_01 - sum_00/count_00)
+let itx_ma = itx_peak*1e3
+let irx_ma = irx_peak*1e3
+echo "fe_mix_one_mv = $&mix_one"
+echo "fe_mix_zero_mv = $&mix_zero"
+echo "fe_rx_swing_mv = $&rx_swing"
+echo "fe_itx_ma = $&itx_ma"
+echo "fe_irx_ma = $&irx_ma"
 
 * follower straight-line deviation over its input swing
 let flo = min(spmin, snmin)
