@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists test lane bench signoff plots eye clean
+.PHONY: all venv netlists test lane bench signoff plots eye clean model model_eye model_params
 
 all: netlists
 
@@ -57,3 +57,30 @@ clean:
 eye: venv
 	$(PYTHON) bench/plot_eye.py build/signoff/halsum/spec/lane/ss/both --vdd 1.71 \
 	  --title "slicer input at ss, both directions, schematic lane" doc/plots/eye_ss.png
+
+# real-number model around the logic, built by Verilator from source
+MODEL_DIR := build/model
+MODEL_SOURCES := $(sort $(wildcard model/*_pkg.sv)) $(filter-out %_pkg.sv,$(sort $(wildcard model/*.sv)))
+RTL_SOURCES := $(sort $(wildcard rtl/*_pkg.sv)) $(filter-out %_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+VERILATOR_FLAGS := --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY
+
+model: $(MODEL_DIR)/halsum_tb
+
+$(MODEL_DIR)/halsum_tb: rtl/halsum_pkg.sv $(RTL_SOURCES) $(MODEL_SOURCES) tb/halsum_tb.sv
+	@mkdir -p $(MODEL_DIR)
+	verilator $(VERILATOR_FLAGS) --top-module halsum_tb -Mdir $(MODEL_DIR)/obj \
+	  -o $(abspath $(MODEL_DIR))/halsum_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
+	  $(RTL_SOURCES) $(MODEL_SOURCES) tb/halsum_tb.sv
+
+# model at the stated parameters of a corner, with its eye and timing margin
+model_eye: model venv
+	$(MODEL_DIR)/halsum_tb +params=tests/cases/model/$(CORNER).params \
+	  +eye_file=$(MODEL_DIR)/eye_$(CORNER).txt | tee $(MODEL_DIR)/run_$(CORNER).log
+	$(PYTHON) model/eye.py $(MODEL_DIR)/eye_$(CORNER).txt --plot $(MODEL_DIR)/bathtub_$(CORNER).png
+
+# stated parameters from block runs at tt, ss and ff, two ngspice runs at a time
+model_params: venv netlists
+	for corner in tt ss ff; do \
+	  $(PYTHON) model/params.py build/runs/model_$$corner --run $$corner --jobs 2 \
+	    --out tests/cases/model/$$corner.params || exit 1; \
+	done

@@ -1,0 +1,501 @@
+// Halsum DQ slice, real-number model
+module halsum_model
+  import halsum_model_pkg::*;
+(
+  input  logic        ck_q_i,
+  input  logic [3:0]  d_i,
+  input  logic        idle_i,
+  input  logic [5:0]  w_i,
+  input  logic [5:0]  os_e_i,
+  input  logic [5:0]  os_o_i,
+  input  logic [1:0]  far_mode_i,
+  output logic        ck4_o,
+  output logic [3:0]  q_o
+);
+
+  // the model's own best codes, found once the strobe has settled
+  int  w_best;
+  int  os_e_best;
+  int  os_o_best;
+  bit  best_found;
+
+  // bench conditions
+  string params_file;
+  string eye_file;
+  real   strobe_phase_ui;
+  real   eo_skew_ps;
+  real   ck4_phase_ui;
+  int    word_offset;
+  real   offset_e_mv;
+  real   offset_o_mv;
+  real   run_offset_mv;
+  real   residual_mv;
+  real   echo_scale;
+  int    stuck_e;
+  int    stuck_o;
+  int    seed;
+
+  real   launch;
+  real   i_run;
+  real   i_residual;
+  real   offset_e;
+  real   offset_o;
+  real   ck4_delay;
+  logic  tick;
+
+  initial begin
+    tick = 1'b1;
+    w_best = 0;
+    os_e_best = 0;
+    os_o_best = 0;
+    best_found = 1'b0;
+    launch = 0.0;
+    i_run = 0.0;
+    i_residual = 0.0;
+    offset_e = 0.0;
+    offset_o = 0.0;
+    ck4_delay = 0.0;
+
+    // read the bench conditions, each with a neutral default
+    if (!$value$plusargs("params=%s", params_file))
+      $fatal(1, "halsum_model: no parameter file, give +params=FILE");
+    if (!$value$plusargs("eye_file=%s", eye_file)) eye_file = "";
+    if (!$value$plusargs("strobe_phase_ui=%f", strobe_phase_ui)) strobe_phase_ui = 0.0;
+    if (!$value$plusargs("eo_skew_ps=%f", eo_skew_ps)) eo_skew_ps = 0.0;
+    if (!$value$plusargs("ck4_phase_ui=%f", ck4_phase_ui)) ck4_phase_ui = 0.0;
+    if (!$value$plusargs("word_offset=%d", word_offset)) word_offset = 0;
+    if (!$value$plusargs("offset_e_mv=%f", offset_e_mv)) offset_e_mv = 0.0;
+    if (!$value$plusargs("offset_o_mv=%f", offset_o_mv)) offset_o_mv = 0.0;
+    if (!$value$plusargs("run_offset_mv=%f", run_offset_mv)) run_offset_mv = 0.0;
+    if (!$value$plusargs("residual_mv=%f", residual_mv)) residual_mv = 0.0;
+    if (!$value$plusargs("echo_scale=%f", echo_scale)) echo_scale = 1.0;
+    if (!$value$plusargs("stuck_e=%d", stuck_e)) stuck_e = -1;
+    if (!$value$plusargs("stuck_o=%d", stuck_o)) stuck_o = -1;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (strobe_phase_ui < 0.0) $fatal(1, "halsum_model: +strobe_phase_ui must not be negative");
+    if (ck4_phase_ui < 0.0) $fatal(1, "halsum_model: +ck4_phase_ui must not be negative");
+    if (word_offset < 0 || word_offset > 15) $fatal(1, "halsum_model: +word_offset must be 0 to 15");
+    if (stuck_e < -1 || stuck_e > 1 || stuck_o < -1 || stuck_o > 1)
+      $fatal(1, "halsum_model: +stuck_e and +stuck_o take -1, 0 or 1");
+    $display("halsum_model: strobe_phase_ui %g, eo_skew_ps %g, ck4_phase_ui %g, word_offset %0d",
+             strobe_phase_ui, eo_skew_ps, ck4_phase_ui, word_offset);
+    $display("halsum_model: offset_e_mv %g, offset_o_mv %g, run_offset_mv %g, residual_mv %g",
+             offset_e_mv, offset_o_mv, run_offset_mv, residual_mv);
+    $display("halsum_model: echo_scale %g, stuck_e %0d, stuck_o %0d, seed %0d",
+             echo_scale, stuck_e, stuck_o, seed);
+
+    // parameters, then the bench conditions in the model's units
+    load(params_file);
+    launch = strobe_phase_ui * Ui;
+    i_run = run_offset_mv * 1.0e-3 / settled_echo_gain();
+    i_residual = residual_mv * 1.0e-3 / settled_echo_gain();
+    offset_e = offset_e_mv * 1.0e-3;
+    offset_o = offset_o_mv * 1.0e-3;
+    ck4_delay = ck4_phase_ui * Ui;
+    ready = 1'b1;
+
+    // grid of 1/32 UI, posedges on the grid
+    forever #(Grid / 2.0) tick = ~tick;
+  end
+
+  // slicer input per ampere of a settled pad current, the line's near-end echo included
+  function automatic real settled_echo_gain();
+    return echo_gain() * get($sformatf("near_end_step_%0d", get_count("near_end_points") - 1));
+  endfunction
+
+  // memory side
+  int         data [Ring];
+  int         strobe [Ring];
+  int         next1 [Ring];
+  int         next2 [Ring];
+  logic [1:0] mode [Ring];
+  int         symbols_ready;
+
+  halsum_memory u_memory (
+    .far_mode_i    (far_mode_i),
+    .launch_i      (launch),
+    .word_offset_i (word_offset),
+    .data_o        (data),
+    .strobe_o      (strobe),
+    .next1_o       (next1),
+    .next2_o       (next2),
+    .mode_o        (mode),
+    .count_o       (symbols_ready)
+  );
+
+  // DQ channel
+  real i_far;
+
+  halsum_channel u_channel (
+    .tick_i   (tick),
+    .launch_i (launch),
+    .data_i   (data),
+    .next1_i  (next1),
+    .next2_i  (next2),
+    .count_i  (symbols_ready),
+    .i_far_o  (i_far)
+  );
+
+  // local driver and replica
+  real i_pad;
+  real i_rep;
+  int  sent [Ring];
+
+  halsum_driver u_driver (
+    .tick_i       (tick),
+    .ck_q_i       (ck_q_i),
+    .d_i          (d_i),
+    .idle_i       (idle_i),
+    .w_i          (w_i),
+    .echo_scale_i (echo_scale),
+    .i_residual_i (i_residual),
+    .i_run_i      (i_run),
+    .i_pad_o      (i_pad),
+    .i_rep_o      (i_rep),
+    .sent_o       (sent)
+  );
+
+  // data front end
+  real v_slicer;
+  real v_time;
+
+  halsum_frontend u_frontend (
+    .tick_i   (tick),
+    .i_far_i  (i_far),
+    .i_pad_i  (i_pad),
+    .i_rep_i  (i_rep),
+    .v_o      (v_slicer),
+    .v_time_o (v_time)
+  );
+
+  // strobe path, through the same channel and a copy of the front end
+  real cke_time;
+  real cko_time;
+  int  cke_count;
+  int  cko_count;
+  real strobe_delay;
+
+  halsum_strobe u_strobe (
+    .tick_i      (tick),
+    .launch_i    (launch),
+    .eo_skew_i   (eo_skew_ps),
+    .cke_time_o  (cke_time),
+    .cke_count_o (cke_count),
+    .cko_time_o  (cko_time),
+    .cko_count_o (cko_count),
+    .delay_o     (strobe_delay)
+  );
+
+  // slicers
+  logic even_decision;
+  logic odd_decision;
+  int   even_count;
+  int   odd_count;
+  real  even_instant;
+  real  odd_instant;
+  real  even_ready;
+  real  odd_ready;
+  real  even_v;
+  real  odd_v;
+
+  halsum_slicer u_slicer_e (
+    .tick_i        (tick),
+    .v_i           (v_slicer),
+    .v_time_i      (v_time),
+    .clock_time_i  (cke_time),
+    .clock_count_i (cke_count),
+    .os_i          (os_e_i),
+    .offset_i      (offset_e),
+    .stuck_i       (stuck_e),
+    .seed_i        (2 * seed),
+    .decision_o    (even_decision),
+    .count_o       (even_count),
+    .sample_time_o (even_instant),
+    .ready_time_o  (even_ready),
+    .sample_v_o    (even_v)
+  );
+
+  halsum_slicer u_slicer_o (
+    .tick_i        (tick),
+    .v_i           (v_slicer),
+    .v_time_i      (v_time),
+    .clock_time_i  (cko_time),
+    .clock_count_i (cko_count),
+    .os_i          (os_o_i),
+    .offset_i      (offset_o),
+    .stuck_i       (stuck_o),
+    .seed_i        (2 * seed + 1),
+    .decision_o    (odd_decision),
+    .count_o       (odd_count),
+    .sample_time_o (odd_instant),
+    .ready_time_o  (odd_ready),
+    .sample_v_o    (odd_v)
+  );
+
+  // demux
+  halsum_demux u_demux (
+    .tick_i        (tick),
+    .clock_time_i  (cke_time),
+    .clock_count_i (cke_count),
+    .even_i        (even_decision),
+    .even_count_i  (even_count),
+    .odd_i         (odd_decision),
+    .odd_count_i   (odd_count),
+    .delay_i       (ck4_delay),
+    .ck4_o         (ck4_o),
+    .q_o           (q_o)
+  );
+
+  // Find the best codes on the 32nd cke rise, when the sampling phases have settled.
+  always @(posedge tick) begin
+    if (ready && !best_found && cke_count >= 32 && cko_count >= 32) begin
+      best_found = 1'b1;
+      load_steps();
+      find_best_codes(cke_time + get_ps("t_aperture"), cko_time + get_ps("t_aperture"));
+    end
+  end
+
+  // step responses for the search
+  real echo_steps[];
+  real replica_steps[];
+  real near_end_steps[];
+  real step_first;
+  real echo_crossing;
+
+  function automatic void load_steps();
+    echo_steps = new[get_count("step_points")];
+    replica_steps = new[get_count("step_points")];
+    near_end_steps = new[get_count("near_end_points")];
+    foreach (echo_steps[j]) begin
+      echo_steps[j] = table_entry("echo_step", j);
+      replica_steps[j] = table_entry("replica_step", j);
+    end
+    foreach (near_end_steps[j]) near_end_steps[j] = table_entry("near_end_step", j);
+    step_first = get_ps("step_first");
+
+    // time after an edge at which the echo step passes half way
+    echo_crossing = 0.0;
+    for (int j = 1; j < echo_steps.size(); j++) begin
+      if (echo_steps[j - 1] < 0.5 && echo_steps[j] >= 0.5) begin
+        echo_crossing = step_first + (j - 1 + (0.5 - echo_steps[j - 1])
+                      / (echo_steps[j] - echo_steps[j - 1])) * Grid;
+        return;
+      end
+    end
+    $fatal(1, "halsum_model: the echo step never passes half way");
+  endfunction
+
+  // slicer input of a unit pad current step and of a unit copy current step, tau after it
+  function automatic real echo_response(real tau);
+    real response = table_at(echo_steps, step_first, tau);
+    if (tau - echo_crossing >= Grid)
+      response += table_at(near_end_steps, 0.0, tau - echo_crossing) - 1.0;
+    return echo_gain() * response;
+  endfunction
+
+  function automatic real replica_response(real tau);
+    return copy_gain() * table_at(replica_steps, step_first, tau - get_ps("t_rep_skew"));
+  endfunction
+
+  // From the model's own equations, far end idle and local inverted PRBS7: the echo code
+  // with the smallest largest residual at the sampling instants, and the trims that cancel
+  // each slicer's mean in run mode.
+  task automatic find_best_codes(real even_at, real odd_at);
+    localparam int Period = 127;
+    int         lags = get_count("near_end_points") / GridPerUi + 3;
+    real        t_tx = get_ps("t_tx");
+    real        phase [2];
+    real        echo_lag [2][];
+    real        replica_lag [2][];
+    int         bits [Period];
+    logic [6:0] state = 7'h7F;
+    real        i_echo = echo_scale * get("i_tx") + i_residual;
+    real        i_mean = get("i_tx_mean") + i_run;
+    real        k2 = get("k2_s2d");
+    real        k3 = get("k3_s2d");
+    real        best_residual = 1.0e9;
+    real        mean_at_best [2];
+    real        v_offset [2];
+    real        shift;
+
+    // local bits, as the logic sends them
+    for (int k = 0; k < Period; k++) begin
+      state = prbs7_next(state);
+      bits[k] = state[0] ? -1 : 1;
+    end
+
+    // pulse of each lag at the two sampling phases
+    phase[0] = even_at - t_tx - Ui * $floor((even_at - t_tx) / Ui);
+    phase[1] = odd_at - t_tx - Ui * $floor((odd_at - t_tx) / Ui);
+    for (int side = 0; side < 2; side++) begin
+      echo_lag[side] = new[lags];
+      replica_lag[side] = new[lags];
+      for (int j = 0; j < lags; j++) begin
+        echo_lag[side][j] = echo_response(phase[side] + j * Ui)
+                          - echo_response(phase[side] + (j - 1) * Ui);
+        replica_lag[side][j] = replica_response(phase[side] + j * Ui)
+                             - replica_response(phase[side] + (j - 1) * Ui);
+      end
+    end
+
+    // search every code
+    v_offset[0] = get("v_idle_offset") + get("v_slicer_offset") + offset_e;
+    v_offset[1] = get("v_idle_offset") + get("v_slicer_offset") + offset_o;
+    for (int w = 0; w < 64; w++) begin
+      real i_code = replica_current(w);
+      real i_rep_mean = get("i_rep_mean") * w / 47.0;
+      real levels [2][Period];
+      real total = 0.0;
+      real worst = 0.0;
+      real mean [2];
+      for (int side = 0; side < 2; side++) begin
+        mean[side] = 0.0;
+        for (int k = 0; k < Period; k++) begin
+          real stage = 0.0;
+          real copy = 0.0;
+          real v;
+          for (int j = 0; j < lags; j++) begin
+            int b = bits[(k - j + lags * Period) % Period];
+            stage += (i_echo * b + i_mean) * echo_lag[side][j];
+            copy += (-i_code * b + i_rep_mean) * replica_lag[side][j];
+          end
+          v = converter(stage, k2, k3) + converter(copy, k2, k3) + get("v_idle_offset");
+          levels[side][k] = v;
+          mean[side] += v / Period;
+          total += v / (2 * Period);
+        end
+      end
+      for (int side = 0; side < 2; side++)
+        for (int k = 0; k < Period; k++)
+          if (distance(levels[side][k], total) > worst) worst = distance(levels[side][k], total);
+      if (worst < best_residual) begin
+        best_residual = worst;
+        w_best = w;
+        mean_at_best = mean;
+      end
+    end
+
+    // trims against the mean at the best code
+    os_e_best = trim_code(mean_at_best[0] - get("v_idle_offset") + v_offset[0]);
+    os_o_best = trim_code(mean_at_best[1] - get("v_idle_offset") + v_offset[1]);
+
+    // strobe phase that puts cke on a local echo crossing
+    shift = (echo_crossing - phase[0]) / Ui;
+    $display("halsum_model: sampling phases after the local bit start %.1f and %.1f ps",
+             phase[0], phase[1]);
+    $display("halsum_model: w_best = %0d, residual %.2f mV, os_e_best = %0d, os_o_best = %0d",
+             w_best, best_residual * 1.0e3, os_e_best, os_o_best);
+    $display("halsum_model: echo_crossing_strobe_phase_ui = %.4f",
+             strobe_phase_ui + shift - $floor(strobe_phase_ui + shift));
+  endtask
+
+  function automatic real distance(real a, real b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
+  function automatic int trim_code(real offset);
+    real code = -offset / get("v_os_lsb");
+    int  rounded = int'($floor(code + 0.5));
+    if (rounded > 31) return 31;
+    if (rounded < -32) return -32;
+    return rounded;
+  endfunction
+
+  // eye file: one row per memory bit at the slicer input, while the memory sends
+  int    eye_fd;
+  int    row_index;
+  real   row_phase;
+  real   rows [Ring][GridPerUi];
+  int    filled [Ring];
+  logic  decided [Ring];
+  logic  decision_of [Ring];
+  int    local_of [Ring];
+  int    even_logged;
+  int    odd_logged;
+
+  initial begin
+    eye_fd = 0;
+    row_index = -1;
+    row_phase = 0.0;
+    even_logged = 0;
+    odd_logged = 0;
+    for (int i = 0; i < Ring; i++) begin
+      decided[i] = 1'b0;
+      decision_of[i] = 1'b0;
+      local_of[i] = 0;
+      filled[i] = 0;
+    end
+  end
+
+  function automatic int window_of(real at);
+    return int'($floor((at - launch - strobe_delay) / Ui));
+  endfunction
+
+  function automatic real phase_in_window(real at);
+    real offset = (at - launch - strobe_delay) / Ui;
+    return offset - $floor(offset);
+  endfunction
+
+  task automatic log_decision(real instant, logic decision);
+    int k = window_of(instant);
+    int slot = int'($floor((instant - get_ps("t_tx")) / Ui));
+    if (k < 0 || slot < 0) return;
+    decided[k % Ring] = 1'b1;
+    decision_of[k % Ring] = decision;
+    local_of[k % Ring] = sent[slot % Ring];
+  endtask
+
+  task automatic write_row(int k);
+    int slot = k % Ring;
+    if (mode[slot] == 2'd0 || filled[slot] != GridPerUi) return;
+    if (eye_fd == 0) begin
+      eye_fd = $fopen(eye_file, "w");
+      if (eye_fd == 0) $fatal(1, "halsum_model: cannot write %s", eye_file);
+      $fdisplay(eye_fd, "# halsum model slicer input, one row per memory bit");
+      $fdisplay(eye_fd, "# params %s", params_file);
+      $fdisplay(eye_fd, "# ui_ps %.3f", Ui);
+      $fdisplay(eye_fd, "# first_phase_ui %.6f", row_phase / Ui);
+      $fdisplay(eye_fd, "# even_phase_ui %.6f", phase_in_window(even_instant));
+      $fdisplay(eye_fd, "# odd_phase_ui %.6f", phase_in_window(odd_instant));
+      $fdisplay(eye_fd, "# columns: bit mode sent local decision, then %0d samples in mV",
+                GridPerUi);
+    end
+    $fwrite(eye_fd, "%0d %0d %0d %0d %0d", k, mode[slot], data[slot], local_of[slot],
+            decided[slot] ? int'(decision_of[slot]) : -1);
+    for (int j = 0; j < GridPerUi; j++) $fwrite(eye_fd, " %.3f", rows[slot][j] * 1.0e3);
+    $fwrite(eye_fd, "\n");
+  endtask
+
+  // A row leaves two windows after its own, when its decision is surely in.
+  always @(posedge tick) begin
+    int k;
+    if (ready && eye_file != "" && cke_count > 1 && cko_count > 1) begin
+      if (even_count != even_logged) begin
+        log_decision(even_instant, even_decision);
+        even_logged = even_count;
+      end
+      if (odd_count != odd_logged) begin
+        log_decision(odd_instant, odd_decision);
+        odd_logged = odd_count;
+      end
+
+      k = window_of(v_time);
+      if (k != row_index) begin
+        if (row_index >= 2) begin
+          write_row(row_index - 2);
+          decided[(row_index - 2) % Ring] = 1'b0;
+        end
+        row_index = k;
+        row_phase = v_time - launch - strobe_delay - k * Ui;
+        if (k >= 0) filled[k % Ring] = 0;
+      end
+      if (k >= 0 && filled[k % Ring] < GridPerUi) begin
+        rows[k % Ring][filled[k % Ring]] = v_slicer;
+        filled[k % Ring]++;
+      end
+    end
+  end
+
+  final if (eye_fd != 0) $fclose(eye_fd);
+
+endmodule

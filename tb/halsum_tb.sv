@@ -1,0 +1,223 @@
+// Halsum bench top: logic around the model
+module halsum_tb;
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  // register map of the logic
+  localparam logic [3:0] AddrControl = halsum_pkg::RegControl;
+  localparam logic [3:0] AddrStatus = halsum_pkg::RegStatus;
+  localparam logic [3:0] AddrEcho = halsum_pkg::RegEcho;
+  localparam logic [3:0] AddrOffsetE = halsum_pkg::RegOffsetE;
+  localparam logic [3:0] AddrOffsetO = halsum_pkg::RegOffsetO;
+  localparam logic [3:0] AddrLag = halsum_pkg::RegLag;
+  localparam logic [3:0] AddrRotation = halsum_pkg::RegRotation;
+  localparam logic [3:0] AddrReadErrors = halsum_pkg::RegReadErrors;
+  localparam logic [3:0] AddrReadBits = halsum_pkg::RegReadBits;
+  localparam int StartBit = halsum_pkg::CtrlStartBit;
+  localparam int ForceBit = halsum_pkg::CodeForceBit;
+  localparam int DoneBit = halsum_pkg::StatusDoneBit;
+  localparam int CalFailBit = halsum_pkg::StatusCalFailBit;
+  localparam int EchoRangeBit = halsum_pkg::StatusEchoRangeBit;
+  localparam int OffsetRangeBit = halsum_pkg::StatusOffsetRangeBit;
+  localparam int TimeoutLsb = halsum_pkg::StatusTimeoutLsb;
+  localparam int TimeoutWidth = halsum_pkg::StatusTimeoutWidth;
+
+  localparam int TrainingLimit = 1300;
+  localparam int RunWords = 2000;
+
+  logic        clk_w;
+  logic        ck_q;
+  logic        rst_n;
+  logic [3:0]  d;
+  logic        ck4;
+  logic [3:0]  q;
+  logic        idle;
+  logic [5:0]  w;
+  logic [5:0]  os_e;
+  logic [5:0]  os_o;
+  logic [1:0]  far_mode;
+  logic [15:0] rdata;
+  logic        reg_we;
+  logic [3:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic [15:0] reg_rdata;
+
+  halsum_logic u_logic (
+    .clk_w_i     (clk_w),
+    .rst_ni      (rst_n),
+    .ck_q_i      (ck_q),
+    .d_o         (d),
+    .ck4_i       (ck4),
+    .q_i         (q),
+    .idle_o      (idle),
+    .w_o         (w),
+    .os_e_o      (os_e),
+    .os_o_o      (os_o),
+    .far_mode_o  (far_mode),
+    .wdata_i     (16'hA5C3),
+    .rdata_o     (rdata),
+    .reg_we_i    (reg_we),
+    .reg_addr_i  (reg_addr),
+    .reg_wdata_i (reg_wdata),
+    .reg_rdata_o (reg_rdata)
+  );
+
+  halsum_model u_model (
+    .ck_q_i     (ck_q),
+    .d_i        (d),
+    .idle_i     (idle),
+    .w_i        (w),
+    .os_e_i     (os_e),
+    .os_o_i     (os_o),
+    .far_mode_i (far_mode),
+    .ck4_o      (ck4),
+    .q_o        (q)
+  );
+
+  // ck_q rises with every clk_w rise and three times between
+  initial begin
+    clk_w = 1'b0;
+    ck_q = 1'b0;
+    #2000;
+    forever begin
+      clk_w = 1'b1;
+      for (int i = 0; i < 8; i++) begin
+        if (i == 4) clk_w = 1'b0;
+        ck_q = ~ck_q;
+        #2000;
+      end
+    end
+  end
+
+  // register access on clk_w
+  task automatic write_register(logic [3:0] address, logic [15:0] value);
+    @(negedge clk_w);
+    reg_addr = address;
+    reg_wdata = value;
+    reg_we = 1'b1;
+    @(negedge clk_w);
+    reg_we = 1'b0;
+    reg_addr = AddrStatus;
+  endtask
+
+  // reg_rdata is a combinational read of reg_addr
+  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+    reg_addr = address;
+    #1;
+    value = reg_rdata;
+    reg_addr = AddrStatus;
+  endtask
+
+  int          words;
+  int          force_w;
+  bit          retrain;
+  int          word_clock;
+  int          training_start;
+  int          cal_word_clocks;
+  logic [15:0] status;
+  logic [15:0] last_status;
+
+  initial begin
+    int   stop;
+    bit   trained;
+    bit   retrained;
+    int   run_from;
+
+    if (!$value$plusargs("words=%d", words)) words = 0;
+    if (!$value$plusargs("force_w_run=%d", force_w)) force_w = -1;
+    retrain = $test$plusargs("retrain");
+    if (force_w > 63) $fatal(1, "tb: +force_w_run must be 0 to 63");
+
+    rst_n = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = AddrStatus;
+    reg_wdata = 16'h0000;
+    word_clock = 0;
+    training_start = 0;
+    cal_word_clocks = -1;
+    last_status = 16'h0000;
+    trained = 1'b0;
+    retrained = 1'b0;
+    run_from = -1;
+    stop = (words > 0) ? words : TrainingLimit + RunWords;
+
+    // reset for four word clocks
+    repeat (4) @(posedge clk_w);
+    rst_n = 1'b1;
+    $display("tb: reset released");
+
+    while (word_clock < stop) begin
+      @(posedge clk_w);
+      word_clock++;
+      #1;
+      read_register(AddrStatus, status);
+      if (status != last_status) begin
+        $display("tb: word clock %0d: status %04h, w %0d, os_e %0d, os_o %0d, far_mode %0d",
+                 word_clock, status, w, $signed(os_e), $signed(os_o), far_mode);
+        last_status = status;
+      end
+
+      // training ends with done or cal_fail
+      if (!trained && (status[DoneBit] || status[CalFailBit])) begin
+        trained = 1'b1;
+        cal_word_clocks = word_clock - training_start;
+        $display("tb: training ended after %0d word clocks", cal_word_clocks);
+        if (status[DoneBit] && force_w >= 0) begin
+          write_register(AddrEcho, 16'(force_w) | (16'd1 << ForceBit));
+          $display("tb: w forced to %0d", force_w);
+        end
+        if (retrain && !retrained) begin
+          retrained = 1'b1;
+          trained = 1'b0;
+          repeat (16) @(posedge clk_w);
+          word_clock += 16;
+          write_register(AddrControl, 16'd1 << StartBit);
+          word_clock += 2;
+          training_start = word_clock;
+          $display("tb: retraining from word clock %0d", word_clock);
+        end else if (words == 0) begin
+          run_from = word_clock;
+          stop = word_clock + RunWords;
+        end
+      end
+    end
+    if (!trained) $display("tb: training did not end in %0d word clocks", word_clock);
+    report();
+    $finish;
+  end
+
+  task automatic report();
+    logic [15:0] echo;
+    logic [15:0] offset_e;
+    logic [15:0] offset_o;
+    logic [15:0] lag;
+    logic [15:0] rotation;
+    logic [15:0] errors;
+    logic [15:0] checked;
+    read_register(AddrStatus, status);
+    read_register(AddrEcho, echo);
+    read_register(AddrOffsetE, offset_e);
+    read_register(AddrOffsetO, offset_o);
+    read_register(AddrLag, lag);
+    read_register(AddrRotation, rotation);
+    read_register(AddrReadErrors, errors);
+    read_register(AddrReadBits, checked);
+    $display("cal_word_clocks = %0d", cal_word_clocks);
+    $display("done = %0d", status[DoneBit]);
+    $display("cal_fail = %0d", status[CalFailBit]);
+    $display("echo_range = %0d", status[EchoRangeBit]);
+    $display("offset_range = %0d", status[OffsetRangeBit]);
+    $display("timeout_step = %0d", (status >> TimeoutLsb) & ((16'd1 << TimeoutWidth) - 1));
+    $display("w = %0d", echo[5:0]);
+    $display("os_e = %0d", $signed(offset_e[5:0]));
+    $display("os_o = %0d", $signed(offset_o[5:0]));
+    $display("lag = %0d", lag);
+    $display("rotation = %0d", rotation);
+    $display("read_errors = %0d", errors);
+    $display("read_bits_checked = %0d", checked);
+    $display("w_best = %0d", u_model.w_best);
+    $display("os_e_best = %0d", u_model.os_e_best);
+    $display("os_o_best = %0d", u_model.os_o_best);
+  endtask
+
+endmodule

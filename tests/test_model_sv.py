@@ -1,0 +1,144 @@
+"""Model tests in Verilator, with a bench that sends PRBS at fixed codes"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+
+# Stands in for halsum_pkg while the logic is not in the tree. The model takes only
+# KnownWord from it.
+PACKAGE = """package halsum_pkg;
+  localparam logic [15:0] KnownWord = 16'h1D2B;
+endpackage
+"""
+
+BENCH = """module model_check;
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  logic       ck_q;
+  logic [3:0] d;
+  logic       ck4;
+  logic [3:0] q;
+  logic [1:0] far_mode;
+  logic [6:0] sent;
+  logic [6:0] seen;
+  int         errors;
+  int         checked;
+  int         words;
+
+  halsum_model u_model (
+    .ck_q_i(ck_q), .d_i(d), .idle_i(1'b0), .w_i(6'd45), .os_e_i(6'd0), .os_o_i(6'd0),
+    .far_mode_i(far_mode), .ck4_o(ck4), .q_o(q)
+  );
+
+  initial begin
+    ck_q = 1'b0;
+    d = 4'h0;
+    sent = 7'h7F;
+    seen = 7'h00;
+    errors = 0;
+    checked = 0;
+    far_mode = 2'd0;
+    if (!$value$plusargs("words=%d", words)) words = 300;
+    #2000;
+    repeat (words * 8) begin
+      ck_q = ~ck_q;
+      #2000;
+    end
+    $display("model_check: errors %0d of %0d", errors, checked);
+    $finish;
+  end
+
+  // inverted PRBS7 out, four bits a ck_q period
+  always @(posedge ck_q) begin
+    logic [3:0] nibble;
+    for (int i = 0; i < 4; i++) begin
+      sent = {sent[5:0], sent[6] ^ sent[5]};
+      nibble[i] = ~sent[0];
+    end
+    d <= nibble;
+  end
+
+  // memory on PRBS7 after 200 ns, checked by its recurrence after 2 us
+  initial #200000 far_mode = 2'd2;
+
+  always @(posedge ck4) begin
+    for (int i = 0; i < 4; i++) begin
+      if ($realtime > 2000000.0) begin
+        checked++;
+        if (q[i] != (seen[6] ^ seen[5])) errors++;
+      end
+      seen = {seen[5:0], q[i]};
+    end
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    print("build the model with a fixed-code bench in Verilator")
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    folder = tmp_path_factory.mktemp("model_check")
+    package = ROOT / "rtl" / "halsum_pkg.sv"
+    if not package.exists():
+        package = folder / "halsum_pkg.sv"
+        package.write_text(PACKAGE)
+    (folder / "model_check.sv").write_text(BENCH)
+    sources = sorted((ROOT / "model").glob("*_pkg.sv")) + sorted(
+        path for path in (ROOT / "model").glob("*.sv") if not path.name.endswith("_pkg.sv"))
+    command = ["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
+               "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL", "-Wno-BLKSEQ", "-Wno-ZERODLY",
+               "--top-module", "model_check", "-Mdir", str(folder / "obj"),
+               "-o", str(folder / "model_check"), "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1",
+               str(package)] + [str(path) for path in sources] + [str(folder / "model_check.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    return folder / "model_check"
+
+
+def run(binary, *args):
+    return subprocess.run([str(binary), *args], capture_output=True, text=True, timeout=120)
+
+
+def test_fixed_codes_read_the_memory_without_errors(binary):
+    print("at the stated tt parameters and code 45, the read PRBS checks clean")
+    result = run(binary, f"+params={CASES / 'tt.params'}", "+words=400")
+    assert result.returncode == 0, result.stdout[-2000:]
+    match = re.search(r"model_check: errors (\d+) of (\d+)", result.stdout)
+    assert match and int(match.group(1)) == 0 and int(match.group(2)) > 1000
+    assert re.search(r"halsum_model: w_best = 4[4-6],", result.stdout)
+
+
+def test_missing_parameter_stops_the_model(binary, tmp_path):
+    print("a parameter file without z_t stops the run with $fatal")
+    text = (CASES / "tt.params").read_text()
+    path = tmp_path / "short.params"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("z_t ")))
+    result = run(binary, f"+params={path}")
+    assert result.returncode != 0
+    assert "has no parameter z_t" in result.stdout + result.stderr
+
+
+def test_unreadable_parameter_stops_the_model(binary, tmp_path):
+    print("a value that is not a number, or a line of three words, stops the run")
+    text = (CASES / "tt.params").read_text()
+    for bad in ("r_in 49.3 ohm", "r_in fifty"):
+        path = tmp_path / "bad.params"
+        path.write_text(re.sub(r"^r_in .*$", bad, text, flags=re.MULTILINE))
+        result = run(binary, f"+params={path}")
+        assert result.returncode != 0
+        assert "cannot read" in result.stdout + result.stderr
+
+
+def test_no_parameter_file_stops_the_model(binary, tmp_path):
+    print("no +params, or a file that is not there, stops the run")
+    assert run(binary).returncode != 0
+    assert run(binary, f"+params={tmp_path / 'absent.params'}").returncode != 0
