@@ -27,7 +27,8 @@ module halsum_frontend
   real z_copy;
   real a_s2d;
   real a_fvf;
-  real k2_s2d;
+  real k2a_s2d;
+  real k2b_s2d;
   real k3_s2d;
   real v_idle_offset;
 
@@ -59,7 +60,8 @@ module halsum_frontend
     z_copy = z_t_copy();
     a_s2d = get("a_s2d");
     a_fvf = get("a_fvf");
-    k2_s2d = get("k2_s2d");
+    k2a_s2d = get("k2a_s2d");
+    k2b_s2d = get("k2b_s2d");
     k3_s2d = get("k3_s2d");
     v_idle_offset = get("v_idle_offset");
   end
@@ -78,7 +80,7 @@ module halsum_frontend
     real v_cout;
 
     if (ready) begin
-      // current divider between the line and R_in, copy at a quarter scale on both sides
+      // divide the current between the line and R_in, the copy at a quarter scale on both sides
       i_stage = (i_far_i + i_pad_i) * division_ratio;
       i_copy = i_rep_i * division_ratio;
       newest = (newest + 1) % taps;
@@ -91,8 +93,8 @@ module halsum_frontend
       v_cout = -z_copy * filtered(copy_in, replica_taps);
 
       // Units A and B each bend, so echo and signal mix before they sum.
-      v_o = converter(-a_fvf * a_s2d * v_tout, k2_s2d, k3_s2d)
-          + converter(-a_fvf * a_s2d * v_cout, k2_s2d, k3_s2d) + v_idle_offset;
+      v_o = converter(-a_fvf * a_s2d * v_tout, k2a_s2d, k3_s2d)
+          + converter(-a_fvf * a_s2d * v_cout, k2b_s2d, k3_s2d) + v_idle_offset;
       v_time_o = $realtime - Grid / 2.0 + step_first;
     end
   end

@@ -50,13 +50,13 @@ module halsum_memory
       if (due > $realtime) #(due - $realtime);
       slot = k % Ring;
 
-      // word boundary
+      // take far_mode at a word boundary
       if (k >= word_offset_i && (k - word_offset_i) % 16 == 0) begin
         if (far_mode_i == 2'd2 && mode != 2'd2) data_state = DataSeed;
         mode = (far_mode_i == 2'd3) ? 2'd0 : far_mode_i;
       end
 
-      // data
+      // send the data symbol
       unique case (mode)
         2'd1: symbol = KnownWord[(k - word_offset_i) % 16] ? 1 : -1;
         2'd2: begin
@@ -68,10 +68,10 @@ module halsum_memory
       data_o[slot] = symbol;
       mode_o[slot] = mode;
 
-      // strobe, rising into every even symbol
+      // toggle the strobe, rising into every even symbol
       strobe_o[slot] = (k % 2 == 0) ? 1 : -1;
 
-      // neighbours run with the memory
+      // run the neighbours with the memory
       next1_state = prbs7_next(next1_state);
       next2_state = prbs7_next(next2_state);
       next1_o[slot] = (mode == 2'd0) ? 0 : (next1_state[0] ? 1 : -1);

@@ -84,7 +84,7 @@ module halsum_model
     $display("halsum_model: echo_scale %g, stuck_e %0d, stuck_o %0d, seed %0d",
              echo_scale, stuck_e, stuck_o, seed);
 
-    // parameters, then the bench conditions in the model's units
+    // load the parameters, then put the bench conditions in the model's units
     load(params_file);
     launch = strobe_phase_ui * Ui;
     i_run = run_offset_mv * 1.0e-3 / settled_echo_gain();
@@ -94,7 +94,7 @@ module halsum_model
     ck4_delay = ck4_phase_ui * Ui;
     ready = 1'b1;
 
-    // grid of 1/32 UI, posedges on the grid
+    // run the 1/32 UI grid, posedges on the grid
     forever #(Grid / 2.0) tick = ~tick;
   end
 
@@ -311,20 +311,21 @@ module halsum_model
     logic [6:0] state = 7'h7F;
     real        i_echo = echo_scale * get("i_tx") + i_residual;
     real        i_mean = get("i_tx_mean") + i_run;
-    real        k2 = get("k2_s2d");
+    real        k2a = get("k2a_s2d");
+    real        k2b = get("k2b_s2d");
     real        k3 = get("k3_s2d");
     real        best_residual = 1.0e9;
     real        mean_at_best [2];
     real        v_offset [2];
     real        shift;
 
-    // local bits, as the logic sends them
+    // make the local bits as the logic sends them
     for (int k = 0; k < Period; k++) begin
       state = prbs7_next(state);
       bits[k] = state[0] ? -1 : 1;
     end
 
-    // pulse of each lag at the two sampling phases
+    // find the pulse of each lag at the two sampling phases
     phase[0] = even_at - t_tx - Ui * $floor((even_at - t_tx) / Ui);
     phase[1] = odd_at - t_tx - Ui * $floor((odd_at - t_tx) / Ui);
     for (int side = 0; side < 2; side++) begin
@@ -338,7 +339,7 @@ module halsum_model
       end
     end
 
-    // search every code
+    // try every code
     v_offset[0] = get("v_idle_offset") + get("v_slicer_offset") + offset_e;
     v_offset[1] = get("v_idle_offset") + get("v_slicer_offset") + offset_o;
     for (int w = 0; w < 64; w++) begin
@@ -359,7 +360,7 @@ module halsum_model
             stage += (i_echo * b + i_mean) * echo_lag[side][j];
             copy += (-i_code * b + i_rep_mean) * replica_lag[side][j];
           end
-          v = converter(stage, k2, k3) + converter(copy, k2, k3) + get("v_idle_offset");
+          v = converter(stage, k2a, k3) + converter(copy, k2b, k3) + get("v_idle_offset");
           levels[side][k] = v;
           mean[side] += v / Period;
           total += v / (2 * Period);
@@ -375,11 +376,11 @@ module halsum_model
       end
     end
 
-    // trims against the mean at the best code
+    // set the trims against the mean at the best code
     os_e_best = trim_code(mean_at_best[0] - get("v_idle_offset") + v_offset[0]);
     os_o_best = trim_code(mean_at_best[1] - get("v_idle_offset") + v_offset[1]);
 
-    // strobe phase that puts cke on a local echo crossing
+    // find the strobe phase that puts cke on a local echo crossing
     shift = (echo_crossing - phase[0]) / Ui;
     $display("halsum_model: sampling phases after the local bit start %.1f and %.1f ps",
              phase[0], phase[1]);

@@ -73,7 +73,7 @@ module halsum_slicer
         instant = instants[first];
         if (instant < t_last) $fatal(1, "halsum_slicer: sampling instant %f ps already passed", instant);
 
-        // input at the instant, then offsets and noise
+        // take the input at the instant, then add offsets and noise
         v = v_last + (v_i - v_last) * (instant - t_last) / (v_time_i - t_last);
         trim = $signed(os_i) * v_os_lsb;
         sample_v_o = v;

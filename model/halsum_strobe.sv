@@ -36,7 +36,7 @@ module halsum_strobe
     taps = new[get_count("step_points") - 1];
     foreach (taps[m]) taps[m] = table_entry("echo_step", m + 1) - table_entry("echo_step", m);
 
-    // line current at mid step, symbol k launched at k UI and rising on even k
+    // sum the line current at mid step, symbol k launched at k UI and rising on even k
     wave = new[points];
     foreach (wave[n]) begin
       wave[n] = 0.0;
@@ -46,14 +46,14 @@ module halsum_strobe
       end
     end
 
-    // front end, sample n standing for n grid steps plus step_first
+    // filter it through the front end, sample n standing for n grid steps plus step_first
     level = new[points];
     foreach (level[n]) begin
       level[n] = 0.0;
       for (int m = 0; m < taps.size() && m <= n; m++) level[n] += taps[m] * wave[n - m];
     end
 
-    // rising crossing in the last two UI, brought back to the even symbol that made it
+    // find the rising crossing in the last two UI, and the even symbol that made it
     for (int n = points - 2 * GridPerUi; n < points; n++) begin
       if (level[n - 1] < 0.0 && level[n] >= 0.0) begin
         real crossing = (n - 1 + level[n - 1] / (level[n - 1] - level[n])) * Grid

@@ -188,17 +188,21 @@ def measure(figures):
     params["replica_weight"] = positive("replica_weight",
                                         figure(figures, "frontend", "replica_weight"))
 
-    # The converter's A and B units bend alike, so with the echo E on both and the signal S
-    # on A alone, v = h(e + s) + h(-e) with h(x) = x + k2 x^2 + k3 x^3 at the slicer's scale.
-    # A local one against a local zero then moves a received one by 4 k2 E S + 6 k3 E S^2
-    # and a received zero by -4 k2 E S + 6 k3 E S^2.
+    # The converter's units bend as h(x) = x + k2 x^2 + k3 x^3 at the slicer's scale, A on
+    # the echo e and signal s, B on the copy's -e, with k3 alike but k2 set by each unit's
+    # own bias. A local one against a local zero then moves a received one by
+    # 4 k2a E S + 6 k3 E S^2 and a received zero by -4 k2a E S + 6 k3 E S^2, and the mean
+    # with both drivers moves by k2a (E^2 + S^2) + k2b E^2 from the quiet offset.
     gain = (R_LINE / (R_LINE + params["r_in"]) * params["z_t"] * params["a_s2d"]
             * params["a_fvf"])
     echo = positive("fe_itx_ma", figure(figures, "frontend", "fe_itx_ma")) * 1e-3 * gain
     signal = positive("fe_irx_ma", figure(figures, "frontend", "fe_irx_ma")) * 1e-3 * gain
     mix_one = figure(figures, "frontend", "fe_mix_one_mv") * 1e-3
     mix_zero = figure(figures, "frontend", "fe_mix_zero_mv") * 1e-3
-    params["k2_s2d"] = (mix_one - mix_zero) / 2 / (4 * echo * signal)
+    shift = (figure(figures, "frontend", "fe_mix_mean_mv")
+             - figure(figures, "frontend", "fe_idle_offset_mv")) * 1e-3
+    params["k2a_s2d"] = (mix_one - mix_zero) / 2 / (4 * echo * signal)
+    params["k2b_s2d"] = (shift - params["k2a_s2d"] * (echo ** 2 + signal ** 2)) / echo ** 2
     params["k3_s2d"] = (mix_one + mix_zero) / 2 / (6 * echo * signal ** 2)
     params["v_idle_offset"] = figure(figures, "frontend", "fe_idle_offset_mv") * 1e-3
     params["v_noise"] = positive("fe_noise_mv", figure(figures, "frontend", "fe_noise_mv")) * 1e-3
@@ -273,7 +277,7 @@ def write(path, params, steps, note):
 
 def run_decks(run_dir, corner, jobs=2):
     """Run the five decks at one corner into run_dir, in the lane's layout."""
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
     header.write_text(deck.corner_header(corner))

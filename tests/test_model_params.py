@@ -33,6 +33,7 @@ def figures(**changes):
         "frontend": {"fe_rin_ohm": 50.0, "fe_zt_ohm": 150.0, "s2d_gain": 1.5, "fvf_gain": 0.9,
                      "replica_weight": 1.0, "fe_idle_offset_mv": -0.5, "fe_noise_mv": 1.2,
                      "frontend_power_mw": 9.5, "fe_mix_one_mv": -25.0, "fe_mix_zero_mv": -10.0,
+                     "fe_mix_mean_mv": -3.5,
                      "fe_itx_ma": 2.0, "fe_irx_ma": 1.25},
         "slicer": {"slicer_clk_q_ps": 285.0, "slicer_os_lsb_mv": 3.25, "slicer_offset_mv": 1.3,
                    "slicer_aperture_ps": 29.0, "clkbuf_skew_ps": 0.1, "demux_ck4_delay_ps": 203.0,
@@ -108,15 +109,16 @@ def test_front_end_and_slicer_in_si_units(tmp_path):
 
 
 def test_converter_mix_splits_into_square_and_cube(tmp_path):
-    print("the local bit moves ones by 4 k2 E S + 6 k3 E S^2 and zeros by -4 k2 E S + 6 k3 E S^2")
+    print("the local bit moves ones by 4 k2a E S + 6 k3 E S^2 and zeros by -4 k2a E S + 6 k3 E S^2,"
+          " and the mean by k2a (E^2 + S^2) + k2b E^2")
     values, _ = measured(tmp_path)
     gain = 50 / 100 * 150 * 1.5 * 0.9
     echo, signal = 2e-3 * gain, 1.25e-3 * gain
-    one = 4 * values["k2_s2d"] * echo * signal + 6 * values["k3_s2d"] * echo * signal ** 2
-    zero = -4 * values["k2_s2d"] * echo * signal + 6 * values["k3_s2d"] * echo * signal ** 2
-    assert one == pytest.approx(-25e-3)
-    assert zero == pytest.approx(-10e-3)
-    assert values["k2_s2d"] < 0 and values["k3_s2d"] < 0
+    k2a, k2b, k3 = values["k2a_s2d"], values["k2b_s2d"], values["k3_s2d"]
+    assert 4 * k2a * echo * signal + 6 * k3 * echo * signal ** 2 == pytest.approx(-25e-3)
+    assert -4 * k2a * echo * signal + 6 * k3 * echo * signal ** 2 == pytest.approx(-10e-3)
+    assert k2a * (echo ** 2 + signal ** 2) + k2b * echo ** 2 == pytest.approx(-3e-3)
+    assert k2a < 0 and k3 < 0
 
 
 def test_steps_are_normalised_from_zero_to_one(tmp_path):
@@ -157,6 +159,7 @@ def test_deck_layout_is_read_too(tmp_path):
     {"txdrv__tx_delay_ps": None},
     {"frontend__fvf_gain": None},
     {"frontend__fe_mix_zero_mv": None},
+    {"frontend__fe_mix_mean_mv": None},
     {"slicer__slicer_aperture_ps": None},
     {"strobe__strobe_delay_ui": None},
     {"channel__mem_norton_ma": None},

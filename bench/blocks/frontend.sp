@@ -247,11 +247,13 @@ end
 let mix_one = 1000*(sum_11/count_11 - sum_10/count_10)
 let mix_zero = 1000*(sum_01/count_01 - sum_00/count_00)
 let rx_swing = 500*(sum_11/count_11 + sum_10/count_10 - sum_01/count_01 - sum_00/count_00)
+let mix_mean = 250*(sum_11/count_11 + sum_10/count_10 + sum_01/count_01 + sum_00/count_00)
 let itx_ma = itx_peak*1e3
 let irx_ma = irx_peak*1e3
 echo "fe_mix_one_mv = $&mix_one"
 echo "fe_mix_zero_mv = $&mix_zero"
 echo "fe_rx_swing_mv = $&rx_swing"
+echo "fe_mix_mean_mv = $&mix_mean"
 echo "fe_itx_ma = $&itx_ma"
 echo "fe_irx_ma = $&irx_ma"
 

@@ -9,7 +9,7 @@ The model stands in for the slice's analog path so that the calibration logic ca
 | halsum_memory.sv | memory driver, read strobe, two neighbours | 4 mA Norton symbols on the memory's own word framing (`+word_offset`): idle, KnownWord from bit 0, or PRBS7 from seed 7'h7F restarted at the word boundary where far_mode turns to 2. The neighbours send PRBS7 from 7'h5A and 7'h13 while the memory sends. |
 | halsum_channel.sv | DQ channel and crosstalk | the memory's step at the near end from `bench/channel_pulse.sp`, as the Norton current 2 v/50 ohm, and the neighbours' near-end crosstalk current from the same run |
 | halsum_driver.sv | mux4, predrv, txdrv, echo_dac | d[0] leaves on the ck270 rise 3 UI after the ck_q rise that launched the word, plus t_tx. The pad current is ±i_tx plus the run-mode mean, with the line's slow near-end echo. The replica is w/63 × k_dac × i_tx/4 with inverted data into the copy. |
-| halsum_frontend.sv | tia, tia_copy, s2d, fvf | i_stage = i_pad × r_line/(r_line + r_in), v_tout = -z_t i_stage, v_cout = -4 z_t / replica_weight × i_copy, each through its measured step to the followers, then units A and B of the converter bend as h(x) = x + k2 x² + k3 x³ at the slicer's scale before they sum |
+| halsum_frontend.sv | tia, tia_copy, s2d, fvf | i_stage = i_pad × r_line/(r_line + r_in), v_tout = -z_t i_stage, v_cout = -4 z_t / replica_weight × i_copy, each through its measured step to the followers, then units A and B of the converter bend as h(x) = x + k2 x² + k3 x³ at the slicer's scale before they sum, with k2 of each unit set by its own bias |
 | halsum_strobe.sv | strobe_rx | the memory's 1010 pattern through the same channel and front end crosses its mean d_s after launch, and cke follows t_strobe later. cko follows the falling crossings. |
 | halsum_slicer.sv | slicer and trim DAC | decision = v + offset + code × v_os_lsb + noise > 0 at the clock plus t_aperture, ready t_clk_q later |
 | halsum_demux.sv | demux | ck4 toggles t_ck4 after each cke rise, and q takes e(n-2), o(n-2), e(n-1), o(n-1) as q[0] to q[3] t_demux_q after the ck4 rise |
@@ -30,7 +30,7 @@ Note that the model is linear except for the converter. The stage's own bend (0.
 | t_tx, t_rep_skew | ck270 rise to the pad current crossing, and echo_dac against it | txdrv.sp |
 | r_in, z_t, a_s2d, a_fvf | stage input resistance and transimpedance, converter and follower gains | frontend.sp |
 | replica_weight | copy current, in quarters of the echo current, that cancels the echo | frontend.sp |
-| k2_s2d, k3_s2d | converter bend, from the levels of received ones and zeros under a local one and zero | frontend.sp |
+| k2a_s2d, k2b_s2d, k3_s2d | converter bend of units A and B, from the levels of received ones and zeros under a local one and zero, and their mean against the quiet offset | frontend.sp |
 | echo_step, replica_step | follower step of the stage and of the copy, 0 to 1, from 125 ps before the edge | frontend.sp |
 | v_idle_offset, v_noise | slicer input with both drivers quiet, and its noise from 1 MHz to 30 GHz | frontend.sp |
 | t_clk_q, v_os_lsb, v_slicer_offset, t_aperture | slicer clock to q, trim step, offset at code 0, cke crossing to the effective sampling instant | slicer.sp |
