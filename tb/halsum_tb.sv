@@ -141,7 +141,7 @@ module halsum_tb;
     run_from = -1;
     stop = (words > 0) ? words : TrainingLimit + RunWords;
 
-    // reset for four word clocks
+    // hold reset for four word clocks
     repeat (4) @(posedge clk_w);
     rst_n = 1'b1;
     $display("tb: reset released");
@@ -157,7 +157,7 @@ module halsum_tb;
         last_status = status;
       end
 
-      // training ends with done or cal_fail
+      // end training on done or cal_fail
       if (!trained && (status[DoneBit] || status[CalFailBit])) begin
         trained = 1'b1;
         cal_word_clocks = word_clock - training_start;
