@@ -121,7 +121,6 @@ module halsum_tb;
     int   stop;
     bit   trained;
     bit   retrained;
-    int   run_from;
 
     if (!$value$plusargs("words=%d", words)) words = 0;
     if (!$value$plusargs("force_w_run=%d", force_w)) force_w = -1;
@@ -138,7 +137,6 @@ module halsum_tb;
     last_status = 16'h0000;
     trained = 1'b0;
     retrained = 1'b0;
-    run_from = -1;
     stop = (words > 0) ? words : TrainingLimit + RunWords;
 
     // hold reset for four word clocks
@@ -176,7 +174,6 @@ module halsum_tb;
           training_start = word_clock;
           $display("tb: retraining from word clock %0d", word_clock);
         end else if (words == 0) begin
-          run_from = word_clock;
           stop = word_clock + RunWords;
         end
       end
