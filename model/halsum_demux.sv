@@ -7,8 +7,10 @@ module halsum_demux
   input  int         clock_count_i,
   input  logic       even_i,
   input  int         even_count_i,
+  input  real        even_ready_i,         // ps, when the latest even decision is out
   input  logic       odd_i,
   input  int         odd_count_i,
+  input  real        odd_ready_i,
   input  real        delay_i,              // ps, extra delay of ck4 and q
   output logic       ck4_o,
   output logic [3:0] q_o
@@ -22,6 +24,8 @@ module halsum_demux
   // decisions by index: even decision n is taken on cke rise n, odd n on the cko rise after
   logic even_bits [4];
   logic odd_bits [4];
+  real  even_ready [4];
+  real  odd_ready [4];
   int   even_seen;
   int   odd_seen;
 
@@ -71,10 +75,12 @@ module halsum_demux
       // collect decisions
       if (even_count_i != even_seen) begin
         even_bits[even_seen % 4] = even_i;
+        even_ready[even_seen % 4] = even_ready_i;
         even_seen = even_count_i;
       end
       if (odd_count_i != odd_seen) begin
         odd_bits[odd_seen % 4] = odd_i;
+        odd_ready[odd_seen % 4] = odd_ready_i;
         odd_seen = odd_count_i;
       end
 
@@ -91,7 +97,8 @@ module halsum_demux
         clocks_done++;
         schedule(rise, 1'b1, {3'b000, edge_index % 2 == 0});
         if (edge_index % 2 == 0 && edge_index >= 2) begin
-          if (even_seen < edge_index || odd_seen < edge_index)
+          if (even_seen < edge_index || odd_seen < edge_index
+              || even_ready[(edge_index - 1) % 4] > rise || odd_ready[(edge_index - 1) % 4] > rise)
             $fatal(1, "halsum_demux: decisions of cke rise %0d are late", edge_index - 1);
           schedule(rise + t_demux_q, 1'b0, {odd_bits[(edge_index - 1) % 4],
                                             even_bits[(edge_index - 1) % 4],

@@ -64,7 +64,7 @@ module halsum_driver
 
   always @(negedge ck_q_i) begin
     int  first;
-    int  slot;
+    ring_index_t slot;
     int  symbol;
     real replica;
 
@@ -72,7 +72,7 @@ module halsum_driver
       first = int'($floor(launch_edge / Ui + 0.5)) + 3;
       replica = replica_current(int'(w_i));
       for (int j = 0; j < 4; j++) begin
-        slot = (first + j) % Ring;
+        slot = ring(first + j);
         symbol = idle_i ? 0 : (d_i[j] ? 1 : -1);
         sent_o[slot] = symbol;
         if (idle_i) begin

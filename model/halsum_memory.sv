@@ -1,4 +1,4 @@
-// Memory driver, its read strobe and the two neighbours
+// Memory driver and the two neighbours
 module halsum_memory
   import halsum_model_pkg::*;
 #(
@@ -8,7 +8,6 @@ module halsum_memory
   input  real        launch_i,             // ps, launch of symbol 0
   input  int         word_offset_i,
   output int         data_o [Ring],        // symbols -1, 0, +1, by index modulo Ring
-  output int         strobe_o [Ring],
   output int         next1_o [Ring],
   output int         next2_o [Ring],
   output logic [1:0] mode_o [Ring],        // memory mode of each data symbol
@@ -28,7 +27,7 @@ module halsum_memory
   // same time step. far_mode is taken at the memory's own word boundaries.
   initial begin
     int  symbol;
-    int  slot;
+    ring_index_t slot;
     real due;
 
     data_state = DataSeed;
@@ -38,7 +37,6 @@ module halsum_memory
     count_o = 0;
     for (int i = 0; i < Ring; i++) begin
       data_o[i] = 0;
-      strobe_o[i] = 0;
       next1_o[i] = 0;
       next2_o[i] = 0;
       mode_o[i] = 2'd0;
@@ -48,7 +46,7 @@ module halsum_memory
     for (int k = 0; ; k++) begin
       due = launch_i + k * Ui - Ui / 2.0;
       if (due > $realtime) #(due - $realtime);
-      slot = k % Ring;
+      slot = ring(k);
 
       // take far_mode at a word boundary
       if (k >= word_offset_i && (k - word_offset_i) % 16 == 0) begin
@@ -67,9 +65,6 @@ module halsum_memory
       endcase
       data_o[slot] = symbol;
       mode_o[slot] = mode;
-
-      // toggle the strobe, rising into every even symbol
-      strobe_o[slot] = (k % 2 == 0) ? 1 : -1;
 
       // run the neighbours with the memory
       next1_state = prbs7_next(next1_state);

@@ -105,7 +105,6 @@ module halsum_model
 
   // memory side
   int         data [Ring];
-  int         strobe [Ring];
   int         next1 [Ring];
   int         next2 [Ring];
   logic [1:0] mode [Ring];
@@ -116,7 +115,6 @@ module halsum_model
     .launch_i      (launch),
     .word_offset_i (word_offset),
     .data_o        (data),
-    .strobe_o      (strobe),
     .next1_o       (next1),
     .next2_o       (next2),
     .mode_o        (mode),
@@ -195,8 +193,6 @@ module halsum_model
   real  odd_instant;
   real  even_ready;
   real  odd_ready;
-  real  even_v;
-  real  odd_v;
 
   halsum_slicer u_slicer_e (
     .tick_i        (tick),
@@ -211,8 +207,7 @@ module halsum_model
     .decision_o    (even_decision),
     .count_o       (even_count),
     .sample_time_o (even_instant),
-    .ready_time_o  (even_ready),
-    .sample_v_o    (even_v)
+    .ready_time_o  (even_ready)
   );
 
   halsum_slicer u_slicer_o (
@@ -228,8 +223,7 @@ module halsum_model
     .decision_o    (odd_decision),
     .count_o       (odd_count),
     .sample_time_o (odd_instant),
-    .ready_time_o  (odd_ready),
-    .sample_v_o    (odd_v)
+    .ready_time_o  (odd_ready)
   );
 
   // demux
@@ -239,8 +233,10 @@ module halsum_model
     .clock_count_i (cke_count),
     .even_i        (even_decision),
     .even_count_i  (even_count),
+    .even_ready_i  (even_ready),
     .odd_i         (odd_decision),
     .odd_count_i   (odd_count),
+    .odd_ready_i   (odd_ready),
     .delay_i       (ck4_delay),
     .ck4_o         (ck4_o),
     .q_o           (q_o)
@@ -439,15 +435,15 @@ module halsum_model
 
   task automatic log_decision(real instant, logic decision);
     int k = window_of(instant);
-    int slot = int'($floor((instant - get_ps("t_tx")) / Ui));
-    if (k < 0 || slot < 0) return;
-    decided[k % Ring] = 1'b1;
-    decision_of[k % Ring] = decision;
-    local_of[k % Ring] = sent[slot % Ring];
+    int sent_slot = int'($floor((instant - get_ps("t_tx")) / Ui));
+    if (k < 0 || sent_slot < 0) return;
+    decided[ring(k)] = 1'b1;
+    decision_of[ring(k)] = decision;
+    local_of[ring(k)] = sent[ring(sent_slot)];
   endtask
 
   task automatic write_row(int k);
-    int slot = k % Ring;
+    ring_index_t slot = ring(k);
     if (mode[slot] == 2'd0 || filled[slot] != GridPerUi) return;
     if (eye_fd == 0) begin
       eye_fd = $fopen(eye_file, "w");

@@ -7,6 +7,9 @@ package halsum_model_pkg;
   localparam real Grid = Ui / GridPerUi;
   localparam int Ring = 128;
 
+  // index of a symbol or slot in the rings
+  typedef logic [$clog2(Ring) - 1:0] ring_index_t;
+
   real   given[string];
   string source = "";
   bit    ready = 1'b0;
@@ -124,6 +127,10 @@ package halsum_model_pkg;
     return x + k2 * x * x + k3 * x * x * x;
   endfunction
 
+  function automatic ring_index_t ring(int k);
+    return ring_index_t'(k % Ring);
+  endfunction
+
   // echo_dac current of code w
   function automatic real replica_current(int w);
     return w / 63.0 * get("k_dac") * get("i_tx") / 4.0;
@@ -147,14 +154,10 @@ package halsum_model_pkg;
     return (real'(scrambled >> 11) + 1.0) / 9007199254740992.0;
   endfunction
 
-  // Gaussian of unit variance, Box-Muller on two draws
-  function automatic real gauss(inout longint unsigned state);
-    real first;
-    real second;
-    state = xorshift(state);
-    first = uniform(state);
-    state = xorshift(state);
-    second = uniform(state);
+  // Gaussian of unit variance from a state and the one after it, Box-Muller
+  function automatic real gauss(longint unsigned state);
+    real first = uniform(state);
+    real second = uniform(xorshift(state));
     return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * 3.14159265358979 * second);
   endfunction
 

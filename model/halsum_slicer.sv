@@ -14,8 +14,7 @@ module halsum_slicer
   output logic       decision_o,
   output int         count_o,              // decisions made
   output real        sample_time_o,        // ps, instant of the latest decision
-  output real        ready_time_o,         // ps, when it reaches the output
-  output real        sample_v_o            // V, input at that instant, noise left out
+  output real        ready_time_o          // ps, when it reaches the output
 );
 
   localparam int Pending = 8;
@@ -40,7 +39,6 @@ module halsum_slicer
     count_o = 0;
     sample_time_o = 0.0;
     ready_time_o = 0.0;
-    sample_v_o = 0.0;
     first = 0;
     queued = 0;
     clocks_seen = 0;
@@ -76,9 +74,11 @@ module halsum_slicer
         // take the input at the instant, then add offsets and noise
         v = v_last + (v_i - v_last) * (instant - t_last) / (v_time_i - t_last);
         trim = $signed(os_i) * v_os_lsb;
-        sample_v_o = v;
         if (stuck_i == 0 || stuck_i == 1) decision_o = stuck_i[0];
-        else decision_o = v + v_slicer_offset + trim + offset_i + v_noise * gauss(noise_state) > 0.0;
+        else begin
+          noise_state = xorshift(xorshift(noise_state));
+          decision_o = v + v_slicer_offset + trim + offset_i + v_noise * gauss(noise_state) > 0.0;
+        end
         sample_time_o = instant;
         ready_time_o = instant + t_clk_q;
         count_o++;

@@ -81,6 +81,24 @@ endmodule
 """
 
 
+def model_sources():
+    return sorted((ROOT / "model").glob("*_pkg.sv")) + sorted(
+        path for path in (ROOT / "model").glob("*.sv") if not path.name.endswith("_pkg.sv"))
+
+
+def test_model_lints_clean(tmp_path):
+    print("the model passes Verilator's -Wall, apart from blocking assignments and guarded delays")
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    package = tmp_path / "halsum_pkg.sv"
+    package.write_text(PACKAGE)
+    command = ["verilator", "--lint-only", "--timing", "--timescale", "1ps/1fs", "-Wall",
+               "-Wno-BLKSEQ", "-Wno-ZERODLY", "--top-module", "halsum_model",
+               str(package)] + [str(path) for path in model_sources()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+
+
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
     print("build the model with a fixed-code bench in Verilator")
@@ -92,13 +110,11 @@ def binary(tmp_path_factory):
         package = folder / "halsum_pkg.sv"
         package.write_text(PACKAGE)
     (folder / "model_check.sv").write_text(BENCH)
-    sources = sorted((ROOT / "model").glob("*_pkg.sv")) + sorted(
-        path for path in (ROOT / "model").glob("*.sv") if not path.name.endswith("_pkg.sv"))
     command = ["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
-               "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL", "-Wno-BLKSEQ", "-Wno-ZERODLY",
+               "-Wno-fatal", "-Wno-BLKSEQ", "-Wno-ZERODLY",
                "--top-module", "model_check", "-Mdir", str(folder / "obj"),
                "-o", str(folder / "model_check"), "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1",
-               str(package)] + [str(path) for path in sources] + [str(folder / "model_check.sv")]
+               str(package)] + [str(path) for path in model_sources()] + [str(folder / "model_check.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     return folder / "model_check"

@@ -6,7 +6,7 @@ The model stands in for the slice's analog path so that the calibration logic ca
 
 | File | Block | Model |
 |---|---|---|
-| halsum_memory.sv | memory driver, read strobe, two neighbours | 4 mA Norton symbols on the memory's own word framing (`+word_offset`): idle, KnownWord from bit 0, or PRBS7 from seed 7'h7F restarted at the word boundary where far_mode turns to 2. The neighbours send PRBS7 from 7'h5A and 7'h13 while the memory sends. |
+| halsum_memory.sv | memory driver and two neighbours | 4 mA Norton symbols on the memory's own word framing (`+word_offset`): idle, KnownWord from bit 0, or PRBS7 from seed 7'h7F restarted at the word boundary where far_mode turns to 2. The neighbours send PRBS7 from 7'h5A and 7'h13 while the memory sends. |
 | halsum_channel.sv | DQ channel and crosstalk | the memory's step at the near end from `bench/channel_pulse.sp`, as the Norton current 2 v/50 ohm, and the neighbours' near-end crosstalk current from the same run |
 | halsum_driver.sv | mux4, predrv, txdrv, echo_dac | d[0] leaves on the ck270 rise 3 UI after the ck_q rise that launched the word, plus t_tx. The pad current is ±i_tx plus the run-mode mean, with the line's slow near-end echo. The replica is w/63 × k_dac × i_tx/4 with inverted data into the copy. |
 | halsum_frontend.sv | tia, tia_copy, s2d, fvf | i_stage = i_pad × r_line/(r_line + r_in), v_tout = -z_t i_stage, v_cout = -4 z_t / replica_weight × i_copy, each through its measured step to the followers, then units A and B of the converter bend as h(x) = x + k2 x² + k3 x³ at the slicer's scale before they sum, with k2 of each unit set by its own bias |
