@@ -16,7 +16,7 @@ module halsum_demux
   output logic [3:0] q_o
 );
 
-  localparam int Events = 16;
+  localparam int Events = 32;
 
   real t_ck4;
   real t_demux_q;

@@ -294,8 +294,8 @@ module halsum_model
   endfunction
 
   // From the model's own equations, far end idle and local inverted PRBS7: the echo code
-  // with the smallest largest residual at the sampling instants, and the trims that cancel
-  // each slicer's mean in run mode.
+  // with the smallest largest residual at the sampling instants of bits equal to both
+  // neighbours, and the trims that cancel each slicer's mean in run mode.
   task automatic find_best_codes(real even_at, real odd_at);
     localparam int Period = 127;
     int         lags = get_count("near_end_points") / GridPerUi + 3;
@@ -311,6 +311,7 @@ module halsum_model
     real        k2b = get("k2b_s2d");
     real        k3 = get("k3_s2d");
     real        best_residual = 1.0e9;
+    real        every [64];
     real        mean_at_best [2];
     real        v_offset [2];
     real        shift;
@@ -345,6 +346,7 @@ module halsum_model
       real total = 0.0;
       real worst = 0.0;
       real mean [2];
+      every[w] = 0.0;
       for (int side = 0; side < 2; side++) begin
         mean[side] = 0.0;
         for (int k = 0; k < Period; k++) begin
@@ -362,9 +364,16 @@ module halsum_model
           total += v / (2 * Period);
         end
       end
+      // Only bits equal to both neighbours count: near a local edge the residual is set by
+      // the sampling phase, and no code cancels it.
       for (int side = 0; side < 2; side++)
-        for (int k = 0; k < Period; k++)
-          if (distance(levels[side][k], total) > worst) worst = distance(levels[side][k], total);
+        for (int k = 0; k < Period; k++) begin
+          bit settled = bits[k] == bits[(k + Period - 1) % Period]
+                     && bits[k] == bits[(k + 1) % Period];
+          if (settled && distance(levels[side][k], total) > worst)
+            worst = distance(levels[side][k], total);
+          if (distance(levels[side][k], total) > every[w]) every[w] = distance(levels[side][k], total);
+        end
       if (worst < best_residual) begin
         best_residual = worst;
         w_best = w;
@@ -380,8 +389,10 @@ module halsum_model
     shift = (echo_crossing - phase[0]) / Ui;
     $display("halsum_model: sampling phases after the local bit start %.1f and %.1f ps",
              phase[0], phase[1]);
-    $display("halsum_model: w_best = %0d, residual %.2f mV, os_e_best = %0d, os_o_best = %0d",
-             w_best, best_residual * 1.0e3, os_e_best, os_o_best);
+    $display("halsum_model: w_best = %0d, os_e_best = %0d, os_o_best = %0d", w_best, os_e_best,
+             os_o_best);
+    $display("halsum_model: residual at w_best %.2f mV on settled bits, %.2f mV on every bit",
+             best_residual * 1.0e3, every[w_best] * 1.0e3);
     $display("halsum_model: echo_crossing_strobe_phase_ui = %.4f",
              strobe_phase_ui + shift - $floor(strobe_phase_ui + shift));
   endtask

@@ -6,21 +6,24 @@ module halsum_tb;
   // register map of the logic
   localparam logic [3:0] AddrControl = halsum_pkg::RegControl;
   localparam logic [3:0] AddrStatus = halsum_pkg::RegStatus;
-  localparam logic [3:0] AddrEcho = halsum_pkg::RegEcho;
-  localparam logic [3:0] AddrOffsetE = halsum_pkg::RegOffsetE;
-  localparam logic [3:0] AddrOffsetO = halsum_pkg::RegOffsetO;
+  localparam logic [3:0] AddrEcho = halsum_pkg::RegEchoWeight;
+  localparam logic [3:0] AddrOffsetE = halsum_pkg::RegOffsetEven;
+  localparam logic [3:0] AddrOffsetO = halsum_pkg::RegOffsetOdd;
   localparam logic [3:0] AddrLag = halsum_pkg::RegLag;
   localparam logic [3:0] AddrRotation = halsum_pkg::RegRotation;
-  localparam logic [3:0] AddrReadErrors = halsum_pkg::RegReadErrors;
-  localparam logic [3:0] AddrReadBits = halsum_pkg::RegReadBits;
-  localparam int StartBit = halsum_pkg::CtrlStartBit;
-  localparam int ForceBit = halsum_pkg::CodeForceBit;
-  localparam int DoneBit = halsum_pkg::StatusDoneBit;
-  localparam int CalFailBit = halsum_pkg::StatusCalFailBit;
-  localparam int EchoRangeBit = halsum_pkg::StatusEchoRangeBit;
-  localparam int OffsetRangeBit = halsum_pkg::StatusOffsetRangeBit;
-  localparam int TimeoutLsb = halsum_pkg::StatusTimeoutLsb;
-  localparam int TimeoutWidth = halsum_pkg::StatusTimeoutWidth;
+  localparam logic [3:0] AddrForceEcho = halsum_pkg::RegForceEchoWeight;
+  localparam logic [3:0] AddrErrors = halsum_pkg::RegErrors;
+  localparam logic [3:0] AddrCheckedWords = halsum_pkg::RegCheckedWords;
+  localparam int StartBit = halsum_pkg::CtrlStart;
+  localparam int ForceEchoBit = halsum_pkg::CtrlForceEcho;
+
+  // status register: done, cal_fail, echo_range, offset_range, then the timed-out step
+  localparam int DoneBit = 0;
+  localparam int CalFailBit = 1;
+  localparam int EchoRangeBit = 2;
+  localparam int OffsetRangeBit = 3;
+  localparam int TimeoutLsb = 4;
+  localparam int TimeoutWidth = 3;
 
   localparam int TrainingLimit = 1300;
   localparam int RunWords = 2000;
@@ -161,7 +164,9 @@ module halsum_tb;
         cal_word_clocks = word_clock - training_start;
         $display("tb: training ended after %0d word clocks", cal_word_clocks);
         if (status[DoneBit] && force_w >= 0) begin
-          write_register(AddrEcho, 16'(force_w) | (16'd1 << ForceBit));
+          write_register(AddrForceEcho, 16'(force_w));
+          write_register(AddrControl, 16'd1 << ForceEchoBit);
+          word_clock += 4;
           $display("tb: w forced to %0d", force_w);
         end
         if (retrain && !retrained) begin
@@ -197,8 +202,8 @@ module halsum_tb;
     read_register(AddrOffsetO, offset_o);
     read_register(AddrLag, lag);
     read_register(AddrRotation, rotation);
-    read_register(AddrReadErrors, errors);
-    read_register(AddrReadBits, checked);
+    read_register(AddrErrors, errors);
+    read_register(AddrCheckedWords, checked);
     $display("cal_word_clocks = %0d", cal_word_clocks);
     $display("done = %0d", status[DoneBit]);
     $display("cal_fail = %0d", status[CalFailBit]);
@@ -211,7 +216,7 @@ module halsum_tb;
     $display("lag = %0d", lag);
     $display("rotation = %0d", rotation);
     $display("read_errors = %0d", errors);
-    $display("read_bits_checked = %0d", checked);
+    $display("read_bits_checked = %0d", 16 * checked);
     $display("w_best = %0d", u_model.w_best);
     $display("os_e_best = %0d", u_model.os_e_best);
     $display("os_o_best = %0d", u_model.os_o_best);

@@ -59,7 +59,7 @@ The stated files in `tests/cases/model/` were written this way at tt, ss and ff 
 | +seed | 1 | noise seed |
 | +eye_file=FILE | none | slicer input of every memory bit while the memory sends |
 
-At the 32nd cke rise the model prints its own best codes: the echo code with the smallest largest residual at its sampling instants with the far end idle and local inverted PRBS7, and the trims that cancel each slicer's mean in run mode. It also prints `echo_crossing_strobe_phase_ui`, the strobe phase that puts cke on a local echo crossing. The bench top `tb/halsum_tb.sv` prints these as `w_best`, `os_e_best` and `os_o_best`.
+At the 32nd cke rise the model prints its own best codes: the echo code with the smallest largest residual at its sampling instants with the far end idle and local inverted PRBS7, and the trims that cancel each slicer's mean in run mode. Only bits equal to both neighbours count for the code, as in the echo step of the logic. Near a local edge the residual of a changing bit is set by the sampling phase, and no code cancels it, so over every bit the best code wanders by several codes when cke sits on an echo crossing. Both residuals are printed. It also prints `echo_crossing_strobe_phase_ui`, the strobe phase that puts cke on a local echo crossing. The bench top `tb/halsum_tb.sv` prints these as `w_best`, `os_e_best` and `os_o_best`.
 
 ## Eye and budget
 
