@@ -114,6 +114,10 @@ module halsum_tb;
   int          words;
   int          force_w;
   bit          retrain;
+  string       write_file;
+  int          write_fd;
+  bit          writing;
+  int          waited_word_clocks;
   int          word_clock;
   int          training_start;
   int          cal_word_clocks;
@@ -128,6 +132,14 @@ module halsum_tb;
     if (!$value$plusargs("words=%d", words)) words = 0;
     if (!$value$plusargs("force_w_run=%d", force_w)) force_w = -1;
     retrain = $test$plusargs("retrain");
+    if (!$value$plusargs("write_file=%s", write_file)) write_file = "";
+    write_fd = 0;
+    writing = 1'b0;
+    waited_word_clocks = 0;
+    if (write_file != "") begin
+      write_fd = $fopen(write_file, "w");
+      if (write_fd == 0) $fatal(1, "tb: cannot write %s", write_file);
+    end
     if (force_w > 63) $fatal(1, "tb: +force_w_run must be 0 to 63");
 
     rst_n = 1'b0;
@@ -158,10 +170,15 @@ module halsum_tb;
         last_status = status;
       end
 
+      // record the sent bits from the wait limit on, if training has not ended by then
+      if (!trained && word_clock - training_start == TrainingLimit) writing = 1'b1;
+
       // end training on done or cal_fail
       if (!trained && (status[DoneBit] || status[CalFailBit])) begin
         trained = 1'b1;
         cal_word_clocks = word_clock - training_start;
+        waited_word_clocks = cal_word_clocks;
+        writing = 1'b1;
         $display("tb: training ended after %0d word clocks", cal_word_clocks);
         if (status[DoneBit] && force_w >= 0) begin
           write_register(AddrForceEcho, 16'(force_w));
@@ -183,9 +200,22 @@ module halsum_tb;
         end
       end
     end
-    if (!trained) $display("tb: training did not end in %0d word clocks", word_clock);
+    if (!trained) begin
+      waited_word_clocks = word_clock - training_start;
+      $display("tb: training did not end in %0d word clocks", waited_word_clocks);
+    end
+    if (write_fd != 0) begin
+      $fwrite(write_fd, "\n");
+      $fclose(write_fd);
+    end
     report();
     $finish;
+  end
+
+  // Record the bits that the logic sends once training has ended, d[0] of each word first.
+  // They are read at the ck_q fall, clear of their launch on the rise.
+  always @(negedge ck_q) begin
+    if (writing && write_fd != 0) $fwrite(write_fd, "%b%b%b%b", d[0], d[1], d[2], d[3]);
   end
 
   task automatic report();
@@ -205,6 +235,7 @@ module halsum_tb;
     read_register(AddrErrors, errors);
     read_register(AddrCheckedWords, checked);
     $display("cal_word_clocks = %0d", cal_word_clocks);
+    $display("waited_word_clocks = %0d", waited_word_clocks);
     $display("done = %0d", status[DoneBit]);
     $display("cal_fail = %0d", status[CalFailBit]);
     $display("echo_range = %0d", status[EchoRangeBit]);
