@@ -13,6 +13,7 @@ Front end block bench
 .param cdrv=150f
 .param rline=50
 .csparam irx_peak={irx}
+.csparam itx_peak={itx}
 .csparam vdd_level={vdd}
 
 * supplies and bias line
@@ -131,6 +132,16 @@ meas tran d1 find db at=3.9n > /dev/null
 let step_echo = d1 - d0
 set echo_step = "$&step_echo"
 
+* echo step at the followers, 1/32 UI apart from 4 points before the edge midpoint
+let follower = v(outb1) - v(outb2)
+let index = 0
+while index < 96
+  let at = 1.05n + (index - 4)*31.25p
+  meas tran level find follower at=$&at > /dev/null
+  echo "fe_echo_step_$&index = $&level"
+  let index = index + 1
+end
+
 * replica step alone at the nominal weight
 alterparam echo=0
 alterparam weight=1
@@ -141,6 +152,16 @@ meas tran d0 find db at=0.95n > /dev/null
 meas tran d1 find db at=3.9n > /dev/null
 let step_replica = d1 - d0
 set replica_step = "$&step_replica"
+
+* replica step at the followers, 1/32 UI apart from 4 points before the edge midpoint
+let follower = v(outb1) - v(outb2)
+let index = 0
+while index < 96
+  let at = 1.05n + (index - 4)*31.25p
+  meas tran level find follower at=$&at > /dev/null
+  echo "fe_replica_step_$&index = $&level"
+  let index = index + 1
+end
 let w = -$echo_step/step_replica
 set weight_match = "$&w"
 
@@ -187,6 +208,55 @@ meas tran iavg avg i(vdm) from=10n to=130n > /dev/null
 let power = -1000*vdd_level*iavg
 echo "frontend_power_mw = $&power"
 
+* levels at the followers by received and local bit, late in each UI, for the converter's
+* mix of echo and signal
+let diff = v(outpm) - v(outnm)
+let sum_11 = 0
+let sum_10 = 0
+let sum_01 = 0
+let sum_00 = 0
+let count_11 = 0
+let count_10 = 0
+let count_01 = 0
+let count_00 = 0
+let k = 12
+while k < 128
+  let at = k*1n + 0.9n
+  meas tran level find diff at=$&at > /dev/null
+  meas tran received find v(rxbits) at=$&at > /dev/null
+  meas tran sent find v(txbits) at=$&at > /dev/null
+  if received > 0
+    if sent > 0
+      let sum_11 = sum_11 + level
+      let count_11 = count_11 + 1
+    else
+      let sum_10 = sum_10 + level
+      let count_10 = count_10 + 1
+    end
+  else
+    if sent > 0
+      let sum_01 = sum_01 + level
+      let count_01 = count_01 + 1
+    else
+      let sum_00 = sum_00 + level
+      let count_00 = count_00 + 1
+    end
+  end
+  let k = k + 1
+end
+let mix_one = 1000*(sum_11/count_11 - sum_10/count_10)
+let mix_zero = 1000*(sum_01/count_01 - sum_00/count_00)
+let rx_swing = 500*(sum_11/count_11 + sum_10/count_10 - sum_01/count_01 - sum_00/count_00)
+let mix_mean = 250*(sum_11/count_11 + sum_10/count_10 + sum_01/count_01 + sum_00/count_00)
+let itx_ma = itx_peak*1e3
+let irx_ma = irx_peak*1e3
+echo "fe_mix_one_mv = $&mix_one"
+echo "fe_mix_zero_mv = $&mix_zero"
+echo "fe_rx_swing_mv = $&rx_swing"
+echo "fe_mix_mean_mv = $&mix_mean"
+echo "fe_itx_ma = $&itx_ma"
+echo "fe_irx_ma = $&irx_ma"
+
 * follower straight-line deviation over its input swing
 let flo = min(spmin, snmin)
 let fhi = max(spmax, snmax)
@@ -201,5 +271,17 @@ let dev = vecmax(abs(y - my - slope*(x - mx)))
 let span = vecmax(y) - vecmin(y)
 let linearity = 100*dev/span
 echo "fvf_gain_error_pct = $&linearity"
+echo "fvf_gain = $&slope"
+
+* offset and noise at the slicer input, drivers quiet
+alterparam drive=0
+reset
+op
+let offset = 1000*(v(outpm) - v(outnm))
+echo "fe_idle_offset_mv = $&offset"
+* The integrated noise is the current plot after the noise run.
+noise v(outpm,outnm) im dec 20 1meg 30g
+let noise = 1000*onoise_total
+echo "fe_noise_mv = $&noise"
 .endc
 .end
