@@ -33,8 +33,8 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# tests of the project's own measurements and generators
-test: venv netlists
+# tests of the project's own measurements, generators and logic
+test: venv netlists rtl logic-unit
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner

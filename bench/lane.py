@@ -327,7 +327,7 @@ def train(workdir):
     """Model parameters from this run's decks, then the logic on the model from reset to run.
 
     Returns the codes that the logic found, the write bits that it sent in run
-    mode, and the model's figures. A training that ends in cal_fail is not done:
+    mode (None if training did not pass), and the model's figures. A training that ends in cal_fail is not done:
     the bench then prints the word clocks that it waited as cal_word_clocks.
     """
     workdir = Path(workdir)
@@ -367,7 +367,7 @@ def train(workdir):
     figures["timing_margin_ui"] = eye["timing_margin_ui"]
 
     codes = {"w": int(model["w"]), "os_e": int(model["os_e"]), "os_o": int(model["os_o"])}
-    return codes, read_write_bits(write_file), figures
+    return codes, read_write_bits(write_file) if trained else None, figures
 
 
 def run_model(runner):
@@ -380,6 +380,8 @@ def run_model(runner):
 
 def run_lane(runner, vdd):
     figures, codes, write = run_model(runner)
+    if write is None:
+        raise LaneError("training on the model did not pass, so the lane has no codes to run")
     progress(f"codes from the logic on the model: w {codes['w']}, os_e {codes['os_e']}, "
              f"os_o {codes['os_o']}")
 

@@ -127,6 +127,7 @@ module halsum_tb;
   initial begin
     int   stop;
     bit   trained;
+    bit   failed;
     bit   retrained;
 
     if (!$value$plusargs("words=%d", words)) words = 0;
@@ -151,6 +152,7 @@ module halsum_tb;
     cal_word_clocks = -1;
     last_status = 16'h0000;
     trained = 1'b0;
+    failed = 1'b0;
     retrained = 1'b0;
     stop = (words > 0) ? words : TrainingLimit + RunWords;
 
@@ -170,11 +172,18 @@ module halsum_tb;
         last_status = status;
       end
 
-      // record the sent bits from the wait limit on, if training has not ended by then
-      if (!trained && word_clock - training_start == TrainingLimit) writing = 1'b1;
+      // stop waiting at the limit if training has not passed by then
+      if (!trained && word_clock - training_start == TrainingLimit) stop = word_clock;
 
-      // end training on done or cal_fail
-      if (!trained && (status[DoneBit] || status[CalFailBit])) begin
+      // note a failed training, which the bench keeps waiting on
+      if (!trained && !failed && status[CalFailBit]) begin
+        failed = 1'b1;
+        cal_word_clocks = word_clock - training_start;
+        $display("tb: training ended in cal_fail after %0d word clocks", cal_word_clocks);
+      end
+
+      // end training on done without cal_fail
+      if (!trained && status[DoneBit] && !status[CalFailBit]) begin
         trained = 1'b1;
         cal_word_clocks = word_clock - training_start;
         waited_word_clocks = cal_word_clocks;
@@ -189,6 +198,7 @@ module halsum_tb;
         if (retrain && !retrained) begin
           retrained = 1'b1;
           trained = 1'b0;
+          failed = 1'b0;
           repeat (16) @(posedge clk_w);
           word_clock += 16;
           write_register(AddrControl, 16'd1 << StartBit);
