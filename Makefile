@@ -47,8 +47,14 @@ bench: venv netlists
 signoff: venv netlists
 	signoff run signoff/halsum.toml
 
-plots: venv
+plots: venv model
 	$(PYTHON) bench/channel.py --plot doc/plots/channel_loss.png
+	@mkdir -p build/plots
+	$(MODEL_DIR)/halsum_tb +params=tests/cases/model/tt.params +trace_file=build/plots/trace_tt.txt \
+	  +eye_file=build/plots/eye_tt.txt > build/plots/model_tt.log
+	$(PYTHON) model/plot_training.py build/plots/trace_tt.txt doc/plots/training_tt.png \
+	  --title "training on the model, stated tt parameters"
+	$(PYTHON) model/eye.py build/plots/eye_tt.txt --plot doc/plots/bathtub_tt.png
 
 clean:
 	rm -rf build

@@ -116,6 +116,8 @@ module halsum_tb;
   bit          retrain;
   string       write_file;
   int          write_fd;
+  string       trace_file;
+  int          trace_fd;
   bit          writing;
   int          waited_word_clocks;
   int          word_clock;
@@ -135,6 +137,13 @@ module halsum_tb;
     retrain = $test$plusargs("retrain");
     if (!$value$plusargs("write_file=%s", write_file)) write_file = "";
     write_fd = 0;
+    if (!$value$plusargs("trace_file=%s", trace_file)) trace_file = "";
+    trace_fd = 0;
+    if (trace_file != "") begin
+      trace_fd = $fopen(trace_file, "w");
+      if (trace_fd == 0) $fatal(1, "tb: cannot write %s", trace_file);
+      $fwrite(trace_fd, "# word_clock step w os_e os_o\n");
+    end
     writing = 1'b0;
     waited_word_clocks = 0;
     if (write_file != "") begin
@@ -166,6 +175,10 @@ module halsum_tb;
       word_clock++;
       #1;
       read_register(AddrStatus, status);
+      if (trace_fd != 0 && !trained) begin
+        $fwrite(trace_fd, "%0d %0d %0d %0d %0d\n", word_clock - training_start, status[10:8], w,
+                $signed(os_e), $signed(os_o));
+      end
       if (status != last_status) begin
         $display("tb: word clock %0d: status %04h, w %0d, os_e %0d, os_o %0d, far_mode %0d",
                  word_clock, status, w, $signed(os_e), $signed(os_o), far_mode);
@@ -214,6 +227,7 @@ module halsum_tb;
       waited_word_clocks = word_clock - training_start;
       $display("tb: training did not end in %0d word clocks", waited_word_clocks);
     end
+    if (trace_fd != 0) $fclose(trace_fd);
     if (write_fd != 0) begin
       $fwrite(write_fd, "\n");
       $fclose(write_fd);
