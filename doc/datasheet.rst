@@ -256,12 +256,126 @@ The memory side of the bench is a current-mode driver of 4 mA swing with 50 ohm 
 Calibration
 -----------
 
-The lane bench uses offset codes of zero and an echo weight found by a search inside the bench script, which runs the far-end-silent lane at codes 40 and 56, interpolates the slicer input at every sampling instant linearly in the code, and takes the code with the smallest largest residual. This search stands in for the calibration logic until the logic runs on the model. The logic that is not built yet must keep these rules, each from a failing case of the design review:
+Training starts by itself when reset is released, and again when CONTROL bit 0 is written. The sequencer runs the steps below in order. Each step has a time-out, and the time-outs sum to 1,152 word clocks, against the specification's 1,250. A stuck or out-of-range search, an echo beyond the replica's range, or a time-out ends training with cal_fail set, the driver idle and the codes held in their registers.
 
-- The loopback lag step captures 127 read bits and takes the lag with the most agreements, and the echo LMS counts only bits equal to both of their sent neighbours, so that a read strobe that samples the local echo at its transitions still trains.
-- The second offset search runs once on decisions whose sent bit is one and once on zeros, and stores the mean code, so that a residual echo cannot decide the majority.
-- A word alignment step after the echo step, with the memory sending a known word, sets a 0 to 15 bit rotation after the 4:16 deserialiser, so that read words keep the memory's framing after every reset.
-- The echo LMS updates once per 8 word clocks from words taken after the last change, in steps of 4, 2 and 1 from code 47, and freezes the rounded mean of the last 8 codes.
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Conditions
+     - Action
+     - Word clocks (time-out)
+   * - Bias wait
+     - driver idle, memory idle
+     - fixed wait
+     - 64 (64)
+   * - Loopback lag
+     - local inverted PRBS7 at w = 0, memory idle
+     - waits 8 words, captures 127 read bits, and takes the lag from 0 to 126 bits with the most agreements with the sent bits
+     - 146 (192)
+   * - Offset
+     - local PRBS7 at w = 47, memory idle
+     - 6-bit successive approximation per slicer, once on decisions whose sent bit is one and once on zeros, storing the rounded mean. A step lasts 12 word clocks and counts 16 decisions from words read 6 or more word clocks after the trial code changed
+     - 147 (160)
+   * - Echo
+     - local PRBS7 from w = 47, memory idle
+     - sign-sign LMS, one update per 8 word clocks on bits equal to both sent neighbours, 6 updates of 4, 4 of 2, then updates of 1 until the last 8 codes span 2 or less. The rounded mean of the last 8 codes is frozen
+     - 148 (512)
+   * - Offset again
+     - local PRBS7 at the frozen w, memory idle
+     - the same search as Offset
+     - 147 (160)
+   * - Word alignment
+     - memory sends the known word 0xE516
+     - finds the rotation from 0 to 15 at which 4 read words in a row equal the known word
+     - 11 (64)
+   * - Run
+     - both directions, codes frozen
+     - the read checker starts on the first aligned word after the known word and compares with PRBS7 from seed 0x7F
+     -
+
+``offset_range`` is raised when the stored mean trim lies at -32 or +31. An offset beyond the trim range and a stuck slicer drive both searches to one end and raise it. A residual echo larger than the trim range drives the search on ones and the search on zeros to opposite ends with a good mean, so training goes on to the echo step, which raises ``echo_range`` when w stays at 0 or 63 for 4 updates.
+
+The table below is training on the real-number model with the parameters that the block decks measured at each corner, from the lane bench runs (``signoff sim signoff/halsum.toml lane``) of commit 2dcac35 on the schematic netlists. The step lengths are the same at every corner. The model's own best codes come from its equations, the echo code on bits equal to both neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Word clocks
+     - w (model's best)
+     - os_e, os_o (model's best)
+     - lag, rotation
+     - read bits checked on the model, errors
+   * - tt
+     - 664
+     - 46 (46)
+     - 4, 4 (4, 4)
+     - 75, 4
+     - 31,888, 0
+   * - ss
+     - 664
+     - 44 (44)
+     - 8, 8 (9, 9)
+     - 75, 4
+     - 31,888, 0
+   * - ff
+     - 664
+     - 49 (49)
+     - 7, 6 (7, 7)
+     - 75, 4
+     - 31,888, 0
+
+``doc/plots/training_tt.png`` shows the codes against word clocks at tt, and ``doc/plots/bathtub_tt.png`` the model's bathtub at tt (``make plots``, from the model binary on ``tests/cases/model/tt.params``).
+
+Model
+-----
+
+The real-number model in ``model/`` stands in for the analog path of the slice, so that the logic is closed around it in Verilator with the real pipeline delays. It runs on a grid of 1/32 UI, and the slicers take their input at any instant by linear interpolation, so a strobe phase can be set within a picosecond of a local echo crossing. Its parameters are measured by the block decks and a transient run of the channel at the same corner in the same run (``model/params.py``), and ``model/README.md`` lists each with the deck that gives it. The stated files in ``tests/cases/model/`` were written the same way and are what the logic bench trains on.
+
+The model is linear except for the converter's bend, whose coefficients come from the front-end deck. Its noise is the front end's input-referred noise from an ngspice ``.noise`` run (1.23, 1.44 and 1.06 mV rms at the slicer input at tt, ss and ff), and the slicer's own noise is not modelled. The timing margin at an estimated 1e-12 error rate takes that noise and an assumed random jitter of 0.01 UI rms, which is an assumption and not a measurement. The energy and echo budget is kept by ``model/budget.py`` from the same block figures, and the lane prints it as ``budget_*``.
+
+Logic bench
+-----------
+
+``tb/logic_bench.py`` runs the real logic around the model for each case in ``tests/cases/logic/``, prints each run with its result as it goes, and then runs the reset test in Icarus (``make reset-test``), which counts the output bits of ``halsum_logic`` that are still X or Z after reset. A case names its conditions and the checks that must hold. ``make logic-unit`` runs smaller self-checking benches of the serialiser path, the FIFO, the rotation, the lag search, the offset search, the LMS and the sequence on simple stand-ins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Conditions
+     - Must hold
+   * - train_tt, train_ss, train_ff
+     - stated parameters of each corner
+     - training passes within 1,250 word clocks, codes within one of the model's best, no read errors in 2,000 run words
+   * - run_offset_high, run_offset_low
+     - ±25 mV at the slicer input while the local driver runs (T1)
+     - codes within one of the model's best, no read errors
+   * - sync_latency
+     - ck4 and the read bits delayed over a whole word clock in 2 UI steps, so the FIFO's synchroniser takes both latencies (T2)
+     - codes within one of the model's best, no read errors
+   * - echo_range
+     - echo 2.5 times the nominal, beyond the replica's range
+     - cal_fail and echo_range, w held at 63
+   * - offset_range, stuck_slicer
+     - 150 mV on the even slicer, and the odd slicer stuck at one
+     - cal_fail and offset_range
+   * - weight_zero_run
+     - w forced to 0 in run mode (T3)
+     - at least a quarter of the read bits in error
+   * - strobe_sweep
+     - read strobe and data over one UI in 1/32 UI steps against the local transmit clocks (S2)
+     - training passes, w within one of the model's best, no read errors
+   * - echo_crossing
+     - even slicer sampling in the local echo's crossing, odd slicer 30 ps later (S2, T4)
+     - lag 74 or 75, codes within one of the model's best, no read errors
+   * - word_boundary
+     - the memory's word framing at each of its 16 positions (S1)
+     - training passes, no read errors in 2,000 run words
+   * - residual_high, residual_low
+     - ±11 mV of residual echo following the sent bit (S4)
+     - trims within one of the model's best
 
 Results
 -------

@@ -136,6 +136,6 @@ The first transistor lane (schematic, tt, ss and ff) was read as a designer read
      - S2 fails only where the slicers sample the local echo inside its crossing, a window of about 30 ps at w = 0. A strobe sweep in eighths of a UI, or a model that samples on a 1/32 UI grid, never lands there, so the exact-match lag rule passes.
      - serious
      - The model's slicers sample at any instant by linear interpolation between its 1/32 UI points.
-     - ``strobe_sweep.case`` (1/32 UI steps), ``echo_crossing.case``, and the planted fault ``tests/faults/lag_exact_match.patch``, which the logic bench must catch.
+     - ``strobe_sweep.case`` (1/32 UI steps) and ``echo_crossing.case`` (sampling in the crossing with 30 ps of even and odd skew). The planted fault ``tests/faults/lag_exact_match.patch`` leaves the lag at 0 there, and the case catches it on the lag (``doc/notes/logic-lag-exact-match.md``): the codes alone converge at a wrong lag, because PRBS7 times a shift of itself still carries a small bias of the right sign.
 
 A large residual echo in the first offset step drives the search on ones and the search on zeros to opposite ends of the trim range with a good mean, so ``offset_range`` is raised only when the stored mean code lies at -32 or +31. An offset beyond the range and a stuck slicer put both searches at one end and raise it, and an echo beyond the replica's range reaches the echo step and raises ``echo_range`` there (``offset_range.case``, ``stuck_slicer.case``, ``echo_range.case``).
