@@ -54,9 +54,9 @@ The SPICE top level is ``halsum_dq`` in ``spice/halsum_dq.spice``. Digital input
    * - ck0, ck90, ck180, ck270
      - in
      - quarter-rate write clocks, 250 MHz, 90° apart
-   * - ck_h
+   * - ck_h, ck_hb
      - in
-     - half-rate write-strobe phase, 500 MHz
+     - half-rate write-strobe phases, 500 MHz, ck_h rising half a UI after the quarter-rate edges and ck_hb one UI after ck_h
    * - idle
      - in
      - high steers both DQ driver sources to their dummies, so the pad current is zero
@@ -138,11 +138,14 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
    * - strobe_rx
      - frontend copy at zero weight, strobe_delay, clk_shaper, clkbuf
      - 10.50 mW
+   * - strobe_mux
+     - copy of mux4's selection gates and output buffer, sending 1010 from ck_h and ck_hb, with mux4's loads
+     - in strobe_tx
    * - strobe_tx
-     - predrv and txdrv on ck_h
+     - strobe_mux, predrv and txdrv, with a copy of echo_dac at code zero loading predrv as DQ's echo_dac does
      - about 5.8 mW
 
-The whole slice draws 33.3 mW at tt in the lane, 16.6 pJ per bit at 2 Gb/s per pin. The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
+The whole slice draws 33.5 mW at tt in the lane, 16.7 pJ per bit at 2 Gb/s per pin (lane run of commit 2dcac35). The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
 
 Logic
 -----
@@ -380,7 +383,7 @@ Logic bench
 Results
 -------
 
-The figures below are from one run of ``signoff run signoff/halsum.toml`` on commit 117735d, on the schematic netlists at each corner. No block is drawn yet, so nothing is extracted.
+The figures below are from the lane bench runs (``signoff sim signoff/halsum.toml lane``) at tt, ss and ff on commit 2dcac35, on the schematic netlists at each corner, with the codes that the logic found on the model in the same run. No block is drawn yet, so nothing is extracted. The return loss is from the run of commit 117735d and the slicer offset from the mismatch runs of commit 277faee.
 
 .. list-table::
    :header-rows: 1
@@ -399,32 +402,27 @@ The figures below are from one run of ``signoff run signoff/halsum.toml`` on com
      - at least 127 each
      - 142 and 149
      - 142 and 149
-     - 143 and 149
+     - 143 and 150
    * - Eye height at the slicer input
      - at least 50 mV at ss
-     - 220 mV
-     - 204 mV
-     - 231 mV
+     - 228 mV
+     - 219 mV
+     - 229 mV
    * - Eye width at the slicer input
      - at least 0.55 UI at ss
-     - 0.89 UI
+     - 0.90 UI
      - 0.88 UI
-     - 0.89 UI
+     - 0.90 UI
    * - Residual echo at the sampling instant
      - at most 12 mV
-     - 6.6 mV
      - 7.4 mV
-     - 6.2 mV
+     - 6.9 mV
+     - 5.5 mV
    * - Residual echo over the whole local UI
      - (open)
-     - 17.2 mV
-     - 17.0 mV
-     - 12.3 mV
-   * - Echo weight found by the bench's search
-     -
-     - 45
-     - 44
-     - 49
+     - 16.1 mV
+     - 16.4 mV
+     - 12.4 mV
    * - Return loss at the pad up to 500 MHz
      - at least 10 dB
      - 33.6 dB
@@ -432,16 +430,31 @@ The figures below are from one run of ``signoff run signoff/halsum.toml`` on com
      - 18.1 dB
    * - Energy per bit
      - at most 25 pJ at tt (14 pJ stretch)
-     - 16.6 pJ
-     - 13.0 pJ
-     - 22.8 pJ
+     - 16.7 pJ
+     - 13.1 pJ
+     - 22.9 pJ
+   * - Calibration time on the model
+     - at most 1,250 word clocks
+     - 664
+     - 664
+     - 664
+   * - Model eye height, and its error against the transistors'
+     - within 20 %
+     - 219.7 mV, 3.7 %
+     - 223.8 mV, 2.0 %
+     - 216.2 mV, 5.7 %
+   * - Timing margin at an estimated 1e-12 (model, stretch)
+     - at least 0.3 UI
+     - 0.78 UI
+     - 0.76 UI
+     - 0.79 UI
    * - Stage input resistance
      - 38 to 66 ohm
      - 49.3 ohm
      - 64.6 ohm
      - 38.8 ohm
    * - Stage transimpedance
-     -
+     - at least 135 ohm (review row, tt)
      - 155 ohm
      - 175 ohm
      - 135 ohm
@@ -475,22 +488,34 @@ The figures below are from one run of ``signoff run signoff/halsum.toml`` on com
      - +0.02 UI
      - +0.19 UI
      - -0.12 UI
-   * - Read sampling instant against the eye centre, lane
-     -
-     - -0.17 UI
-     - +0.02 UI
-     - -0.31 UI
-   * - Slicer residual offset after trim, 16 mismatch samples at tt
+   * - Read sampling edges against the middle of the read eye, lane
+     - (open)
+     - -0.002 UI
+     - +0.157 UI
+     - -0.132 UI
+   * - DQS_W at the memory against the middle of the write eye
+     - within ±0.15 UI
+     - -0.006 UI
+     - -0.012 UI
+     - -0.010 UI
+   * - Write eye at the memory's sampling instants
+     - at least 13.2 mV
+     - 51.5 mV
+     - 49.4 mV
+     - 39.0 mV
+   * - Slicer residual offset after trim, worst of 16 mismatch samples
      - at most 8 mV
-     - 14.2 mV on one sample, 2.9 mV or less on the others
-     -
-     -
+     - 2.6 mV
+     - 3.0 mV
+     - 4.5 mV
 
-The review rows (``r1`` to ``r7`` in ``signoff/halsum.toml``) are held at tt. At ff the echo and replica steps differ by 3.04 % and the echo_dac mean is -32.6 µA, and at ss the strobe lands 0.19 UI late, so those rows are listed in ``signoff/pending`` until they are held at every corner. The lane with both directions costs about 1.5 CPU seconds per simulated bit at tt, and the far-end-silent runs, at a 10 ps largest step, about 2.4.
+The review rows (``r1`` to ``r7`` in ``signoff/halsum.toml``) are held at tt. At ff the echo and replica steps differ by 3.04 %, the echo_dac mean is -32.6 µA and the transimpedance 134.6 ohm, and at ss the strobe lands 0.19 UI late, so those rows are listed in ``signoff/pending`` until they are held at every corner. The write-strobe rows hold at every corner. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
+
+The slicer's residual is bisected from one decision taken at the operating point after the trim search. That decision starts with the output latch near metastability, so at ff it can read a few millivolts away from the offset of the running slicer (``doc/notes/slicer-first-decision.md``). The residuals above are from that deck as it stands.
 
 Benches and runs
 ----------------
 
-``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks, then the echo search, then the far-end-silent lane and the lane with both directions and the neighbours active, all on the schematic netlists with the corner's kit models. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right.
+``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, all on the schematic netlists with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right.
 
-The measurements are in ``bench/measure.py``, with tests in ``tests/test_measure.py``. The eye height is the lowest one less the highest zero at the best phase of the UI, over every bit after a 20 ns settling time, and the eye width is the part of the UI around that phase where the height stays above zero. The residual echo is the largest distance of the slicer input from its mean at the rising edges of cke and cko, with the far end and the neighbours silent. The energy per bit is the mean power of the slice's supply, 100 µA of reference included, divided by 2 Gb/s.
+The measurements are in ``bench/measure.py``, with tests in ``tests/test_measure.py``. Sampling offsets are measured from the middle of the eye's open region. The eye height is the lowest one less the highest zero at the best phase of the UI, over every bit after a 20 ns settling time, and the eye width is the part of the UI around that phase where the height stays above zero. The residual echo is the largest distance of the slicer input from its mean at the rising edges of cke and cko, with the far end and the neighbours silent. The energy per bit is the mean power of the slice's supply, 100 µA of reference included, divided by 2 Gb/s.

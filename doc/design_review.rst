@@ -21,12 +21,12 @@ First review of the plan
      - With both NMOS steering gates high, the driver's shared source rose above the pad, so the sink stopped while the PMOS source still pushed 2 mA. About 1 mA entered the stage in idle (54 to 180 mV at the slicer), which the offset step trimmed in and run mode then showed as a threshold error.
      - critical
      - txdrv and echo_dac steer an NMOS sink and a PMOS source each between the pad and a dummy of its own, and idle sends both to their dummies. A second offset pass runs after the echo step, with local PRBS at the frozen weight.
-     - ``lane.txdrv_idle_ua``, ``lane.txdrv_mean_ua``, ``lane.echo_dac_idle_ua``, ``lane.echo_dac_mean_ua``. The second offset pass waits for the logic (pending ``offset_calibration``).
+     - ``lane.txdrv_idle_ua``, ``lane.txdrv_mean_ua``, ``lane.echo_dac_idle_ua``, ``lane.echo_dac_mean_ua``. The second offset pass is held by ``run_offset_high.case`` and ``run_offset_low.case``.
    * - R2
      - Sign-sign LMS with one update per word clock overshoots by the 4 to 5 word clocks of decision latency and cycles over about 10 codes, so the echo step times out or freezes 4 codes off (about 14 mV at the slicer).
      - serious
      - One update per 8 word clocks from words taken after the last change, starting at code 47, in steps of 4, 2 and 1, freezing the rounded mean of the last 8 codes, time-out 512 word clocks.
-     - Logic bench on the model with the real pipeline delay, frozen code within one code of the model's optimum (pending ``echo_lms``).
+     - Logic bench on the model with the real pipeline delay: ``train_tt.case``, ``train_ss.case`` and ``train_ff.case`` hold the frozen code within one code of the model's own best, and ``doc/plots/training_tt.png`` shows w against word clocks.
    * - R3
      - At the slow corner with R_in of 66 ohm and a converter gain at the low end (about 0.83 for an inverter over a same-size shorted inverter), the signal at the slicer fell to about 135 mV and the eye to 41 to 47 mV. The residual echo had been counted once, though it closes the eye from both sides.
      - serious
@@ -71,12 +71,12 @@ These cases were found by reading the plan and the specification after the first
      - The demux divider and the 4:16 counter start on whichever strobe edge comes first after reset, so a memory sending 0x0001 can read as 0x0010 or 0x0400, differently after each reset. A PRBS checker and a bit-stream comparison lock at any rotation, so no row sees it.
      - serious
      - A 0 to 15 bit rotation after des4to16, and an alignment step after the echo step in which the memory sends a known word, tested from all 16 starting positions.
-     - Pending ``read_word_alignment`` (the logic is not written yet).
+     - ``word_boundary.case``: the memory's word framing at each of its 16 positions, no read errors in 2,000 run words.
    * - S2
      - When the read strobe samples the local echo at its transitions, each changing bit reads as the old or the new bit, and with 30 ps of even and odd skew the slicers read different bits. No lag from 0 to 127 then gives read bits equal to sent bits, and training fails on that board at every retry.
      - serious
      - The lag step captures 127 read bits and takes the lag with the most agreements, and the LMS uses only bits equal to both sent neighbours. The logic bench sweeps the strobe phase over one UI.
-     - Pending ``loopback_lag_majority`` (the logic is not written yet).
+     - ``strobe_sweep.case`` (one UI in 1/32 UI steps) and ``echo_crossing.case``.
    * - S3
      - The echo before cancellation is about 435 mV at the slicer and moves at about 1.7 mV/ps on a local edge, so 10 ps between stage and copy leaves about 17 mV during each local transition. A lane with one channel delay and one launch phase can place those transitions away from the sampling instant, and the rows pass.
      - serious
@@ -85,8 +85,8 @@ These cases were found by reading the plan and the specification after the first
    * - S4
      - The second offset search runs with local PRBS and a residual echo of up to 12 mV, so at a trial offset below the residual each decision follows the sent bit, and the majority of 16 decisions reflects the count of ones. The final offset can reach about 11 mV against 8 mV.
      - serious
-     - The second search is done once on decisions whose sent bit is one and once on zeros, and the mean code is stored (96 word clocks against the 128 allowed).
-     - Pending ``offset_calibration`` (the logic is not written yet).
+     - The second search is done once on decisions whose sent bit is one and once on zeros, and the mean code is stored. A step lasts 12 word clocks, so each offset step takes 147 word clocks against its 160 (T2).
+     - ``residual_high.case`` and ``residual_low.case`` (±11 mV of residual echo, trims within one LSB of the model's best).
 
 Review of the first lane and of the revised calibration plan
 ------------------------------------------------------------
