@@ -327,8 +327,9 @@ def train(workdir):
     """Model parameters from this run's decks, then the logic on the model from reset to run.
 
     Returns the codes that the logic found, the write bits that it sent in run
-    mode (None if training did not pass), and the model's figures. A training that ends in cal_fail is not done:
-    the bench then prints the word clocks that it waited as cal_word_clocks.
+    mode, and the model's figures. A training that ends in cal_fail is not done:
+    the bench then prints the word clocks that it waited as cal_word_clocks, and
+    with no run mode there are no write bits (None) and no eye.
     """
     workdir = Path(workdir)
     if not MODEL_BINARY.exists():
@@ -357,7 +358,11 @@ def train(workdir):
                  f"waited {model['waited_word_clocks']:g} word clocks")
     figures.update({name if name.startswith("cal_") else f"model_{name}": value
                     for name, value in model.items()})
+    codes = {"w": int(model["w"]), "os_e": int(model["os_e"]), "os_o": int(model["os_o"])}
+    if not trained:
+        return codes, None, figures
 
+    # eye and margin of the run-mode slicer input
     eye = script([sys.executable, ROOT / "model" / "eye.py", eye_file], "model eye")
     for name in ("eye_height_mv", "eye_width_ui", "sample_offset_ui", "timing_margin_ui",
                  "noise_sigma_mv", "jitter_sigma_ui", "bits"):
@@ -365,9 +370,7 @@ def train(workdir):
             raise LaneError(f"model/eye.py printed no {name}")
     figures.update({f"model_{name}": value for name, value in eye.items()})
     figures["timing_margin_ui"] = eye["timing_margin_ui"]
-
-    codes = {"w": int(model["w"]), "os_e": int(model["os_e"]), "os_o": int(model["os_o"])}
-    return codes, read_write_bits(write_file) if trained else None, figures
+    return codes, read_write_bits(write_file), figures
 
 
 def run_model(runner):

@@ -380,6 +380,24 @@ Logic bench
      - ±11 mV of residual echo following the sent bit (S4)
      - trims within one of the model's best
 
+Planted faults
+--------------
+
+``signoff run`` applies each patch in ``tests/faults/`` to a copy of the project, rebuilds what it touches, and requires the named row to fail there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``lag_exact_match.patch``
+     - the loopback lag step takes a lag only where all 127 read bits equal the sent bits
+     - ``logic_bench``: ``echo_crossing.case`` finds lag 0 where 74 or 75 is right
+   * - ``echo_dac_msb.patch``
+     - echo_dac's bit-5 sink and source copied from bit 4, 16 sub-units where 32 are needed
+     - ``cal_time``: the model's replica falls to about two thirds (k_dac 0.93 against 1.39 at tt), the LMS stays at 63, training ends in echo_range, and the model bench waits its 1,300 word clocks
+
 Results
 -------
 
