@@ -392,12 +392,13 @@ module sequence_tb;
     sequence_case("echo beyond the replica (best 66)", 1'b1, 10);
     report("  echo_range set", registers[RegStatus][2] == 1'b1, "");
 
-    // At w = 47 the residual echo of one sent level then exceeds the trim range
+    // At w = 47 the residual echo of one sent level then exceeds the trim range, which drives
+    // the searches on ones and zeros to opposite ends with a good mean, so the echo step flags it
     set_nominal();
     best_weight = 80.0;
     sequence_case("echo far beyond the replica (best 80)", 1'b1, 10);
-    report("  offset_range set in the first offset step",
-           registers[RegStatus][3:2] == 2'b10 && registers[RegCalWords] < 16'd400,
+    report("  echo_range set in the echo step, not offset_range",
+           registers[RegStatus][3:2] == 2'b01 && registers[RegCalWords] > 16'd400,
            $sformatf("ended after %0d word clocks", registers[RegCalWords]));
 
     set_nominal();

@@ -7,4 +7,4 @@ The first offset search raised offset_range whenever its search on ones or its s
 The first offset step runs at w = 47 before the echo is trained. A large residual follows the sent bit, so the search on ones and the search on zeros are driven to opposite ends of the range, though their mean, the offset that is stored, is right.
 
 ## Fix
-offset_range is judged on the stored mean code alone. An offset beyond the range and a stuck slicer put both searches at one end, so the mean lies at -32 or +31 and the flag is raised. The unit benches (`make logic-unit`) pass unchanged, and `echo_range.case` and `offset_range.case` of the logic bench hold both outcomes on the model.
+offset_range is judged on the stored mean code alone. An offset beyond the range and a stuck slicer put both searches at one end, so the mean lies at -32 or +31 and the flag is raised. The sequence unit bench's case of an echo far beyond the replica (best code 80) now expects echo_range from the echo step, where it had expected offset_range from the first offset step, and `make logic-unit` passes. `echo_range.case`, `offset_range.case` and `stuck_slicer.case` of the logic bench hold the three outcomes on the model.
