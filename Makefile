@@ -84,16 +84,17 @@ reset-test:
 	iverilog -g2012 -o build/reset/reset_tb.vvp -s reset_tb $(RTL) tb/reset_tb.sv
 	vvp -n build/reset/reset_tb.vvp
 
-# unit benches of the logic in Verilator
+# unit benches of the logic in Verilator, built four at a time
+UNIT_BUILD := verilator --binary --timing --no-sched-zero-delay -j 2 --timescale 1ps/1ps
+
 logic-unit:
 	@mkdir -p build/unit
+	@printf '%s\n' $(UNIT_BENCHES) | xargs -P 4 -I{} sh -c '\
+	  echo "logic-unit: building {}"; \
+	  $(UNIT_BUILD) --top-module {} -Mdir build/unit/{} -o {} $(RTL) tb/unit/{}.sv \
+	    >build/unit/{}.log 2>&1 || { cat build/unit/{}.log; echo "logic-unit: {} did not build"; exit 1; }'
 	@status=0; \
 	for bench in $(UNIT_BENCHES); do \
-	  echo "logic-unit: building $$bench"; \
-	  if ! verilator --binary --timing --no-sched-zero-delay -j 2 --timescale 1ps/1ps --top-module $$bench -Mdir build/unit/$$bench \
-	      -o $$bench $(RTL) tb/unit/$$bench.sv >build/unit/$$bench.log 2>&1; then \
-	    cat build/unit/$$bench.log; echo "logic-unit: $$bench did not build"; status=1; continue; \
-	  fi; \
 	  build/unit/$$bench/$$bench +verilator+quiet || { echo "logic-unit: $$bench failed"; status=1; }; \
 	done; \
 	exit $$status

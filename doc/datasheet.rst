@@ -357,7 +357,7 @@ Logic bench
      - codes within one of the model's best, no read errors
    * - sync_latency
      - ck4 and the read bits delayed over a whole word clock in 2 UI steps, so the FIFO's synchroniser takes both latencies (T2)
-     - codes within one of the model's best, no read errors
+     - codes within one of the model's best, no read errors in about 600 run words
    * - echo_range
      - echo 2.5 times the nominal, beyond the replica's range
      - cal_fail and echo_range, w held at 63
@@ -369,13 +369,13 @@ Logic bench
      - at least a quarter of the read bits in error
    * - strobe_sweep
      - read strobe and data over one UI in 1/32 UI steps against the local transmit clocks (S2)
-     - training passes, w within one of the model's best, no read errors
+     - training passes, w within one of the model's best, no read errors in about 600 run words
    * - echo_crossing
      - even slicer sampling in the local echo's crossing, odd slicer 30 ps later (S2, T4)
      - lag 74 or 75, codes within one of the model's best, no read errors
    * - word_boundary
      - the memory's word framing at each of its 16 positions (S1)
-     - training passes, no read errors in 2,000 run words
+     - training passes, no read errors in about 600 run words
    * - residual_high, residual_low
      - ±11 mV of residual echo following the sent bit (S4)
      - trims within one of the model's best

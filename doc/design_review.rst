@@ -71,7 +71,7 @@ These cases were found by reading the plan and the specification after the first
      - The demux divider and the 4:16 counter start on whichever strobe edge comes first after reset, so a memory sending 0x0001 can read as 0x0010 or 0x0400, differently after each reset. A PRBS checker and a bit-stream comparison lock at any rotation, so no row sees it.
      - serious
      - A 0 to 15 bit rotation after des4to16, and an alignment step after the echo step in which the memory sends a known word, tested from all 16 starting positions.
-     - ``word_boundary.case``: the memory's word framing at each of its 16 positions, no read errors in 2,000 run words.
+     - ``word_boundary.case``: the memory's word framing at each of its 16 positions, no read errors in about 600 run words each.
    * - S2
      - When the read strobe samples the local echo at its transitions, each changing bit reads as the old or the new bit, and with 30 ps of even and odd skew the slicers read different bits. No lag from 0 to 127 then gives read bits equal to sent bits, and training fails on that board at every retry.
      - serious
