@@ -22,7 +22,7 @@ Halsum is the controller-side DQ slice of a simultaneous bidirectional DRAM inte
 
 ## Results
 
-The transistor figures below come from `signoff sim signoff/halsum.toml lane` at tt, ss and ff on commit 2dcac35, on the schematic netlists (no block is drawn yet, so nothing is extracted). Each lane run first measures the blocks, fits the real-number model, trains the real logic on the model from reset to run, and then runs the whole transistor lane on the codes and the write stream that the logic produced, both directions active with two neighbouring bits, through the project's own channel model, over 180 ns (142 to 150 bits compared each way). A short run proves no low error rate, and ngspice's devices are silent in transient. The logic bench and reset test figures come from `tb/logic_bench.py` on the same commit with the echo-crossing case added, and the slicer offset from `signoff sim signoff/halsum.toml slicer_offset` on its 16 mismatch samples at each corner.
+The transistor figures below come from `signoff sim signoff/halsum.toml lane` at tt, ss and ff on commit 2dcac35, on the schematic netlists (no block is drawn yet, so nothing is extracted). Each lane run first measures the blocks, fits the real-number model, trains the real logic on the model from reset to run, and then runs the whole transistor lane on the codes and the write stream that the logic produced, both directions active with two neighbouring bits, through the project's own channel model, over 180 ns (142 to 150 bits compared each way). The whole `.ci/run` on a clean clone of commit f544cc0 (1,718 s on 8 cores, `signoff run` ending SIGNOFF OPEN with both planted faults caught) gave the same lane, model, logic and return-loss figures. A short run proves no low error rate, and ngspice's devices are silent in transient. The logic bench and reset test figures come from `tb/logic_bench.py` on the same commit with the echo-crossing case added, and the slicer offset from `signoff sim signoff/halsum.toml slicer_offset` on its 16 mismatch samples at each corner.
 
 | Specification row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The transistor figures below come from `signoff sim signoff/halsum.toml lane` at
 | Eye height at the slicer input, both directions active | at least 50 mV at ss | 228 mV | 219 mV | 229 mV | schematic |
 | Eye width at the slicer input | at least 0.55 UI at ss | 0.90 UI | 0.88 UI | 0.90 UI | schematic |
 | Residual local echo at the sampling instant, far end silent | at most 12 mV | 7.4 mV | 6.9 mV | 5.5 mV | schematic |
-| Return loss at the pad up to 500 MHz | at least 10 dB | 33.6 dB | 17.5 dB | 18.1 dB | schematic, commit 117735d |
+| Return loss at the pad up to 500 MHz | at least 10 dB | 33.6 dB | 17.5 dB | 18.1 dB | schematic, CI run of commit f544cc0 |
 | Slicer residual offset after trim, 16 mismatch samples | at most 8 mV | 2.6 mV | 3.0 mV | 4.5 mV | schematic, commit 277faee |
 | Energy per bit at 2 Gb/s per pin | at most 25 pJ at tt | 16.7 pJ | 13.1 pJ | 22.9 pJ | schematic |
 | Energy per bit, stretch | at most 14 pJ at tt | 16.7 pJ, not met | | | schematic |
