@@ -85,7 +85,7 @@ reset-test:
 	vvp -n build/reset/reset_tb.vvp
 
 # unit benches of the logic in Verilator, built four at a time
-UNIT_BUILD := verilator --binary --timing --no-sched-zero-delay -j 2 --timescale 1ps/1ps
+UNIT_BUILD := verilator --binary --timing --no-sched-zero-delay -j 2 --timescale 1ps/1ps -Itb/unit
 
 logic-unit:
 	@mkdir -p build/unit

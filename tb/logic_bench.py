@@ -11,11 +11,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import deck  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "logic"
 BINARY = ROOT / "build" / "model" / "halsum_tb"
 RESET_TEST = ["make", "-s", "reset-test"]
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FATAL_LINE = re.compile(r"%Error|%Fatal|\$fatal|Assertion failed|error:", re.IGNORECASE)
 
 
@@ -33,7 +35,7 @@ def parse_figures(text):
     for line in text.splitlines():
         if FATAL_LINE.search(line):
             raise BenchError(f"simulation reported: {line.strip()}")
-        match = FIGURE_LINE.match(line.strip())
+        match = deck.FIGURE_LINE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures

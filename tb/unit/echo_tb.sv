@@ -8,8 +8,8 @@ module echo_tb;
 
   localparam int unsigned MaxWords = 700;
 
-  int unsigned passed = 0;
-  int unsigned failed = 0;
+  localparam string BenchName = "echo_tb";
+  `include "unit_bench.svh"
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -32,24 +32,6 @@ module echo_tb;
   );
 
   always #8000 clk = ~clk;
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-    end
-    $display("echo_tb: %-50s %s  %s", name, ok ? "pass" : "FAIL", detail);
-  endtask
-
-  function automatic real noise(int unsigned seed);
-    real sum;
-    sum = 0.0;
-    for (int k = 0; k < 4; k++) begin
-      sum += real'($urandom(seed * 4 + k) % 10000) / 10000.0 - 0.5;
-    end
-    return sum * 1.732;
-  endfunction
 
   // Slice the residual echo, proportional to the weight error and signed by the sent bit
   // Offset, noise and a large disturbance of random sign on bits next to a transition are added.
@@ -134,10 +116,7 @@ module echo_tb;
     echo_case("echo beyond the replica (best 72)", 72.0, 3.5, 0.0, 2.0, 30.0, 88, 1'b1, 1'b1);
     echo_case("best below zero (-6)", -6.0, 3.5, 0.0, 2.0, 30.0, 88, 1'b1, 1'b0);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) begin
-      $fatal(1, "echo_tb: failed");
-    end
+    verdict();
     $finish;
   end
 

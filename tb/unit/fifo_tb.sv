@@ -8,8 +8,8 @@ module fifo_tb;
   localparam longint WordPs = 16000;
   localparam longint Ck4Ps = 4000;
 
-  int unsigned passed = 0;
-  int unsigned failed = 0;
+  localparam string BenchName = "fifo_tb";
+  `include "unit_bench.svh"
 
   logic        clk_w = 1'b0;
   logic        ck4 = 1'b0;
@@ -32,15 +32,6 @@ module fifo_tb;
     .word_o    (word),
     .running_o (running)
   );
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-    end
-    $display("fifo_tb: %-40s %s  %s", name, ok ? "pass" : "FAIL", detail);
-  endtask
 
   // Run the word clock, rising at multiples of 16 ns
   initial begin
@@ -164,10 +155,7 @@ module fifo_tb;
     run_case(12000 + 10, 30, 19);
     run_case(2000, 30, 23);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) begin
-      $fatal(1, "fifo_tb: failed");
-    end
+    verdict();
     $finish;
   end
 

@@ -15,8 +15,8 @@ module lag_tb;
     RandomErrors
   } corruption_e;
 
-  int unsigned passed = 0;
-  int unsigned failed = 0;
+  localparam string BenchName = "lag_tb";
+  `include "unit_bench.svh"
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -37,15 +37,6 @@ module lag_tb;
   );
 
   always #8000 clk = ~clk;
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-    end
-    $display("lag_tb: %-52s %s  %s", name, ok ? "pass" : "FAIL", detail);
-  endtask
 
   bit sent [16 * StreamWords];
   bit received [16 * StreamWords];
@@ -155,10 +146,7 @@ module lag_tb;
     lag_case(122, SkewedAtTransitions, 7'h44);
     lag_case(117, RandomErrors, 7'h7F);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) begin
-      $fatal(1, "lag_tb: failed");
-    end
+    verdict();
     $finish;
   end
 

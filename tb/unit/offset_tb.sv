@@ -9,8 +9,8 @@ module offset_tb;
   localparam real LsbMv = 3.0;
   localparam int unsigned MaxWords = 400;
 
-  int unsigned passed = 0;
-  int unsigned failed = 0;
+  localparam string BenchName = "offset_tb";
+  `include "unit_bench.svh"
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -35,25 +35,6 @@ module offset_tb;
   );
 
   always #8000 clk = ~clk;
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-    end
-    $display("offset_tb: %-46s %s  %s", name, ok ? "pass" : "FAIL", detail);
-  endtask
-
-  // Draw noise of about unit deviation from four uniform draws
-  function automatic real noise(int unsigned seed);
-    real sum;
-    sum = 0.0;
-    for (int k = 0; k < 4; k++) begin
-      sum += real'($urandom(seed * 4 + k) % 10000) / 10000.0 - 0.5;
-    end
-    return sum * 1.732;
-  endfunction
 
   function automatic int signed_code(logic [5:0] code);
     return int'($signed(code));
@@ -166,10 +147,7 @@ module offset_tb;
     offset_case("even slicer stuck at one", 0.0, 10.0, 10.0, 1.0, 88, 1, -1, 1'b1);
     offset_case("odd slicer stuck at zero", -5.0, 0.0, 10.0, 1.0, 88, -1, 0, 1'b1);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) begin
-      $fatal(1, "offset_tb: failed");
-    end
+    verdict();
     $finish;
   end
 

@@ -6,8 +6,8 @@ module prbs_tb;
 
   import halsum_pkg::*;
 
-  int unsigned passed = 0;
-  int unsigned failed = 0;
+  localparam string BenchName = "prbs_tb";
+  `include "unit_bench.svh"
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -23,15 +23,6 @@ module prbs_tb;
     end
     return word;
   endfunction
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-    end
-    $display("prbs_tb: %-52s %s  %s", name, ok ? "pass" : "FAIL", detail);
-  endtask
 
   always #8000 clk = ~clk;
 
@@ -257,10 +248,7 @@ module prbs_tb;
     report("error count saturates", check_errors == 16'hFFFF,
            $sformatf("16'h%h", check_errors));
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) begin
-      $fatal(1, "prbs_tb: failed");
-    end
+    verdict();
     $finish;
   end
 

@@ -6,8 +6,8 @@ module rotate_tb;
 
   import halsum_pkg::*;
 
-  int unsigned passed = 0;
-  int unsigned failed = 0;
+  localparam string BenchName = "rotate_tb";
+  `include "unit_bench.svh"
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -37,15 +37,6 @@ module rotate_tb;
   );
 
   always #8000 clk = ~clk;
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-    end
-    $display("rotate_tb: %-48s %s  %s", name, ok ? "pass" : "FAIL", detail);
-  endtask
 
   // Send a serial stream of read bits word by word
   bit stream [8192];
@@ -158,10 +149,7 @@ module rotate_tb;
     align_case("alignment with a bit error in a known word", 5, 64, 64 + 16 * 2 + 7, 1'b1);
     align_case("no alignment on random bits", 0, 8192, -1, 1'b0);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) begin
-      $fatal(1, "rotate_tb: failed");
-    end
+    verdict();
     $finish;
   end
 

@@ -11,8 +11,8 @@ module sequence_tb;
   localparam real FarMv = 116.0;
   localparam real EchoMv = 218.0;
 
-  int unsigned passed = 0;
-  int unsigned failed = 0;
+  localparam string BenchName = "sequence_tb";
+  `include "unit_bench.svh"
 
   logic        clk_w = 1'b0;
   logic        ck_q = 1'b0;
@@ -52,15 +52,6 @@ module sequence_tb;
     .reg_wdata_i(reg_wdata),
     .reg_rdata_o(reg_rdata)
   );
-
-  task automatic report(string name, bit ok, string detail);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-    end
-    $display("sequence_tb: %-40s %s  %s", name, ok ? "pass" : "FAIL", detail);
-  endtask
 
   // Set the stand-in conditions
   real         best_weight;
@@ -109,15 +100,6 @@ module sequence_tb;
       sent_active[(4 * group + k) % MaxBits] = !idle;
     end
   end
-
-  function automatic real noise(int unsigned seed);
-    real sum;
-    sum = 0.0;
-    for (int k = 0; k < 4; k++) begin
-      sum += real'($urandom(seed * 4 + k) % 10000) / 10000.0 - 0.5;
-    end
-    return sum * 1.732;
-  endfunction
 
   // Send from the memory in its own word framing
   // It sends the known word on mode 1 and PRBS7 from the seed on mode 2.
@@ -412,10 +394,7 @@ module sequence_tb;
     sequence_case("even slicer stuck at one", 1'b1, 10);
     report("  offset_range set", registers[RegStatus][3] == 1'b1, "");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) begin
-      $fatal(1, "sequence_tb: failed");
-    end
+    verdict();
     $finish;
   end
 
