@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists test lane bench signoff plots eye clean model model_eye model_params
+.PHONY: all venv netlists layout layout-plots test lane bench signoff plots eye clean model model_eye model_params
 
 all: netlists
 
@@ -32,6 +32,25 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# drawn blocks, one Magic script each
+DRAWN := tia tia_copy s2d
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*_unit.tcl)
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(dir $@)$*.log; exit 1; }
+
+layout-plots: layout
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 # tests of the project's own measurements, generators and logic
 test: venv netlists rtl logic-unit
