@@ -22,7 +22,10 @@ C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=vss}
 T {Data are inverted by swapping the steering gates: the sink takes pp and pn,
 the source dn and dp, so out carries the pad current inverted.
 A clear bit has its source gate tied off, so it draws no current. w changes only
-between training updates, and the gate settles within a few ns of a change.} -60 0 0 0 0.3 0.3 {}
+between training updates, and the gate settles within a few ns of a change.
+The sink is biased from vbne, a diode of its own sub-units fed by source sub-units,
+and vbn is not used. Narrow sub-units copied from the wide vbn unit move apart from
+the source sub-units over the corners, by 12 % at ff.} -60 0 0 0 0.3 0.3 {}
 T {bit inverters} -60 340.0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500.0 0 0 {name=Miw5n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470.0 0 0 {name=l1 lab=w5b}
@@ -102,7 +105,7 @@ C {devices/lab_pin.sym} 20 1270.0 0 0 {name=l49 lab=ntail}
 C {devices/lab_pin.sym} -20 1300.0 0 0 {name=l50 lab=gnw0}
 C {devices/lab_pin.sym} 20 1330.0 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 1300.0 0 0 {name=l52 lab=vss}
-T {1 x 10.6 uA, sub-unit W from simulation for 63 LSB = 0.665 mA} 40 1340.0 0 0 0.2 0.2 {}
+T {1 LSB, same sub-unit as the sink reference} 40 1340.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1300.0 0 0 {name=Mnw1 W=0.485 L=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1270.0 0 0 {name=l53 lab=ntail}
 C {devices/lab_pin.sym} 400 1300.0 0 0 {name=l54 lab=gnw1}
@@ -133,17 +136,17 @@ C {devices/lab_pin.sym} 400 1500.0 0 0 {name=l70 lab=gnw5}
 C {devices/lab_pin.sym} 440 1530.0 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 440 1500.0 0 0 {name=l72 lab=vss}
 T {32 sub-units} 460 1540.0 0 0 0.2 0.2 {}
-T {sink bit gates, vbn when the bit is set, vss when clear} -60 1740.0 0 0 0.4 0.4 {}
+T {sink bit gates, vbne when the bit is set, vss when clear} -60 1740.0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900.0 0 0 {name=Mgnw5n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1870.0 0 0 {name=l73 lab=gnw5}
 C {devices/lab_pin.sym} -20 1900.0 0 0 {name=l74 lab=w5}
-C {devices/lab_pin.sym} 20 1930.0 0 0 {name=l75 lab=vbn}
+C {devices/lab_pin.sym} 20 1930.0 0 0 {name=l75 lab=vbne}
 C {devices/lab_pin.sym} 20 1900.0 0 0 {name=l76 lab=vss}
 T {no dc current, minimum} 40 1940.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1900.0 0 0 {name=Mgnw5p W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1930.0 0 0 {name=l77 lab=gnw5}
 C {devices/lab_pin.sym} 400 1900.0 0 0 {name=l78 lab=w5b}
-C {devices/lab_pin.sym} 440 1870.0 0 0 {name=l79 lab=vbn}
+C {devices/lab_pin.sym} 440 1870.0 0 0 {name=l79 lab=vbne}
 C {devices/lab_pin.sym} 440 1900.0 0 0 {name=l80 lab=vdd}
 T {same as n} 460 1940.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1900.0 0 0 {name=Mgnw5off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -155,13 +158,13 @@ T {turns the bit off} 880 1940.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1900.0 0 0 {name=Mgnw4n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1870.0 0 0 {name=l85 lab=gnw4}
 C {devices/lab_pin.sym} 1240 1900.0 0 0 {name=l86 lab=w4}
-C {devices/lab_pin.sym} 1280 1930.0 0 0 {name=l87 lab=vbn}
+C {devices/lab_pin.sym} 1280 1930.0 0 0 {name=l87 lab=vbne}
 C {devices/lab_pin.sym} 1280 1900.0 0 0 {name=l88 lab=vss}
 T {no dc current, minimum} 1300 1940.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2100.0 0 0 {name=Mgnw4p W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130.0 0 0 {name=l89 lab=gnw4}
 C {devices/lab_pin.sym} -20 2100.0 0 0 {name=l90 lab=w4b}
-C {devices/lab_pin.sym} 20 2070.0 0 0 {name=l91 lab=vbn}
+C {devices/lab_pin.sym} 20 2070.0 0 0 {name=l91 lab=vbne}
 C {devices/lab_pin.sym} 20 2100.0 0 0 {name=l92 lab=vdd}
 T {same as n} 40 2140.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2100.0 0 0 {name=Mgnw4off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -173,13 +176,13 @@ T {turns the bit off} 460 2140.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2100.0 0 0 {name=Mgnw3n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 2070.0 0 0 {name=l97 lab=gnw3}
 C {devices/lab_pin.sym} 820 2100.0 0 0 {name=l98 lab=w3}
-C {devices/lab_pin.sym} 860 2130.0 0 0 {name=l99 lab=vbn}
+C {devices/lab_pin.sym} 860 2130.0 0 0 {name=l99 lab=vbne}
 C {devices/lab_pin.sym} 860 2100.0 0 0 {name=l100 lab=vss}
 T {no dc current, minimum} 880 2140.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2100.0 0 0 {name=Mgnw3p W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2130.0 0 0 {name=l101 lab=gnw3}
 C {devices/lab_pin.sym} 1240 2100.0 0 0 {name=l102 lab=w3b}
-C {devices/lab_pin.sym} 1280 2070.0 0 0 {name=l103 lab=vbn}
+C {devices/lab_pin.sym} 1280 2070.0 0 0 {name=l103 lab=vbne}
 C {devices/lab_pin.sym} 1280 2100.0 0 0 {name=l104 lab=vdd}
 T {same as n} 1300 2140.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2300.0 0 0 {name=Mgnw3off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,13 +194,13 @@ T {turns the bit off} 40 2340.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2300.0 0 0 {name=Mgnw2n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 2270.0 0 0 {name=l109 lab=gnw2}
 C {devices/lab_pin.sym} 400 2300.0 0 0 {name=l110 lab=w2}
-C {devices/lab_pin.sym} 440 2330.0 0 0 {name=l111 lab=vbn}
+C {devices/lab_pin.sym} 440 2330.0 0 0 {name=l111 lab=vbne}
 C {devices/lab_pin.sym} 440 2300.0 0 0 {name=l112 lab=vss}
 T {no dc current, minimum} 460 2340.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 2300.0 0 0 {name=Mgnw2p W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 2330.0 0 0 {name=l113 lab=gnw2}
 C {devices/lab_pin.sym} 820 2300.0 0 0 {name=l114 lab=w2b}
-C {devices/lab_pin.sym} 860 2270.0 0 0 {name=l115 lab=vbn}
+C {devices/lab_pin.sym} 860 2270.0 0 0 {name=l115 lab=vbne}
 C {devices/lab_pin.sym} 860 2300.0 0 0 {name=l116 lab=vdd}
 T {same as n} 880 2340.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2300.0 0 0 {name=Mgnw2off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -209,13 +212,13 @@ T {turns the bit off} 1300 2340.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2500.0 0 0 {name=Mgnw1n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2470.0 0 0 {name=l121 lab=gnw1}
 C {devices/lab_pin.sym} -20 2500.0 0 0 {name=l122 lab=w1}
-C {devices/lab_pin.sym} 20 2530.0 0 0 {name=l123 lab=vbn}
+C {devices/lab_pin.sym} 20 2530.0 0 0 {name=l123 lab=vbne}
 C {devices/lab_pin.sym} 20 2500.0 0 0 {name=l124 lab=vss}
 T {no dc current, minimum} 40 2540.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2500.0 0 0 {name=Mgnw1p W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 2530.0 0 0 {name=l125 lab=gnw1}
 C {devices/lab_pin.sym} 400 2500.0 0 0 {name=l126 lab=w1b}
-C {devices/lab_pin.sym} 440 2470.0 0 0 {name=l127 lab=vbn}
+C {devices/lab_pin.sym} 440 2470.0 0 0 {name=l127 lab=vbne}
 C {devices/lab_pin.sym} 440 2500.0 0 0 {name=l128 lab=vdd}
 T {same as n} 460 2540.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2500.0 0 0 {name=Mgnw1off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -227,13 +230,13 @@ T {turns the bit off} 880 2540.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2500.0 0 0 {name=Mgnw0n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2470.0 0 0 {name=l133 lab=gnw0}
 C {devices/lab_pin.sym} 1240 2500.0 0 0 {name=l134 lab=w0}
-C {devices/lab_pin.sym} 1280 2530.0 0 0 {name=l135 lab=vbn}
+C {devices/lab_pin.sym} 1280 2530.0 0 0 {name=l135 lab=vbne}
 C {devices/lab_pin.sym} 1280 2500.0 0 0 {name=l136 lab=vss}
 T {no dc current, minimum} 1300 2540.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2700.0 0 0 {name=Mgnw0p W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2730.0 0 0 {name=l137 lab=gnw0}
 C {devices/lab_pin.sym} -20 2700.0 0 0 {name=l138 lab=w0b}
-C {devices/lab_pin.sym} 20 2670.0 0 0 {name=l139 lab=vbn}
+C {devices/lab_pin.sym} 20 2670.0 0 0 {name=l139 lab=vbne}
 C {devices/lab_pin.sym} 20 2700.0 0 0 {name=l140 lab=vdd}
 T {same as n} 40 2740.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2700.0 0 0 {name=Mgnw0off W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -243,37 +246,37 @@ C {devices/lab_pin.sym} 440 2730.0 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 440 2700.0 0 0 {name=l144 lab=vss}
 T {turns the bit off} 460 2740.0 0 0 0.2 0.2 {}
 T {binary source, one sub-unit is one LSB} -60 2940.0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3100.0 0 0 {name=Mpw0 W=1.07 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3100.0 0 0 {name=Mpw0 W=1.10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3130.0 0 0 {name=l145 lab=ptail}
 C {devices/lab_pin.sym} -20 3100.0 0 0 {name=l146 lab=gpw0}
 C {devices/lab_pin.sym} 20 3070.0 0 0 {name=l147 lab=vdd}
 C {devices/lab_pin.sym} 20 3100.0 0 0 {name=l148 lab=vdd}
-T {1 x 10.6 uA, sub-unit W from simulation} 40 3140.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 3100.0 0 0 {name=Mpw1 W=1.07 L=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1 x 10.4 uA at tt, W from simulation for the 63 LSB full scale} 40 3140.0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3100.0 0 0 {name=Mpw1 W=1.10 L=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 3130.0 0 0 {name=l149 lab=ptail}
 C {devices/lab_pin.sym} 400 3100.0 0 0 {name=l150 lab=gpw1}
 C {devices/lab_pin.sym} 440 3070.0 0 0 {name=l151 lab=vdd}
 C {devices/lab_pin.sym} 440 3100.0 0 0 {name=l152 lab=vdd}
 T {2 sub-units} 460 3140.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3100.0 0 0 {name=Mpw2 W=1.07 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3100.0 0 0 {name=Mpw2 W=1.10 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3130.0 0 0 {name=l153 lab=ptail}
 C {devices/lab_pin.sym} 820 3100.0 0 0 {name=l154 lab=gpw2}
 C {devices/lab_pin.sym} 860 3070.0 0 0 {name=l155 lab=vdd}
 C {devices/lab_pin.sym} 860 3100.0 0 0 {name=l156 lab=vdd}
 T {4 sub-units} 880 3140.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 3100.0 0 0 {name=Mpw3 W=1.07 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3100.0 0 0 {name=Mpw3 W=1.10 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 3130.0 0 0 {name=l157 lab=ptail}
 C {devices/lab_pin.sym} 1240 3100.0 0 0 {name=l158 lab=gpw3}
 C {devices/lab_pin.sym} 1280 3070.0 0 0 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 1280 3100.0 0 0 {name=l160 lab=vdd}
 T {8 sub-units} 1300 3140.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3300.0 0 0 {name=Mpw4 W=1.07 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300.0 0 0 {name=Mpw4 W=1.10 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3330.0 0 0 {name=l161 lab=ptail}
 C {devices/lab_pin.sym} -20 3300.0 0 0 {name=l162 lab=gpw4}
 C {devices/lab_pin.sym} 20 3270.0 0 0 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 20 3300.0 0 0 {name=l164 lab=vdd}
 T {16 sub-units} 40 3340.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 3300.0 0 0 {name=Mpw5 W=1.07 L=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3300.0 0 0 {name=Mpw5 W=1.10 L=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 3330.0 0 0 {name=l165 lab=ptail}
 C {devices/lab_pin.sym} 400 3300.0 0 0 {name=l166 lab=gpw5}
 C {devices/lab_pin.sym} 440 3270.0 0 0 {name=l167 lab=vdd}
@@ -439,3 +442,20 @@ C {devices/capa.sym} 840 5700.0 0 0 {name=Cwp m=1 value=3f footprint=1206 device
 C {devices/lab_pin.sym} 840 5670.0 0 0 {name=l269 lab=ptail}
 C {devices/lab_pin.sym} 840 5730.0 0 0 {name=l270 lab=vss}
 T {wire estimate 30 um met1, 3 fF} 860 5740.0 0 0 0.2 0.2 {}
+T {sink reference} -60 5940.0 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6100.0 0 0 {name=Mpref W=1.10 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 6130.0 0 0 {name=l271 lab=vbne}
+C {devices/lab_pin.sym} -20 6100.0 0 0 {name=l272 lab=vbp}
+C {devices/lab_pin.sym} 20 6070.0 0 0 {name=l273 lab=vdd}
+C {devices/lab_pin.sym} 20 6100.0 0 0 {name=l274 lab=vdd}
+T {4 source sub-units, 42 uA at tt} 40 6140.0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 6100.0 0 0 {name=Mnref W=0.485 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 6070.0 0 0 {name=l275 lab=vbne}
+C {devices/lab_pin.sym} 400 6100.0 0 0 {name=l276 lab=vbne}
+C {devices/lab_pin.sym} 440 6130.0 0 0 {name=l277 lab=vss}
+C {devices/lab_pin.sym} 440 6100.0 0 0 {name=l278 lab=vss}
+T {4 sink sub-units, fewer would mismatch} 460 6140.0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 6100.0 0 0 {name=CVBNE model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 6070.0 0 0 {name=l279 lab=vbne}
+C {devices/lab_pin.sym} 840 6130.0 0 0 {name=l280 lab=vss}
+T {1 pF MIM: ripple on vbne 1 mV p-p at ff, 16 mV without} 860 6140.0 0 0 0.2 0.2 {}
