@@ -10,12 +10,12 @@ A clear bit now has its source gate tied to vss (sink) or vdd (source) instead o
 
 ## Corner spread
 
-A bit is made of 2^k sub-units (nfet W 0.485 um, pfet W 1.07 um, L 0.5 um), so the binary ratios are exact. The sub-unit widths were set by simulation at tt, because the narrow devices do not carry their width ratio of the bias unit. Their current tracks the bias unit poorly across corners.
+A bit is made of 2^k sub-units (nfet W 0.485 um, pfet W 1.10 um, L 0.5 um), so the binary ratios are exact. The narrow sub-units do not keep their width ratio to the wide bias units over the corners. The first version copied the sink from vbn and the source from vbp, and its sink ran 12 % above its source at ff. The sink is now biased from source sub-units through a diode of its own sub-units (see tx-echo-dac-mean), so both arrays move together.
 
-| Corner | Sink at code 47 | Source at code 47 | LSB (sink, source) | DNL | INL |
-|---|---|---|---|---|---|
-| tt | 499 uA | 499 uA | 10.55, 10.49 uA | within 0.05 LSB | within 0.7 LSB |
-| ss | 434 uA | 473 uA | 9.14, 9.88 uA | within 0.09 LSB | within 1.0 LSB |
-| ff | 579 uA | 532 uA | 12.27, 11.23 uA | within 0.04 LSB | within 0.6 LSB |
+| Corner | Sink at code 47 | Source at code 47 |
+|---|---|---|
+| tt | 488 uA | 487 uA |
+| ss | 450 uA | 458 uA |
+| ff | 534 uA | 522 uA |
 
-These are operating points with out held at VDD/2. The echo step absorbs the scale: matching a quarter of the driver swing takes about code 49 at ss and 41 at ff instead of 47. The difference between sink and source is a constant offset on the copy, which the second offset pass trims.
+These are operating points with the bias cell and out on 200 ohm to VDD/2. The code-47 current still moves by -7 % at ss and +8 % at ff against tt, while the txdrv swing moves by about 1 %, so the trained code moves with the corner. The second offset pass trims what is left of the sink and source difference.

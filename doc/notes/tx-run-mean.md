@@ -17,4 +17,4 @@ The bias cell makes vbp from an NMOS unit whose drain sits at vbp (0.49 V) while
 
 ## What to do
 
-Nothing in txdrv. The second offset pass runs with local PRBS at the frozen weight and trims this mean together with the echo_dac mean (-3 uA at tt with bench units, -13 uA with the bias cell). A larger PMOS switch helps little: 90 um instead of 60 um raises the source by only 17 uA and adds gate load to the predrv. A vbp that really carries 100 uA per unit would remove the second part.
+Nothing in txdrv. The second offset pass runs with local PRBS at the frozen weight and trims this mean together with the echo_dac mean (-4.5, -3.5 and -6.8 uA at tt, ss and ff with the bias cell, see tx-echo-dac-mean). A larger PMOS switch helps little: 90 um instead of 60 um raises the source by only 17 uA and adds gate load to the predrv. A vbp that really carries 100 uA per unit would remove the second part.
