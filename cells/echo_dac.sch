@@ -448,13 +448,13 @@ C {devices/lab_pin.sym} 20 6130.0 0 0 {name=l271 lab=vbne}
 C {devices/lab_pin.sym} -20 6100.0 0 0 {name=l272 lab=vbp}
 C {devices/lab_pin.sym} 20 6070.0 0 0 {name=l273 lab=vdd}
 C {devices/lab_pin.sym} 20 6100.0 0 0 {name=l274 lab=vdd}
-T {4 source sub-units, 42 uA at tt} 40 6140.0 0 0 0.2 0.2 {}
+T {4 source sub-units, 43 uA at tt} 40 6140.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 6100.0 0 0 {name=Mnref W=0.485 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 6070.0 0 0 {name=l275 lab=vbne}
 C {devices/lab_pin.sym} 400 6100.0 0 0 {name=l276 lab=vbne}
 C {devices/lab_pin.sym} 440 6130.0 0 0 {name=l277 lab=vss}
 C {devices/lab_pin.sym} 440 6100.0 0 0 {name=l278 lab=vss}
-T {4 sink sub-units, fewer would mismatch} 460 6140.0 0 0 0.2 0.2 {}
+T {4 sink sub-units, sets vbne} 460 6140.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 6100.0 0 0 {name=CVBNE model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 6070.0 0 0 {name=l279 lab=vbne}
 C {devices/lab_pin.sym} 840 6130.0 0 0 {name=l280 lab=vss}

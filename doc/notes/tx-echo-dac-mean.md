@@ -21,9 +21,9 @@ The nfet ratio moves about twice as far as the pfet ratio, and the process, not 
 
 ## Fix
 
-The sink no longer copies vbn. Its bias comes from the source sub-units through a diode of its own sub-units, so the narrow-width error is common to both arrays. The copy into the diode sits at about 0.85 V across the pfets and 0.93 V across the nfet diode, against 0.53 V and 0.64 V in the arrays, and the two channel-length errors nearly cancel. The source sub-unit was widened from 1.07 to 1.10 um, so that the code-47 current at tt stays where it was (echo_dac_w47_ua 487.6 uA against 486.7 uA), which keeps the full scale and the code step at tt.
+The sink no longer copies vbn. Its bias comes from the source sub-units through a diode of its own sub-units, so the narrow-width error is common to both arrays. The copy into the diode sits at 0.86 V across the pfets and 0.94 V across the nfet diode at tt, against 0.52 V and 0.64 V in the arrays, and the two channel-length errors nearly cancel. The source sub-unit was widened from 1.07 to 1.10 um, so that the code-47 current at tt stays where it was (echo_dac_w47_ua 487.6 uA against 486.7 uA), which keeps the full scale and the code step at tt.
 
-vbn still enters the cell but is not used. The reference has four sub-units rather than one or two to keep its random mismatch small, which was not simulated. It draws 42 uA at tt, and tx_power_mw rises by 0.09 mW, which puts the echo_dac at an estimated 1.45 mW against its 1.4 mW budget. The strobe's dummy echo_dac draws the same.
+vbn still enters the cell but is not used. The reference has four sub-units rather than one or two to keep its random mismatch small, which was not simulated. It draws 43, 40 and 46 uA at tt, ss and ff, and tx_power_mw rises by 0.09 mW, which puts the echo_dac at an estimated 1.45 mW against its 1.4 mW budget. The strobe's dummy echo_dac draws the same.
 
 ## Attempts
 
