@@ -49,3 +49,15 @@ Without the capacitor, vbne moved 16 mV peak to peak on the 1010 pattern at ff, 
 | tx_power_mw | 6.81 | 6.89 | 6.26 | 6.36 | 7.37 | 7.44 |
 
 The operating point at code 47 now gives 488 and 487 uA (sink, source) at tt, 450 and 458 uA at ss and 534 and 522 uA at ff. predrv and the steering pairs are unchanged, so the echo_dac keeps its timing against txdrv.
+
+## Training on the model
+
+The model bench was run at each corner on the same netlist (`signoff sim signoff/halsum.toml model --corner CORNER -j 1 --out RUN`, schematic). It takes its echo_dac figures from the same block bench, so they equal the last row of the attempts table.
+
+| Corner | w trained | Model's best w | Offset codes (even, odd) | Calibration word clocks | Read errors | Eye height |
+|---|---|---|---|---|---|---|
+| tt | 46 | 45 | 3, 3 | 664 | 0 | 218.9 mV |
+| ss | 43 | 42 | 9, 9 | 664 | 0 | 220.1 mV |
+| ff | 50 | 50 | 4, 4 | 664 | 0 | 218.2 mV |
+
+Before the change the logic trained w = 46, 44 and 49. The replica at code 47 is now 3 % larger at ss and 3 % smaller at ff, which moves the trained code by one step at each of those corners.
