@@ -72,12 +72,4 @@ C {devices/lab_pin.sym} 2020 290 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l39 lab=outn}
 C {devices/lab_pin.sym} 2020 260 0 1 {name=l40 lab=vss}
 T {E: shorted load of D, size of A} 1940 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 0 0 0 {name=CWP m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2500 -30 0 1 {name=l41 lab=outp}
-C {devices/lab_pin.sym} 2500 30 0 1 {name=l42 lab=vss}
-T {wire estimate 20 um met1, 3 fF} 2440 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 260 0 0 {name=CWN m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2500 230 0 1 {name=l43 lab=outn}
-C {devices/lab_pin.sym} 2500 290 0 1 {name=l44 lab=vss}
-T {wire estimate 20 um met1, 3 fF} 2440 305 0 0 0.2 0.2 {}
 T {Echo sums out at outp; outn is its inverse} -300 -320 0 0 0.2 0.2 {}
