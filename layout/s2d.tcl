@@ -115,11 +115,9 @@ foreach letter {C E} {
     side_rect metal1 [column_x $letter] [drain_side $letter] -0.145 0.69 [expr {$in_track - 0.15}] [expr {$in_track + 0.15}]
 }
 
-# inputs, straight down from the gates of A and B
+# input pads on the gates of A and B
 foreach letter {A B} {
-    set x [column_x $letter]
-    via1 $x $in_track
-    rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $in_track
+    via1 [column_x $letter] $in_track
 }
 
 # Run the sum node from D to E, although E needs none of it, so that A and B see the same metal.
@@ -157,8 +155,8 @@ rect metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
 # port labels
 set index 1
 foreach {port layer x y} [list \
-        inm metal2 [column_x A] 0.15 \
-        inc metal2 [column_x B] 0.15 \
+        inm metal2 [column_x A] $in_track \
+        inc metal2 [column_x B] $in_track \
         outp metal2 [column_x C] $outp_track \
         outn metal2 [column_x C] $outn_track \
         vdd metal1 [expr {$width / 2}] [lindex $vdd_rail 1] \

@@ -16,7 +16,7 @@ xdut inm inc outp outn vdd vss s2d
 .control
 * find the trip point
 dc vtie 0.5 1.3 0.5m
-meas dc vtrip find v(tie) when v(trip_p)=v(tie)
+meas dc vtrip find v(tie) when v(trip_p)=v(tie) > /dev/null
 let vtrip_mv = 1000*vtrip
 echo "s2d_vtrip_mv = $&vtrip_mv"
 
