@@ -33,7 +33,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Place the generated device so that the centre of its channel lands on x y.
+# Place the generated device so that the centre of its channel lands on x y. With a gate
+# contact on one side only, the kit's generator draws the channel off the cell's origin.
 proc device {kind channel name x y args} {
     box 0 0 0 0
     magic::gencell sky130::$kind ${name}_tmp {*}$args
@@ -83,13 +84,15 @@ drc off
 snap internal
 units internal
 
-# inverters
+# Offsets of the gate contacts are those that the generator draws at these sizes.
 set p_gate_low [expr {$p_centre - $p_width / 2 - 0.435}]
 set p_gate_high [expr {$p_centre - $p_width / 2 - 0.205}]
 set n_gate_low [expr {$n_centre + $n_width / 2 + 0.16}]
 set p_pad [expr {$p_length / 2}]
 set n_pad [expr {$n_length / 2}]
 set drain_offset 0.525
+
+# place the inverters
 foreach letter [dict keys $columns] {
     set x [column_x $letter]
     set side [drain_side $letter]
@@ -97,25 +100,26 @@ foreach letter [dict keys $columns] {
         w $p_width l $p_length nf 1 m 1 guard 0 topc 0 botc 1
     device sky130_fd_pr__nfet_01v8_lvt nmoslvt xmn[string tolower $letter] $x $n_centre \
         w $n_width l $n_length nf 1 m 1 guard 0 topc 1 botc 0
+    puts "s2d: placed inverter $letter"
 
-    # sources to the rails
+    # tie the sources to the rails
     side_rect metal1 $x $side [expr {-$p_pad - 0.26}] [expr {-$p_pad - 0.03}] $p_centre [lindex $vdd_rail 0]
     side_rect metal1 $x $side [expr {-$n_pad - 0.26}] [expr {-$n_pad - 0.03}] [lindex $vss_rail 1] $n_centre
 
-    # gate strap between the two gate contacts
+    # join the two gate contacts
     rect metal1 [expr {$x - 0.145}] $n_gate_low [expr {$x + 0.145}] $p_gate_high
 
-    # drain strap, clear of the gate contacts
+    # join the drains clear of the gate contacts
     side_rect metal1 $x $side 0.36 0.69 [expr {$n_centre - $n_width / 2}] [expr {$p_centre - $p_width / 2 + 0.6}]
     side_rect metal1 $x $side [expr {$n_pad + 0.03}] 0.69 [expr {$n_centre - $n_width / 2}] [expr {$n_centre + $n_width / 2}]
 }
 
-# shorted loads C and E
+# short the loads C and E
 foreach letter {C E} {
     side_rect metal1 [column_x $letter] [drain_side $letter] -0.145 0.69 [expr {$in_track - 0.15}] [expr {$in_track + 0.15}]
 }
 
-# input pads on the gates of A and B
+# put the input pads on the gates of A and B
 foreach letter {A B} {
     via1 [column_x $letter] $in_track
 }
@@ -128,14 +132,14 @@ foreach letter {A C B} {
     via1 [expr {[column_x $letter] + [drain_side $letter] * $drain_offset}] $outp_track
 }
 
-# inverted side: drains of D and E
+# join the drains of D and E
 set left [expr {[column_x D] + $drain_offset}]
 set right [expr {[column_x E] - $drain_offset}]
 rect metal2 [expr {$left - 0.2}] [expr {$outn_track - 0.15}] [expr {$right + 0.2}] [expr {$outn_track + 0.15}]
 via1 $left $outn_track
 via1 $right $outn_track
 
-# nwell over the PMOS row and its tap
+# draw the nwell over the PMOS row and its tap
 rect nwell 0 $well_bottom $width $well_top
 set rail_middle [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}]
 rect nsubdiff 0.4 [expr {$rail_middle - 0.17}] [expr {$width - 0.4}] [expr {$rail_middle + 0.17}]
@@ -144,7 +148,7 @@ rect nsubdiffcont 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [exp
 rect viali 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [expr {$rail_middle + 0.085}]
 rect metal1 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
 
-# substrate tap
+# draw the substrate tap
 set rail_middle [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}]
 rect psubdiff 0.4 [expr {$rail_middle - 0.17}] [expr {$width - 0.4}] [expr {$rail_middle + 0.17}]
 rect locali 0.45 [expr {$rail_middle - 0.13}] [expr {$width - 0.45}] [expr {$rail_middle + 0.13}]
@@ -152,17 +156,15 @@ rect psubdiffcont 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [exp
 rect viali 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [expr {$rail_middle + 0.085}]
 rect metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
 
-# port labels
+# label the ports
 set index 1
 foreach {port layer x y} [list \
         inm metal2 [column_x A] $in_track \
         inc metal2 [column_x B] $in_track \
         outp metal2 [column_x C] $outp_track \
         outn metal2 [column_x C] $outn_track \
-        vdd metal1 [expr {$width / 2}] [lindex $vdd_rail 1] \
-        vss metal1 [expr {$width / 2}] [lindex $vss_rail 0]] {
-    if {$port eq "vdd"} {set y [expr {$y - 0.25}]}
-    if {$port eq "vss"} {set y [expr {$y + 0.25}]}
+        vdd metal1 [expr {$width / 2}] [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}] \
+        vss metal1 [expr {$width / 2}] [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}]] {
     box [um $x] [um $y] [um $x] [um $y]
     label $port c $layer
     port make $index
