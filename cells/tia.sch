@@ -45,9 +45,5 @@ C {devices/lab_pin.sym} 1020 260 0 1 {name=l19 lab=vss}
 T {three s2d input gates, drain on
 the rail: no current, no Miller
 swing} 940 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 0 0 0 {name=CW m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 -30 0 1 {name=l20 lab=out}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l21 lab=vss}
-T {wire estimate 30 um met1, 4 fF} 1440 45 0 0 0.2 0.2 {}
 T {Inverter shunt-feedback stage, R_in = R_F/(1+|A|). LVT pair in every inverter of
 the front end: even-order terms cancel} -300 -320 0 0 0.2 0.2 {}

@@ -88,9 +88,4 @@ C {devices/lab_pin.sym} 3500 30 0 1 {name=l41 lab=vss}
 T {25 fF: quarter of 200 fF pad and
 150 fF driver, less the 60 fF the
 reference adds through RS} 3440 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4000 0 0 0 {name=CW m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4000 -30 0 1 {name=l42 lab=out}
-C {devices/lab_pin.sym} 4000 30 0 1 {name=l43 lab=vss}
-T {wire estimate 8 um met1, 1 fF, a
-quarter of tia's} 3940 45 0 0 0.2 0.2 {}
 T {Quarter-scale copy of tia with its own pad side} -300 -320 0 0 0.2 0.2 {}

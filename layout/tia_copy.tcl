@@ -1,0 +1,122 @@
+# Quarter-scale copy tia_copy with its pad side
+
+source [file join [file dirname [info script]] tia_unit.tcl]
+
+# pad side sizes
+set reference_units 8
+set driver_units 9
+set rs_w 1.0
+set rs_l 0.58
+set divider_w 0.69
+set divider_l 14
+set hold_w 12
+set hold_l 12
+set pad_cap_w 3.5
+set pad_cap_l 3.5
+
+load tia_copy -silent
+snap internal
+box values 0 0 0 0
+
+# one slice, its buses one slice pitch long as in the stage
+set edges [slice s0 0 0]
+set bus_left [expr {[lindex $edges 0] + 0.5}]
+set bus_right 5.8
+set in_y [expr {([lindex $bus_in 0] + [lindex $bus_in 1]) / 2}]
+set out_y [expr {([lindex $bus_out 0] + [lindex $bus_out 1]) / 2}]
+rect m3 $bus_left [lindex $bus_out 0] $bus_right [lindex $bus_out 1]
+
+# RS from in to ref
+set rs_x 7.6
+set rs_y 3.15
+set rs_pad [expr {$rs_l / 2 + 1.07}]
+device res_generic_po rs $rs_x $rs_y w $rs_w l $rs_l lmin 0.5
+stack13 $rs_x [expr {$rs_y - $rs_pad}]
+stack13 $rs_x [expr {$rs_y + $rs_pad}]
+rect m3 [expr {$rs_x - 0.2}] [expr {$rs_y - $rs_pad}] [expr {$rs_x + 0.2}] $in_y
+rect m3 [expr {$rs_x - 0.2}] $out_y [expr {$rs_x + 0.2}] [expr {$rs_y + $rs_pad}]
+set ring_bottom [expr {$rs_y - $rs_l / 2 - 2.8}]
+rect mcon [expr {$rs_x - 0.8}] $ring_bottom [expr {$rs_x + 0.8}] [expr {$ring_bottom + 0.17}]
+rect m1 [expr {$rs_x - 0.9}] [lindex $row_vss 0] [expr {$rs_x + 0.9}] [expr {$ring_bottom + 0.23}]
+rect m3 $bus_left [lindex $bus_in 0] [expr {$rs_x + 0.2}] [lindex $bus_in 1]
+
+# reference: a shorted inverter, driven by a second one from half
+set reference_x 13.0
+set driver_x 20.75
+lassign [inverter ref $reference_units $reference_x] reference_in reference_out
+lassign [inverter drv $driver_units $driver_x] driver_in driver_out
+rect m3 [expr {$rs_x - 0.2}] [lindex $bus_out 0] [expr {$driver_out + 0.2}] [lindex $bus_out 1]
+rect m3 [expr {$reference_in - 0.2}] [lindex $bus_in 0] [expr {$reference_in + 0.2}] [lindex $bus_out 1]
+rect nwell [expr {$reference_x + 2}] [expr {$row_pfet_y - 2.8}] [expr {$driver_x - 2}] [expr {$row_pfet_y + 2.8}]
+
+# VDD/2 divider, its rings tied under the vss rail
+set divider_y 3.0
+set divider_pad [expr {$divider_l / 2 + 1.0}]
+set upper_x 26.3
+set lower_x 28.8
+set half_x 27.55
+foreach name {rd1 rd2} x [list $upper_x $lower_x] {
+    device res_xhigh_po_0p69 $name $x $divider_y w $divider_w l $divider_l
+    foreach side {-1 1} {
+        set ring [expr {$x + $side * 0.91}]
+        rect mcon [expr {$ring - 0.085}] -1.6 [expr {$ring + 0.085}] -1.25
+    }
+}
+rect m1 [expr {$upper_x - 0.295}] [lindex $row_vdd 0] [expr {$upper_x + 0.295}] [expr {$divider_y + $divider_pad}]
+rect m1 [expr {$lower_x - 0.295}] [expr {$divider_y - $divider_pad}] [expr {$lower_x + 0.295}] [lindex $row_vss 1]
+stack13 $upper_x [expr {$divider_y - $divider_pad}]
+stack13 $lower_x [expr {$divider_y + $divider_pad}]
+rect m3 [expr {$upper_x - 0.2}] [expr {$divider_y - $divider_pad - 0.2}] [expr {$half_x + 0.2}] [expr {$divider_y - $divider_pad + 0.2}]
+rect m3 [expr {$half_x - 0.2}] [expr {$divider_y + $divider_pad - 0.2}] [expr {$lower_x + 0.2}] [expr {$divider_y + $divider_pad + 0.2}]
+rect m3 [expr {$half_x - 0.2}] [expr {$divider_y - $divider_pad - 0.2}] [expr {$half_x + 0.2}] [expr {$divider_y + $divider_pad + 0.2}]
+rect m3 [expr {$driver_in - 0.2}] [lindex $bus_in 0] [expr {$half_x + 0.2}] [lindex $bus_in 1]
+
+# hold capacitors: CH1 from vdd to half, CH2 from half to vss
+set hold_half_w [expr {$hold_w / 2 + 0.93}]
+set upper_cap_x [expr {31.07 + $hold_half_w}]
+set lower_cap_x [expr {$upper_cap_x + 2 * $hold_half_w + 1.2}]
+set cap_y 3.0
+device cap_mim_m3_1 ch1 $upper_cap_x $cap_y w $hold_w l $hold_l
+device cap_mim_m3_1 ch2 $lower_cap_x $cap_y w $hold_w l $hold_l
+rect m3 $half_x [lindex $bus_in 0] [expr {$upper_cap_x - $hold_half_w + 0.2}] [lindex $bus_in 1]
+set vdd_y [expr {([lindex $row_vdd 0] + [lindex $row_vdd 1]) / 2}]
+set vss_y [expr {([lindex $row_vss 0] + [lindex $row_vss 1]) / 2}]
+stack13 29.6 $vdd_y
+via34 29.6 $vdd_y
+rect m4 29.35 [expr {$vdd_y - 0.25}] [expr {$upper_cap_x - $hold_w / 2}] [expr {$vdd_y + 0.25}]
+set strip [expr {$upper_cap_x + $hold_w / 2 + 0.43}]
+rect m4 $strip [expr {$cap_y - 0.2}] [expr {$lower_cap_x - $hold_w / 2}] [expr {$cap_y + 0.2}]
+set lower_edge [expr {$lower_cap_x + $hold_half_w}]
+rect m3 [expr {$lower_edge - 0.2}] [expr {$vss_y - 0.3}] [expr {$lower_edge + 0.8}] [expr {$vss_y + 0.3}]
+stack13 [expr {$lower_edge + 0.5}] $vss_y
+
+# CP from in to vss, mirrored so that its bottom-plate strip faces away from in
+set pad_cap_half_w [expr {$pad_cap_w / 2 + 0.93}]
+set pad_cap_x [expr {$bus_left - 1.7 - $pad_cap_half_w}]
+device cap_mim_m3_1 cp $pad_cap_x $in_y w $pad_cap_w l $pad_cap_l
+select cell cp
+sideways
+select clear
+via34 $bus_left $in_y
+rect m4 [expr {$pad_cap_x + 0.5}] [expr {$in_y - 0.25}] $bus_left [expr {$in_y + 0.25}]
+set cap_bottom [expr {$in_y - $pad_cap_l / 2 - 0.2}]
+rect m3 [expr {$pad_cap_x - 1.5}] [expr {$vss_y - 0.3}] [expr {$pad_cap_x - 0.5}] [expr {$cap_bottom + 0.2}]
+stack13 [expr {$pad_cap_x - 1.0}] $vss_y
+
+# rails
+set left [expr {$pad_cap_x - $pad_cap_half_w}]
+rect m1 $left [lindex $row_vss 0] [expr {$lower_edge + 0.8}] [lindex $row_vss 1]
+rect m1 [lindex $edges 0] [lindex $row_vdd 0] 29.9 [lindex $row_vdd 1]
+
+# ports
+pin in m3 $bus_left [lindex $bus_in 0] [expr {$bus_left + 0.4}] [lindex $bus_in 1] 1
+pin out m3 $bus_left [lindex $bus_out 0] [expr {$bus_left + 0.4}] [lindex $bus_out 1] 2
+pin vdd m1 [lindex $edges 0] [lindex $row_vdd 0] [expr {[lindex $edges 0] + 0.4}] [lindex $row_vdd 1] 3
+pin vss m1 $left [lindex $row_vss 0] [expr {$left + 0.4}] [lindex $row_vss 1] 4
+
+select top cell
+drc check
+drc catchup
+puts "tia_copy: [drc list count total] Magic DRC errors"
+gds write tia_copy.gds
+quit -noprompt
