@@ -24,6 +24,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Convert um to Magic's internal grid of 5 nm.
 proc um {value} {
     return [expr {round($value * 200)}]i
 }
@@ -153,16 +154,16 @@ proc load_gate {name x} {
 # Draw one stage slice: ten units, one R_F unit and, if asked, one load gate.
 # Returns the slice's left and right edges.
 proc slice {name x with_load} {
-    global rf_w rf_l slice_units row_pfet_y row_vss row_vdd bus_out
+    global rf_w rf_l slice_units row_pfet_y
     set nw [expr {$slice_units * 0.24}]
     set pw [expr {$slice_units * 0.355}]
     lassign [inverter ${name}i $slice_units $x] input_x output_x
 
     # R_F beside the pfet well, its ring bottom on the nfet ring line
     set xr [expr {$x - $pw - 2.85}]
-    set yr 2.535
+    set yr [expr {-1.37 + $rf_l / 2 + 2.73}]
     device res_high_po_1p41 ${name}r $xr $yr w $rf_w l $rf_l
-    set top_pad [expr {$yr + 1.12}]
+    set top_pad [expr {$yr + $rf_l / 2 - 0.055}]
     rect m1 [expr {$xr - 0.5}] 0.66 [expr {$x - $nw - 0.29}] 0.89
     via12 $xr [expr {$top_pad + 0.55}]
     rect m2 [expr {$xr - 0.3}] [expr {$top_pad + 0.35}] [expr {$x - $nw - 1.1}] [expr {$top_pad + 0.75}]
