@@ -41,8 +41,8 @@ rect m1 [expr {$rs_x - 0.9}] [lindex $row_vss 0] [expr {$rs_x + 0.9}] [expr {$ri
 rect m3 $bus_left [lindex $bus_in 0] [expr {$rs_x + 0.2}] [lindex $bus_in 1]
 
 # reference: a shorted inverter, driven by a second one from half
-set reference_x 13.0
-set driver_x 20.75
+set reference_x [expr {$rs_x + $rs_w / 2 + 1.25 + $reference_units * 0.355 + 0.835}]
+set driver_x [expr {$reference_x + ($reference_units + $driver_units) * 0.355 + 1.71}]
 lassign [inverter ref $reference_units $reference_x] reference_in reference_out
 lassign [inverter drv $driver_units $driver_x] driver_in driver_out
 rect m3 [expr {$rs_x - 0.2}] [lindex $bus_out 0] [expr {$driver_out + 0.2}] [lindex $bus_out 1]
@@ -52,13 +52,13 @@ rect nwell [expr {$reference_x + 2}] [expr {$row_pfet_y - 2.8}] [expr {$driver_x
 # VDD/2 divider, its rings tied under the vss rail
 set divider_y 3.0
 set divider_pad [expr {$divider_l / 2 + 1.0}]
-set upper_x 26.3
-set lower_x 28.8
-set half_x 27.55
+set upper_x [expr {$driver_x + $driver_units * 0.355 + 1.335 + $divider_w / 2 + 0.65}]
+set lower_x [expr {$upper_x + 2.5}]
+set half_x [expr {($upper_x + $lower_x) / 2}]
 foreach name {rd1 rd2} x [list $upper_x $lower_x] {
     device res_xhigh_po_0p69 $name $x $divider_y w $divider_w l $divider_l
     foreach side {-1 1} {
-        set ring [expr {$x + $side * 0.91}]
+        set ring [expr {$x + $side * ($divider_w / 2 + 0.565)}]
         rect mcon [expr {$ring - 0.085}] -1.6 [expr {$ring + 0.085}] -1.25
     }
 }
@@ -73,7 +73,8 @@ rect m3 [expr {$driver_in - 0.2}] [lindex $bus_in 0] [expr {$half_x + 0.2}] [lin
 
 # hold capacitors: CH1 from vdd to half, CH2 from half to vss
 set hold_half_w [expr {$hold_w / 2 + 0.93}]
-set upper_cap_x [expr {31.07 + $hold_half_w}]
+set vdd_x [expr {$lower_x + 0.8}]
+set upper_cap_x [expr {$vdd_x + 1.47 + $hold_half_w}]
 set lower_cap_x [expr {$upper_cap_x + 2 * $hold_half_w + 1.2}]
 set cap_y 3.0
 device cap_mim_m3_1 ch1 $upper_cap_x $cap_y w $hold_w l $hold_l
@@ -81,9 +82,9 @@ device cap_mim_m3_1 ch2 $lower_cap_x $cap_y w $hold_w l $hold_l
 rect m3 $half_x [lindex $bus_in 0] [expr {$upper_cap_x - $hold_half_w + 0.2}] [lindex $bus_in 1]
 set vdd_y [expr {([lindex $row_vdd 0] + [lindex $row_vdd 1]) / 2}]
 set vss_y [expr {([lindex $row_vss 0] + [lindex $row_vss 1]) / 2}]
-stack13 29.6 $vdd_y
-via34 29.6 $vdd_y
-rect m4 29.35 [expr {$vdd_y - 0.25}] [expr {$upper_cap_x - $hold_w / 2}] [expr {$vdd_y + 0.25}]
+stack13 $vdd_x $vdd_y
+via34 $vdd_x $vdd_y
+rect m4 [expr {$vdd_x - 0.25}] [expr {$vdd_y - 0.25}] [expr {$upper_cap_x - $hold_w / 2}] [expr {$vdd_y + 0.25}]
 set strip [expr {$upper_cap_x + $hold_w / 2 + 0.43}]
 rect m4 $strip [expr {$cap_y - 0.2}] [expr {$lower_cap_x - $hold_w / 2}] [expr {$cap_y + 0.2}]
 set lower_edge [expr {$lower_cap_x + $hold_half_w}]
@@ -106,7 +107,7 @@ stack13 [expr {$pad_cap_x - 1.0}] $vss_y
 # rails
 set left [expr {$pad_cap_x - $pad_cap_half_w}]
 rect m1 $left [lindex $row_vss 0] [expr {$lower_edge + 0.8}] [lindex $row_vss 1]
-rect m1 [lindex $edges 0] [lindex $row_vdd 0] 29.9 [lindex $row_vdd 1]
+rect m1 [lindex $edges 0] [lindex $row_vdd 0] [expr {$vdd_x + 0.3}] [lindex $row_vdd 1]
 
 # ports
 pin in m3 $bus_left [lindex $bus_in 0] [expr {$bus_left + 0.4}] [lindex $bus_in 1] 1
