@@ -33,3 +33,7 @@ The shape difference is wiring that the schematic pad side never saw. Per slice 
 ## Fix
 
 The wiring of the copy's pad side can't be drawn much smaller, because most of it is the units of the reference and the plates of CP. CP was sized for the schematic pad side ("less the 60 fF the reference adds through RS"), and the extracted parasitics belong in that sum. A CP of about 3.0 x 3.0 um (from 3.5 x 3.5 um) restores 0.19 % at tt, and it is the pad side's owner's change to make in cells/tia_copy.sch and `pad_cap_w`, `pad_cap_l` in layout/tia_copy.tcl. It is not made here. The spread at ss and ff comes from the reference's 1/g_m against the fixed 50 ohm line (frontend-copy-pad-side.md), which layout can't mend.
+
+## Lane at tt
+
+The lane at tt on the extracted stage and copy (`signoff sim signoff/halsum.toml lane --corner tt -j 1`, commit 19a4838, every other block schematic) trained to w 46, os_e 2 and os_o 3 on the model and gave 0 errors in 142 read and 149 write bits, 4.6 mV of residual echo at the sampling instant and 16.7 mV over the whole local UI. The schematic lane of commit 2dcac35 gave 7.4 mV and 16.1 mV. The lane was not run at ss or ff.
