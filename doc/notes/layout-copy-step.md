@@ -32,7 +32,7 @@ The shape difference is wiring that the schematic pad side never saw. Per slice 
 
 ## Fix
 
-The wiring of the copy's pad side can't be drawn much smaller, because most of it is the units of the reference and the plates of CP. CP was sized for the schematic pad side ("less the 60 fF the reference adds through RS"), and the extracted parasitics belong in that sum. A CP of about 3.0 x 3.0 um (from 3.5 x 3.5 um) restores 0.19 % at tt, and it is the pad side's owner's change to make in cells/tia_copy.sch and `pad_cap_w`, `pad_cap_l` in layout/tia_copy.tcl. It is not made here. The spread at ss and ff comes from the reference's 1/g_m against the fixed 50 ohm line (frontend-copy-pad-side.md), which layout can't mend.
+The wiring of the copy's pad side can't be drawn much smaller, because most of it is the units of the reference and the plates of CP. CP was sized for the schematic pad side ("less the 60 fF the reference adds through RS"), and the extracted parasitics belong in that sum. A CP of about 3.0 x 3.0 um (from 3.5 x 3.5 um) restores 0.19 % at tt, and it is the pad side's owner's change to make in cells/tia_copy.sch and `pad_cap_w`, `pad_cap_l` in layout/tia_copy.tcl. It is not made here. Note that any change that speeds the copy trades ss against ff: with CP at 3.0 um the residual is 2.80 % at ss and 3.11 % at ff, against 3.31 % and 2.78 % as drawn, and with all wiring on ref removed it is 2.21 % and 3.68 %. The spread at ss and ff comes from the reference's 1/g_m against the fixed 50 ohm line (frontend-copy-pad-side.md), which layout can't mend.
 
 ## Lane at tt
 
