@@ -55,6 +55,13 @@ proc stack23 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Drop from metal3 to metal4 at (x, y).
+proc via34 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # Drop from metal1 to metal3 at (x, y).
 proc stack13 {x y} {
     via12 $x $y
@@ -157,7 +164,7 @@ proc slice {name x with_load} {
     global rf_w rf_l slice_units row_pfet_y
     set nw [expr {$slice_units * 0.24}]
     set pw [expr {$slice_units * 0.355}]
-    lassign [inverter ${name}i $slice_units $x] input_x output_x
+    inverter ${name}i $slice_units $x
 
     # R_F beside the pfet well, its ring bottom on the nfet ring line
     set xr [expr {$x - $pw - 2.85}]
@@ -191,11 +198,4 @@ proc pin {name layer x1 y1 x2 y2 index} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make $index
-}
-
-# Drop from metal3 to metal4 at (x, y).
-proc via34 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
