@@ -1,4 +1,4 @@
-Copy transimpedance from its input pin, extracted tia_copy
+Copy transimpedance from its input pin
 * The copy's 200 ohm quarter-scale line is inside the cell, so the current into the pin
 * divides between the line and the copy as the echo does at the pad.
 

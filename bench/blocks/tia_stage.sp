@@ -1,4 +1,4 @@
-Stage input resistance and transimpedance, extracted tia
+Stage input resistance and transimpedance
 .param rline=50
 .param cpad=350f
 
