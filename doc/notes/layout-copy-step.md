@@ -36,4 +36,4 @@ The wiring of the copy's pad side can't be drawn much smaller, because most of i
 
 ## Lane at tt
 
-The lane at tt on the extracted stage and copy (`signoff sim signoff/halsum.toml lane --corner tt -j 1`, commit 19a4838, every other block schematic) trained to w 46, os_e 2 and os_o 3 on the model and gave 0 errors in 142 read and 149 write bits, 4.6 mV of residual echo at the sampling instant and 16.7 mV over the whole local UI. The schematic lane of commit 2dcac35 gave 7.4 mV and 16.1 mV. The lane was not run at ss or ff.
+The lane at tt on the extracted stage and copy (`signoff sim signoff/halsum.toml lane --corner tt -j 1`, commit 19a4838, every other block schematic) trained to w 46, os_e 2 and os_o 3 on the model and gave 0 errors in 142 read and 149 write bits, 4.6 mV of residual echo at the sampling instant and 16.7 mV over the whole local UI. The schematic lane on the same sources (`--schematic`, commit f61f277) trained to w 46, os_e 4 and os_o 4 and gave 0 errors, 7.4 mV and 16.1 mV, with an eye 228 mV high against 236 mV extracted. The lane was not run at ss or ff.
