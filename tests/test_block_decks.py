@@ -35,3 +35,21 @@ def test_s2d_gain_swapped_outputs_read_negative(tmp_path):
 def test_s2d_gain_without_a_trip_point_fails(tmp_path):
     with pytest.raises(deck.DeckError):
         run_on("s2d_gain.sp", "s2d_no_trip.spice", tmp_path)
+
+
+def test_tia_stage_reads_input_resistance_and_transimpedance(tmp_path):
+    figures = run_on("tia_stage.sp", "tia_linear.spice", tmp_path)
+    assert figures["tia_rin_ohm"] == pytest.approx(50, rel=0.01)
+    assert figures["tia_zt_ohm"] == pytest.approx(150, rel=0.01)
+
+
+def test_tia_copy_reads_its_pin_transimpedance(tmp_path):
+    figures = run_on("tia_copy.sp", "tia_linear.spice", tmp_path)
+    assert figures["copy_rin_ohm"] == pytest.approx(250, rel=0.01)
+    assert figures["copy_zt_ohm"] == pytest.approx(400, rel=0.01)
+
+
+@pytest.mark.parametrize("deck_name", ["tia_stage.sp", "tia_copy.sp"])
+def test_stage_decks_without_their_cell_fail(deck_name, tmp_path):
+    with pytest.raises(deck.DeckError):
+        run_on(deck_name, "tia_missing.spice", tmp_path)
