@@ -10,7 +10,6 @@ Front end block bench
 .param drive=1
 .param cslicer=10f
 .param cpad=200f
-.param cdrv=150f
 .param rline=50
 .csparam irx_peak={irx}
 .csparam itx_peak={itx}
@@ -21,6 +20,10 @@ vdd vdd 0 {vdd}
 vtt vtt 0 {vdd/2}
 xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0
 ibias vbp 0 100u
+
+* idle txdrv at each pad and idle echo_dac at each copy input, for their output capacitance
+idrive vdd drive_ref 100u
+xdrive_bias drive_ref vbn_idle vbp_idle vdd 0 bias
 
 * both drivers with PRBS7, on a supply of its own
 vtxbits txbits 0 pwl(
@@ -62,7 +65,9 @@ vdm vddm 0 {vdd}
 xm pm_in repm outpm outnm vbp vddm 0 frontend
 vsm pm pm_in 0
 rlm pm vtt {rline}
-cpm pm 0 {cpad+cdrv}
+cpm pm 0 {cpad}
+xtxm 0 vdd vdd 0 pm vbn_idle vbp_idle vdd 0 txdrv
+xechom 0 vdd vdd 0 vdd 0 vdd vdd vdd vdd repm vbn_idle vbp_idle vdd 0 echo_dac
 im 0 pm dc 0 ac 1
 grx 0 pm rxbits 0 {irx*drive}
 gtx 0 pm txbits 0 {itx*drive}
@@ -74,7 +79,9 @@ clm2 outnm 0 {cslicer}
 vstep step 0 pwl(0 -1 1n -1 1.1n 1)
 xb pb repb outb1 outb2 vbp vdd 0 frontend
 rlb pb vtt {rline}
-cpb pb 0 {cpad+cdrv}
+cpb pb 0 {cpad}
+xtxb 0 vdd vdd 0 pb vbn_idle vbp_idle vdd 0 txdrv
+xechob 0 vdd vdd 0 vdd 0 vdd vdd vdd vdd repb vbn_idle vbp_idle vdd 0 echo_dac
 gbe 0 pb step 0 {itx*echo}
 gbr 0 repb step 0 {-itx*weight/4}
 clb1 outb1 0 {cslicer}
@@ -120,6 +127,26 @@ let dev = vecmax(m*abs(y - my - slope*(x - mx)))
 let span = vecmax(m*(y - y0)) - vecmin(m*(y - y0))
 let stage_linearity = 100*dev/span
 echo "tia_linearity_pct = $&stage_linearity"
+
+* stage swing with both drivers' peak currents summed at the pad, the line taking its share
+let ipeak = itx_peak + irx_peak
+let lo = -ipeak
+let hi = ipeak
+let st = ipeak/40
+dc im $&lo $&hi $&st
+let x = i(vsm)
+let y = v(xm.tout)
+let mx = mean(x)
+let my = mean(y)
+let slope = mean((x - mx)*(y - my))/mean((x - mx)*(x - mx))
+let dev = vecmax(abs(y - my - slope*(x - mx)))
+let swing = vecmax(y) - vecmin(y)
+let stage_swing = 1000*swing
+let stage_linearity = 100*dev/swing
+let stage_input = 500*(vecmax(x) - vecmin(x))
+echo "stage_swing_mv = $&stage_swing"
+echo "stage_linearity_pct = $&stage_linearity"
+echo "stage_input_ma = $&stage_input"
 
 * Match the weight on the settled steps, so that the figure is the difference in shape alone.
 * echo step alone
