@@ -23,13 +23,13 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l8 lab=vss}
 T {40 units, 2.9 mA: R_in 49 ohm at
 tt, 39 to 65 ohm at the corners} -60 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RF W=1.41 L=2.45 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RF W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l10 lab=in}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l11 lab=vss}
-T {4 x 843 ohm = 211 ohm: Z_T 161 ohm
-at tt and 139 ohm at ff; R_in
-moves only 0.5 ohm with it} 440 45 0 0 0.2 0.2 {}
+T {2.6 um units: the drawn inverters
+carry no nrd or nrs, so R_in at ff
+reaches 38 ohm only from this length} 440 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPD W=3.76 L=0.42 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l13 lab=vdd}

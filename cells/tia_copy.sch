@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l8 lab=vss}
 T {quarter of tia: 10 of its 40 units} -60 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RF W=1.41 L=2.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RF W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l10 lab=in}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l11 lab=vss}

@@ -3,16 +3,14 @@
 source [file join [file dirname [info script]] tia_unit.tcl]
 
 # pad side sizes
-set reference_units 8
-set driver_units 9
+set reference_units 10
+set driver_units 11
 set rs_w 1.0
-set rs_l 0.58
+set rs_l 1.28
 set divider_w 0.69
 set divider_l 14
 set hold_w 12
 set hold_l 12
-set pad_cap_w 3.5
-set pad_cap_l 3.5
 
 load tia_copy -silent
 snap internal
@@ -91,21 +89,8 @@ set lower_edge [expr {$lower_cap_x + $hold_half_w}]
 rect m3 [expr {$lower_edge - 0.2}] [expr {$vss_y - 0.3}] [expr {$lower_edge + 0.8}] [expr {$vss_y + 0.3}]
 stack13 [expr {$lower_edge + 0.5}] $vss_y
 
-# CP from in to vss, mirrored so that its bottom-plate strip faces away from in
-set pad_cap_half_w [expr {$pad_cap_w / 2 + 0.93}]
-set pad_cap_x [expr {$bus_left - 1.7 - $pad_cap_half_w}]
-device cap_mim_m3_1 cp $pad_cap_x $in_y w $pad_cap_w l $pad_cap_l
-select cell cp
-sideways
-select clear
-via34 $bus_left $in_y
-rect m4 [expr {$pad_cap_x + 0.5}] [expr {$in_y - 0.25}] $bus_left [expr {$in_y + 0.25}]
-set cap_bottom [expr {$in_y - $pad_cap_l / 2 - 0.2}]
-rect m3 [expr {$pad_cap_x - 1.5}] [expr {$vss_y - 0.3}] [expr {$pad_cap_x - 0.5}] [expr {$cap_bottom + 0.2}]
-stack13 [expr {$pad_cap_x - 1.0}] $vss_y
-
 # rails
-set left [expr {$pad_cap_x - $pad_cap_half_w}]
+set left [lindex $edges 0]
 rect m1 $left [lindex $row_vss 0] [expr {$lower_edge + 0.8}] [lindex $row_vss 1]
 rect m1 [lindex $edges 0] [lindex $row_vdd 0] [expr {$vdd_x + 0.3}] [lindex $row_vdd 1]
 

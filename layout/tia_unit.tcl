@@ -8,7 +8,7 @@ set unit_lp 0.42
 
 # feedback resistor unit, one per slice of ten units
 set rf_w 1.41
-set rf_l 2.35
+set rf_l 2.6
 set slice_units 10
 
 # row geometry, in um from the nfet centre line
