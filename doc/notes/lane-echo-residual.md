@@ -17,3 +17,17 @@ The same fit on the run through the channel leaves a tail after the main echo of
 ## Attempt 3: channel refit to a stated trace
 
 The channel was refitted from a stated geometry and material (a 5 mil, 1 oz copper stripline in FR4 with epsilon_r 4.0 and tan delta 0.02, see doc/notes/channel-model.md), with no value chosen for the slice's figures. It needs 92 cm (6.15 ns) for 4 dB at 500 MHz, and its characteristic impedance stays within 1.6 % of 50 ohm above 50 MHz, against 13.8 % for the first fit. The lane at the typical corner then chose code 45 and gave 6.1 mV at the sampling instants and 18.3 mV over the whole UI. The figure at the sampling instant meets 12 mV. The figure over the whole UI, which a read phase that places local transitions at the sampling instant would see, does not, and stays open.
+
+## Attempt 4: copy without its input capacitor
+
+The residual was taken apart edge by edge in a scratch bench of the transmit path, channel and front end (frontend-replica-edge-timing.md). Two causes act at the local transitions. The copy lagged the stage by 2.7 ps at tt, because its 25 fF MIM counted echo_dac's capacitance a second time. echo_dac's current also ends each replica pulse about 13 ps short against txdrv's, with the replica 3 to 4 ps early on average at every corner, which comes from predrv and the two drivers and not from the front end. The MIM's lag had been hiding part of the drivers' early average.
+
+Commit 0729134 removes the MIM and sizes the copy's reference so that the block deck's echo_replica_diff_pct holds at every corner (0.16, 2.00 and 2.62 % at tt, ss and ff). The lanes below are `signoff sim signoff/halsum.toml lane --corner C -j 1` on that commit, schematic.
+
+| Corner | Trained code | At the sampling instant (mV) | Over the whole UI (mV) | Before (mV, instant / UI) |
+|---|---|---|---|---|
+| tt | 46 | 8.4 | 17.4 | 7.4 / 16.1 |
+| ss | 44 | 6.4 | 13.8 | 6.9 / 16.4 |
+| ff | 48 | 4.6 | 21.4 | 5.5 / 12.4 |
+
+The residual at the sampling instant meets 12 mV at every corner. Over the whole UI it improved at ss and got worse at tt and ff, where its largest value now sits 18 to 20 sixty-fourths of a UI after the sampling instant, on the local transitions. Without the MIM the copy follows its own input current within 1 ps, so the drivers' early replica now shows in full: in the scratch bench at ff the copy crossed 1.7 ps early on rising echo edges and 8.3 ps early on falling ones, against 0.6 ps when fed an exact quarter of txdrv's current. Putting the lag back into the copy would fail the block deck's replica step at ss, which holds the receiver alone. The residual over the whole UI stays above 12 mV until predrv gives both drivers the same edges (frontend-replica-edge-timing.md). The best figures so far are 16.1 mV at tt (attempt 3), 13.8 mV at ss and 12.4 mV at ff (before this attempt).
