@@ -143,3 +143,27 @@ model_params: venv netlists
 	  $(PYTHON) model/params.py build/runs/model_$$corner --run $$corner --jobs 2 \
 	    --out tests/cases/model/$$corner.params || exit 1; \
 	done
+
+# Sweeps outside CI, two simulations at a time unless JOBS says otherwise
+JOBS ?= 2
+RUNS ?= build/runs
+.PHONY: crossed phase-sweep
+
+# short benches at the crossings of process, supply, temperature and res and cap,
+# and the whole lane at CROSSED_LANE when it names one of them
+CROSSED_CORNERS ?= ss_cold ff_hot_low_vdd tt_cold tt_hot ss_rc_low ff_rc_high
+CROSSED_LANE ?=
+CROSSED_TABLE ?= build/crossed/table.txt
+
+crossed: venv netlists model
+	$(PYTHON) bench/lane.py --crossed --corners "$(CROSSED_CORNERS)" \
+	  $(if $(CROSSED_LANE),--lane-at $(CROSSED_LANE)) --jobs $(JOBS) \
+	  --dir $(RUNS)/crossed --table $(CROSSED_TABLE)
+
+# lane with the memory's read data and DQS_R shifted against the local transmit clocks
+CORNERS ?= tt
+PHASES ?= 0.25 0.5 0.75
+
+phase-sweep: venv netlists model
+	$(PYTHON) bench/lane.py --phase-sweep "$(PHASES)" --corners "$(CORNERS)" --jobs $(JOBS) \
+	  --dir $(RUNS)/phase --table build/phase/table.txt

@@ -23,6 +23,17 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
 }
 
+# crossings of process, supply, temperature and res and cap that the three corners leave out
+CROSSED = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot_low_vdd": {"process": "ff", "vdd": 1.71, "temp": 110, "res": "low", "cap": "low"},
+    "tt_cold": {"process": "tt", "vdd": 1.8, "temp": -40, "res": None, "cap": None},
+    "tt_hot": {"process": "tt", "vdd": 1.8, "temp": 110, "res": None, "cap": None},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 110, "res": "low", "cap": "low"},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
+CORNERS.update(CROSSED)
+
 
 class DeckError(RuntimeError):
     pass

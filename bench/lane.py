@@ -2,10 +2,12 @@
 """Halsum lane bench"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -86,19 +88,36 @@ def static_source(name, node, level):
     return [f"v{name} {node}_src 0 {level:.4f}", f"r{name} {node}_src {node} 1k"]
 
 
-def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True):
+def read_phase(text):
+    """Shift of the memory's read data and DQS_R, in UI from 0 up to 1."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise LaneError(f"read phase {text!r} is not a number of UI") from None
+    if not 0 <= value < 1:
+        raise LaneError(f"read phase {text!r} must lie from 0 up to 1 UI")
+    return value
+
+
+def read_launch(phase):
+    """Launch of the first read bit and DQS_R edge, in ns, at a read phase in UI."""
+    return READ_LAUNCH + read_phase(phase) * UI * 1e9
+
+
+def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True, phase=0.0):
     """Bench sources of one lane run, and the bits that they send.
 
     codes holds the echo weight w and the slicer trims os_e and os_o that the
     logic found on the model, and write the bit stream that the logic sends,
-    repeated to fill the run.
+    repeated to fill the run. phase delays the memory's read data and DQS_R
+    together against the local transmit clocks, in UI.
     """
     count = int(stop / UI) + 8
     lines = ["* bench sources written by bench/lane.py"]
 
     # memory side: read data and the edge-aligned read strobe
     read = measure.prbs7(count, READ_SEED)
-    start = READ_LAUNCH * 1e-9
+    start = read_launch(phase) * 1e-9
     if far_end:
         lines += pwl_source("read_data", "read_data", nrz(read, start, vdd), 0)
     else:
@@ -106,12 +125,12 @@ def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True):
     strobe = np.arange(count) % 2 == 0
     lines += pwl_source("read_strobe", "read_strobe", nrz(strobe.astype(int), start, vdd), 0)
 
-    # neighbouring bits
+    # Keep the neighbours on the unshifted launch, because a read phase moves only the memory.
     for index, seed in enumerate(NEIGHBOUR_SEEDS, start=1):
         if neighbours:
             aggressor = measure.prbs7(count, seed)
             lines += pwl_source(f"neighbour{index}", f"neighbour{index}",
-                                nrz(aggressor, start, vdd), 0)
+                                nrz(aggressor, READ_LAUNCH * 1e-9, vdd), 0)
         else:
             lines += [f"vneighbour{index} neighbour{index} 0 {vdd / 2:.4f}"]
 
@@ -150,10 +169,11 @@ def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True):
 
 
 class Runner:
-    def __init__(self, workdir, header, netlist):
+    def __init__(self, workdir, header, netlist, jobs=None):
         self.workdir = Path(workdir)
         self.header = header
         self.netlist = netlist
+        self.jobs = jobs or len(BLOCK_DECKS)
 
     def deck(self, path, name, params=None):
         progress(f"running {name}")
@@ -287,7 +307,7 @@ def eye_at(time, wave, bits, launch_ns, search_ui, instants):
 def block_figures(runner):
     """Block decks and the channel's step, run side by side."""
     figures = {}
-    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS)) as pool:
+    with ThreadPoolExecutor(max_workers=min(runner.jobs, len(BLOCK_DECKS))) as pool:
         futures = [pool.submit(runner.deck, path, Path(path).stem if "/" not in path
                                else f"block_{Path(path).stem}") for path in BLOCK_DECKS]
         for future in futures:
@@ -381,26 +401,34 @@ def run_model(runner):
     return figures, codes, write
 
 
-def run_lane(runner, vdd):
+def run_lane(runner, vdd, phase=0.0):
     figures, codes, write = run_model(runner)
+    figures.update(transistor_lane(runner, vdd, codes, write, figures, phase))
+    return figures
+
+
+def transistor_lane(runner, vdd, codes, write, trained, phase=0.0):
+    """Far-end-silent lane and the lane with both directions, on the codes from the model."""
     if write is None:
         raise LaneError("training on the model did not pass, so the lane has no codes to run")
     progress(f"codes from the logic on the model: w {codes['w']}, os_e {codes['os_e']}, "
-             f"os_o {codes['os_o']}")
+             f"os_o {codes['os_o']}, read phase {phase:g} UI")
 
     # residual echo with far end and neighbours silent, and both directions
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=min(runner.jobs, 2)) as pool:
         silent = pool.submit(runner.lane, "echo", vdd, ECHO_STOP, codes, write,
-                             far_end=False, neighbours=False)
-        active = pool.submit(runner.lane, "both", vdd, LANE_STOP, codes, write, LANE_STEP)
+                             far_end=False, neighbours=False, phase=phase)
+        active = pool.submit(runner.lane, "both", vdd, LANE_STOP, codes, write, LANE_STEP,
+                             phase=phase)
         echo_table, _ = silent.result()
         table, bits = active.result()
 
+    figures = {}
     at_instants, over_ui = echo_residual(echo_table, vdd)
     figures["echo_residual_mv"] = at_instants * 1e3
     figures["echo_residual_ui_mv"] = over_ui * 1e3
-    figures.update(lane_figures(table, bits, vdd))
-    figures["model_eye_error_pct"] = eye_error_pct(figures["model_eye_height_mv"],
+    figures.update(lane_figures(table, bits, vdd, read_launch(phase)))
+    figures["model_eye_error_pct"] = eye_error_pct(trained["model_eye_height_mv"],
                                                    figures["eye_height_mv"])
     return figures
 
@@ -412,9 +440,9 @@ def eye_error_pct(model_mv, transistor_mv):
     return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
-def lane_figures(table, bits, vdd):
+def lane_figures(table, bits, vdd, launch_ns=READ_LAUNCH):
     """Bit comparison, eyes and energy of the run with both directions active."""
-    figures = read_figures(table, bits, vdd)
+    figures = read_figures(table, bits, vdd, launch_ns)
     figures.update(write_figures(table, bits))
     figures["errors"] = figures["read_errors"] + figures["write_errors"]
 
@@ -425,14 +453,14 @@ def lane_figures(table, bits, vdd):
     return figures
 
 
-def read_figures(table, bits, vdd):
+def read_figures(table, bits, vdd, launch_ns=READ_LAUNCH):
     """Read bits, and the eye at the slicer input against the read strobe's sampling edges."""
     received, first = read_bits(table, vdd)
-    sent = sent_from(bits["read"], first, READ_LAUNCH)
+    sent = sent_from(bits["read"], first, launch_ns)
     errors, count, lag = measure.compare_bits(sent, received, MAX_LAG)
 
     instants = sampling_instants(table, vdd, SETTLE)
-    eye, offset = eye_at(table["time"], slicer_input(table), bits["read"], READ_LAUNCH, 12, instants)
+    eye, offset = eye_at(table["time"], slicer_input(table), bits["read"], launch_ns, 12, instants)
     return {"read_errors": errors, "read_bits": count, "read_latency_ui": lag,
             "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width"],
             "sample_offset_ui": offset}
@@ -453,13 +481,273 @@ def write_figures(table, bits):
             "write_eye_width_ui": eye["width"], "write_sample_offset_ui": offset}
 
 
+CONFIGURATION = ROOT / "signoff" / "halsum.toml"
+SWEEP_FIGURES = ["errors", "echo_residual_mv", "echo_residual_ui_mv", "eye_height_mv",
+                 "sample_offset_ui"]
+
+
+def spec_rows(path=CONFIGURATION, root=ROOT):
+    """Rows of a signoff configuration and of the files that it includes, includes first."""
+    path = Path(path)
+    if not path.is_file():
+        raise LaneError(f"{path}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LaneError(f"{path}: {error}") from None
+    rows = []
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        rows += spec_rows(Path(root) / name, root)
+    for row in data.get("spec", []):
+        if not {"name", "figure"} <= set(row) or not {"min", "max"} & set(row):
+            raise LaneError(f"{path}: row {row.get('name', '?')} has no figure or no limit")
+        rows.append(row)
+    return rows
+
+
+def verdict(row, value):
+    """Whether a figure lies inside a row's min and max: ok, or miss."""
+    if not math.isfinite(value):
+        return "miss"
+    if "min" in row and value < row["min"]:
+        return "miss"
+    if "max" in row and value > row["max"]:
+        return "miss"
+    return "ok"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f">= {row['min']:g}{unit}"
+    else:
+        text = f"<= {row['max']:g}{unit}"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def held_text(row):
+    text = ", ".join(row["corners"]) if "corners" in row else "every corner"
+    return text + (f", {row['samples']} samples" if "samples" in row else "")
+
+
+def columns(lines):
+    """Lines of cells as text in aligned columns."""
+    widths = [max(len(line[index]) for line in lines) for index in range(len(lines[0]))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+                     for line in lines) + "\n"
+
+
+def row_table(results, rows):
+    """Each row with a figure at some corner against that corner's figure.
+
+    results maps a corner to its figures (BENCH.NAME) and failures. Returns the
+    table and the misses of binding rows as (corner, row, value).
+    """
+    corners = list(results)
+    lines = [["row", "limit", "held at"] + corners]
+    misses = []
+    for row in rows:
+        values = [results[corner]["figures"].get(row["figure"]) for corner in corners]
+        if all(value is None for value in values):
+            continue
+        cells = []
+        for corner, value in zip(corners, values):
+            if value is None:
+                cells.append("-")
+                continue
+            missed = verdict(row, value) == "miss"
+            cells.append(f"{value:.4g}" + (" MISS" if missed else ""))
+            if missed and not row.get("stretch"):
+                misses.append((corner, row["name"], value))
+        lines.append([row["name"], limit_text(row), held_text(row)] + cells)
+    return columns(lines), misses
+
+
+def source_text():
+    """Commit of the worktree, and whether it has changes of its own."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown (no git)"
+    return f"commit {commit}" + (" with uncommitted changes" if changed.strip() else "")
+
+
+def corner_runner(corner, workdir, jobs):
+    """Runner with its own header and leaf netlists for a run outside signoff."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(deck.corner_header(corner))
+    return Runner(workdir, header, deck.built_netlist(workdir), jobs)
+
+
+def crossed_corner(corner, workdir, jobs, with_lane=False):
+    """Model bench, return loss and the slicer offset at its nominal sample at one corner.
+
+    The lane bench runs the same block decks and training as the model bench,
+    so its rows on block figures read the model bench's figures. with_lane adds
+    the whole transistor lane on the codes that the logic found.
+    """
+    result = {"figures": {}, "failures": []}
+    runner = corner_runner(corner, workdir, jobs)
+    try:
+        figures, codes, write = run_model(runner)
+    except (LaneError, deck.DeckError, ValueError) as error:
+        result["failures"].append(f"model: {error}")
+    else:
+        for bench in ("model", "lane"):
+            result["figures"].update({f"{bench}.{name}": value for name, value in figures.items()})
+        if with_lane:
+            vdd = deck.CORNERS[corner]["vdd"]
+            try:
+                lane = transistor_lane(runner, vdd, codes, write, figures)
+                result["figures"].update({f"lane.{name}": value for name, value in lane.items()})
+            except (LaneError, deck.DeckError, ValueError) as error:
+                result["failures"].append(f"lane: {error}")
+
+    # return loss brings its own SPICE levels, and the slicer deck needs none
+    with ThreadPoolExecutor(max_workers=min(runner.jobs, 2)) as pool:
+        futures = {name: pool.submit(runner_deck, runner, f"{name}.sp", name)
+                   for name in ("return_loss", "slicer_offset")}
+        for name, future in futures.items():
+            try:
+                result["figures"].update({f"{name}.{key}": value
+                                          for key, value in future.result().items()})
+            except (LaneError, deck.DeckError) as error:
+                result["failures"].append(f"{name}: {error}")
+    return result
+
+
+def runner_deck(runner, path, name):
+    progress(f"running {name}")
+    return deck.run(ROOT / "bench" / path, runner.workdir / name, runner.header,
+                    runner.netlist, name=name, levels=[])
+
+
+def crossed(corners, workdir, jobs, lane_at=None):
+    """Short benches at each corner, and the lane at lane_at, as a table against the rows."""
+    if lane_at and lane_at not in corners:
+        raise LaneError(f"--lane-at {lane_at} is not among the corners {', '.join(corners)}")
+    rows = spec_rows()
+    results = {}
+    for corner in corners:
+        progress(f"corner {corner}")
+        results[corner] = crossed_corner(corner, Path(workdir) / corner, jobs, corner == lane_at)
+
+    table, misses = row_table(results, rows)
+    lines = ["Crossed corners, schematic netlists, " + source_text(), ""]
+    for corner in corners:
+        setting = deck.CORNERS[corner]
+        rescap = (f"res and cap {setting['res']}" if setting["res"] == setting["cap"]
+                  else f"res {setting['res'] or 'typical'}, cap {setting['cap'] or 'typical'}")
+        lines.append(f"{corner}: {setting['process']} devices, {setting['vdd']:g} V, "
+                     f"{setting['temp']:g} C, {rescap}")
+    lines += ["", table.rstrip(), ""]
+    failures = [(corner, text) for corner in corners for text in results[corner]["failures"]]
+    lines.append(f"runs that failed: {len(failures)}")
+    lines += [f"  {corner}: {text}" for corner, text in failures]
+    lines.append(f"binding rows missed: {len(misses)}")
+    lines += [f"  {corner}: {name} = {value:.4g}" for corner, name, value in misses]
+    return "\n".join(lines) + "\n", len(failures) + len(misses)
+
+
+def phase_sweep(corners, phases, workdir, jobs):
+    """Lane at each read phase and corner, with one model training per corner."""
+    lines = [["corner", "read phase UI", "w, os_e, os_o"] + SWEEP_FIGURES]
+    failures = []
+    for corner in corners:
+        runner = corner_runner(corner, Path(workdir) / corner, jobs)
+        vdd = deck.CORNERS[corner]["vdd"]
+        try:
+            trained, codes, write = run_model(runner)
+        except (LaneError, deck.DeckError, ValueError) as error:
+            failures.append(f"{corner}: model: {error}")
+            continue
+        code_text = f"{codes['w']}, {codes['os_e']}, {codes['os_o']}"
+        for phase in phases:
+            progress(f"corner {corner}, read phase {phase:g} UI")
+            shifted = Runner(runner.workdir / f"phase_{phase:g}", runner.header, runner.netlist, jobs)
+            try:
+                figures = transistor_lane(shifted, vdd, codes, write, trained, phase)
+            except (LaneError, deck.DeckError, ValueError) as error:
+                failures.append(f"{corner} at {phase:g} UI: {error}")
+                lines.append([corner, f"{phase:g}", code_text] + ["failed"] * len(SWEEP_FIGURES))
+                continue
+            lines.append([corner, f"{phase:g}", code_text]
+                         + [f"{figures[name]:.4g}" for name in SWEEP_FIGURES])
+
+    text = [f"Read phase sweep, schematic netlists, {source_text()}", "",
+            columns(lines).rstrip(), "", f"runs that failed: {len(failures)}"]
+    text += [f"  {failure}" for failure in failures]
+    return "\n".join(text) + "\n", len(failures)
+
+
+def names(text):
+    return [name for name in re.split(r"[,\s]+", text or "") if name]
+
+
+def sweep_main(args):
+    """--crossed and --phase-sweep: many runs outside signoff, one table."""
+    corners = names(args.corners) or (list(deck.CROSSED) if args.crossed else ["tt"])
+    unknown = [corner for corner in corners if corner not in deck.CORNERS]
+    if unknown:
+        raise LaneError(f"unknown corner {unknown[0]}")
+    if args.crossed:
+        text, failed = crossed(corners, args.dir, args.jobs, args.lane_at)
+    else:
+        phases = [read_phase(phase) for phase in names(args.phase_sweep)]
+        if not phases:
+            raise LaneError("--phase-sweep names no phase")
+        text, failed = phase_sweep(corners, phases, args.dir, args.jobs)
+    if args.table:
+        Path(args.table).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.table).write_text(text)
+    print(text, end="")
+    return 1 if failed else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="Halsum lane bench")
     parser.add_argument("--corner", help="corner for a run outside signoff")
     parser.add_argument("--dir", help="run folder for a run outside signoff")
     parser.add_argument("--model", action="store_true",
                         help="stop after the logic has trained on the model (bench model)")
+    parser.add_argument("--jobs", type=int,
+                        help="simulations at once (default: every block deck at once)")
+    parser.add_argument("--read-phase", default="0",
+                        help="delay of the memory's read data and DQS_R against the local "
+                             "transmit clocks, in UI from 0 up to 1")
+    parser.add_argument("--crossed", action="store_true",
+                        help="model bench, return loss and slicer offset at each of --corners "
+                             "(default the crossings), tabulated against the rows")
+    parser.add_argument("--lane-at", help="corner of --crossed at which the whole lane runs too")
+    parser.add_argument("--phase-sweep", metavar="PHASES",
+                        help="read phases in UI: the lane at each of --corners (default tt)")
+    parser.add_argument("--corners", help="corners of --crossed or --phase-sweep")
+    parser.add_argument("--table", help="file for the table of --crossed or --phase-sweep")
     args = parser.parse_args()
+    if args.jobs is not None and args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    if args.crossed or args.phase_sweep:
+        if not args.dir:
+            parser.error("--crossed and --phase-sweep need --dir")
+        try:
+            return sweep_main(args)
+        except (LaneError, deck.DeckError) as error:
+            print(f"lane: FAILED: {error}")
+            return 1
+
+    try:
+        phase = read_phase(args.read_phase)
+    except LaneError as error:
+        parser.error(str(error))
 
     if args.corner:
         if not args.dir:
@@ -486,8 +774,8 @@ def main():
                 return 2
 
     try:
-        runner = Runner(workdir, header, netlist)
-        figures = run_model(runner)[0] if args.model else run_lane(runner, vdd)
+        runner = Runner(workdir, header, netlist, args.jobs)
+        figures = run_model(runner)[0] if args.model else run_lane(runner, vdd, phase)
     except (LaneError, deck.DeckError, ValueError) as error:
         print(f"lane: FAILED: {error}")
         return 1
