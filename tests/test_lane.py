@@ -206,3 +206,95 @@ def test_mean_after_weights_time():
     assert lane.mean_after(time, wave, 1.0) == pytest.approx(5.0 / 3.0)
     with pytest.raises(lane.LaneError):
         lane.mean_after(time, wave, 3.5)
+
+
+def first_edge(text, source):
+    """Time of the first change of level of a PWL source in a stimulus."""
+    line = [line for line in text.splitlines() if line.startswith(f"v{source} ")][0]
+    values = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    for (time, level), (_, following) in zip(points, points[1:]):
+        if following != level:
+            return time
+    raise AssertionError(f"{source} never changes level")
+
+
+@pytest.mark.parametrize("phase", [0.25, 0.5, 0.75, 0.1])
+def test_read_phase_moves_read_data_and_strobe_together(phase):
+    print(f"read phase {phase} UI: read data and DQS_R move by exactly {phase} ns, the rest stays")
+    base, _ = lane.stimulus(VDD, 20e-9, CODES, WRITE)
+    shifted, _ = lane.stimulus(VDD, 20e-9, CODES, WRITE, phase=phase)
+    for source in ("read_data", "read_strobe"):
+        assert first_edge(shifted, source) - first_edge(base, source) == pytest.approx(
+            phase * UI, abs=0.05e-12)
+    for source in ("neighbour1", "ck0", "ck_h", "d1"):
+        assert first_edge(shifted, source) == first_edge(base, source)
+    assert lane.read_launch(phase) == pytest.approx(lane.READ_LAUNCH + phase)
+
+
+def test_read_phase_moves_the_silent_far_end_strobe():
+    print("far end silent: DQS_R still moves with the read phase, so the sampling instants do")
+    base, _ = lane.stimulus(VDD, 20e-9, CODES, WRITE, far_end=False, neighbours=False)
+    shifted, _ = lane.stimulus(VDD, 20e-9, CODES, WRITE, far_end=False, neighbours=False,
+                               phase=0.5)
+    assert first_edge(shifted, "read_strobe") - first_edge(base, "read_strobe") == pytest.approx(
+        0.5 * UI, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("text", ["-0.25", "1", "1.5", "abc", "0.5UI", "", "nan", None])
+def test_read_phase_refuses_negative_or_garbled(text):
+    print(f"read phase {text!r} fails")
+    with pytest.raises(lane.LaneError):
+        lane.read_phase(text)
+    with pytest.raises(lane.LaneError):
+        lane.stimulus(VDD, 20e-9, CODES, WRITE, phase=text)
+
+
+def write_configuration(folder, limits, project):
+    (folder / "limits.toml").write_text(limits)
+    (folder / "project.toml").write_text('include = "limits.toml"\n' + project)
+    return folder / "project.toml"
+
+
+def test_rows_read_includes_first(tmp_path):
+    print("rows: the included limits first, then the project's own")
+    path = write_configuration(
+        tmp_path, '[[spec]]\nname = "a"\nfigure = "lane.x"\nmax = 12\n',
+        '[[spec]]\nname = "b"\nfigure = "lane.y"\nmin = 1\nmax = 2\ncorners = ["tt"]\n')
+    rows = lane.spec_rows(path, tmp_path)
+    assert [row["name"] for row in rows] == ["a", "b"]
+    assert lane.held_text(rows[1]) == "tt"
+    assert lane.limit_text(rows[1]) == "1 to 2"
+
+
+@pytest.mark.parametrize("project", ['[[spec]]\nname = "b"\nfigure = "lane.y"\n',
+                                     '[[spec]]\nname = "b"\nmax = 3\n', "[[spec]\n"])
+def test_rows_without_limit_or_garbled_fail(tmp_path, project):
+    print("a row with no limit or no figure, or a garbled file, fails")
+    path = write_configuration(tmp_path, "", project)
+    with pytest.raises(lane.LaneError):
+        lane.spec_rows(path, tmp_path)
+    with pytest.raises(lane.LaneError):
+        lane.spec_rows(tmp_path / "missing.toml", tmp_path)
+
+
+def test_verdict_at_both_limits():
+    print("verdict: below min and above max miss, the limits themselves hold")
+    row = {"min": 38, "max": 66}
+    assert [lane.verdict(row, value) for value in (37.9, 38, 66, 66.1)] == ["miss", "ok", "ok", "miss"]
+    assert lane.verdict({"max": 12}, -5) == "ok"
+    assert lane.verdict({"max": 12}, float("nan")) == "miss"
+
+
+def test_row_table_lists_misses_by_corner():
+    print("row table: a miss at one corner is listed there, stretch misses are marked only")
+    rows = [{"name": "echo", "figure": "lane.e", "max": 12},
+            {"name": "energy", "figure": "lane.p", "max": 14, "stretch": True},
+            {"name": "unused", "figure": "lane.u", "max": 1}]
+    results = {"hot": {"figures": {"lane.e": 13.0, "lane.p": 20.0}, "failures": []},
+               "cold": {"figures": {"lane.e": 5.0}, "failures": []}}
+    text, misses = lane.row_table(results, rows)
+    assert misses == [("hot", "echo", 13.0)]
+    assert "13 MISS" in text and "20 MISS" in text and "unused" not in text
+    results = {"cold": results["cold"], "hot": results["hot"]}
+    assert lane.row_table(results, rows)[1] == [("hot", "echo", 13.0)]
