@@ -635,30 +635,32 @@ def crossed(corners, workdir, jobs, lane_at=None):
     if lane_at and lane_at not in corners:
         raise LaneError(f"--lane-at {lane_at} is not among the corners {', '.join(corners)}")
     rows = spec_rows()
+    source = source_text()
     results = {}
     for corner in corners:
         progress(f"corner {corner}")
         results[corner] = crossed_corner(corner, Path(workdir) / corner, jobs, corner == lane_at)
 
     table, misses = row_table(results, rows)
-    lines = ["Crossed corners, schematic netlists, " + source_text(), ""]
+    lines = [f"Crossed corners, schematic netlists, {source}", ""]
     for corner in corners:
         setting = deck.CORNERS[corner]
-        rescap = (f"res and cap {setting['res']}" if setting["res"] == setting["cap"]
-                  else f"res {setting['res'] or 'typical'}, cap {setting['cap'] or 'typical'}")
+        res, cap = setting["res"] or "typical", setting["cap"] or "typical"
+        rescap = f"res and cap {res}" if res == cap else f"res {res}, cap {cap}"
         lines.append(f"{corner}: {setting['process']} devices, {setting['vdd']:g} V, "
                      f"{setting['temp']:g} C, {rescap}")
     lines += ["", table.rstrip(), ""]
     failures = [(corner, text) for corner in corners for text in results[corner]["failures"]]
     lines.append(f"runs that failed: {len(failures)}")
     lines += [f"  {corner}: {text}" for corner, text in failures]
-    lines.append(f"binding rows missed: {len(misses)}")
+    lines.append(f"rows missed, stretch rows not counted: {len(misses)}")
     lines += [f"  {corner}: {name} = {value:.4g}" for corner, name, value in misses]
     return "\n".join(lines) + "\n", len(failures) + len(misses)
 
 
 def phase_sweep(corners, phases, workdir, jobs):
     """Lane at each read phase and corner, with one model training per corner."""
+    source = source_text()
     lines = [["corner", "read phase UI", "w, os_e, os_o"] + SWEEP_FIGURES]
     failures = []
     for corner in corners:
@@ -682,7 +684,7 @@ def phase_sweep(corners, phases, workdir, jobs):
             lines.append([corner, f"{phase:g}", code_text]
                          + [f"{figures[name]:.4g}" for name in SWEEP_FIGURES])
 
-    text = [f"Read phase sweep, schematic netlists, {source_text()}", "",
+    text = [f"Read phase sweep, schematic netlists, {source}", "",
             columns(lines).rstrip(), "", f"runs that failed: {len(failures)}"]
     text += [f"  {failure}" for failure in failures]
     return "\n".join(text) + "\n", len(failures)
