@@ -621,6 +621,11 @@ def crossed_corner(corner, workdir, jobs, with_lane=False):
                                           for key, value in future.result().items()})
             except (LaneError, deck.DeckError) as error:
                 result["failures"].append(f"{name}: {error}")
+
+    # keep every figure beside the run
+    lines = [f"{name} = {value:.6g}" for name, value in result["figures"].items()]
+    lines += [f"failed: {text}" for text in result["failures"]]
+    (runner.workdir / "figures.txt").write_text("\n".join(lines) + "\n")
     return result
 
 
@@ -683,6 +688,8 @@ def phase_sweep(corners, phases, workdir, jobs):
                 continue
             lines.append([corner, f"{phase:g}", code_text]
                          + [f"{figures[name]:.4g}" for name in SWEEP_FIGURES])
+            (shifted.workdir / "figures.txt").write_text(
+                "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
     text = [f"Read phase sweep, schematic netlists, {source}", "",
             columns(lines).rstrip(), "", f"runs that failed: {len(failures)}"]
