@@ -7,4 +7,4 @@ The review row r1_echo_dac_mean holds the echo_dac's mean output current with a 
 The figure follows the device corner alone. Every ff crossing gives -32.6 to -33.6 µA whatever the supply, temperature and res and cap, and every tt and ss crossing lies between -12.4 and +1.2 µA. The quarter-scale NMOS sink and PMOS source of echo_dac therefore part at fast devices. The mean current enters the copy's fourfold transimpedance and shifts the slicer input, which the offset step trims with local PRBS running.
 
 ## Fix
-None has been made, because echo_dac is outside this work. The sink and source of echo_dac need balancing at ff devices. The model trained at every crossing with 664 word clocks and trims within range, so the shift is trimmed out there.
+None has been made, because echo_dac is outside this work. The sink and source of echo_dac need balancing at ff devices. Training on the model passed at every crossing in 664 word clocks, so the offset step trimmed the shift there.
