@@ -75,3 +75,18 @@ def test_recovered_gmin_warning_is_not_a_failure():
     assert failures == []
     _, failures = deck.parse_figures(text + "\nError: True gmin stepping failed")
     assert len(failures) == 1
+
+
+def test_crossed_corner_headers():
+    print("crossings: ss devices cold, ff devices hot at 1.71 V, and res and cap against the devices")
+    cold = deck.corner_header("ss_cold")
+    assert "parameters_fet_ss.spice" in cold and ".temp -40" in cold and ".param vdd=1.71" in cold
+    assert "res_high__cap_high.spice" in cold
+    hot = deck.corner_header("ff_hot_low_vdd")
+    assert "parameters_fet_ff.spice" in hot and ".temp 110" in hot and ".param vdd=1.71" in hot
+    assert "res_low__cap_low.spice" in deck.corner_header("ss_rc_low")
+    assert "parameters_fet_ss.spice" in deck.corner_header("ss_rc_low")
+    assert "res_high__cap_high.spice" in deck.corner_header("ff_rc_high")
+    assert "res_typical__cap_typical.spice" in deck.corner_header("tt_hot")
+    assert ".temp 110" in deck.corner_header("tt_hot") and ".temp -40" in deck.corner_header("tt_cold")
+    assert set(deck.CROSSED) <= set(deck.CORNERS)
