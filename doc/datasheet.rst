@@ -531,6 +531,270 @@ The review rows (``r1`` to ``r7`` in ``signoff/halsum.toml``) are held at tt. At
 
 The slicer's residual is bisected from one decision taken at the operating point after the trim search. That decision starts with the output latch near metastability, so at ff it can read a few millivolts away from the offset of the running slicer (``doc/notes/slicer-first-decision.md``). The residuals above are from that deck as it stands.
 
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The three corners above pair slow devices with a hot die, a low supply and high res and cap, and fast devices with a cold die, a high supply and low res and cap. The specification's ranges also allow the crossings below, and no row is signed off at them. ``make crossed`` runs the short benches at each crossing on the schematic netlists: the block decks, the channel's step and the logic trained on the model (``bench/lane.py --model``), the return-loss deck, and the slicer-offset deck at its nominal sample, without mismatch. It prints a table of every row whose figure these benches give and writes it to ``build/crossed/table.txt``. ``CROSSED_LANE=NAME`` adds the whole transistor lane at one crossing. The run below took 70 minutes at one simulation at a time (``JOBS=1``, the default is 2), and CI does not run the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - res and cap
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 °C
+     - high
+   * - ff_hot_low_vdd
+     - ff
+     - 1.71 V
+     - 110 °C
+     - low
+   * - tt_cold
+     - tt
+     - 1.8 V
+     - -40 °C
+     - typical
+   * - tt_hot
+     - tt
+     - 1.8 V
+     - 110 °C
+     - typical
+   * - ss_rc_low
+     - ss
+     - 1.71 V
+     - 110 °C
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.89 V
+     - -40 °C
+     - high
+
+The figures below are from ``make crossed JOBS=1`` at commit 3e9248c, schematic netlists. The review rows r1 to r7 are held at tt alone, and they are compared here because their limits are the margins that the plan's budgets assume. A figure outside its row is marked as a miss, and each miss has a note in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - ss_cold
+     - ff_hot_low_vdd
+     - tt_cold
+     - tt_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - Return loss (return_loss)
+     - at least 10 dB
+     - 19.4 dB
+     - 28.5 dB
+     - 26.9 dB
+     - 25.3 dB
+     - 19.6 dB
+     - 22.1 dB
+   * - Slicer residual offset after trim, nominal sample (slicer_offset)
+     - at most 8 mV
+     - 0.12 mV
+     - 0.12 mV
+     - 0.12 mV
+     - 0.12 mV
+     - 0.04 mV
+     - 0.12 mV
+   * - Calibration time on the model (cal_time)
+     - at most 1,250 word clocks
+     - 664
+     - 664
+     - 664
+     - 664
+     - 664
+     - 664
+   * - Timing margin at an estimated 1e-12, model (timing_margin, stretch)
+     - at least 0.3 UI
+     - 0.77 UI
+     - 0.73 UI
+     - 0.77 UI
+     - 0.74 UI
+     - 0.75 UI
+     - 0.78 UI
+   * - txdrv and echo_dac idle current (r1)
+     - within ±1 µA
+     - below 0.001 µA
+     - below 0.001 µA
+     - below 0.001 µA
+     - below 0.001 µA
+     - below 0.001 µA
+     - below 0.001 µA
+   * - txdrv run-mode mean (r1_txdrv_mean)
+     - within ±100 µA
+     - -60.4 µA
+     - -65.9 µA
+     - -67.6 µA
+     - -51.9 µA
+     - -44.8 µA
+     - -73.3 µA
+   * - echo_dac run-mode mean (r1_echo_dac_mean)
+     - within ±25 µA
+     - -3.0 µA
+     - **-33.6 µA, miss**
+     - -12.4 µA
+     - -11.4 µA
+     - 1.2 µA
+     - **-32.6 µA, miss**
+   * - Stage input resistance (r3_input_resistance)
+     - 38 to 66 ohm
+     - 61.4 ohm
+     - 52.3 ohm
+     - 45.8 ohm
+     - 54.8 ohm
+     - 61.0 ohm
+     - 42.7 ohm
+   * - Stage transimpedance (r3_transimpedance)
+     - at least 135 ohm
+     - 164 ohm
+     - **131 ohm, miss**
+     - 155 ohm
+     - 158 ohm
+     - **120 ohm, miss**
+     - 187 ohm
+   * - Converter differential gain (r3_converter_gain)
+     - at least 1.3
+     - 1.65
+     - 1.42
+     - 1.58
+     - 1.50
+     - 1.61
+     - 1.52
+   * - Follower swings, p and n, both drivers active (r4)
+     - at most 260 mV
+     - 158, 133 mV
+     - 87, 73 mV
+     - 155, 143 mV
+     - 131, 114 mV
+     - 110, 99 mV
+     - 188, 163 mV
+   * - Follower deviation from a straight line (r4_follower_gain_error)
+     - at most 3 %
+     - 0.32 %
+     - **3.04 %, miss**
+     - 0.07 %
+     - 0.83 %
+     - 0.08 %
+     - 0.17 %
+   * - Echo against replica step over one UI (r5_replica_step)
+     - at most 2.8 %
+     - **5.86 %, miss**
+     - 1.53 %
+     - 0.81 %
+     - 0.70 %
+     - 1.66 %
+     - 2.80 %
+   * - Strobe duty cycle of cke and cko, 30 mV injected (r6)
+     - 47.5 to 52.5 %
+     - 51.0, 49.2 %
+     - 49.2, 51.2 %
+     - 49.8, 50.0 %
+     - 48.2, 51.9 %
+     - 48.4, 51.7 %
+     - 49.4, 50.7 %
+   * - cke against the data eye centre, strobe block bench (r7_sampling_point)
+     - within ±0.15 UI
+     - **+0.41 UI, miss**
+     - -0.03 UI
+     - +0.02 UI
+     - +0.03 UI
+     - **+0.16 UI, miss**
+     - -0.08 UI
+
+Training on the model passed at every crossing. The misses are explained in ``crossed-echo-dac-mean.md``, ``crossed-transimpedance.md``, ``crossed-follower-linearity.md``, ``crossed-replica-step.md`` and ``crossed-strobe-sampling-point.md``. The echo_dac mean follows the device corner alone, and the locked ff corner misses it too. The transimpedance falls where slow or hot devices lower the stage's gain and low res lowers R_F at once, which the locked corners never combine.
+
+The whole lane was run at ss_cold, because there the block figures moved furthest toward their limits. Measured from tt, the fraction of each review row's margin that a crossing used was largest at ss_cold, 2.97 for the sampling point and 2.14 for the replica step, against at most 1.74 at any other crossing (the transimpedance at ss_rc_low). The lane figures below are from ``make crossed CROSSED_CORNERS=ss_cold CROSSED_LANE=ss_cold JOBS=2`` at commit dcf93ae, schematic netlists, with the codes that the logic found on the model there (w 42, os_e 14, os_o 14).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+   * - PRBS7 errors, both directions and neighbours active
+     - 0
+     - **15 read, 0 write, miss**
+   * - Read and write bits compared
+     - at least 127 each
+     - 142 and 149
+   * - Read sampling edges against the middle of the read eye
+     - (open)
+     - +0.41 UI
+   * - Eye height and width at the slicer input
+     - at least 50 mV and 0.55 UI at ss
+     - 203 mV, 0.88 UI
+   * - Residual echo at the sampling instant
+     - at most 12 mV
+     - **12.7 mV, miss**
+   * - Residual echo over the whole local UI
+     - (open)
+     - 17.6 mV
+   * - Model eye height against the transistors'
+     - within 20 %
+     - 13.6 %
+   * - DQS_W at the memory against the middle of the write eye
+     - within ±0.15 UI
+     - -0.011 UI
+   * - Write eye at the memory's sampling instants
+     - at least 13.2 mV
+     - 48.4 mV
+   * - Energy per bit
+     - at most 25 pJ at tt
+     - 9.7 pJ
+
+The read eye at ss_cold is open and wide, but the read strobe path is 0.89 UI long there against 0.47 UI at tt, so the slicers sample 0.41 UI late, in the data transitions. The locked ss corner is not the latest strobe, because at 1.71 V the ss devices are slower cold than hot. From ff_rc_high to ss_cold the sampling point spans 0.49 UI, which no fixed delay fits within ±0.15 UI. The lane's misses are explained in ``crossed-strobe-sampling-point.md`` and ``crossed-replica-step.md``. The lane was not run at the other five crossings.
+
+Read phase
+~~~~~~~~~~
+
+The lane bench launches the memory's read data and DQS_R 2 ns after the start of the run, against local transmit clocks that never move, so each lane run samples the local echo at one phase of its UI. ``bench/lane.py --read-phase UI`` delays the read data and DQS_R together by a fraction of a UI, from 0 up to 1. The two neighbours stay where they are, because their near-end crosstalk comes from the controller's side. ``make phase-sweep`` trains the logic once on the model at each corner in ``CORNERS`` (tt unless you name others) and runs the lane at each phase in ``PHASES`` (0.25, 0.5 and 0.75 UI unless you name others) on those codes. It prints the table and writes it to ``build/phase/table.txt``. CI does not run it.
+
+The residual echo at the sampling instant is taken at the rising edges of cke and cko, which move with the strobe, with the far end and the neighbours silent. The residual over the whole local UI is the same run folded at every 1/64 UI. The figures at 0.25, 0.5 and 0.75 UI are from ``make phase-sweep JOBS=1`` at commit 3e9248c, schematic netlists, with the codes w 46, os_e 4, os_o 4 that the logic found on the model at tt. The row at 0 UI is the lane of the Results table (commit 2dcac35), whose codes were the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, read phase
+     - PRBS7 errors
+     - Residual echo at the sampling instant
+     - Residual echo over the whole UI
+     - Eye height
+     - Read sampling edges against the eye middle
+   * - tt, 0 UI
+     - 0
+     - 7.4 mV
+     - 16.1 mV
+     - 228 mV
+     - -0.002 UI
+   * - tt, 0.25 UI
+     - 0
+     - 8.8 mV
+     - 17.2 mV
+     - 256 mV
+     - +0.006 UI
+   * - tt, 0.5 UI
+     - 0
+     - 10.5 mV
+     - 16.4 mV
+     - 227 mV
+     - +0.006 UI
+   * - tt, 0.75 UI
+     - 0
+     - 8.2 mV
+     - 16.4 mV
+     - 227 mV
+     - +0.009 UI
+
+At tt the residual at the sampling instant stays within the specification's 12 mV at each phase tried, and is largest at 0.5 UI. The residual over the whole UI, 16.1 to 17.2 mV, is what a phase that puts the local transitions at the sampling instant would see, so the row on it stays in ``signoff/pending`` (echo_residual_any_phase). The read sampling offset does not move with the phase, because data and strobe move together.
+
 Benches and runs
 ----------------
 
