@@ -711,7 +711,7 @@ The figures below are from ``make crossed JOBS=1`` at commit 3e9248c, schematic 
 
 Training on the model passed at every crossing. The misses are explained in ``crossed-echo-dac-mean.md``, ``crossed-transimpedance.md``, ``crossed-follower-linearity.md``, ``crossed-replica-step.md`` and ``crossed-strobe-sampling-point.md``. The echo_dac mean follows the device corner alone, and the locked ff corner misses it too. The transimpedance falls where slow or hot devices lower the stage's gain and low res lowers R_F at once, which the locked corners never combine.
 
-The whole lane was run at ss_cold, because there the block figures moved furthest toward their limits. Measured from tt, the fraction of each review row's margin that a crossing used was largest at ss_cold, 2.97 for the sampling point and 2.14 for the replica step, against at most 1.74 at any other crossing (the transimpedance at ss_rc_low). The lane figures below are from ``make crossed CROSSED_CORNERS=ss_cold CROSSED_LANE=ss_cold JOBS=2`` at commit dcf93ae, schematic netlists, with the codes that the logic found on the model there (w 42, os_e 14, os_o 14).
+The whole lane was run at ss_cold, because there the block figures moved furthest toward their limits. Measured from tt (the model bench of the tt read-phase sweep at the same commit), the fraction of each review row's margin that a crossing used was largest at ss_cold, 2.97 for the sampling point and 2.14 for the replica step, against at most 1.74 at any other crossing (the transimpedance at ss_rc_low). The lane figures below are from ``make crossed CROSSED_CORNERS=ss_cold CROSSED_LANE=ss_cold JOBS=2`` at commit dcf93ae, schematic netlists, with the codes that the logic found on the model there (w 42, os_e 14, os_o 14).
 
 .. list-table::
    :header-rows: 1
@@ -757,7 +757,7 @@ Read phase
 
 The lane bench launches the memory's read data and DQS_R 2 ns after the start of the run, against local transmit clocks that never move, so each lane run samples the local echo at one phase of its UI. ``bench/lane.py --read-phase UI`` delays the read data and DQS_R together by a fraction of a UI, from 0 up to 1. The two neighbours stay where they are, because their near-end crosstalk comes from the controller's side. ``make phase-sweep`` trains the logic once on the model at each corner in ``CORNERS`` (tt unless you name others) and runs the lane at each phase in ``PHASES`` (0.25, 0.5 and 0.75 UI unless you name others) on those codes. It prints the table and writes it to ``build/phase/table.txt``. CI does not run it.
 
-The residual echo at the sampling instant is taken at the rising edges of cke and cko, which move with the strobe, with the far end and the neighbours silent. The residual over the whole local UI is the same run folded at every 1/64 UI. The figures at 0.25, 0.5 and 0.75 UI are from ``make phase-sweep JOBS=1`` at commit 3e9248c, schematic netlists, with the codes w 46, os_e 4, os_o 4 that the logic found on the model at tt. The row at 0 UI is the lane of the Results table (commit 2dcac35), whose codes were the same.
+The residual echo at the sampling instant is taken at the rising edges of cke and cko, which move with the strobe, with the far end and the neighbours silent. The residual over the whole local UI is the same run folded at every 1/64 UI. Every figure below is from the schematic netlists, on the codes that the logic found on the model at that corner (w 46, os_e 4, os_o 4 at tt and w 44, os_e 8, os_o 8 at ss). The rows at 0 UI are the lanes of the Results table (commit 2dcac35), whose codes were the same. The rows at 0.25, 0.5 and 0.75 UI are from ``make phase-sweep JOBS=1`` at commit 3e9248c (tt) and ``make phase-sweep CORNERS=ss JOBS=1`` at commit ab99b43 (ss). The row at 0.34 UI is from ``make phase-sweep PHASES=0.34 JOBS=2`` at commit 40faf21, and the row at 0.36 UI from ``make phase-sweep CORNERS=ss PHASES=0.36 JOBS=2`` at commit 76230b7.
 
 .. list-table::
    :header-rows: 1
@@ -792,8 +792,44 @@ The residual echo at the sampling instant is taken at the rising edges of cke an
      - 16.4 mV
      - 227 mV
      - +0.009 UI
+   * - tt, 0.34 UI
+     - 0
+     - **17.0 mV, miss**
+     - 16.7 mV
+     - 244 mV
+     - +0.007 UI
+   * - ss, 0 UI
+     - 0
+     - 6.9 mV
+     - 16.4 mV
+     - 219 mV
+     - +0.157 UI
+   * - ss, 0.25 UI
+     - 0
+     - **12.6 mV, miss**
+     - 18.1 mV
+     - 246 mV
+     - +0.166 UI
+   * - ss, 0.5 UI
+     - 0
+     - 7.5 mV
+     - 17.1 mV
+     - 224 mV
+     - +0.168 UI
+   * - ss, 0.75 UI
+     - 0
+     - 7.5 mV
+     - 17.0 mV
+     - 215 mV
+     - +0.174 UI
+   * - ss, 0.36 UI
+     - 0
+     - **15.6 mV, miss**
+     - 17.0 mV
+     - 234 mV
+     - +0.167 UI
 
-At tt the residual at the sampling instant stays within the specification's 12 mV at each phase tried, and is largest at 0.5 UI. The residual over the whole UI, 16.1 to 17.2 mV, is what a phase that puts the local transitions at the sampling instant would see, so the row on it stays in ``signoff/pending`` (echo_residual_any_phase). The read sampling offset does not move with the phase, because data and strobe move together.
+At tt the residual at the sampling instant stays within the specification's 12 mV at 0.25, 0.5 and 0.75 UI, and at ss it misses at 0.25 UI with 12.6 mV. The residual over the whole UI, 16.1 to 18.1 mV, shows what a phase that puts the local transitions at the sampling instant would see. Folding the runs at 0.25 UI put the worst phase 0.09 UI (tt) and 0.11 UI (ss) after the sampling instants, so the lane was run again at 0.34 and 0.36 UI, where the residual at the sampling instant is 17.0 and 15.6 mV. The residual exceeds 12 mV over about 1/16 UI of the local UI at tt and 1/8 UI at ss (``doc/notes/crossed-read-phase-echo.md``), and the row on it stays in ``signoff/pending`` (echo_residual_any_phase). No run had a bit error. The read sampling offset moves by less than 0.01 UI with the phase, because data and strobe move together.
 
 Benches and runs
 ----------------
