@@ -5,30 +5,30 @@ V {}
 S {}
 E {}
 T {even branch} -60 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l4 lab=in}
-T {drives both even drivers} -60 50 0 0 0.18 0.18 {}
+T {wide n: a falls early, so cke rises early} -60 50 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=M2 W=5.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l5 lab=a}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=in}
-T {P/N 3.3: equal rise and fall delay} 280 50 0 0 0.18 0.18 {}
+T {drives both even drivers} 280 50 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l9 lab=cke}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=a}
 T {slicer clk, 8 fF, plus wire} 620 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=M4 W=6.6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=M4 W=8.6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l13 lab=cke}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l16 lab=a}
-T {P/N 3.3: equal rise and fall delay} 960 50 0 0 0.18 0.18 {}
+T {wide p: cke rises early} 960 50 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 1 {name=l17 lab=ck4ref}
 C {devices/lab_pin.sym} 1380 30 0 1 {name=l18 lab=vss}
@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} 700 290 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 700 260 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 660 260 0 0 {name=l36 lab=o}
 T {a fifth above cke for the demux ckb load} 620 310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 260 0 0 {name=M10 W=7.92 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 260 0 0 {name=M10 W=5.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l37 lab=cko}
 C {devices/lab_pin.sym} 1040 230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1040 260 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1000 260 0 0 {name=l40 lab=o}
-T {P/N 3.3: equal rise and fall delay} 960 310 0 0 0.18 0.18 {}
+T {narrow p: cko rises one UI after cke} 960 310 0 0 0.18 0.18 {}
 T {cross-coupled keepers align the two branches} -60 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=o}
