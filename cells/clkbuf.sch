@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 360 290 0 1 {name=l29 lab=o}
 C {devices/lab_pin.sym} 360 230 0 1 {name=l30 lab=in}
 C {devices/lab_pin.sym} 360 260 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l32 lab=vss}
-T {always-on pass gate, P/N as the inverters} 280 310 0 0 0.18 0.18 {}
+T {always-on pass gate, P/N 3.3} 280 310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 260 0 0 {name=M9 W=2.4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l33 lab=cko}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l34 lab=vss}

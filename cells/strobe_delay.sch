@@ -14,13 +14,13 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=Rp W=1.41 L=1.66 model=res_xhigh
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {2.5 kohm: 26 deg of lag at 500 MHz with the MOS capacitor and shaper input} -60 60 0 0 0.2 0.2 {}
+T {2.5 kohm: 30 deg of lag at 500 MHz with the MOS capacitor and shaper input} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MCp W=5.6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l7 lab=outp}
-T {MOS capacitor, about 50 fF in inversion: oxide moves against the resistor} 420 50 0 0 0.18 0.18 {}
+T {MOS capacitor, about 60 fF in inversion: its oxide moves against the resistor} 420 50 0 0 0.18 0.18 {}
 C {devices/capa.sym} 960 0 0 0 {name=CWIp m=1 value=3f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 960 -30 0 1 {name=l8 lab=inp}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l9 lab=vss}
@@ -33,13 +33,13 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 260 0 0 {name=Rn W=1.41 L=1.66 model=res_xhi
 C {devices/lab_pin.sym} 0 230 0 0 {name=l12 lab=inn}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l13 lab=outn}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l14 lab=vss}
-T {2.5 kohm: 26 deg of lag at 500 MHz with the MOS capacitor and shaper input} -60 320 0 0 0.2 0.2 {}
+T {2.5 kohm: 30 deg of lag at 500 MHz with the MOS capacitor and shaper input} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 260 0 0 {name=MCn W=5.6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 230 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 500 290 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 500 260 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 460 260 0 0 {name=l18 lab=outn}
-T {MOS capacitor, about 50 fF in inversion: oxide moves against the resistor} 420 310 0 0 0.18 0.18 {}
+T {MOS capacitor, about 60 fF in inversion: its oxide moves against the resistor} 420 310 0 0 0.18 0.18 {}
 C {devices/capa.sym} 960 260 0 0 {name=CWIn m=1 value=3f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 960 230 0 1 {name=l19 lab=inn}
 C {devices/lab_pin.sym} 960 290 0 1 {name=l20 lab=vss}

@@ -9,4 +9,4 @@ The gate carries about ±90 mV at 500 MHz, so the first stages work as linear am
 ## Fix
 The second stage has a 20 kΩ shunt resistor, so that the three-unit first stage drives a low-impedance transimpedance node with a gain of about 4 and no slow pole. Behind the original RC sections the shaper took about 180 ps at tt. In the final path, with the real front end ahead of it, it takes 145 ps at tt, 180 ps at ss and 100 ps at ff, for 0.6 mW at tt.
 
-That was still not enough once the real clock tree was in place, because clkbuf takes 280 ps at tt. The RC sections are therefore cut to the smallest square MIM capacitors (9 fF) and 0.8 kΩ each (ωRC of 0.03 and 0.05), a lag of 8° at 500 MHz, so that the cell keeps its place in the path and can be retuned once the clock tree is faster. The timing that results is described in the note on the sampling point.
+That was still not enough once the real clock tree was in place, because clkbuf took 280 ps at tt. The RC sections were therefore cut to the smallest square MIM capacitors (9 fF) and 0.8 kΩ each (ωRC of 0.03 and 0.05), a lag of 8° at 500 MHz, so that the cell kept its place in the path until the clock tree was faster. The clock tree now takes about 110 ps at tt, and strobe_delay is one section of 2.5 kΩ on a MOS capacitor (strobe-sampling-point.md).
