@@ -12,7 +12,7 @@ clkbuf takes the shaper's out and drives cke (slicer_e), cko (slicer_o and the d
 
 Each slicer samples on the rise of its own clock, so the rise of cko must come exactly one UI after the rise of cke. The shaper's out is high for about 48.5 % of the period with the real strobe copy ahead of it, because the copy's two followers differ in swing. With equal rise and fall delays in the tree, cke was high for 48.5 % and cko rose about 35 ps early. The even side is therefore biased toward a fast rising cke and the odd side toward a slow rising cko. On the strobe block bench, with 30 mV of offset at the followers, cke is then high for 50.0 to 50.8 % and cko for 50.4 to 50.9 % of the period at ss and ff (strobe-sampling-point.md).
 
-Note that the slicer block bench prints clkbuf_skew_ps as the gap from the rise of cke to the fall of cko, with the tree driven by a square wave. With the rising-edge bias that gap is no longer the odd sampling instant's offset.
+Note that the slicer block bench prints clkbuf_skew_ps as the gap from the rise of cke to the fall of cko, with the tree driven by a square wave. It reads 9.7, 11.7 and 6.9 ps at tt, ss and ff, and with the rising-edge bias that gap is no longer the odd sampling instant's offset.
 
 ## Former tree
 
