@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists layout layout-plots test lane bench signoff plots eye clean model model_eye model_params
+.PHONY: all venv netlists layout extracted layout-plots test lane bench signoff plots eye clean model model_eye model_params
 
 all: netlists
 
@@ -46,6 +46,14 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*_unit.tcl)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(dir $@)$*.log; exit 1; }
+
+# Magic's extraction of each drawn block by its own configuration, with parallel fingers
+# merged for the slice's benches
+extracted: layout netlists venv
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) bench/reduce_extracted.py build/extracted/$$cell.spice build/extracted/reduced/$$cell.spice || exit 1; \
+	done
 
 layout-plots: layout
 	for cell in $(DRAWN); do \
