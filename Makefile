@@ -163,7 +163,7 @@ CROSSED_CORNERS ?= ss_cold ff_hot_low_vdd tt_cold tt_hot ss_rc_low ff_rc_high
 CROSSED_LANE ?=
 CROSSED_TABLE ?= build/crossed/table.txt
 
-crossed: venv netlists model
+crossed: venv netlists model extracted
 	$(PYTHON) bench/lane.py --crossed --corners "$(CROSSED_CORNERS)" \
 	  $(if $(CROSSED_LANE),--lane-at $(CROSSED_LANE)) --jobs $(JOBS) \
 	  --dir $(RUNS)/crossed --table $(CROSSED_TABLE)
@@ -172,6 +172,6 @@ crossed: venv netlists model
 CORNERS ?= tt
 PHASES ?= 0.25 0.5 0.75
 
-phase-sweep: venv netlists model
+phase-sweep: venv netlists model extracted
 	$(PYTHON) bench/lane.py --phase-sweep "$(PHASES)" --corners "$(CORNERS)" --jobs $(JOBS) \
 	  --dir $(RUNS)/phase --table build/phase/table.txt

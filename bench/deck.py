@@ -35,6 +35,10 @@ CROSSED = {
 CORNERS.update(CROSSED)
 
 
+# blocks drawn in layout/
+DRAWN = ("tia", "tia_copy", "s2d")
+
+
 class DeckError(RuntimeError):
     pass
 
@@ -77,8 +81,9 @@ def corner_header(corner):
     return "\n".join(lines) + "\n"
 
 
-def built_netlist(workdir, cells=None):
-    """Concatenated leaf netlists from build/netlist, for runs outside signoff."""
+def built_netlist(workdir, cells=None, drawn=()):
+    """Concatenated leaf netlists from build/netlist, for runs outside signoff. The cells in
+    drawn come from their reduced extraction in build/extracted/reduced instead."""
     if cells:
         parts = [str(ROOT / "build" / "netlist" / f"{cell}.spice") for cell in cells]
         missing = [part for part in parts if not Path(part).exists()]
@@ -88,6 +93,14 @@ def built_netlist(workdir, cells=None):
         parts = sorted(glob.glob(str(ROOT / "build" / "netlist" / "*.spice")))
     if not parts:
         raise DeckError("no leaf netlists in build/netlist: run make netlists")
+
+    # drawn blocks from their layout
+    for cell in drawn:
+        extracted = ROOT / "build" / "extracted" / "reduced" / f"{cell}.spice"
+        if not extracted.exists():
+            raise DeckError(f"extracted netlist missing: {extracted} (make extracted)")
+        schematic = str(ROOT / "build" / "netlist" / f"{cell}.spice")
+        parts = [str(extracted) if part == schematic else part for part in parts]
     path = Path(workdir) / "cells.spice"
     with open(path, "w") as out:
         for part in parts:
@@ -172,6 +185,8 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--cells", help="leaf netlists to include, comma separated (default all)")
     parser.add_argument("--levels", help="SPICE levels to include, comma separated (default all)")
+    parser.add_argument("--extracted", action="store_true",
+                        help=f"take {', '.join(DRAWN)} from their reduced extraction")
     args = parser.parse_args()
 
     workdir = Path(args.dir)
@@ -183,7 +198,7 @@ def main():
     levels = [level for level in levels if level] if levels is not None else None
     params = dict(item.split("=", 1) for item in args.param)
     try:
-        netlist = built_netlist(workdir, cells)
+        netlist = built_netlist(workdir, cells, DRAWN if args.extracted else ())
         figures = run(args.deck, workdir, header_path, netlist, params, levels=levels)
     except DeckError as error:
         print(f"FAIL {error}")

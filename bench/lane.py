@@ -584,7 +584,7 @@ def corner_runner(corner, workdir, jobs):
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
     header.write_text(deck.corner_header(corner))
-    return Runner(workdir, header, deck.built_netlist(workdir), jobs)
+    return Runner(workdir, header, deck.built_netlist(workdir, drawn=deck.DRAWN), jobs)
 
 
 def crossed_corner(corner, workdir, jobs, with_lane=False):
@@ -765,7 +765,7 @@ def main():
         workdir.mkdir(parents=True, exist_ok=True)
         header = workdir / "header.spice"
         header.write_text(deck.corner_header(args.corner))
-        netlist = deck.built_netlist(workdir)
+        netlist = deck.built_netlist(workdir, drawn=deck.DRAWN)
         vdd = deck.CORNERS[args.corner]["vdd"]
     else:
         needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]

@@ -90,3 +90,23 @@ def test_crossed_corner_headers():
     assert "res_typical__cap_typical.spice" in deck.corner_header("tt_hot")
     assert ".temp 110" in deck.corner_header("tt_hot") and ".temp -40" in deck.corner_header("tt_cold")
     assert set(deck.CROSSED) <= set(deck.CORNERS)
+
+
+def test_drawn_cells_come_from_their_reduced_extraction(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "build" / "netlist").mkdir(parents=True)
+    (root / "build" / "extracted" / "reduced").mkdir(parents=True)
+    for cell in ("tia", "fvf"):
+        (root / "build" / "netlist" / f"{cell}.spice").write_text(f"* {cell} schematic\n")
+    (root / "build" / "extracted" / "reduced" / "tia.spice").write_text("* tia extracted\n")
+    monkeypatch.setattr(deck, "ROOT", root)
+
+    text = Path(deck.built_netlist(tmp_path, drawn=("tia",))).read_text()
+    assert "* tia extracted" in text and "* tia schematic" not in text
+    assert "* fvf schematic" in text
+
+    text = Path(deck.built_netlist(tmp_path)).read_text()
+    assert "* tia schematic" in text and "* tia extracted" not in text
+
+    with pytest.raises(deck.DeckError):
+        deck.built_netlist(tmp_path, drawn=("tia", "fvf"))
