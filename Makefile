@@ -65,13 +65,13 @@ test: venv netlists rtl logic-unit
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner
-lane: venv netlists
+lane: venv netlists model extracted
 	signoff sim signoff/halsum.toml lane --corner $(CORNER)
 
-bench: venv netlists
+bench: venv netlists model extracted
 	signoff sim signoff/halsum.toml $(BENCH) --corner $(CORNER)
 
-signoff: venv netlists
+signoff: venv netlists model extracted
 	signoff run signoff/halsum.toml
 
 plots: venv model

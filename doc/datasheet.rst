@@ -85,7 +85,7 @@ The SPICE top level is ``halsum_dq`` in ``spice/halsum_dq.spice``. Digital input
 Blocks
 ------
 
-Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` with the kit's junction areas, and the reason for each size stands beside its device. The levels above them are hand-written SPICE in ``spice/``. Currents and powers below are from the block decks in ``bench/blocks/`` at the typical corner, run by the lane bench (schematic).
+Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` with the kit's junction areas, and the reason for each size stands beside its device. The levels above them are hand-written SPICE in ``spice/``. Currents and powers below are from the block decks in ``bench/blocks/`` at the typical corner, run by the lane bench on commit 43d7c40, with the three drawn blocks from their extracted layout and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
      - Power at tt
    * - mux4
      - 4:1 mux of latches and series transmission gates, clocked by ck0 to ck270
-     - in tx, 6.81 mW
+     - in tx, 6.89 mW
    * - predrv
      - steering gates crossing near VDD/2, shared by txdrv and echo_dac
      - in tx
@@ -106,13 +106,13 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
      - quarter-scale driver with inverted data, binary-weighted sub-units, w/63 × 1.33 × 0.5 mA
      - in tx
    * - tia
-     - 40 low-Vt inverter units with 4 × 820 ohm R_F, R_in 49.3 ohm, Z_T 155 ohm, three dummy converter gates
-     - in frontend, 9.57 mW
+     - 40 low-Vt inverter units with four 2.6 µm res_high_po units as R_F, R_in 48.7 ohm, Z_T 170 ohm, three dummy converter gates (drawn)
+     - in frontend, 10.35 mW
    * - tia_copy
-     - 10 units with one R_F unit, quarter-scale pad side to a reference at twice the trip point less VDD/2
+     - 10 units with one R_F unit, quarter-scale pad side of 62 ohm and a 10-unit reference at twice the trip point less VDD/2 (drawn)
      - in frontend
    * - s2d
-     - five one-unit inverters, the echo removed at the sum node, differential gain 1.56
+     - five one-unit inverters, the echo removed at the sum node, differential gain 1.56 (drawn)
      - in frontend
    * - fvf
      - low-Vt PMOS flipped voltage follower, one per side, output near 1.33 V
@@ -124,28 +124,28 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
      - 2:4 demux with a divide-by-2, 75 devices
      - 0.07 mW
    * - strobe_delay
-     - two RC sections of res_xhigh_po and MIM per side, 8° of lag at 500 MHz
+     - one RC section per side, 2.5 kohm of res_xhigh_po into a 5.6 × 1.5 µm NMOS capacitor, 30° of lag at 500 MHz
      - in strobe_rx
    * - clk_shaper
      - AC-coupled self-biased inverters to a full-swing clock
-     - in strobe_rx, 0.96 mW with strobe_delay and clkbuf
+     - in strobe_rx, 0.86 mW with strobe_delay and clkbuf
    * - clkbuf
-     - cke, cko and ck4ref for both slicers and the demux, skew 0.1 ps
-     - 0.34 mW
+     - cke, cko and ck4ref for both slicers and the demux in two stages, cko rising one UI after cke
+     - 0.19 mW
    * - bias
      - vbn and vbp from the 100 µA reference, unit devices nfet 4/0.5 and pfet 12/0.5 µm at 100 µA
      - 0.35 mW with the reference
    * - strobe_rx
      - frontend copy at zero weight, strobe_delay, clk_shaper, clkbuf
-     - 10.50 mW
+     - 11.18 mW
    * - strobe_mux
      - copy of mux4's selection gates and output buffer, sending 1010 from ck_h and ck_hb, with mux4's loads
      - in strobe_tx
    * - strobe_tx
      - strobe_mux, predrv and txdrv, with a copy of echo_dac at code zero loading predrv as DQ's echo_dac does
-     - about 5.8 mW
+     - about 6.1 mW
 
-The whole slice draws 33.5 mW at tt in the lane, 16.7 pJ per bit at 2 Gb/s per pin (lane run of commit 2dcac35). The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
+The whole slice draws 35.1 mW at tt in the lane, 17.6 pJ per bit at 2 Gb/s per pin (lane run of commit 43d7c40). The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
 
 Logic
 -----
@@ -247,7 +247,82 @@ Every register is 16 bits wide and resets to zero, except STATUS.
 Front end
 ---------
 
-For SKY130 at 1.8 V every inverter of the front end is one low-Vt unit (nfet_01v8_lvt 1/0.15 µm with pfet_01v8_lvt 3.76/0.42 µm). A mix of standard and low-Vt devices put the input resistance at 70 ohm at the slow corner. The stage is 40 units with R_F of 4 × 820 ohm of res_high_po, and must stay linear with both drivers' currents summed at its input: about ±1 mA of echo and ±0.63 mA of received current, ±350 mV at its output, within 3 % at the typical corner. The copy is 10 units with one R_F unit. Its pad side is a 28 ohm resistor in series with a quarter-scale reference whose output impedance makes up the rest of 200 ohm, because a small shorted inverter alone is not an AC ground. The reference sits at twice the trip point less VDD/2, so that both drivers idle give a slicer input near zero at every corner.
+For SKY130 at 1.8 V every inverter of the front end is one low-Vt unit (nfet_01v8_lvt 1/0.15 µm with pfet_01v8_lvt 3.76/0.42 µm). A mix of standard and low-Vt devices put the input resistance at 70 ohm at the slow corner. The stage is 40 units with R_F of four 1.41 × 2.6 µm units of res_high_po in parallel. The copy is 10 units with one R_F unit. Its pad side is a 62 ohm resistor (res_generic_po, 1 × 1.28 µm) in series with a 10-unit shorted-inverter reference, driven by 11 units from a VDD/2 divider, whose output impedance makes up the rest of 200 ohm, because a small shorted inverter alone is not an AC ground. The copy's input carries no capacitor of its own, because echo_dac's output capacitance and the reference seen through RS already make a quarter of the pad's (``doc/notes/frontend-copy-pad-side.md``). The reference sits at twice the trip point less VDD/2, so that both drivers idle give a slicer input near zero at every corner.
+
+The stage must stay linear with both drivers' currents summed at its input. The front-end deck sweeps a DC current at the pad from -(itx + irx) to +(itx + irx), ±3.26 mA, so that the line takes its share as it does in operation, and prints the stage's output swing and its largest distance from a straight line, in percent of that swing. The settled levels of a DC sweep are the largest the stage sees, because the pad capacitance only takes current away at the edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak current into the stage
+     - Output swing
+     - Deviation over that swing
+     - Deviation over ±350 mV
+   * - tt
+     - 1.63 mA
+     - 552 mV
+     - 0.20 %
+     - 0.42 %
+   * - ss
+     - 1.39 mA
+     - 524 mV
+     - 1.13 %
+     - 2.88 %
+   * - ff
+     - 1.83 mA
+     - 538 mV
+     - 0.23 %
+     - 0.36 %
+
+The figures are from the front-end deck in the lane runs of commit 43d7c40 (extracted stage, copy and converter). The swing stays under the plan's 650 mV at every corner, and the stage is within 3 % of a straight line over ±350 mV at every corner. The slow corner bends most, where the low-Vt PMOS nears the edge of saturation on the high side at 1.71 V, but its output reaches only about ±260 mV in use.
+
+Layout
+------
+
+The stage, its copy and the converter are drawn in Magic, one short Tcl script each in ``layout/`` (``make layout`` writes ``build/layout/CELL.gds``), from the kit's device generators with hand-placed wiring. The stage and the copy are built from one slice, ``layout/tia_unit.tcl``: ten low-Vt inverter units as one ten-finger NMOS and one ten-finger PMOS with their guard rings, one R_F unit of res_high_po, and the slice's in and out buses on metal3. The stage is four slices at a pitch of 15.2 µm in the same orientation, three of them carrying one converter-input gate each as the stage's three dummy loads. The copy is one such slice, so that both see the same wiring and load per unit, with its pad side (RS, the reference and its driver, the VDD/2 divider and its two MIM capacitors) placed beside it. The converter is one row D A C B E, with B and E the mirror images of A and D about the shared load C, so that the stage's and the copy's inputs see the same neighbours and wiring.
+
+Each block has a configuration of its own in ``signoff/``, which checks it against the kit's KLayout deck and Magic's full rules, matches it against its schematic with Netgen, and simulates one row on the extracted block alone at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Extracted wiring
+     - Row
+     - tt
+     - ss
+     - ff
+   * - tia
+     - 60.4 × 9.6 µm
+     - 119 fF
+     - input resistance, 38 to 66 ohm
+     - 48.7 ohm
+     - 64.1 ohm
+     - 38.4 ohm
+   * - tia_copy
+     - 71.6 × 19.7 µm
+     - 118 fF
+     - transimpedance from the input pin, at least 233 ohm
+     - 342 ohm
+     - 397 ohm
+     - 288 ohm
+   * - s2d
+     - 9.6 × 9.6 µm
+     - 19 fF
+     - differential gain, at least 1.3
+     - 1.57
+     - 1.60
+     - 1.52
+
+The figures are from ``signoff sim signoff/CELL.toml`` on the extracted blocks at commit 5b4411f, whose layouts are those of this release. The stage's R_F unit is 2.6 µm long because the drawn inverters carry no source and drain resistance (the schematic symbol's nrd and nrs), so their gain is about 3 % higher than the schematic's and R_in at ff falls by 1.5 ohm (``doc/notes/layout-stage-input-resistance.md``).
+
+Every bench of ``signoff/halsum.toml`` simulates the three drawn blocks from Magic's capacitance-only extraction, made by ``make extracted`` from each block's own configuration. Magic writes every finger as a device of its own (90 in the stage), so ``bench/reduce_extracted.py`` merges devices that sit in parallel into one instance with their count as m and mult and their mean junction areas, which keeps every capacitor and every junction area. The stage then has 5 devices and the copy 12, as in the schematic. ``layout/plot.py`` draws the pictures below (``make layout-plots``).
+
+.. image:: plots/layout_tia.png
+.. image:: plots/layout_tia_copy.png
+.. image:: plots/layout_s2d.png
 
 Channel
 -------
@@ -299,7 +374,7 @@ Training starts by itself when reset is released, and again when CONTROL bit 0 i
 
 ``offset_range`` is raised when the stored mean trim lies at -32 or +31. An offset beyond the trim range and a stuck slicer drive both searches to one end and raise it. A residual echo larger than the trim range drives the search on ones and the search on zeros to opposite ends with a good mean, so training goes on to the echo step, which raises ``echo_range`` when w stays at 0 or 63 for 4 updates.
 
-The table below is training on the real-number model with the parameters that the block decks measured at each corner, from the lane bench runs (``signoff sim signoff/halsum.toml lane``) of commit 2dcac35 on the schematic netlists. The step lengths are the same at every corner. The model's own best codes come from its equations, the echo code on bits equal to both neighbours.
+The table below is training on the real-number model with the parameters that the block decks measured at each corner, from the lane bench runs (``signoff sim signoff/halsum.toml lane``) of commit 43d7c40, with the drawn blocks extracted. The step lengths are the same at every corner. The model's own best codes come from its equations, the echo code on bits equal to both neighbours.
 
 .. list-table::
    :header-rows: 1
@@ -313,19 +388,19 @@ The table below is training on the real-number model with the parameters that th
    * - tt
      - 664
      - 46 (46)
-     - 4, 4 (4, 4)
+     - 3, 4 (4, 4)
      - 75, 4
      - 31,888, 0
    * - ss
      - 664
-     - 44 (44)
-     - 8, 8 (9, 9)
+     - 44 (43)
+     - 10, 9 (10, 10)
      - 75, 4
      - 31,888, 0
    * - ff
      - 664
-     - 49 (49)
-     - 7, 6 (7, 7)
+     - 50 (50)
+     - 5, 5 (5, 5)
      - 75, 4
      - 31,888, 0
 
@@ -397,11 +472,17 @@ Planted faults
    * - ``echo_dac_msb.patch``
      - echo_dac's bit-5 sink and source copied from bit 4, 16 sub-units where 32 are needed
      - ``cal_time``: the model's replica falls to about two thirds (k_dac 0.93 against 1.39 at tt), the LMS stays at 63, training ends in echo_range, and the model bench waits its 1,300 word clocks
+   * - ``txdrv_pad_wire.patch``
+     - txdrv's pad wire estimate typed as 5p in place of 5f
+     - ``return_loss``: 8.4, 7.1 and 8.8 dB at tt, ss and ff against at least 10 dB (``signoff sim`` on a patched copy of commit eaf7c08)
+   * - ``s2d_drain_on_outn.patch``
+     - in the converter's layout, B's drain via placed on the outn track
+     - ``lvs`` of ``signoff/s2d.toml``: outp lacks one NMOS and one PMOS drain, outn has them
 
 Results
 -------
 
-The figures below are from the lane bench runs (``signoff sim signoff/halsum.toml lane``) at tt, ss and ff on commit 2dcac35, on the schematic netlists at each corner, with the codes that the logic found on the model in the same run. No block is drawn yet, so nothing is extracted. The return loss is from the CI run of commit f544cc0, which also gave the same lane, model and logic figures, and the slicer offset from the mismatch runs of commit 277faee (the CI run gave the same 16 residuals at tt).
+The figures below are from the lane bench runs (``signoff sim signoff/halsum.toml lane``) at tt, ss and ff on commit 43d7c40, with the stage, its copy and the converter simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, and with the codes that the logic found on the model in the same run: w of 46 (3, 4), 44 (10, 9), 50 (5, 5) (even and odd trims in parentheses) at tt, ss and ff. The return loss is from ``signoff sim signoff/halsum.toml return_loss`` on the same commit, and the slicer offset from the mismatch runs of commit 277faee, on the slicer alone, which has not changed since. The rows marked R, S and L are the project's own, from the design review, and hold at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -423,9 +504,9 @@ The figures below are from the lane bench runs (``signoff sim signoff/halsum.tom
      - 143 and 150
    * - Eye height at the slicer input
      - at least 50 mV at ss
-     - 228 mV
-     - 219 mV
-     - 229 mV
+     - 246 mV
+     - 227 mV
+     - 242 mV
    * - Eye width at the slicer input
      - at least 0.55 UI at ss
      - 0.90 UI
@@ -433,24 +514,24 @@ The figures below are from the lane bench runs (``signoff sim signoff/halsum.tom
      - 0.90 UI
    * - Residual echo at the sampling instant
      - at most 12 mV
-     - 7.4 mV
-     - 6.9 mV
-     - 5.5 mV
-   * - Residual echo over the whole local UI
-     - (open)
-     - 16.1 mV
-     - 16.4 mV
+     - 6.4 mV
+     - 10.2 mV
+     - 4.2 mV
+   * - Residual echo over the whole local UI (S3)
+     - at most 12 mV (project row, not met)
+     - 16.8 mV
      - 12.4 mV
+     - 21.3 mV
    * - Return loss at the pad up to 500 MHz
      - at least 10 dB
-     - 33.6 dB
-     - 17.5 dB
-     - 18.1 dB
+     - 32.3 dB
+     - 17.7 dB
+     - 17.6 dB
    * - Energy per bit
      - at most 25 pJ at tt (14 pJ stretch)
-     - 16.7 pJ
-     - 13.1 pJ
-     - 22.9 pJ
+     - 17.6 pJ
+     - 13.6 pJ
+     - 24.4 pJ
    * - Calibration time on the model
      - at most 1,250 word clocks
      - 664
@@ -458,76 +539,91 @@ The figures below are from the lane bench runs (``signoff sim signoff/halsum.tom
      - 664
    * - Model eye height, and its error against the transistors'
      - within 20 %
-     - 219.7 mV, 3.7 %
-     - 223.8 mV, 2.0 %
-     - 216.2 mV, 5.7 %
+     - 238.4 mV, 3.2 %
+     - 235.7 mV, 4.0 %
+     - 233.0 mV, 3.6 %
    * - Timing margin at an estimated 1e-12 (model, stretch)
      - at least 0.3 UI
      - 0.78 UI
      - 0.76 UI
-     - 0.79 UI
-   * - Stage input resistance
+     - 0.78 UI
+   * - Stage input resistance (R3)
      - 38 to 66 ohm
-     - 49.3 ohm
-     - 64.6 ohm
-     - 38.8 ohm
-   * - Stage transimpedance
-     - at least 135 ohm (review row, tt)
-     - 155 ohm
-     - 175 ohm
-     - 135 ohm
-   * - Converter differential gain
+     - 48.7 ohm
+     - 64.0 ohm
+     - 38.2 ohm
+   * - Stage transimpedance (R3)
+     - at least 135 ohm
+     - 170 ohm
+     - 192 ohm
+     - 147 ohm
+   * - Converter differential gain (R3)
      - at least 1.3
      - 1.56
      - 1.60
      - 1.53
-   * - Echo against replica step, largest difference over one UI
+   * - Follower swing p and n, both drivers (R4)
+     - at most 260 mV
+     - 160 and 144 mV
+     - 169 and 148 mV
+     - 158 and 138 mV
+   * - Follower deviation from a straight line (R4)
+     - at most 3 %
+     - 0.12 %
+     - 0.14 %
+     - 0.14 %
+   * - Echo against replica step, largest difference over one UI (R5)
      - at most 2.8 %
-     - 0.11 %
-     - 2.67 %
-     - 3.04 %
-   * - txdrv run-mode mean pad current
+     - 0.50 %
+     - 2.65 %
+     - 2.28 %
+   * - txdrv run-mode mean pad current (R1)
      - within ±100 µA
      - -60.5 µA
      - -44.8 µA
-     - -73.3 µA
-   * - echo_dac run-mode mean current
+     - -73.2 µA
+   * - echo_dac run-mode mean current (R1)
      - within ±25 µA
-     - -13.2 µA
-     - 1.2 µA
-     - -32.6 µA
-   * - Strobe duty cycle of cke and cko, 30 mV injected
+     - -4.5 µA
+     - -3.5 µA
+     - -6.8 µA
+   * - txdrv and echo_dac current with idle asserted (R1)
+     - within ±1 µA
+     - 2e-05 µA at most
+     - 3e-05 µA at most
+     - 3e-05 µA at most
+   * - Strobe duty cycle of cke and cko, 30 mV injected (R6)
      - 47.5 to 52.5 %
-     - 49.1, 50.9 %
-     - 47.8, 52.3 %
-     - 49.9, 50.2 %
-   * - cke against the data eye centre, strobe block bench
+     - 50.2, 50.9 %
+     - 50.7, 50.9 %
+     - 50.0, 51.0 %
+   * - cke against the data eye centre, strobe block bench (R7)
      - within ±0.15 UI
-     - +0.02 UI
-     - +0.19 UI
-     - -0.12 UI
-   * - Read sampling edges against the middle of the read eye, lane
-     - (open)
-     - -0.002 UI
-     - +0.157 UI
-     - -0.132 UI
-   * - DQS_W at the memory against the middle of the write eye
+     - -0.004 UI
+     - +0.105 UI
+     - -0.116 UI
+   * - Read sampling edges against the middle of the read eye, lane (R7)
+     - within ±0.15 UI
+     - -0.018 UI
+     - +0.095 UI
+     - -0.128 UI
+   * - DQS_W at the memory against the middle of the write eye (L1)
      - within ±0.15 UI
      - -0.006 UI
-     - -0.012 UI
-     - -0.010 UI
-   * - Write eye at the memory's sampling instants
+     - -0.013 UI
+     - -0.011 UI
+   * - Write eye at the memory's sampling instants (L1)
      - at least 13.2 mV
-     - 51.5 mV
+     - 50.9 mV
      - 49.4 mV
-     - 39.0 mV
+     - 38.1 mV
    * - Slicer residual offset after trim, worst of 16 mismatch samples
      - at most 8 mV
      - 2.6 mV
      - 3.0 mV
      - 4.5 mV
 
-The review rows (``r1`` to ``r7`` in ``signoff/halsum.toml``) are held at tt. At ff the echo and replica steps differ by 3.04 %, the echo_dac mean is -32.6 µA and the transimpedance 134.6 ohm, and at ss the strobe lands 0.19 UI late, so those rows are listed in ``signoff/pending`` until they are held at every corner. The write-strobe rows hold at every corner. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
+The residual echo over the whole local UI misses the project's row at every corner, and is listed in ``signoff/pending`` with its three recorded attempts (``doc/notes/lane-echo-residual.md``, ``doc/notes/frontend-replica-edge-timing.md``). Its cause is a difference of pulse width between txdrv's pad current and echo_dac's replica, which no filter after the stage can correct. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
 
 The slicer's residual is bisected from one decision taken at the operating point after the trim search. That decision starts with the output latch near metastability, so at ff it can read a few millivolts away from the offset of the running slicer (``doc/notes/slicer-first-decision.md``). The residuals above are from that deck as it stands.
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the slice was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below is a case that fails on the plan as first written, worked by hand. The plan was fixed for each, and no limit was eased. The last column names the run that covers the finding, or the row of ``signoff/pending`` that says its part is not built yet.
 
-Figures named ``lane.*`` are printed by the lane bench (``bench/lane.py``) at every corner it runs, and the project's own rows in ``signoff/halsum.toml`` hold them at the typical corner.
+Figures named ``lane.*`` are printed by the lane bench (``bench/lane.py``) at every corner it runs, and the project's own rows in ``signoff/halsum.toml`` hold them at tt, ss and ff.
 
 First review of the plan
 ------------------------
@@ -51,7 +51,7 @@ First review of the plan
      - res_high_po rises about 19 % and the MIM capacitance 11 to 14 % at the slow corner, so an RC delay grows about 1.35 times, as much as the gates. A 0.5 UI strobe path moved to 0.71 UI, 0.06 UI from the edge of a 0.55 UI eye.
      - serious
      - strobe_delay is a phase lag of two RC sections at omega R C of about 0.55, half the sensitivity of a delay line, and the typical total is 0.47 UI, so the slow and fast corners land within 0.15 UI of the eye centre.
-     - ``lane.sample_point_ui`` at every corner the lane runs, and the row ``prbs_corners``.
+     - Rows ``r7_sampling_point`` (``lane.sample_point_ui``, strobe block bench) and ``r7_read_sample_offset`` (``lane.sample_offset_ui``, the lane's sampling edges against the middle of the read eye), and ``prbs_corners``. See D4 for the path as built.
 
 Second review of the plan
 -------------------------
@@ -81,7 +81,7 @@ These cases were found by reading the plan and the specification after the first
      - The echo before cancellation is about 435 mV at the slicer and moves at about 1.7 mV/ps on a local edge, so 10 ps between stage and copy leaves about 17 mV during each local transition. A lane with one channel delay and one launch phase can place those transitions away from the sampling instant, and the rows pass.
      - serious
      - The lane prints the residual echo over every phase of the local UI (``lane.echo_residual_ui_mv``) next to the residual at the sampling instant, from the same run.
-     - ``lane.echo_residual_ui_mv``. A row on it is pending ``echo_residual_any_phase``.
+     - Row ``s3_echo_residual_ui`` (``lane.echo_residual_ui_mv``) at every corner, not met and listed in ``signoff/pending``, and ``make phase-sweep``. See D5.
    * - S4
      - The second offset search runs with local PRBS and a residual echo of up to 12 mV, so at a trial offset below the residual each decision follows the sent bit, and the majority of 16 decisions reflects the count of ones. The final offset can reach about 11 mV against 8 mV.
      - serious
@@ -139,3 +139,53 @@ The first transistor lane (schematic, tt, ss and ff) was read as a designer read
      - ``strobe_sweep.case`` (1/32 UI steps) and ``echo_crossing.case`` (sampling in the crossing with 30 ps of even and odd skew). The planted fault ``tests/faults/lag_exact_match.patch`` leaves the lag at 0 there, and the case catches it on the lag (``doc/notes/logic-lag-exact-match.md``): the codes alone converge at a wrong lag, because PRBS7 times a shift of itself still carries a small bias of the right sign.
 
 A large residual echo in the first offset step drives the search on ones and the search on zeros to opposite ends of the trim range with a good mean, so ``offset_range`` is raised only when the stored mean code lies at -32 or +31. An offset beyond the range and a stuck slicer put both searches at one end and raise it, and an echo beyond the replica's range reaches the echo step and raises ``echo_range`` there (``offset_range.case``, ``stuck_slicer.case``, ``echo_range.case``).
+
+Review of the drawn front end and the corners
+---------------------------------------------
+
+These cases were found while the stage, its copy and the converter were drawn and every review row was taken to ss and ff. Each was shown by a run, named in the note beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The drawn stage gave R_in of 37.5 ohm at ff against 38, though its schematic gave 39.0. Magic writes no source and drain resistance for the drawn devices, where the schematic symbol carries nrd and nrs of 0.29/W, so the drawn inverters have about 3 % more gain (``doc/notes/layout-stage-input-resistance.md``).
+     - serious
+     - The R_F unit is 2.6 µm long (from 2.35), so the drawn stage gives 48.7, 64.1 and 38.4 ohm at tt, ss and ff.
+     - Row ``input_resistance`` of ``signoff/tia.toml`` on the extracted stage at tt, ss and ff, and ``r3_input_resistance``.
+   * - D2
+     - At ff the copy's step differed from the echo's by 3.04 % against 2.8 %. The copy's 25 fF input capacitor stood for a quarter of the driver's capacitance, which echo_dac's own output already puts there, so the copy lagged the stage by 2.7 ps at tt, and the reference's 1/g_m moved the weight apart at ss and ff (``doc/notes/frontend-copy-pad-side.md``).
+     - serious
+     - No capacitor at the copy's input, a 10-unit reference with an 11-unit driver and 62 ohm of RS. The front-end deck now loads both inputs with idle drivers, as in the slice.
+     - ``r5_replica_step`` at tt, ss and ff (0.50, 2.65 and 2.28 % on the extracted blocks).
+   * - D3
+     - echo_dac's run-mode mean was -32.6 µA at ff against ±25 µA. Its narrow bit sub-units were mirrored from wide bias units, and the kit's width offset per corner moves a 0.485 µm device about ten times as much as a 4 µm one, so the sink ran 12 % above the source (``doc/notes/tx-echo-dac-mean.md``).
+     - serious
+     - The sink's gates take a local line set by a diode of four sink sub-units fed by four source sub-units, so sink and source carry the same current per bit at every corner.
+     - ``r1_echo_dac_mean`` at tt, ss and ff (-4.5, -3.5 and -6.8 µA).
+   * - D4
+     - The strobe path put cke 0.19 UI after the eye centre at ss. Every gate delay grows by about a third at ss, and the clock tree alone spread 0.17 UI from ss to ff, so no fixed delay fitted both corners (``doc/notes/strobe-sampling-point.md``).
+     - serious
+     - clkbuf is two stages (about 110 ps at tt), and strobe_delay is one RC section per side into an NMOS capacitor, which moves less than a MIM at the cap-high corner. The path spreads 0.18 UI from ss to ff.
+     - ``r7_sampling_point`` and ``r7_read_sample_offset`` at tt, ss and ff, and the duty rows ``r6_*``.
+   * - D5
+     - The residual echo over the whole local UI was 16.1, 16.4 and 12.4 mV at tt, ss and ff, so a read phase that puts local edges at the sampling instant misses 12 mV. Fed with exactly a quarter of txdrv's pad current, the copy follows the stage within 1 ps. echo_dac's replica crosses 4.4 ps after txdrv's current on a rising edge and 9.8 ps before it on a falling one, because predrv's pairs cross near mid-rail, where every switch of both drivers breaks before it makes, and echo_dac takes the other pair's gates to invert the data (``doc/notes/frontend-replica-edge-timing.md``).
+     - serious
+     - Not fixed. The copy's input capacitor was removed (D2), which took the receiver's own lag out. Moving predrv's crossings was tried and is recorded in ``doc/notes/tx-predrv-crossing.md``.
+     - Row ``s3_echo_residual_ui`` at tt, ss and ff (16.8, 12.4 and 21.3 mV on the extracted blocks), listed in ``signoff/pending``, and ``make phase-sweep``.
+   * - D6
+     - Magic writes every finger of a drawn device as a device of its own, 90 in the stage against 5 in its schematic, so the front-end deck ran several times longer and CI would pass 30 minutes.
+     - moderate
+     - ``bench/reduce_extracted.py`` merges devices in parallel into one instance with m and mult, keeping every capacitor and the sum of the junction areas, and ``signoff/halsum.toml`` simulates that netlist.
+     - ``tests/test_reduce_extracted.py`` (swapped drain and source, devices that differ, garbled lines, a missing netlist).
+   * - D7
+     - At the crossing of ss devices and -40 °C (1.71 V), the first crossed run put the read strobe 0.41 UI late, and the lane there made 15 read errors in 142 bits. At 1.71 V the ss devices are slower cold than hot, so the locked ss corner is not the latest strobe.
+     - serious
+     - CROSSED_D7_FIX
+     - ``make crossed`` (outside CI), recorded in the datasheet under Crossed corners.

@@ -22,36 +22,40 @@ Halsum is the controller-side DQ slice of a simultaneous bidirectional DRAM inte
 
 ## Results
 
-The transistor figures below come from `signoff sim signoff/halsum.toml lane` at tt, ss and ff on commit 2dcac35, on the schematic netlists (no block is drawn yet, so nothing is extracted). Each lane run first measures the blocks, fits the real-number model, trains the real logic on the model from reset to run, and then runs the whole transistor lane on the codes and the write stream that the logic produced, both directions active with two neighbouring bits, through the project's own channel model, over 180 ns (142 to 150 bits compared each way). The whole `.ci/run` on a clean clone of commit f544cc0 (1,718 s on 8 cores, `signoff run` ending SIGNOFF OPEN with both planted faults caught) gave the same lane, model, logic and return-loss figures. A short run proves no low error rate, and ngspice's devices are silent in transient. The logic bench and reset test figures come from `tb/logic_bench.py` on the same commit with the echo-crossing case added, and the slicer offset from `signoff sim signoff/halsum.toml slicer_offset` on its 16 mismatch samples at each corner.
+The transistor figures below come from `signoff sim signoff/halsum.toml lane` at tt, ss and ff on commit 43d7c40. The stage, its copy and the converter are drawn in Magic and simulated from their extracted layout (capacitance only), and every other block from its schematic. Each lane run first measures the blocks, fits the real-number model, trains the real logic on the model from reset to run, and then runs the whole transistor lane on the codes and the write stream that the logic produced, both directions active with two neighbouring bits, through the project's own channel model, over 180 ns (142 to 150 bits compared each way). A short run proves no low error rate, and ngspice's devices are silent in transient. The drawn blocks' own rows come from `signoff sim` of their configurations at commit 5b4411f, whose layouts are unchanged since.
 
 | Specification row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, both directions (read + write bits compared) | 0 | 0 (142 + 149) | 0 (142 + 149) | 0 (143 + 150) | schematic |
-| Eye height at the slicer input, both directions active | at least 50 mV at ss | 228 mV | 219 mV | 229 mV | schematic |
-| Eye width at the slicer input | at least 0.55 UI at ss | 0.90 UI | 0.88 UI | 0.90 UI | schematic |
-| Residual local echo at the sampling instant, far end silent | at most 12 mV | 7.4 mV | 6.9 mV | 5.5 mV | schematic |
-| Return loss at the pad up to 500 MHz | at least 10 dB | 33.6 dB | 17.5 dB | 18.1 dB | schematic, CI run of commit f544cc0 |
+| PRBS7 errors, both directions (read + write bits compared) | 0 | 0 (142 + 149) | 0 (142 + 149) | 0 (143 + 150) | extracted front end |
+| Eye height at the slicer input, both directions active | at least 50 mV at ss | 246 mV | 227 mV | 242 mV | extracted front end |
+| Eye width at the slicer input | at least 0.55 UI at ss | 0.90 UI | 0.88 UI | 0.90 UI | extracted front end |
+| Residual local echo at the sampling instant, far end silent | at most 12 mV | 6.4 mV | 10.2 mV | 4.2 mV | extracted front end |
+| Residual local echo over the whole local UI (project row S3) | at most 12 mV | 16.8 mV, not met | 12.4 mV, not met | 21.3 mV, not met | extracted front end |
+| Return loss at the pad up to 500 MHz | at least 10 dB | 32.3 dB | 17.7 dB | 17.6 dB | extracted front end |
 | Slicer residual offset after trim, 16 mismatch samples | at most 8 mV | 2.6 mV | 3.0 mV | 4.5 mV | schematic, commit 277faee |
-| Energy per bit at 2 Gb/s per pin | at most 25 pJ at tt | 16.7 pJ | 13.1 pJ | 22.9 pJ | schematic |
-| Energy per bit, stretch | at most 14 pJ at tt | 16.7 pJ, not met | | | schematic |
+| Energy per bit at 2 Gb/s per pin | at most 25 pJ at tt | 17.6 pJ | 13.6 pJ | 24.4 pJ | extracted front end |
+| Energy per bit, stretch | at most 14 pJ at tt | 17.6 pJ, not met |  |  | extracted front end |
 | Offset and echo calibration time | at most 1,250 word clocks | 664 | 664 | 664 | model |
-| Model eye height against the transistors' | within 20 % | 3.7 % | 2.0 % | 5.7 % | model and schematic |
-| Timing margin at an estimated 1e-12, stretch | at least 0.3 UI | 0.78 UI | 0.76 UI | 0.79 UI | model, 1.2 to 1.4 mV rms noise and an assumed 0.01 UI rms jitter |
-| Logic bench failures | 0 | 0 of 68 runs | | | model |
-| Output bits unknown after reset (Icarus) | 0 | 0 | | | RTL |
+| Model eye height against the transistors' | within 20 % | 3.2 % | 4.0 % | 3.6 % | model and extracted front end |
+| Timing margin at an estimated 1e-12, stretch | at least 0.3 UI | 0.78 UI | 0.76 UI | 0.78 UI | model, 1.0 to 1.4 mV rms noise and an assumed 0.01 UI rms jitter |
+| Logic bench failures | 0 | 0 of 68 runs | | | model, CI run |
+| Output bits unknown after reset (Icarus) | 0 | 0 | | | RTL, CI run |
+| Stage R_in, drawn stage alone (`signoff/tia.toml`) | 38 to 66 ohm | 48.7 ohm | 64.1 ohm | 38.4 ohm | extracted |
+| Copy transimpedance from its pin (`signoff/tia_copy.toml`) | at least 233 ohm | 342 ohm | 397 ohm | 288 ohm | extracted |
+| Converter gain (`signoff/s2d.toml`) | at least 1.3 | 1.57 | 1.60 | 1.52 | extracted |
 | Setup and hold slack, routing violations | | not built | | | |
 
-The codes that the logic found on the model were w = 46, 44 and 49 and trims (even, odd) of 4 and 4, 8 and 8, and 7 and 6 at tt, ss and ff, each within one code of the model's own best. The write strobe now passes a copy of mux4's output stage, and the memory samples the write data 0.006, 0.012 and 0.010 UI early against the middle of the write eye, with 51, 49 and 39 mV between the lowest one and the highest zero at its sampling instants.
+Every row of the design review (R1 to R7, L1) holds at tt, ss and ff. The codes that the logic found on the model were w = 46, 44 and 50 at tt, ss and ff, each within one code of the model's own best. The residual echo over the whole local UI misses 12 mV at every corner, because txdrv's pad current and echo_dac's replica differ in pulse width by several picoseconds, and stays in `signoff/pending`. The datasheet gives the crossed corners (`make crossed`) and the read-phase sweep (`make phase-sweep`), failures included.
 
-`doc/plots/training_tt.png` shows the codes against word clocks during training at tt, `doc/plots/bathtub_tt.png` the model's bathtub, and `doc/plots/channel_loss.png` the channel's loss (`make plots`). `doc/plots/eye_ss.png` is the eye at the slicer input at ss from the run of commit 117735d (`make eye`).
+`doc/plots/training_tt.png` shows the codes against word clocks during training at tt, `doc/plots/bathtub_tt.png` the model's bathtub, and `doc/plots/channel_loss.png` the channel's loss (`make plots`). `doc/plots/eye_ss.png` is the eye at the slicer input at ss from the run of commit 117735d (`make eye`). `doc/plots/layout_*.png` are the three drawn blocks (`make layout-plots`).
 
 Figures not met yet, and every part of the specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Running
 
-You need the tools of the SKY130 analog flow on your PATH (xschem, ngspice, make) with the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
+You need the tools of the SKY130 analog flow on your PATH (xschem, ngspice, Magic, Netgen, KLayout, make) with the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
-Run the lane at the typical corner (the main job):
+Run the lane at the typical corner (the main job). It draws the stage, its copy and the converter with Magic and extracts them first (`make layout extracted`):
 
     make lane
 
@@ -80,6 +84,7 @@ Build the logic and the real-number model into one Verilator binary, then train 
 | tb/ | the bench top of the logic around the model, the logic bench, the reset test and unit benches |
 | signoff/ | the configuration, the specification's limits and the pending list |
 | doc/ | the datasheet, the design review, design notes and plots |
+| layout/ | Magic scripts of the drawn blocks (tia, tia_copy, s2d) and the picture script |
 | tests/ | pytest tests of the project's scripts, the logic bench's cases, the stated model parameters and the planted faults |
 
 The deck runner `bench/deck.py` runs one deck at one corner outside signoff, for work on a block:
