@@ -13,13 +13,9 @@ C {devices/opin.sym} -400 200 0 0 {name=p6 lab=pn}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 T {Every output is one NOR or NAND, so each crossing pair has one series stack
-rising against one series stack falling.
-x1 and y1 both have a low threshold, so x rises early and falls late while y
-does the opposite. Every output then rises late and falls early, and both pairs
-cross near 0.7 V, where the PMOS pairs make before they break. txdrv and
-echo_dac then give equal pulse widths although each takes the other's pair for
-its NMOS switches. x1 is skewed further than y1 to keep 1 UI of pad current
-for a 1 UI input.} -60 0 0 0 0.3 0.3 {}
+rising against one series stack falling and the pairs cross near VDD/2.
+x1 and y1 are skewed so that a one starts early and ends late. This restores
+1 UI of pad current for a 1 UI input, which the source tail otherwise shortens.} -60 0 0 0 0.3 0.3 {}
 T {idle inverter and data splitter} -60 340.0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500.0 0 0 {name=Min W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470.0 0 0 {name=l1 lab=ib}
@@ -58,30 +54,30 @@ C {devices/lab_pin.sym} 440 670.0 0 0 {name=l23 lab=d}
 C {devices/lab_pin.sym} 440 700.0 0 0 {name=l24 lab=vdd}
 T {twice n, so both halves pass their level equally} 460 740.0 0 0 0.2 0.2 {}
 T {splitter buffers} -60 940.0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100.0 0 0 {name=Mx1n W=1.1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100.0 0 0 {name=Mx1n W=1.07 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070.0 0 0 {name=l25 lab=x1}
 C {devices/lab_pin.sym} -20 1100.0 0 0 {name=l26 lab=x0}
 C {devices/lab_pin.sym} 20 1130.0 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 1100.0 0 0 {name=l28 lab=vss}
 T {low threshold, x rises early and falls late} 40 1140.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1100.0 0 0 {name=Mx1p W=1.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1100.0 0 0 {name=Mx1p W=1.86 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1130.0 0 0 {name=l29 lab=x1}
 C {devices/lab_pin.sym} 400 1100.0 0 0 {name=l30 lab=x0}
 C {devices/lab_pin.sym} 440 1070.0 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 440 1100.0 0 0 {name=l32 lab=vdd}
-T {1.6 x n, see the n text} 460 1140.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1100.0 0 0 {name=My1n W=1.075 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.7 x n, see the n text} 460 1140.0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100.0 0 0 {name=My1n W=0.93 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1070.0 0 0 {name=l33 lab=y1}
 C {devices/lab_pin.sym} 820 1100.0 0 0 {name=l34 lab=y0}
 C {devices/lab_pin.sym} 860 1130.0 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 860 1100.0 0 0 {name=l36 lab=vss}
-T {low threshold, y rises early and falls late} 880 1140.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1100.0 0 0 {name=My1p W=1.85 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {high threshold, y falls early and rises late} 880 1140.0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1100.0 0 0 {name=My1p W=2.14 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1130.0 0 0 {name=l37 lab=y1}
 C {devices/lab_pin.sym} 1240 1100.0 0 0 {name=l38 lab=y0}
 C {devices/lab_pin.sym} 1280 1070.0 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1280 1100.0 0 0 {name=l40 lab=vdd}
-T {1.7 x n, see the n text} 1300 1140.0 0 0 0.2 0.2 {}
+T {2.3 x n, see the n text} 1300 1140.0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300.0 0 0 {name=Mxn W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270.0 0 0 {name=l41 lab=x}
 C {devices/lab_pin.sym} -20 1300.0 0 0 {name=l42 lab=x1}
