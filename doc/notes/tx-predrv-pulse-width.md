@@ -80,5 +80,5 @@ The edge term is the pulse-width difference seen through the receiver. Equal wid
 
 ## What is still open
 
-No predrv change was found that meets 12 mV. An intermediate skew (x1 n 1.085 um, p 1.83 um, y1 n 1.005 um, p 1.99 um, estimated from the figures above for about +7 ps of width difference at tt) was neither simulated nor run in the lane. The delay term can be moved in predrv only by delaying y against x, which also moves the crossings in opposite directions on the two edges.
+No predrv change was found that meets 12 mV. An intermediate skew (x1 n 1.085 um, p 1.83 um, y1 n 1.005 um, p 1.99 um, chosen from the figures above) gives a width difference of +7.1 ps at tt and +3.3 ps at ff in the scratch bench. It was not run in the txdrv block bench or the lane. The delay term can be moved in predrv only by delaying y against x, which also moves the crossings in opposite directions on the two edges.
 
