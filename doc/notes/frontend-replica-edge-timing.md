@@ -31,3 +31,6 @@ When both pairs cross high, every NMOS pair makes before it breaks and every PMO
 
 ## Open
 The fix lies in predrv, which tia, tia_copy and s2d can't reach. Its four outputs should cross at about 1.1 V on both edges, each output rising about 4 ps earlier and falling about 4 ps later than now, in place of the present skew of x1 and y1 that lengthens a one. txdrv's own pulse width (txdrv_one_width_ps) and the write eye must be checked again after such a change, because that skew was placed there for them. Until then the residual over the whole UI stays above 12 mV at some corners (lane-echo-residual.md).
+
+## Later runs
+A second bench of the same kind, built afterwards for the predrv attempt, found the opposite dependence on the crossing level: with ideal ramps the replica's pulse-width error was +1.0 ps for crossings at 0.7 V and +19.1 ps at 1.1 V, and every real predrv sizing that raised the crossings made it larger. The rows of the ramp table above for 0.7 V and 1.1 V therefore disagree with that bench, and the advice to cross high was not followed. Lowering the crossings to about 0.7 V matched the pulse widths within 2 ps at every corner, yet the lane's residual over the whole UI rose, because the receiver adds an edge error of its own and echo and replica differ by a delay as well (``doc/notes/tx-predrv-pulse-width.md``).
