@@ -177,7 +177,7 @@ These cases were found while the stage, its copy and the converter were drawn an
    * - D5
      - The residual echo over the whole local UI was 16.1, 16.4 and 12.4 mV at tt, ss and ff, so a read phase that puts local edges at the sampling instant misses 12 mV. Fed with exactly a quarter of txdrv's pad current, the copy follows the stage within 1 ps. echo_dac's replica crosses 4.4 ps after txdrv's current on a rising edge and 9.8 ps before it on a falling one, because predrv's pairs cross near mid-rail, where every switch of both drivers breaks before it makes, and echo_dac takes the other pair's gates to invert the data (``doc/notes/frontend-replica-edge-timing.md``).
      - serious
-     - Not fixed. The copy's input capacitor was removed (D2), which took the receiver's own lag out. Moving predrv's crossings was tried and is recorded in ``doc/notes/tx-predrv-crossing.md``.
+     - Not fixed. The copy's input capacitor was removed (D2), which took the receiver's own lag out. Lowering predrv's crossings to about 0.7 V matched the two drivers' pulse widths within 2 ps at every corner, but the lane's residual over the UI rose to 19.2, 17.3 and 19.8 mV, because the receiver adds an edge error of its own and echo and replica also differ by a delay, so predrv keeps its sizes (``doc/notes/tx-predrv-pulse-width.md``).
      - Row ``s3_echo_residual_ui`` at tt, ss and ff (16.8, 12.4 and 21.3 mV on the extracted blocks), listed in ``signoff/pending``, and ``make phase-sweep``.
    * - D6
      - Magic writes every finger of a drawn device as a device of its own, 90 in the stage against 5 in its schematic, so the front-end deck ran several times longer and CI would pass 30 minutes.
