@@ -647,7 +647,7 @@ def crossed(corners, workdir, jobs, lane_at=None):
         results[corner] = crossed_corner(corner, Path(workdir) / corner, jobs, corner == lane_at)
 
     table, misses = row_table(results, rows)
-    lines = [f"Crossed corners, schematic netlists, {source}", ""]
+    lines = [f"Crossed corners, tia, tia_copy and s2d extracted, other blocks schematic, {source}", ""]
     for corner in corners:
         setting = deck.CORNERS[corner]
         res, cap = setting["res"] or "typical", setting["cap"] or "typical"
@@ -691,7 +691,7 @@ def phase_sweep(corners, phases, workdir, jobs):
             (shifted.workdir / "figures.txt").write_text(
                 "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
-    text = [f"Read phase sweep, schematic netlists, {source}", "",
+    text = [f"Read phase sweep, tia, tia_copy and s2d extracted, other blocks schematic, {source}", "",
             columns(lines).rstrip(), "", f"runs that failed: {len(failures)}"]
     text += [f"  {failure}" for failure in failures]
     return "\n".join(text) + "\n", len(failures)

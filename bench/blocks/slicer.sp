@@ -99,7 +99,7 @@ let trip2 = 0
 let trip3 = 0
 
 * run the PRBS at 20 mV
-tran 5p 37n 0 20p
+tran 5p 41n 0 20p
 let const.vh = v(vdd)[0]/2
 
 * average block powers from 8 ns to 36 ns
