@@ -630,7 +630,7 @@ The slicer's residual is bisected from one decision taken at the operating point
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The three corners above pair slow devices with a hot die, a low supply and high res and cap, and fast devices with a cold die, a high supply and low res and cap. The specification's ranges also allow the crossings below, and no row is signed off at them. ``make crossed`` runs the short benches at each crossing on the schematic netlists: the block decks, the channel's step and the logic trained on the model (``bench/lane.py --model``), the return-loss deck, and the slicer-offset deck at its nominal sample, without mismatch. It prints a table of every row whose figure these benches give and writes it to ``build/crossed/table.txt``. ``CROSSED_LANE=NAME`` adds the whole transistor lane at one crossing. The run below took 70 minutes at one simulation at a time (``JOBS=1``, the default is 2), and CI does not run the target.
+The three corners above pair slow devices with a hot die, a low supply and high res and cap, and fast devices with a cold die, a high supply and low res and cap. The specification's ranges also allow the crossings below, and no row is signed off at them. ``make crossed`` runs the short benches at each crossing, with the drawn blocks from their reduced extraction and the others from their schematics: the block decks, the channel's step and the logic trained on the model (``bench/lane.py --model``), the return-loss deck, and the slicer-offset deck at its nominal sample, without mismatch. It prints a table of every row whose figure these benches give and writes it to ``build/crossed/table.txt``. ``CROSSED_LANE=NAME`` adds the whole transistor lane at one crossing. The run below took 70 minutes at one simulation at a time (``JOBS=1``, the default is 2), and CI does not run the target.
 
 .. list-table::
    :header-rows: 1
@@ -671,7 +671,7 @@ The three corners above pair slow devices with a hot die, a low supply and high 
      - -40 °C
      - high
 
-The figures below are from ``make crossed JOBS=1`` at commit 3e9248c, schematic netlists. The review rows r1 to r7 are held at tt alone, and they are compared here because their limits are the margins that the plan's budgets assume. A figure outside its row is marked as a miss, and each miss has a note in ``doc/notes/``.
+The first run below is from ``make crossed JOBS=1`` at commit 3e9248c, on the schematic netlists of every block, before the repairs D1 to D4 of the design review. The review rows are compared here because their limits are the margins that the plan's budgets assume. A figure outside its row is marked as a miss, and each miss has a note in ``doc/notes/``.
 
 .. list-table::
    :header-rows: 1
@@ -848,6 +848,8 @@ The whole lane was run at ss_cold, because there the block figures moved furthes
 
 The read eye at ss_cold is open and wide, but the read strobe path is 0.89 UI long there against 0.47 UI at tt, so the slicers sample 0.41 UI late, in the data transitions. The locked ss corner is not the latest strobe, because at 1.71 V the ss devices are slower cold than hot. From ff_rc_high to ss_cold the sampling point spans 0.49 UI, which no fixed delay fits within ±0.15 UI. The lane's misses are explained in ``crossed-strobe-sampling-point.md`` and ``crossed-replica-step.md``. The lane was not run at the other five crossings.
 
+CROSSED_SECOND
+
 Read phase
 ~~~~~~~~~~
 
@@ -925,7 +927,93 @@ The residual echo at the sampling instant is taken at the rising edges of cke an
      - 234 mV
      - +0.167 UI
 
-At tt the residual at the sampling instant stays within the specification's 12 mV at 0.25, 0.5 and 0.75 UI, and at ss it misses at 0.25 UI with 12.6 mV. The residual over the whole UI, 16.1 to 18.1 mV, shows what a phase that puts the local transitions at the sampling instant would see. Folding the runs at 0.25 UI put the worst phase 0.09 UI (tt) and 0.11 UI (ss) after the sampling instants, so the lane was run again at 0.34 and 0.36 UI, where the residual at the sampling instant is 17.0 and 15.6 mV. The residual exceeds 12 mV over about 1/16 UI of the local UI at tt and 1/8 UI at ss (``doc/notes/crossed-read-phase-echo.md``), and the row on it stays in ``signoff/pending`` (echo_residual_any_phase). No run had a bit error. The read sampling offset moves by less than 0.01 UI with the phase, because data and strobe move together.
+At tt the residual at the sampling instant stays within the specification's 12 mV at 0.25, 0.5 and 0.75 UI, and at ss it misses at 0.25 UI with 12.6 mV. The residual over the whole UI, 16.1 to 18.1 mV, shows what a phase that puts the local transitions at the sampling instant would see. Folding the runs at 0.25 UI put the worst phase 0.09 UI (tt) and 0.11 UI (ss) after the sampling instants, so the lane was run again at 0.34 and 0.36 UI, where the residual at the sampling instant is 17.0 and 15.6 mV. The residual exceeds 12 mV over about 1/16 UI of the local UI at tt and 1/8 UI at ss (``doc/notes/crossed-read-phase-echo.md``), and the row on it stays in ``signoff/pending`` (``s3_echo_residual_ui``). No run had a bit error. The read sampling offset moves by less than 0.01 UI with the phase, because data and strobe move together.
+
+The sweep was run again after the repairs of this release, at every corner, with ``bench/lane.py --phase-sweep`` at commit 43d7c40 (the run that ``make phase-sweep CORNERS="tt ss ff"`` makes, one corner a process). It took every block from its schematic, because the sweep took the drawn blocks' extraction only from commit d9bc3b9 on, so its residual over the UI differs from the Results table's extracted lanes (20.4 against 16.8 mV at tt). No run had a bit error, and the residual at the sampling instant stays within 12 mV at the three phases of this sweep at every corner. The worst phases that the first sweep found (0.34 and 0.36 UI) were not run again, and the residual over the whole UI, which misses 12 mV at every corner as in the Results table, bounds what they would see.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read phase
+     - w
+     - Errors
+     - Residual at the sampling instant
+     - Residual over the UI
+     - Eye height
+     - Read sampling offset
+   * - tt
+     - 0.25 UI
+     - 45
+     - 0
+     - 10.2 mV
+     - 20.7 mV
+     - 265 mV
+     - -0.004 UI
+   * - tt
+     - 0.5 UI
+     - 45
+     - 0
+     - 9.0 mV
+     - 20.4 mV
+     - 246 mV
+     - -0.004 UI
+   * - tt
+     - 0.75 UI
+     - 45
+     - 0
+     - 5.7 mV
+     - 20.4 mV
+     - 246 mV
+     - -0.009 UI
+   * - ss
+     - 0.25 UI
+     - 43
+     - 0
+     - 9.3 mV
+     - 13.6 mV
+     - 248 mV
+     - +0.112 UI
+   * - ss
+     - 0.5 UI
+     - 43
+     - 0
+     - 9.4 mV
+     - 13.2 mV
+     - 228 mV
+     - +0.113 UI
+   * - ss
+     - 0.75 UI
+     - 43
+     - 0
+     - 9.9 mV
+     - 13.3 mV
+     - 221 mV
+     - +0.119 UI
+   * - ff
+     - 0.25 UI
+     - 49
+     - 0
+     - 7.0 mV
+     - 24.9 mV
+     - 251 mV
+     - -0.120 UI
+   * - ff
+     - 0.5 UI
+     - 49
+     - 0
+     - 7.6 mV
+     - 24.9 mV
+     - 240 mV
+     - -0.120 UI
+   * - ff
+     - 0.75 UI
+     - 49
+     - 0
+     - 4.6 mV
+     - 25.1 mV
+     - 240 mV
+     - -0.106 UI
 
 Benches and runs
 ----------------

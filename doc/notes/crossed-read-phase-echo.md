@@ -16,4 +16,4 @@ No run had a bit error.
 This is the case of design review S3. The echo before cancellation moves fastest during a local transition, so a small difference in timing or shape between the stage and its copy leaves a residual there and little elsewhere. Folded over the local UI, the far-end-silent run at tt stays above 12 mV for about 1/16 UI (60 ps), and at ss for about 1/8 UI, and peaks at 16 to 18 mV. The phases 0.34 UI at tt and 0.36 UI at ss were chosen from the runs at 0.25 UI, whose folds put the peak 0.09 UI and 0.11 UI after the sampling instants, and the runs there confirm it. The strobe's phase to the local clocks is not controlled on a board, so any phase can occur.
 
 ## Fix
-None has been made, because the front end and the calibration are outside this work. The residual over the whole local UI must fall below 12 mV, which is the row that stands in `signoff/pending` as echo_residual_any_phase. The copy's step must follow the echo's through the transition, not only once settled.
+None has been made, because the front end and the calibration are outside this work. The residual over the whole local UI must fall below 12 mV, which is the row s3_echo_residual_ui that stands in `signoff/pending`. The copy's step must follow the echo's through the transition, not only once settled.
