@@ -848,7 +848,166 @@ The whole lane was run at ss_cold, because there the block figures moved furthes
 
 The read eye at ss_cold is open and wide, but the read strobe path is 0.89 UI long there against 0.47 UI at tt, so the slicers sample 0.41 UI late, in the data transitions. The locked ss corner is not the latest strobe, because at 1.71 V the ss devices are slower cold than hot. From ff_rc_high to ss_cold the sampling point spans 0.49 UI, which no fixed delay fits within ±0.15 UI. The lane's misses are explained in ``crossed-strobe-sampling-point.md`` and ``crossed-replica-step.md``. The lane was not run at the other five crossings.
 
-CROSSED_SECOND
+After the repairs of this release (D1 to D4 of the design review) the crossings were run again with the drawn blocks from their reduced extraction: ``make crossed JOBS=2`` at commit d9bc3b9, and ss_cold again with its lane, ``make crossed CROSSED_CORNERS=ss_cold CROSSED_LANE=ss_cold JOBS=2``, at commit 9d522ca, after the slicer deck's window was lengthened (``doc/notes/crossed-slicer-bench-window.md``). Five crossings now train on the model and hold every row that the short benches give, except the stage's transimpedance at ss_rc_low (133.5 ohm against 135) and the follower's deviation at ff_hot_low_vdd (3.41 % against 3 %). At ss_cold the short benches hold every row, but the whole lane makes 26 read errors in 142 bits. The lane puts the read sampling edges 0.42 UI late against the middle of the read eye, though the strobe block bench puts cke 0.15 UI late there, the copy's step differs from the echo's by 6.1 %, and the residual echo is 18.3 mV at the sampling instant. None of these is mended in this release, and each stands in ``signoff/pending`` (``crossed_ss_cold``, ``crossed_transimpedance``, ``crossed_follower_linearity``). The locked corners are unchanged.
+
+The table gives every row that the runs print, with the lane's rows at ss_cold only. The figures are as printed, in the unit of each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low_vdd
+     - tt_cold
+     - tt_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - return_loss
+     - >= 10 dB
+     - 19.93
+     - 28.81
+     - 25.58
+     - 25.7
+     - 20.05
+     - 21.66
+   * - slicer_offset
+     - <= 8 mV
+     - 0.1172
+     - 0.1172
+     - 0.1172
+     - 0.1172
+     - 0.03906
+     - 0.1172
+   * - cal_time
+     - <= 1250 cycles
+     - 664
+     - 664
+     - 664
+     - 664
+     - 664
+     - 664
+   * - timing_margin
+     - >= 0.3 UI (stretch)
+     - 0.7685
+     - 0.7263
+     - 0.7645
+     - 0.7428
+     - 0.7621
+     - 0.765
+   * - r1_txdrv_idle
+     - -1 to 1 uA
+     - 7.383e-06
+     - -2.108e-05
+     - -1.832e-05
+     - -2.669e-05
+     - -2.721e-05
+     - -1.857e-05
+   * - r1_echo_dac_idle
+     - -1 to 1 uA
+     - 4.603e-06
+     - -6.884e-06
+     - -1.033e-05
+     - -1.04e-05
+     - -2.657e-06
+     - 3.081e-05
+   * - r1_txdrv_mean
+     - -100 to 100 uA
+     - -60.38
+     - -65.93
+     - -67.6
+     - -51.95
+     - -44.84
+     - -73.25
+   * - r1_echo_dac_mean
+     - -25 to 25 uA
+     - -16.42
+     - 1.589
+     - -8.756
+     - -0.9019
+     - -3.467
+     - -6.797
+   * - r3_input_resistance
+     - 38 to 66 ohm
+     - 60.46
+     - 51.77
+     - 45.07
+     - 54.36
+     - 60.15
+     - 42.42
+   * - r3_transimpedance
+     - >= 135 ohm
+     - 181.2
+     - 144.8
+     - 169.4
+     - 173.1
+     - 133.5, miss
+     - 202.9
+   * - r3_converter_gain
+     - >= 1.3 V/V
+     - 1.643
+     - 1.424
+     - 1.564
+     - 1.496
+     - 1.606
+     - 1.514
+   * - r4_follower_swing_p
+     - <= 260 mV
+     - 179.7
+     - 94.51
+     - 171
+     - 143.1
+     - 124.3
+     - 203.1
+   * - r4_follower_swing_n
+     - <= 260 mV
+     - 148.1
+     - 79.25
+     - 155.4
+     - 124.9
+     - 111.3
+     - 175.6
+   * - r4_follower_gain_error
+     - <= 3 %
+     - 0.343
+     - 3.406, miss
+     - 0.08333
+     - 0.9641
+     - 0.08663
+     - 0.1869
+   * - r5_replica_step
+     - <= 2.8 %
+     - 6.061, miss
+     - 1.026
+     - 1.455
+     - 0.4987
+     - 2.354
+     - 2.436
+   * - r6_duty_even
+     - 47.5 to 52.5 %
+     - 49.5
+     - 49.54
+     - 50.36
+     - 49.94
+     - 51.48
+     - 49.42
+   * - r6_duty_odd
+     - 47.5 to 52.5 %
+     - 52.43
+     - 51.91
+     - 50.65
+     - 51.33
+     - 49.8
+     - 51.47
+   * - r7_sampling_point
+     - -0.15 to 0.15 UI
+     - 0.1476
+     - -0.0445
+     - 0.01494
+     - -0.00319
+     - 0.07333
+     - -0.05437
+
 
 Read phase
 ~~~~~~~~~~

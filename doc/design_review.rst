@@ -187,5 +187,5 @@ These cases were found while the stage, its copy and the converter were drawn an
    * - D7
      - At the crossing of ss devices and -40 °C (1.71 V), the first crossed run put the read strobe 0.41 UI late, and the lane there made 15 read errors in 142 bits. At 1.71 V the ss devices are slower cold than hot, so the locked ss corner is not the latest strobe.
      - serious
-     - CROSSED_D7_FIX
-     - ``make crossed`` (outside CI), recorded in the datasheet under Crossed corners.
+     - Not fixed. The shorter strobe path of D4 holds every short bench at ss_cold, with cke 0.15 UI late on the strobe block bench, but the lane there still samples 0.42 UI late and makes 26 read errors in 142 bits (commit 9d522ca), and the copy's step differs from the echo's by 6.1 %. The lane and the block bench disagree by 0.27 UI there, which is not yet explained.
+     - ``make crossed`` (outside CI), recorded in the datasheet under Crossed corners, and ``crossed_ss_cold`` in ``signoff/pending``.
