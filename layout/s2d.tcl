@@ -139,22 +139,22 @@ rect metal2 [expr {$left - 0.2}] [expr {$outn_track - 0.15}] [expr {$right + 0.2
 via1 $left $outn_track
 via1 $right $outn_track
 
+# tap strip along a rail, with the rail's metal1 over it
+proc tap_strip {rail diffusion contact width} {
+    set middle [expr {([lindex $rail 0] + [lindex $rail 1]) / 2}]
+    rect $diffusion 0.4 [expr {$middle - 0.17}] [expr {$width - 0.4}] [expr {$middle + 0.17}]
+    rect locali 0.45 [expr {$middle - 0.13}] [expr {$width - 0.45}] [expr {$middle + 0.13}]
+    rect $contact 0.55 [expr {$middle - 0.085}] [expr {$width - 0.55}] [expr {$middle + 0.085}]
+    rect viali 0.55 [expr {$middle - 0.085}] [expr {$width - 0.55}] [expr {$middle + 0.085}]
+    rect metal1 0 [lindex $rail 0] $width [lindex $rail 1]
+}
+
 # draw the nwell over the PMOS row and its tap
 rect nwell 0 $well_bottom $width $well_top
-set rail_middle [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2}]
-rect nsubdiff 0.4 [expr {$rail_middle - 0.17}] [expr {$width - 0.4}] [expr {$rail_middle + 0.17}]
-rect locali 0.45 [expr {$rail_middle - 0.13}] [expr {$width - 0.45}] [expr {$rail_middle + 0.13}]
-rect nsubdiffcont 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [expr {$rail_middle + 0.085}]
-rect viali 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [expr {$rail_middle + 0.085}]
-rect metal1 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
+tap_strip $vdd_rail nsubdiff nsubdiffcont $width
 
 # draw the substrate tap
-set rail_middle [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2}]
-rect psubdiff 0.4 [expr {$rail_middle - 0.17}] [expr {$width - 0.4}] [expr {$rail_middle + 0.17}]
-rect locali 0.45 [expr {$rail_middle - 0.13}] [expr {$width - 0.45}] [expr {$rail_middle + 0.13}]
-rect psubdiffcont 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [expr {$rail_middle + 0.085}]
-rect viali 0.55 [expr {$rail_middle - 0.085}] [expr {$width - 0.55}] [expr {$rail_middle + 0.085}]
-rect metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
+tap_strip $vss_rail psubdiff psubdiffcont $width
 
 # label the ports
 set index 1
