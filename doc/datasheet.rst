@@ -1177,6 +1177,6 @@ The sweep was run again after the repairs of this release, at every corner, with
 Benches and runs
 ----------------
 
-``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 9d522ca took 1,919 s on 8 cores, of which ``signoff run signoff/halsum.toml`` spent 1,087 s on the rows and 627 s on its three planted faults, and the three drawn blocks' configurations ran beside it in about 20 s each. A crossed-corner lane (two ngspice runs) shared the machine for most of that run. That is over the 30 minutes that CI is held to. Most of the growth is the front-end deck, whose step bench now carries idle drivers that are simulated through the deck's 130 ns transient as well (about 95 s of its 263 s at tt).
+``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
 
 The measurements are in ``bench/measure.py``, with tests in ``tests/test_measure.py``. Sampling offsets are measured from the middle of the eye's open region. The eye height is the lowest one less the highest zero at the best phase of the UI, over every bit after a 20 ns settling time, and the eye width is the part of the UI around that phase where the height stays above zero. The residual echo is the largest distance of the slicer input from its mean at the rising edges of cke and cko, with the far end and the neighbours silent. The energy per bit is the mean power of the slice's supply, 100 µA of reference included, divided by 2 Gb/s.
