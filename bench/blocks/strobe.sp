@@ -80,8 +80,8 @@ ccke2 cke2 0 {cclock}
 ccko2 cko2 0 {cclock}
 cck4ref2 ck4ref2 0 {cclock}
 
-* 5 ps steps keep ten or more points on every clock edge; against 2 ps, at tt, the
-* figures moved by 0.1 ps at most.
+* 5 ps steps leave nine or more points between 20 and 80 % of each cke edge at ss.
+* Against 2 ps, at tt, the figures moved by 0.1 ps at most.
 .tran 5p {tstop} 0 5p
 
 .control

@@ -8,3 +8,5 @@ Timed alone at tt on commit 332857b (`signoff sim signoff/halsum.toml lane --cor
 
 ## Fix
 The offset path's pad takes a unity-gain copy of the first pad (an E source) in place of its own memory driver and channel, and the strobe transient runs at a 5 ps largest step; the front-end PRBS transient also runs at 5 ps. Scratch runs at tt with `bench/deck.py --extracted`, each alone: the copied pad alone gave the same figures to five digits (194 s); with 5 ps as well the deck took 103 s, and its figures moved by 0.1 ps at most in delay and 0.005 % in duty cycle (sample point -0.00430 UI against -0.00440). A 10 ps step (64 s) moved the sample point by 0.45 ps and was not taken. The front-end deck took 106 s at 5 ps, with its swings and mix levels within 0.02 mV of those at 2 ps. The deck's step bench was not split off into a deck of its own: with both decks near 105 s neither is the longer by much.
+
+A check of the committed deck at ss with the waveforms written out: the copied pad equals the first pad exactly, and the 20 to 80 % rise of cke (25 to 45 ps) holds 9 to 13 time points.
