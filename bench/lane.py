@@ -36,6 +36,10 @@ ECHO_STEP = 10e-12
 ECHO_STOP = 60e-9
 MAX_LAG = 24
 
+# strobe deck: cke edges and data crossings printed for the sampling point
+STROBE_EDGES = 8
+STROBE_CROSSINGS = 10
+
 # bench timing, in ns from the start of the run
 READ_LAUNCH = 2.0
 CK0_RISE = 0.5
@@ -313,8 +317,21 @@ def block_figures(runner):
         for future in futures:
             figures.update(future.result())
 
+    figures["sample_point_ui"] = strobe_sampling_point(figures)
+
     # leave the step tables to the model's parameter file
     return {name: value for name, value in figures.items() if not re.search(r"_\d+$", name)}
+
+
+def strobe_sampling_point(figures, shift_ui=0.0):
+    """cke edges of the strobe deck, moved by shift_ui, against the middle of its data eye."""
+    edges = [figures.get(f"strobe_edge_{k}") for k in range(1, STROBE_EDGES + 1)]
+    crossings = [figures.get(f"strobe_cross_{k}") for k in range(1, STROBE_CROSSINGS + 1)]
+    if None in edges or None in crossings:
+        raise LaneError(f"the strobe deck printed {len(edges) - edges.count(None)} of "
+                        f"{STROBE_EDGES} cke edges and {len(crossings) - crossings.count(None)} "
+                        f"of {STROBE_CROSSINGS} data crossings")
+    return measure.sampling_point(crossings, np.asarray(edges) + shift_ui)
 
 
 def script(args, what):

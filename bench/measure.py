@@ -223,7 +223,33 @@ def sampling_offset(t, v, ui, first, bits, instants, phases=64):
     if result["start"] <= 0 or result["stop"] >= 1:
         raise MeasureError("eye is open at an end of its interval: centre it first (align_eye)")
     middle = first + (result["start"] + result["stop"]) / 2 * ui
-    return float(np.mean(((instants - middle) / ui + 0.5) % 1.0 - 0.5))
+    return circular_mean((instants - middle) / ui)
+
+
+def circular_mean(phases, least_length=0.3):
+    """Mean of phases in UI taken on the unit circle, in [-0.5, 0.5).
+
+    Phases that straddle a whole UI (0.97 and 0.03) average to 0, not to 0.5. A set
+    spread so widely that the mean vector is shorter than least_length has no mean.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise MeasureError("phases must be a non-empty 1-D array of finite values")
+    vector = np.mean(np.exp(2j * np.pi * phases))
+    if abs(vector) < least_length:
+        raise MeasureError(f"phases are spread over the UI (mean vector {abs(vector):.2f}): no mean")
+    return float((np.angle(vector) / (2 * np.pi) + 0.5) % 1.0 - 0.5)
+
+
+def sampling_point(crossings_ui, edges_ui):
+    """Clock edges against the middle of the data eye, in UI, late positive, in [-0.5, 0.5).
+
+    Both lists are times in UI from one reference. The eye's middle lies half a UI
+    after the circular mean of the data crossings.
+    """
+    crossing = circular_mean(crossings_ui)
+    edge = circular_mean(edges_ui)
+    return float((edge - crossing) % 1.0 - 0.5)
 
 
 def eye_gap(values, bits):

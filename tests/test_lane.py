@@ -298,3 +298,24 @@ def test_row_table_lists_misses_by_corner():
     assert "13 MISS" in text and "20 MISS" in text and "unused" not in text
     results = {"cold": results["cold"], "hot": results["hot"]}
     assert lane.row_table(results, rows)[1] == [("hot", "echo", 13.0)]
+
+
+def strobe_figures(crossing, count=10):
+    figures = {f"strobe_edge_{k}": k - 1 + 0.01 * (-1) ** k for k in range(1, 9)}
+    figures.update({f"strobe_cross_{k}": crossing + k - 1 + 0.02 * (-1) ** k
+                    for k in range(1, count + 1)})
+    return figures
+
+
+@pytest.mark.parametrize("crossing, shift, expected", [(0.05, 0.0, 0.45), (0.6, 0.0, -0.1),
+                                                       (0.6, 0.3, 0.2), (0.4, -0.2, -0.1)])
+def test_strobe_sampling_point(crossing, shift, expected):
+    print(f"strobe sampling point: crossings {crossing} UI after cke, cke moved {shift:+} UI")
+    point = lane.strobe_sampling_point(strobe_figures(crossing), shift)
+    assert point == pytest.approx(expected, abs=0.005)
+
+
+def test_strobe_sampling_point_missing_crossing():
+    print("strobe sampling point: a missing data crossing fails")
+    with pytest.raises(lane.LaneError, match="9 of 10"):
+        lane.strobe_sampling_point(strobe_figures(0.5, count=9))

@@ -400,3 +400,57 @@ def test_energy_rejects():
         measure.energy_pj_per_bit(t, np.where(t > 2e-9, np.nan, current), 1.8, 1e-9, 3e-9)
     with pytest.raises(MeasureError):
         measure.energy_pj_per_bit(t[:-1], current, 1.8, 1e-9, 3e-9)
+
+
+# circular_mean and sampling_point
+
+# data crossings of the strobe deck at ss devices, 1.71 V and -40 C, in UI from the first cke edge
+STRADDLING = [-0.93, -0.04, 2.06, 5.02, 7.05, 7.96, 9.03, 11.00, 12.01, 12.98]
+
+
+def test_circular_mean_straddling():
+    print("circular_mean: phases on both sides of a whole UI average near it, not at 0.5")
+    mean = measure.circular_mean(STRADDLING)
+    folded = np.mean(np.asarray(STRADDLING) % 1.0)
+    print(f"  circular {mean:+.4f} UI, folded into 0 to 1 {folded:.4f} UI")
+    assert mean == pytest.approx(0.014, abs=0.003)
+    assert abs(folded - 0.5) < 0.4
+
+
+@pytest.mark.parametrize("shift", [1.0, -3.0, 0.5, 0.25])
+def test_circular_mean_shifted(shift):
+    print(f"circular_mean: the straddling set moved by {shift} UI")
+    mean = measure.circular_mean(np.asarray(STRADDLING) + shift)
+    expected = (0.014 + shift + 0.5) % 1.0 - 0.5
+    assert mean == pytest.approx(expected, abs=0.003)
+
+
+@pytest.mark.parametrize("phases", [[], [0.1, float("nan")], [[0.1, 0.2]], np.arange(8) / 8])
+def test_circular_mean_rejects(phases):
+    print(f"circular_mean: rejects {phases!r}")
+    with pytest.raises(MeasureError):
+        measure.circular_mean(phases)
+
+
+@pytest.mark.parametrize("crossing, expected", [(0.05, 0.45), (1.05, 0.45), (0.55, -0.05), (0.6, -0.1),
+                                                (0.4, 0.1), (-0.3, -0.2)])
+def test_sampling_point_known(crossing, expected):
+    print(f"sampling_point: crossings at {crossing} UI after the edges give {expected:+} UI")
+    spread = np.array([-0.06, 0.03, 0.05, -0.02, 0.0, 0.01, -0.04, 0.03])
+    crossings = crossing + np.arange(8) * 2 + spread
+    edges = np.arange(6) + np.array([0.01, -0.01, 0.0, 0.02, -0.02, 0.0])
+    assert measure.sampling_point(crossings, edges) == pytest.approx(expected, abs=0.006)
+    assert measure.sampling_point(crossings[::-1], edges[::-1]) == pytest.approx(expected, abs=0.006)
+
+
+def test_sampling_point_straddling():
+    print("sampling_point: the straddling crossings put the edges 0.49 UI late, not 0.15")
+    assert measure.sampling_point(STRADDLING, np.arange(8)) == pytest.approx(0.486, abs=0.004)
+
+
+def test_sampling_point_rejects():
+    print("sampling_point: rejects missing crossings or edges")
+    with pytest.raises(MeasureError):
+        measure.sampling_point([], [0.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.sampling_point([0.1, 1.1], [])

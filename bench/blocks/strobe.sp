@@ -174,30 +174,31 @@ echo "strobe_frontend_delay_ui = $&frontend_delay"
 echo "strobe_delay_ui = $&strobe_delay"
 echo "strobe_lag_deg = $&lag"
 
-* cke at the slicer clock pin against the data eye centre at the slicer input
-* The slicer's aperture is not included. Data crossings are taken at the middle of
-* the data's swing, where the trimmed slicer decides. Phases are taken modulo one
-* UI from the first cke edge: data crossings sit near 0.5 UI and cke edges near 0,
-* so neither wraps.
+* cke edges at the slicer clock pin and data crossings at the slicer input
+* Both are printed in UI from the first cke edge, and the lane bench folds them
+* around the eye's own middle. The slicer's aperture is not included. Data
+* crossings are taken at the middle of the data's swing, where the trimmed slicer
+* decides.
 let data = v(xrx.outp) - v(xrx.outn)
 meas tran data_max max data from=$&tstart to=$&tstop > /dev/null
 meas tran data_min min data from=$&tstart to=$&tstop > /dev/null
 let data_mid = (data_max + data_min) / 2
 let tref = -1
 meas tran tref when v(cke)=$&vmid rise=1 td=$&t0 > /dev/null
-let clock_sum = 0
+if tref < 0
+  echo "strobe first cke edge failed"
+end
 let k = 1
 while k <= 8
   let tedge = -1
   meas tran tedge when v(cke)=$&vmid rise=$&k td=$&t0 > /dev/null
-  if tref < 0 | tedge < 0
+  if tedge < 0
     echo "strobe cke edge $&k failed"
   end
-  let phase = (tedge - tref) / ui + 0.5
-  let clock_sum = clock_sum + phase - floor(phase) - 0.5
+  let phase = (tedge - tref) / ui
+  echo "strobe_edge_$&k = $&phase"
   let k = k + 1
 end
-let cross_sum = 0
 let k = 1
 while k <= 10
   let tcross = -1
@@ -206,10 +207,8 @@ while k <= 10
     echo "strobe data crossing $&k failed"
   end
   let phase = (tcross - tref) / ui
-  let cross_sum = cross_sum + phase - floor(phase)
+  echo "strobe_cross_$&k = $&phase"
   let k = k + 1
 end
-let sample_point = 0.5 - (cross_sum / 10 - clock_sum / 8)
-echo "sample_point_ui = $&sample_point"
 .endc
 .end
