@@ -8,6 +8,7 @@ module halsum_model
   input  logic [5:0]  w_i,
   input  logic [5:0]  os_e_i,
   input  logic [5:0]  os_o_i,
+  input  logic [5:0]  deskew_i,
   input  logic [1:0]  far_mode_i,
   output logic        ck4_o,
   output logic [3:0]  q_o
@@ -23,6 +24,7 @@ module halsum_model
   string params_file;
   string eye_file;
   real   strobe_phase_ui;
+  real   strobe_skew_ui;
   real   eo_skew_ps;
   real   ck4_phase_ui;
   int    word_offset;
@@ -61,6 +63,7 @@ module halsum_model
       $fatal(1, "halsum_model: no parameter file, give +params=FILE");
     if (!$value$plusargs("eye_file=%s", eye_file)) eye_file = "";
     if (!$value$plusargs("strobe_phase_ui=%f", strobe_phase_ui)) strobe_phase_ui = 0.0;
+    if (!$value$plusargs("strobe_skew_ui=%f", strobe_skew_ui)) strobe_skew_ui = 0.0;
     if (!$value$plusargs("eo_skew_ps=%f", eo_skew_ps)) eo_skew_ps = 0.0;
     if (!$value$plusargs("ck4_phase_ui=%f", ck4_phase_ui)) ck4_phase_ui = 0.0;
     if (!$value$plusargs("word_offset=%d", word_offset)) word_offset = 0;
@@ -77,8 +80,9 @@ module halsum_model
     if (word_offset < 0 || word_offset > 15) $fatal(1, "halsum_model: +word_offset must be 0 to 15");
     if (stuck_e < -1 || stuck_e > 1 || stuck_o < -1 || stuck_o > 1)
       $fatal(1, "halsum_model: +stuck_e and +stuck_o take -1, 0 or 1");
-    $display("halsum_model: strobe_phase_ui %g, eo_skew_ps %g, ck4_phase_ui %g, word_offset %0d",
-             strobe_phase_ui, eo_skew_ps, ck4_phase_ui, word_offset);
+    $display("halsum_model: strobe_phase_ui %g, strobe_skew_ui %g, eo_skew_ps %g",
+             strobe_phase_ui, strobe_skew_ui, eo_skew_ps);
+    $display("halsum_model: ck4_phase_ui %g, word_offset %0d", ck4_phase_ui, word_offset);
     $display("halsum_model: offset_e_mv %g, offset_o_mv %g, run_offset_mv %g, residual_mv %g",
              offset_e_mv, offset_o_mv, run_offset_mv, residual_mv);
     $display("halsum_model: echo_scale %g, stuck_e %0d, stuck_o %0d, seed %0d",
@@ -177,6 +181,8 @@ module halsum_model
     .tick_i      (tick),
     .launch_i    (launch),
     .eo_skew_i   (eo_skew_ps),
+    .skew_i      (strobe_skew_ui * Ui),
+    .deskew_i    (deskew_i),
     .cke_time_o  (cke_time),
     .cke_count_o (cke_count),
     .cko_time_o  (cko_time),
@@ -250,6 +256,21 @@ module halsum_model
       find_best_codes(cke_time + get_ps("t_aperture"), cko_time + get_ps("t_aperture"));
     end
   end
+
+  // Find the best codes again at the sampling phases in force, once the deskew code is trained
+  task automatic refresh_best();
+    find_best_codes(cke_time + get_ps("t_aperture"), cko_time + get_ps("t_aperture"));
+  endtask
+
+  // Mean sampling instant of both slicers against the middle of the read eye, in UI. The data
+  // crossings lie on window edges, because the strobe passes the same channel and front end.
+  function automatic real centring_offset_ui();
+    real even = phase_in_window(cke_time + get_ps("t_aperture")) - 0.5;
+    real odd = phase_in_window(cko_time + get_ps("t_aperture")) - 0.5;
+    real apart = odd - even;
+    apart -= $floor(apart + 0.5);
+    return even + apart / 2.0;
+  endfunction
 
   // step responses for the search
   real echo_steps[];

@@ -1,10 +1,12 @@
-// Read strobe path as a delay
+// Read strobe path with its deskew cell
 module halsum_strobe
   import halsum_model_pkg::*;
 (
   input  logic tick_i,
   input  real  launch_i,                   // ps, memory launch of symbol 0
   input  real  eo_skew_i,                  // ps, extra delay of cko
+  input  real  skew_i,                     // ps, extra delay of the strobe against its data
+  input  logic [5:0] deskew_i,             // deskew code from the logic
   output real  cke_time_o,                 // ps, latest cke rise, published a UI early
   output int   cke_count_o,
   output real  cko_time_o,                 // ps, latest cko rise, same
@@ -66,38 +68,104 @@ module halsum_strobe
     return 0.0;
   endfunction
 
+  // Deskew delay of each code against code 0
+  real deskew_delays [64];
+
+  task automatic load_deskew();
+    if (get_count("deskew_points") != 64)
+      $fatal(1, "halsum_strobe: deskew_points must be 64, not %g", get("deskew_points"));
+    foreach (deskew_delays[c]) deskew_delays[c] = get_ps($sformatf("deskew_delay_%0d", c));
+    if (deskew_delays[0] != 0.0)
+      $fatal(1, "halsum_strobe: deskew_delay_0 must be 0, the table is taken against code 0");
+  endtask
+
+  // edge plan of the deskew cell's output
+  int  source_edge;
+  bit  rise_planned;
+  real planned_rise;
+  real planned_delay;
+  real last_fall;
+  real next_cko;
+  int  code_in_force;
+
   initial begin
     cke_time_o = 0.0;
     cko_time_o = 0.0;
     cke_count_o = 0;
     cko_count_o = 0;
     delay_o = 0.0;
+    source_edge = 0;
+    rise_planned = 1'b0;
+    planned_rise = 0.0;
+    planned_delay = 0.0;
+    last_fall = 0.0;
+    next_cko = 0.0;
+    code_in_force = 0;
     wait (ready);
     t_strobe = get_ps("t_strobe");
     t_eo_skew = get_ps("t_eo_skew");
+    load_deskew();
     delay_o = crossing_delay();
     $display("halsum_strobe: memory launch to strobe crossing %.1f ps, to cke %.1f ps",
              delay_o, delay_o + t_strobe);
+    $display("halsum_strobe: deskew range %.1f ps from code 0 to code 63", deskew_delays[63]);
   end
 
-  // Rising crossings give cke and falling ones cko, as clk_shaper and clkbuf do. Each edge
-  // is published a UI ahead, so that a slicer knows its instant before the input gets there.
+  // rising edge of source edge k through a deskew delay
+  function automatic real source_rise(int k, real deskew);
+    return launch_i + 2.0 * k * Ui + delay_o + t_strobe + skew_i + deskew;
+  endfunction
+
+  // The deskew cell takes a new code while its output is low, at the falling edge. The next
+  // rise is then the first rise of the new delay at least MinLowUi after that fall, so a small
+  // step only stretches or shortens one low phase, and a large one slips whole strobe cycles
+  // with no runt pulse.
+  localparam real MinLowUi = 0.8;
+
+  // Rising output edges give cke and falling ones cko, as clkbuf does. Each edge is published
+  // up to a UI ahead, so that a slicer knows its instant before the input gets there.
   always @(posedge tick_i) begin
-    real next_cke;
-    real next_cko;
+    int  k;
+    real deskew;
     if (ready) begin
-      next_cke = launch_i + 2.0 * cke_count_o * Ui + delay_o + t_strobe;
-      if (next_cke - Ui <= $realtime) begin
-        cke_time_o = next_cke;
-        cke_count_o++;
-      end
-      if (cko_count_o < cke_count_o) begin
-        next_cko = launch_i + (2.0 * cko_count_o + 1.0) * Ui + delay_o + t_strobe
-                 + t_eo_skew + eo_skew_i;
-        if (next_cko - Ui <= $realtime) begin
-          cko_time_o = next_cko;
-          cko_count_o++;
+      if (!rise_planned && cke_count_o == cko_count_o
+          && (cke_count_o == 0 || $realtime >= last_fall)) begin
+        k = source_edge;
+        code_in_force = int'(deskew_i);
+        deskew = deskew_delays[code_in_force];
+        planned_rise = source_rise(k, deskew);
+        if (cke_count_o == 0) begin
+          while (planned_rise < $realtime + Ui) begin
+            k++;
+            planned_rise += 2.0 * Ui;
+          end
+        end else begin
+          while (planned_rise < last_fall + MinLowUi * Ui) begin
+            k++;
+            planned_rise += 2.0 * Ui;
+          end
+          while (planned_rise - 2.0 * Ui >= last_fall + MinLowUi * Ui) begin
+            k--;
+            planned_rise -= 2.0 * Ui;
+          end
         end
+        source_edge = k;
+        planned_delay = deskew;
+        rise_planned = 1'b1;
+      end
+
+      if (rise_planned && planned_rise - Ui <= $realtime) begin
+        cke_time_o = planned_rise;
+        cke_count_o++;
+        rise_planned = 1'b0;
+        last_fall = planned_rise + Ui;
+        next_cko = last_fall + t_eo_skew + eo_skew_i;
+        source_edge++;
+      end
+
+      if (cko_count_o < cke_count_o && next_cko - Ui <= $realtime) begin
+        cko_time_o = next_cko;
+        cko_count_o++;
       end
     end
   end

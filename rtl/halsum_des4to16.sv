@@ -7,7 +7,8 @@ module halsum_des4to16 (
   input  logic        clk_w_i,
   input  logic        rst_w_ni,
   output logic [15:0] word_o,
-  output logic        running_o
+  output logic        running_o,
+  output logic        moving_o
 );
 
   logic [1:0]  group_q;
@@ -38,7 +39,8 @@ module halsum_des4to16 (
     .rclk_i   (clk_w_i),
     .rrst_ni  (rst_w_ni),
     .rdata_o  (word_o),
-    .running_o(running_o)
+    .running_o(running_o),
+    .moving_o (moving_o)
   );
 
 endmodule

@@ -13,11 +13,12 @@ module halsum_logic
   output logic [5:0]  w_o,
   output logic [5:0]  os_e_o,
   output logic [5:0]  os_o_o,
+  output logic [5:0]  deskew_o,
   output logic [1:0]  far_mode_o,
   input  logic [15:0] wdata_i,
   output logic [15:0] rdata_o,
   input  logic        reg_we_i,
-  input  logic [3:0]  reg_addr_i,
+  input  logic [4:0]  reg_addr_i,
   input  logic [15:0] reg_wdata_i,
   output logic [15:0] reg_rdata_o
 );
@@ -34,6 +35,7 @@ module halsum_logic
 
   logic [15:0] rx_word;
   logic        rx_running;
+  logic        rx_moving;
   logic [15:0] rx_prev_q;
   logic [15:0] aligned;
   logic [15:0] aligned_q;
@@ -46,11 +48,13 @@ module halsum_logic
   logic        force_odd;
   logic        force_lag;
   logic        force_rotation;
+  logic        force_deskew;
   logic [5:0]  force_echo_value;
   logic [5:0]  force_even_value;
   logic [5:0]  force_odd_value;
   logic [6:0]  force_lag_value;
   logic [3:0]  force_rotation_value;
+  logic [5:0]  force_deskew_value;
 
   step_e       step;
   far_mode_e   far_mode;
@@ -60,12 +64,17 @@ module halsum_logic
   logic [6:0]  lag;
   logic [3:0]  rotation;
   logic [3:0]  rotation_used;
+  logic [5:0]  deskew;
+  logic [63:0] deskew_map;
   logic        done;
   logic        cal_fail;
   logic        echo_range;
   logic        offset_range;
-  step_e       timeout_step;
+  logic        skew_range;
+  logic        stall;
+  step_e       fail_step;
   logic [15:0] cal_words;
+  logic [15:0] training_words;
   logic        check_enable_q;
   logic        checking;
   logic [15:0] errors;
@@ -128,7 +137,8 @@ module halsum_logic
     .clk_w_i   (clk_w_i),
     .rst_w_ni  (rst_w_n),
     .word_o    (rx_word),
-    .running_o (rx_running)
+    .running_o (rx_running),
+    .moving_o  (rx_moving)
   );
 
   always_ff @(posedge clk_w_i or negedge rst_w_n) begin
@@ -191,6 +201,7 @@ module halsum_logic
     .tx_word_i        (tx_word_q),
     .tx_next_i        (tx_next),
     .tx_after_i       (tx_after),
+    .rx_moving_i      (rx_moving),
     .force_lag_i      (force_lag),
     .force_lag_value_i(force_lag_value),
     .step_o           (step),
@@ -201,18 +212,24 @@ module halsum_logic
     .odd_o            (odd),
     .lag_o            (lag),
     .rotation_o       (rotation),
+    .deskew_o         (deskew),
+    .deskew_map_o     (deskew_map),
     .done_o           (done),
     .cal_fail_o       (cal_fail),
     .echo_range_o     (echo_range),
     .offset_range_o   (offset_range),
-    .timeout_step_o   (timeout_step),
-    .cal_words_o      (cal_words)
+    .skew_range_o     (skew_range),
+    .stall_o          (stall),
+    .fail_step_o      (fail_step),
+    .cal_words_o      (cal_words),
+    .training_words_o (training_words)
   );
 
   assign far_mode_o = far_mode;
   assign w_o        = force_echo ? force_echo_value : echo;
   assign os_e_o     = force_even ? force_even_value : even;
   assign os_o_o     = force_odd ? force_odd_value : odd;
+  assign deskew_o   = force_deskew ? force_deskew_value : deskew;
 
   // Expose the registers
   halsum_regs u_regs (
@@ -230,16 +247,20 @@ module halsum_logic
     .force_odd_o           (force_odd),
     .force_lag_o           (force_lag),
     .force_rotation_o      (force_rotation),
+    .force_deskew_o        (force_deskew),
     .force_echo_value_o    (force_echo_value),
     .force_even_value_o    (force_even_value),
     .force_odd_value_o     (force_odd_value),
     .force_lag_value_o     (force_lag_value),
     .force_rotation_value_o(force_rotation_value),
+    .force_deskew_value_o  (force_deskew_value),
     .done_i                (done),
     .cal_fail_i            (cal_fail),
     .echo_range_i          (echo_range),
     .offset_range_i        (offset_range),
-    .timeout_step_i        (timeout_step),
+    .skew_range_i          (skew_range),
+    .stall_i               (stall),
+    .fail_step_i           (fail_step),
     .step_i                (step),
     .checking_i            (checking),
     .reading_i             (rx_running),
@@ -248,9 +269,12 @@ module halsum_logic
     .odd_i                 (odd),
     .lag_i                 (lag),
     .rotation_i            (rotation),
+    .deskew_i              (deskew),
+    .deskew_map_i          (deskew_map),
     .errors_i              (errors),
     .checked_i             (checked),
-    .cal_words_i           (cal_words)
+    .cal_words_i           (cal_words),
+    .training_words_i      (training_words)
   );
 
 endmodule

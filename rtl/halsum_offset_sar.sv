@@ -6,6 +6,7 @@ module halsum_offset_sar
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        start_i,
+  input  logic        every_i,
   input  logic [15:0] rx_word_i,
   input  logic [15:0] sent_i,
   output logic        done_o,
@@ -32,6 +33,7 @@ module halsum_offset_sar
   logic [1:0][4:0]  count_q;
   logic [1:0][4:0]  ones_q;
   logic             range_q;
+  logic             every_q;
 
   logic             polarity;
   logic             counting;
@@ -67,7 +69,7 @@ module halsum_offset_sar
       logic [3:0] earlier;
       need = 5'(OffsetDecisions) - count_q[s];
       for (int k = 0; k < 8; k++) begin
-        level_bits[k] = sent_i[2*k+s] == polarity;
+        level_bits[k] = every_q || sent_i[2*k+s] == polarity;
       end
       for (int k = 0; k < 8; k++) begin
         earlier = '0;
@@ -101,8 +103,11 @@ module halsum_offset_sar
                    mean[1][5:0] == 6'd0 || mean[1][5:0] == 6'd63;
 
   // Step through six bits, on ones and then on zeros
+  // A search on every decision needs one pass, so it keeps its code as the mean of two equal
+  // levels.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      every_q      <= 1'b0;
       state_q      <= SarIdle;
       bit_q        <= 3'd5;
       phase_q      <= '0;
@@ -113,6 +118,7 @@ module halsum_offset_sar
       ones_q       <= '0;
       range_q      <= 1'b0;
     end else if (start_i) begin
+      every_q <= every_i;
       state_q <= SarOnes;
       bit_q   <= 3'd5;
       phase_q <= '0;
@@ -135,7 +141,11 @@ module halsum_offset_sar
         end else begin
           bit_q   <= 3'd5;
           level_q <= '0;
-          if (state_q == SarOnes) begin
+          if (every_q) begin
+            state_q      <= SarMean;
+            ones_level_q <= level_next;
+            level_q      <= level_next;
+          end else if (state_q == SarOnes) begin
             state_q      <= SarZeros;
             ones_level_q <= level_next;
           end else begin

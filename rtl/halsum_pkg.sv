@@ -25,6 +25,21 @@ package halsum_pkg;
   // Bias wait
   localparam int unsigned BiasWords = 64;
 
+  // Read word flow
+  // The synchronised write pointer advances once a word clock. Training stops when it has
+  // not moved for this many word clocks in a row.
+  localparam int unsigned StallWords = 2;
+
+  // Read centring
+  // The tag is the deskew code delayed so that, after the discarded words, every counted word
+  // was decided under it. Tag delay and discarded words add up to DecisionSkip, and a code is
+  // held long enough for one PRBS7 period of counted words.
+  localparam int unsigned DeskewCodes = 64;
+  localparam int unsigned CentreCodeWords = 10;
+  localparam int unsigned CentreDiscardWords = 2;
+  localparam int unsigned CentreTagDelay = DecisionSkip - CentreDiscardWords;
+  localparam int unsigned CentreMinRun = 4;
+
   // Loopback lag
   localparam int unsigned LagWaitWords = 8;
   localparam int unsigned LagCaptureWords = 8;
@@ -44,23 +59,27 @@ package halsum_pkg;
   // Word alignment
   localparam int unsigned AlignMatches = 4;
 
-  // Time-outs in word clocks, 1,152 in all
-  localparam int unsigned BiasTimeout = 64;
+  // Time-outs in word clocks, 1,996 in all
+  localparam int unsigned BiasTimeout = 128;
+  localparam int unsigned IdleOffsetTimeout = 80;
+  localparam int unsigned CentreTimeout = 700;
   localparam int unsigned LagTimeout = 192;
   localparam int unsigned OffsetTimeout = 160;
   localparam int unsigned EchoTimeout = 512;
   localparam int unsigned AlignTimeout = 64;
 
-  // Sequencer steps, also the status encoding of the step and of the timed-out step
-  typedef enum logic [2:0] {
-    StFail        = 3'd0,
-    StBias        = 3'd1,
-    StLag         = 3'd2,
-    StOffset      = 3'd3,
-    StEcho        = 3'd4,
-    StOffsetAgain = 3'd5,
-    StAlign       = 3'd6,
-    StRun         = 3'd7
+  // Sequencer steps, also the status encoding of the step and of the failed step
+  typedef enum logic [3:0] {
+    StFail        = 4'd0,
+    StBias        = 4'd1,
+    StIdleOffset  = 4'd2,
+    StCentre      = 4'd3,
+    StLag         = 4'd4,
+    StOffset      = 4'd5,
+    StEcho        = 4'd6,
+    StOffsetAgain = 4'd7,
+    StAlign       = 4'd8,
+    StRun         = 4'd9
   } step_e;
 
   // Far-end requests
@@ -71,23 +90,29 @@ package halsum_pkg;
   } far_mode_e;
 
   // Register addresses
-  typedef enum logic [3:0] {
-    RegControl          = 4'h0,
-    RegStatus           = 4'h1,
-    RegEchoWeight       = 4'h2,
-    RegOffsetEven       = 4'h3,
-    RegOffsetOdd        = 4'h4,
-    RegLag              = 4'h5,
-    RegRotation         = 4'h6,
-    RegForceEchoWeight  = 4'h7,
-    RegForceOffsetEven  = 4'h8,
-    RegForceOffsetOdd   = 4'h9,
-    RegForceLag         = 4'hA,
-    RegForceRotation    = 4'hB,
-    RegErrors           = 4'hC,
-    RegCheckedWords     = 4'hD,
-    RegCalWords         = 4'hE,
-    RegReserved         = 4'hF
+  typedef enum logic [4:0] {
+    RegControl          = 5'h00,
+    RegStatus           = 5'h01,
+    RegEchoWeight       = 5'h02,
+    RegOffsetEven       = 5'h03,
+    RegOffsetOdd        = 5'h04,
+    RegLag              = 5'h05,
+    RegRotation         = 5'h06,
+    RegForceEchoWeight  = 5'h07,
+    RegForceOffsetEven  = 5'h08,
+    RegForceOffsetOdd   = 5'h09,
+    RegForceLag         = 5'h0A,
+    RegForceRotation    = 5'h0B,
+    RegErrors           = 5'h0C,
+    RegCheckedWords     = 5'h0D,
+    RegCalWords         = 5'h0E,
+    RegTrainingWords    = 5'h0F,
+    RegDeskew           = 5'h10,
+    RegForceDeskew      = 5'h11,
+    RegDeskewMap0       = 5'h12,
+    RegDeskewMap1       = 5'h13,
+    RegDeskewMap2       = 5'h14,
+    RegDeskewMap3       = 5'h15
   } reg_addr_e;
 
   // Control register bits
@@ -99,6 +124,19 @@ package halsum_pkg;
   localparam int unsigned CtrlForceLag      = 5;
   localparam int unsigned CtrlForceRotation = 6;
   localparam int unsigned CtrlClearErrors   = 7;
+  localparam int unsigned CtrlForceDeskew   = 8;
+
+  // Status register bits and fields
+  localparam int unsigned StatDone        = 0;
+  localparam int unsigned StatCalFail     = 1;
+  localparam int unsigned StatEchoRange   = 2;
+  localparam int unsigned StatOffsetRange = 3;
+  localparam int unsigned StatSkewRange   = 4;
+  localparam int unsigned StatStall       = 5;
+  localparam int unsigned StatChecking    = 6;
+  localparam int unsigned StatReading     = 7;
+  localparam int unsigned StatStepLsb     = 8;
+  localparam int unsigned StatFailStepLsb = 12;
 
   // Make the next 16 PRBS7 bits, bit 0 first
   // The state holds the last seven bits, the oldest in bit 0, so bit n of the stream is

@@ -6,7 +6,7 @@ module halsum_regs
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        we_i,
-  input  logic [3:0]  addr_i,
+  input  logic [4:0]  addr_i,
   input  logic [15:0] wdata_i,
   output logic [15:0] rdata_o,
 
@@ -19,18 +19,22 @@ module halsum_regs
   output logic        force_odd_o,
   output logic        force_lag_o,
   output logic        force_rotation_o,
+  output logic        force_deskew_o,
   output logic [5:0]  force_echo_value_o,
   output logic [5:0]  force_even_value_o,
   output logic [5:0]  force_odd_value_o,
   output logic [6:0]  force_lag_value_o,
   output logic [3:0]  force_rotation_value_o,
+  output logic [5:0]  force_deskew_value_o,
 
   // status
   input  logic        done_i,
   input  logic        cal_fail_i,
   input  logic        echo_range_i,
   input  logic        offset_range_i,
-  input  step_e       timeout_step_i,
+  input  logic        skew_range_i,
+  input  logic        stall_i,
+  input  step_e       fail_step_i,
   input  step_e       step_i,
   input  logic        checking_i,
   input  logic        reading_i,
@@ -39,20 +43,25 @@ module halsum_regs
   input  logic [5:0]  odd_i,
   input  logic [6:0]  lag_i,
   input  logic [3:0]  rotation_i,
+  input  logic [5:0]  deskew_i,
+  input  logic [63:0] deskew_map_i,
   input  logic [15:0] errors_i,
   input  logic [15:0] checked_i,
-  input  logic [15:0] cal_words_i
+  input  logic [15:0] cal_words_i,
+  input  logic [15:0] training_words_i
 );
 
   logic       start_q;
   logic       clear_q;
-  logic [5:0] control_q;
+  logic [6:0] control_q;
   logic [5:0] echo_q;
   logic [5:0] even_q;
   logic [5:0] odd_q;
   logic [6:0] lag_q;
   logic [3:0] rotation_q;
+  logic [5:0] deskew_q;
   logic       write_control;
+  logic [15:0] status;
 
   assign write_control = we_i && addr_i == RegControl;
 
@@ -68,11 +77,12 @@ module halsum_regs
       odd_q      <= '0;
       lag_q      <= '0;
       rotation_q <= '0;
+      deskew_q   <= '0;
     end else begin
       start_q <= write_control && wdata_i[CtrlStart];
       clear_q <= write_control && wdata_i[CtrlClearErrors];
       if (write_control) begin
-        control_q <= wdata_i[CtrlForceRotation:CtrlUserData];
+        control_q <= {wdata_i[CtrlForceDeskew], wdata_i[CtrlForceRotation:CtrlUserData]};
       end
       if (we_i) begin
         unique case (addr_i)
@@ -81,6 +91,7 @@ module halsum_regs
           RegForceOffsetOdd:  odd_q      <= wdata_i[5:0];
           RegForceLag:        lag_q      <= wdata_i[6:0];
           RegForceRotation:   rotation_q <= wdata_i[3:0];
+          RegForceDeskew:     deskew_q   <= wdata_i[5:0];
           default: begin
           end
         endcase
@@ -96,18 +107,34 @@ module halsum_regs
   assign force_odd_o            = control_q[CtrlForceOdd - 1];
   assign force_lag_o            = control_q[CtrlForceLag - 1];
   assign force_rotation_o       = control_q[CtrlForceRotation - 1];
+  assign force_deskew_o         = control_q[6];
   assign force_echo_value_o     = echo_q;
   assign force_even_value_o     = even_q;
   assign force_odd_value_o      = odd_q;
   assign force_lag_value_o      = lag_q;
   assign force_rotation_value_o = rotation_q;
+  assign force_deskew_value_o   = deskew_q;
+
+  // Gather the status
+  always_comb begin
+    status                       = '0;
+    status[StatDone]             = done_i;
+    status[StatCalFail]          = cal_fail_i;
+    status[StatEchoRange]        = echo_range_i;
+    status[StatOffsetRange]      = offset_range_i;
+    status[StatSkewRange]        = skew_range_i;
+    status[StatStall]            = stall_i;
+    status[StatChecking]         = checking_i;
+    status[StatReading]          = reading_i;
+    status[StatStepLsb +: 4]     = step_i;
+    status[StatFailStepLsb +: 4] = fail_step_i;
+  end
 
   // Read back
   always_comb begin
     unique case (addr_i)
-      RegControl:         rdata_o = {9'b0, control_q, 1'b0};
-      RegStatus:          rdata_o = {3'b0, checking_i, reading_i, step_i, 1'b0, timeout_step_i,
-                                     offset_range_i, echo_range_i, cal_fail_i, done_i};
+      RegControl:         rdata_o = {7'b0, control_q[6], 1'b0, control_q[5:0], 1'b0};
+      RegStatus:          rdata_o = status;
       RegEchoWeight:      rdata_o = {10'b0, echo_i};
       RegOffsetEven:      rdata_o = {10'b0, even_i};
       RegOffsetOdd:       rdata_o = {10'b0, odd_i};
@@ -121,6 +148,13 @@ module halsum_regs
       RegErrors:          rdata_o = errors_i;
       RegCheckedWords:    rdata_o = checked_i;
       RegCalWords:        rdata_o = cal_words_i;
+      RegTrainingWords:   rdata_o = training_words_i;
+      RegDeskew:          rdata_o = {10'b0, deskew_i};
+      RegForceDeskew:     rdata_o = {10'b0, deskew_q};
+      RegDeskewMap0:      rdata_o = deskew_map_i[15:0];
+      RegDeskewMap1:      rdata_o = deskew_map_i[31:16];
+      RegDeskewMap2:      rdata_o = deskew_map_i[47:32];
+      RegDeskewMap3:      rdata_o = deskew_map_i[63:48];
       default:            rdata_o = '0;
     endcase
   end

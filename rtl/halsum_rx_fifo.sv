@@ -8,7 +8,8 @@ module halsum_rx_fifo (
   input  logic        rclk_i,
   input  logic        rrst_ni,
   output logic [15:0] rdata_o,
-  output logic        running_o
+  output logic        running_o,
+  output logic        moving_o
 );
 
   logic [15:0] mem_q [4];
@@ -18,6 +19,7 @@ module halsum_rx_fifo (
   logic [2:0]  wgray_q;
   logic [2:0]  wgray_sync;
   logic [2:0]  wbin_sync;
+  logic [2:0]  wbin_last_q;
   logic [2:0]  rbin_q;
   logic [15:0] rdata_q;
   logic        running_q;
@@ -67,6 +69,17 @@ module halsum_rx_fifo (
   // synchronised pointer shows a word would stall the read stream for a word clock whenever
   // ck4 sits on a clk_w edge, and the training steps count on an unbroken stream.
   assign read = running_q || (wbin_sync != rbin_q);
+
+  // Note whether the write pointer moved since the last word clock
+  always_ff @(posedge rclk_i or negedge rrst_ni) begin
+    if (!rrst_ni) begin
+      wbin_last_q <= '0;
+    end else begin
+      wbin_last_q <= wbin_sync;
+    end
+  end
+
+  assign moving_o = wbin_sync != wbin_last_q;
 
   always_ff @(posedge rclk_i or negedge rrst_ni) begin
     if (!rrst_ni) begin

@@ -4,28 +4,36 @@ module halsum_tb;
   timeprecision 1fs;
 
   // register map of the logic
-  localparam logic [3:0] AddrControl = halsum_pkg::RegControl;
-  localparam logic [3:0] AddrStatus = halsum_pkg::RegStatus;
-  localparam logic [3:0] AddrEcho = halsum_pkg::RegEchoWeight;
-  localparam logic [3:0] AddrOffsetE = halsum_pkg::RegOffsetEven;
-  localparam logic [3:0] AddrOffsetO = halsum_pkg::RegOffsetOdd;
-  localparam logic [3:0] AddrLag = halsum_pkg::RegLag;
-  localparam logic [3:0] AddrRotation = halsum_pkg::RegRotation;
-  localparam logic [3:0] AddrForceEcho = halsum_pkg::RegForceEchoWeight;
-  localparam logic [3:0] AddrErrors = halsum_pkg::RegErrors;
-  localparam logic [3:0] AddrCheckedWords = halsum_pkg::RegCheckedWords;
+  localparam logic [4:0] AddrControl = halsum_pkg::RegControl;
+  localparam logic [4:0] AddrStatus = halsum_pkg::RegStatus;
+  localparam logic [4:0] AddrEcho = halsum_pkg::RegEchoWeight;
+  localparam logic [4:0] AddrOffsetE = halsum_pkg::RegOffsetEven;
+  localparam logic [4:0] AddrOffsetO = halsum_pkg::RegOffsetOdd;
+  localparam logic [4:0] AddrLag = halsum_pkg::RegLag;
+  localparam logic [4:0] AddrRotation = halsum_pkg::RegRotation;
+  localparam logic [4:0] AddrForceEcho = halsum_pkg::RegForceEchoWeight;
+  localparam logic [4:0] AddrErrors = halsum_pkg::RegErrors;
+  localparam logic [4:0] AddrCheckedWords = halsum_pkg::RegCheckedWords;
+  localparam logic [4:0] AddrCalWords = halsum_pkg::RegCalWords;
+  localparam logic [4:0] AddrTrainingWords = halsum_pkg::RegTrainingWords;
+  localparam logic [4:0] AddrDeskew = halsum_pkg::RegDeskew;
+  localparam logic [4:0] AddrDeskewMap0 = halsum_pkg::RegDeskewMap0;
   localparam int StartBit = halsum_pkg::CtrlStart;
   localparam int ForceEchoBit = halsum_pkg::CtrlForceEcho;
 
-  // status register: done, cal_fail, echo_range, offset_range, then the timed-out step
-  localparam int DoneBit = 0;
-  localparam int CalFailBit = 1;
-  localparam int EchoRangeBit = 2;
-  localparam int OffsetRangeBit = 3;
-  localparam int TimeoutLsb = 4;
-  localparam int TimeoutWidth = 3;
+  // status register
+  localparam int DoneBit = halsum_pkg::StatDone;
+  localparam int CalFailBit = halsum_pkg::StatCalFail;
+  localparam int EchoRangeBit = halsum_pkg::StatEchoRange;
+  localparam int OffsetRangeBit = halsum_pkg::StatOffsetRange;
+  localparam int SkewRangeBit = halsum_pkg::StatSkewRange;
+  localparam int StallBit = halsum_pkg::StatStall;
+  localparam int StepLsb = halsum_pkg::StatStepLsb;
+  localparam int FailStepLsb = halsum_pkg::StatFailStepLsb;
 
-  localparam int TrainingLimit = 1300;
+  // The wait exceeds the sum of the time-outs, so a training that ends in cal_fail is
+  // reported with more word clocks than any limit on the calibration allows.
+  localparam int TrainingLimit = 2100;
   localparam int RunWords = 2000;
 
   logic        clk_w;
@@ -38,10 +46,11 @@ module halsum_tb;
   logic [5:0]  w;
   logic [5:0]  os_e;
   logic [5:0]  os_o;
+  logic [5:0]  deskew;
   logic [1:0]  far_mode;
   logic [15:0] rdata;
   logic        reg_we;
-  logic [3:0]  reg_addr;
+  logic [4:0]  reg_addr;
   logic [15:0] reg_wdata;
   logic [15:0] reg_rdata;
 
@@ -56,6 +65,7 @@ module halsum_tb;
     .w_o         (w),
     .os_e_o      (os_e),
     .os_o_o      (os_o),
+    .deskew_o    (deskew),
     .far_mode_o  (far_mode),
     .wdata_i     (16'hA5C3),
     .rdata_o     (rdata),
@@ -72,6 +82,7 @@ module halsum_tb;
     .w_i        (w),
     .os_e_i     (os_e),
     .os_o_i     (os_o),
+    .deskew_i   (deskew),
     .far_mode_i (far_mode),
     .ck4_o      (ck4),
     .q_o        (q)
@@ -93,7 +104,7 @@ module halsum_tb;
   end
 
   // register access on clk_w
-  task automatic write_register(logic [3:0] address, logic [15:0] value);
+  task automatic write_register(logic [4:0] address, logic [15:0] value);
     @(negedge clk_w);
     reg_addr = address;
     reg_wdata = value;
@@ -104,7 +115,7 @@ module halsum_tb;
   endtask
 
   // reg_rdata is a combinational read of reg_addr
-  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+  task automatic read_register(input logic [4:0] address, output logic [15:0] value);
     reg_addr = address;
     #1;
     value = reg_rdata;
@@ -123,6 +134,7 @@ module halsum_tb;
   int          word_clock;
   int          training_start;
   int          cal_word_clocks;
+  int          training_word_clocks;
   logic [15:0] status;
   logic [15:0] last_status;
 
@@ -159,6 +171,7 @@ module halsum_tb;
     word_clock = 0;
     training_start = 0;
     cal_word_clocks = -1;
+    training_word_clocks = -1;
     last_status = 16'h0000;
     trained = 1'b0;
     failed = 1'b0;
@@ -176,12 +189,12 @@ module halsum_tb;
       #1;
       read_register(AddrStatus, status);
       if (trace_fd != 0 && !trained) begin
-        $fwrite(trace_fd, "%0d %0d %0d %0d %0d\n", word_clock - training_start, status[10:8], w,
+        $fwrite(trace_fd, "%0d %0d %0d %0d %0d\n", word_clock - training_start, status[StepLsb +: 4], w,
                 $signed(os_e), $signed(os_o));
       end
       if (status != last_status) begin
-        $display("tb: word clock %0d: status %04h, w %0d, os_e %0d, os_o %0d, far_mode %0d",
-                 word_clock, status, w, $signed(os_e), $signed(os_o), far_mode);
+        $display("tb: word clock %0d: status %04h, w %0d, os_e %0d, os_o %0d, deskew %0d, far_mode %0d",
+                 word_clock, status, w, $signed(os_e), $signed(os_o), deskew, far_mode);
         last_status = status;
       end
 
@@ -191,17 +204,21 @@ module halsum_tb;
       // note a failed training, which the bench keeps waiting on
       if (!trained && !failed && status[CalFailBit]) begin
         failed = 1'b1;
-        cal_word_clocks = word_clock - training_start;
-        $display("tb: training ended in cal_fail after %0d word clocks", cal_word_clocks);
+        $display("tb: training ended in cal_fail after %0d word clocks",
+                 word_clock - training_start);
       end
 
       // end training on done without cal_fail
       if (!trained && status[DoneBit] && !status[CalFailBit]) begin
         trained = 1'b1;
-        cal_word_clocks = word_clock - training_start;
-        waited_word_clocks = cal_word_clocks;
+        waited_word_clocks = word_clock - training_start;
+        read_register(AddrCalWords, status);
+        cal_word_clocks = int'(status);
+        read_register(AddrTrainingWords, status);
+        training_word_clocks = int'(status);
         writing = 1'b1;
-        $display("tb: training ended after %0d word clocks", cal_word_clocks);
+        $display("tb: training ended after %0d word clocks, %0d of them calibrating offsets and echo",
+                 training_word_clocks, cal_word_clocks);
         if (status[DoneBit] && force_w >= 0) begin
           write_register(AddrForceEcho, 16'(force_w));
           write_register(AddrControl, 16'd1 << ForceEchoBit);
@@ -225,7 +242,9 @@ module halsum_tb;
     end
     if (!trained) begin
       waited_word_clocks = word_clock - training_start;
-      $display("tb: training did not end in %0d word clocks", waited_word_clocks);
+      cal_word_clocks = waited_word_clocks;
+      training_word_clocks = waited_word_clocks;
+      $display("tb: training did not pass in %0d word clocks", waited_word_clocks);
     end
     if (trace_fd != 0) $fclose(trace_fd);
     if (write_fd != 0) begin
@@ -250,6 +269,8 @@ module halsum_tb;
     logic [15:0] rotation;
     logic [15:0] errors;
     logic [15:0] checked;
+    logic [15:0] code;
+    logic [63:0] clean;
     read_register(AddrStatus, status);
     read_register(AddrEcho, echo);
     read_register(AddrOffsetE, offset_e);
@@ -258,13 +279,23 @@ module halsum_tb;
     read_register(AddrRotation, rotation);
     read_register(AddrErrors, errors);
     read_register(AddrCheckedWords, checked);
+    read_register(AddrDeskew, code);
+    for (int i = 0; i < 4; i++) read_register(AddrDeskewMap0 + 5'(i), clean[16 * i +: 16]);
+    u_model.refresh_best();
+    $display("tb: clean deskew codes, code 63 first: %b", clean);
     $display("cal_word_clocks = %0d", cal_word_clocks);
+    $display("training_word_clocks = %0d", training_word_clocks);
     $display("waited_word_clocks = %0d", waited_word_clocks);
     $display("done = %0d", status[DoneBit]);
     $display("cal_fail = %0d", status[CalFailBit]);
     $display("echo_range = %0d", status[EchoRangeBit]);
     $display("offset_range = %0d", status[OffsetRangeBit]);
-    $display("timeout_step = %0d", (status >> TimeoutLsb) & ((16'd1 << TimeoutWidth) - 1));
+    $display("skew_range = %0d", status[SkewRangeBit]);
+    $display("strobe_stall = %0d", status[StallBit]);
+    $display("fail_step = %0d", status[FailStepLsb +: 4]);
+    $display("deskew = %0d", code[5:0]);
+    $display("deskew_clean_codes = %0d", $countones(clean));
+    $display("centring_offset_ui = %.4f", u_model.centring_offset_ui());
     $display("w = %0d", echo[5:0]);
     $display("os_e = %0d", $signed(offset_e[5:0]));
     $display("os_o = %0d", $signed(offset_o[5:0]));

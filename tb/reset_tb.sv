@@ -7,7 +7,7 @@ module reset_tb;
   localparam int unsigned ResetWords = 20;
   localparam int unsigned RunWords = 400;
   localparam int unsigned SettleWords = 4;
-  localparam int unsigned OutputBits = 4 + 1 + 6 + 6 + 6 + 2 + 16 + 16;
+  localparam int unsigned OutputBits = 4 + 1 + 6 + 6 + 6 + 6 + 2 + 16 + 16;
 
   logic        clk_w = 1'b0;
   logic        ck_q = 1'b0;
@@ -16,7 +16,7 @@ module reset_tb;
   logic [3:0]  q = '0;
   logic [15:0] wdata = 16'h5A3C;
   logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = '0;
+  logic [4:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
 
   logic [3:0]  d;
@@ -24,6 +24,7 @@ module reset_tb;
   logic [5:0]  w;
   logic [5:0]  os_e;
   logic [5:0]  os_o;
+  logic [5:0]  deskew;
   logic [1:0]  far_mode;
   logic [15:0] rdata;
   logic [15:0] reg_rdata;
@@ -46,6 +47,7 @@ module reset_tb;
     .w_o        (w),
     .os_e_o     (os_e),
     .os_o_o     (os_o),
+    .deskew_o   (deskew),
     .far_mode_o (far_mode),
     .wdata_i    (wdata),
     .rdata_o    (rdata),
@@ -90,10 +92,10 @@ module reset_tb;
 
   // Read every register in turn
   always @(negedge clk_w) begin
-    reg_addr <= reg_addr + 4'd1;
+    reg_addr <= reg_addr + 5'd1;
   end
 
-  assign outputs = {d, idle, w, os_e, os_o, far_mode, rdata, reg_rdata};
+  assign outputs = {d, idle, w, os_e, os_o, deskew, far_mode, rdata, reg_rdata};
 
   // Check outputs for X and Z once the release has passed the synchronisers
   always @(negedge clk_w) begin

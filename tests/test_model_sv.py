@@ -34,7 +34,7 @@ BENCH = """module model_check;
 
   halsum_model u_model (
     .ck_q_i(ck_q), .d_i(d), .idle_i(1'b0), .w_i(6'd45), .os_e_i(6'd0), .os_o_i(6'd0),
-    .far_mode_i(far_mode), .ck4_o(ck4), .q_o(q)
+    .deskew_i(6'd0), .far_mode_i(far_mode), .ck4_o(ck4), .q_o(q)
   );
 
   initial begin
