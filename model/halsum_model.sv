@@ -32,6 +32,7 @@ module halsum_model
   real   offset_o_mv;
   real   run_offset_mv;
   real   residual_mv;
+  real   noise_mv;
   real   echo_scale;
   int    stuck_e;
   int    stuck_o;
@@ -71,6 +72,7 @@ module halsum_model
     if (!$value$plusargs("offset_o_mv=%f", offset_o_mv)) offset_o_mv = 0.0;
     if (!$value$plusargs("run_offset_mv=%f", run_offset_mv)) run_offset_mv = 0.0;
     if (!$value$plusargs("residual_mv=%f", residual_mv)) residual_mv = 0.0;
+    if (!$value$plusargs("noise_mv=%f", noise_mv)) noise_mv = 0.0;
     if (!$value$plusargs("echo_scale=%f", echo_scale)) echo_scale = 1.0;
     if (!$value$plusargs("stuck_e=%d", stuck_e)) stuck_e = -1;
     if (!$value$plusargs("stuck_o=%d", stuck_o)) stuck_o = -1;
@@ -85,8 +87,8 @@ module halsum_model
     $display("halsum_model: ck4_phase_ui %g, word_offset %0d", ck4_phase_ui, word_offset);
     $display("halsum_model: offset_e_mv %g, offset_o_mv %g, run_offset_mv %g, residual_mv %g",
              offset_e_mv, offset_o_mv, run_offset_mv, residual_mv);
-    $display("halsum_model: echo_scale %g, stuck_e %0d, stuck_o %0d, seed %0d",
-             echo_scale, stuck_e, stuck_o, seed);
+    $display("halsum_model: echo_scale %g, stuck_e %0d, stuck_o %0d, noise_mv %g, seed %0d",
+             echo_scale, stuck_e, stuck_o, noise_mv, seed);
 
     // load the parameters, then put the bench conditions in the model's units
     load(params_file);
@@ -208,6 +210,7 @@ module halsum_model
     .clock_count_i (cke_count),
     .os_i          (os_e_i),
     .offset_i      (offset_e),
+    .noise_i       (noise_mv * 1.0e-3),
     .stuck_i       (stuck_e),
     .seed_i        (2 * seed),
     .decision_o    (even_decision),
@@ -224,6 +227,7 @@ module halsum_model
     .clock_count_i (cko_count),
     .os_i          (os_o_i),
     .offset_i      (offset_o),
+    .noise_i       (noise_mv * 1.0e-3),
     .stuck_i       (stuck_o),
     .seed_i        (2 * seed + 1),
     .decision_o    (odd_decision),

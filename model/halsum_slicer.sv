@@ -9,6 +9,7 @@ module halsum_slicer
   input  int         clock_count_i,
   input  logic [5:0] os_i,                 // trim, two's complement
   input  real        offset_i,             // V, extra offset at the input
+  input  real        noise_i,              // V rms, extra noise at the input
   input  int         stuck_i,              // 0 or 1 holds the decision, -1 lets it work
   input  int         seed_i,
   output logic       decision_o,
@@ -49,7 +50,7 @@ module halsum_slicer
     t_clk_q = get_ps("t_clk_q");
     v_os_lsb = get("v_os_lsb");
     v_slicer_offset = get("v_slicer_offset");
-    v_noise = get("v_noise");
+    v_noise = $sqrt(get("v_noise") ** 2 + noise_i ** 2);
     noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed_i);
   end
 

@@ -83,10 +83,8 @@ module halsum_strobe
   int  source_edge;
   bit  rise_planned;
   real planned_rise;
-  real planned_delay;
   real last_fall;
   real next_cko;
-  int  code_in_force;
 
   initial begin
     cke_time_o = 0.0;
@@ -97,10 +95,8 @@ module halsum_strobe
     source_edge = 0;
     rise_planned = 1'b0;
     planned_rise = 0.0;
-    planned_delay = 0.0;
     last_fall = 0.0;
     next_cko = 0.0;
-    code_in_force = 0;
     wait (ready);
     t_strobe = get_ps("t_strobe");
     t_eo_skew = get_ps("t_eo_skew");
@@ -131,8 +127,7 @@ module halsum_strobe
       if (!rise_planned && cke_count_o == cko_count_o
           && (cke_count_o == 0 || $realtime >= last_fall)) begin
         k = source_edge;
-        code_in_force = int'(deskew_i);
-        deskew = deskew_delays[code_in_force];
+        deskew = deskew_delays[deskew_i];
         planned_rise = source_rise(k, deskew);
         if (cke_count_o == 0) begin
           while (planned_rise < $realtime + Ui) begin
@@ -150,7 +145,6 @@ module halsum_strobe
           end
         end
         source_edge = k;
-        planned_delay = deskew;
         rise_planned = 1'b1;
       end
 

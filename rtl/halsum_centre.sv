@@ -26,8 +26,8 @@ module halsum_centre
   logic [5:0]    code_q;
   logic [3:0]    hold_q;
 
-  logic [CentreTagDelay-1:0][5:0] tag_pipe_q;
-  logic [CentreTagDelay-1:0]      tag_valid_q;
+  logic [CentreTagDelay-2:0][5:0] tag_pipe_q;
+  logic [CentreTagDelay-2:0]      tag_valid_q;
   logic [5:0]    tag;
   logic          tag_valid;
   logic [3:0]    age_q;
@@ -75,8 +75,10 @@ module halsum_centre
   assign word_fails = |(violations & counted);
 
   // Tag each read word with the code it was decided under
-  assign tag       = tag_pipe_q[CentreTagDelay-1];
-  assign tag_valid = tag_valid_q[CentreTagDelay-1];
+  // The word read on the CentreTagDelay-th edge after a code change is the first tagged with
+  // it, and the pipeline is one register shorter because the tag is taken on that edge.
+  assign tag       = tag_pipe_q[CentreTagDelay-2];
+  assign tag_valid = tag_valid_q[CentreTagDelay-2];
   assign tag_end   = tag_valid && age_q == 4'(CentreCodeWords - 1);
   assign tag_clean = !failing_q && !word_fails;
 
@@ -87,8 +89,8 @@ module halsum_centre
     end else if (start_i) begin
       tag_valid_q <= '0;
     end else begin
-      tag_pipe_q  <= {tag_pipe_q[CentreTagDelay-2:0], code_q};
-      tag_valid_q <= {tag_valid_q[CentreTagDelay-2:0], enable_i && state_q == CentreScan};
+      tag_pipe_q  <= {tag_pipe_q[CentreTagDelay-3:0], code_q};
+      tag_valid_q <= {tag_valid_q[CentreTagDelay-3:0], enable_i && state_q == CentreScan};
     end
   end
 

@@ -32,8 +32,11 @@ package halsum_pkg;
 
   // Read centring
   // The tag is the deskew code delayed so that, after the discarded words, every counted word
-  // was decided under it. Tag delay and discarded words add up to DecisionSkip, and a code is
-  // held long enough for one PRBS7 period of counted words.
+  // was decided under it. Tag delay and discarded words add up to DecisionSkip word clocks
+  // from a code change to the first counted word, and a code is held long enough for one
+  // PRBS7 period of counted words. The counted words then carry decisions made 3 to 5 word
+  // clocks before the edge that takes them, which covers the FIFO's read distance of 2 to 3
+  // word clocks at any ck4 phase.
   localparam int unsigned DeskewCodes = 64;
   localparam int unsigned CentreCodeWords = 10;
   localparam int unsigned CentreDiscardWords = 2;

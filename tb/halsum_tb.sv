@@ -135,7 +135,9 @@ module halsum_tb;
   int          training_start;
   int          cal_word_clocks;
   int          training_word_clocks;
+  int          steps_cal_word_clocks;
   logic [15:0] status;
+  logic [15:0] count;
   logic [15:0] last_status;
 
   initial begin
@@ -172,6 +174,7 @@ module halsum_tb;
     training_start = 0;
     cal_word_clocks = -1;
     training_word_clocks = -1;
+    steps_cal_word_clocks = 0;
     last_status = 16'h0000;
     trained = 1'b0;
     failed = 1'b0;
@@ -192,6 +195,12 @@ module halsum_tb;
         $fwrite(trace_fd, "%0d %0d %0d %0d %0d\n", word_clock - training_start, status[StepLsb +: 4], w,
                 $signed(os_e), $signed(os_o));
       end
+      // add up the calibration steps as the bench sees them
+      if (!trained && status[StepLsb +: 4] inside {halsum_pkg::StIdleOffset, halsum_pkg::StLag,
+                                                    halsum_pkg::StOffset, halsum_pkg::StEcho,
+                                                    halsum_pkg::StOffsetAgain})
+        steps_cal_word_clocks++;
+
       if (status != last_status) begin
         $display("tb: word clock %0d: status %04h, w %0d, os_e %0d, os_o %0d, deskew %0d, far_mode %0d",
                  word_clock, status, w, $signed(os_e), $signed(os_o), deskew, far_mode);
@@ -212,10 +221,10 @@ module halsum_tb;
       if (!trained && status[DoneBit] && !status[CalFailBit]) begin
         trained = 1'b1;
         waited_word_clocks = word_clock - training_start;
-        read_register(AddrCalWords, status);
-        cal_word_clocks = int'(status);
-        read_register(AddrTrainingWords, status);
-        training_word_clocks = int'(status);
+        read_register(AddrCalWords, count);
+        cal_word_clocks = int'(count);
+        read_register(AddrTrainingWords, count);
+        training_word_clocks = int'(count);
         writing = 1'b1;
         $display("tb: training ended after %0d word clocks, %0d of them calibrating offsets and echo",
                  training_word_clocks, cal_word_clocks);
@@ -234,6 +243,7 @@ module halsum_tb;
           write_register(AddrControl, 16'd1 << StartBit);
           word_clock += 2;
           training_start = word_clock;
+          steps_cal_word_clocks = 0;
           $display("tb: retraining from word clock %0d", word_clock);
         end else if (words == 0) begin
           stop = word_clock + RunWords;
@@ -285,6 +295,7 @@ module halsum_tb;
     $display("tb: clean deskew codes, code 63 first: %b", clean);
     $display("cal_word_clocks = %0d", cal_word_clocks);
     $display("training_word_clocks = %0d", training_word_clocks);
+    $display("steps_cal_word_clocks = %0d", steps_cal_word_clocks);
     $display("waited_word_clocks = %0d", waited_word_clocks);
     $display("done = %0d", status[DoneBit]);
     $display("cal_fail = %0d", status[CalFailBit]);

@@ -10,6 +10,8 @@ module sequence_tb;
   localparam real LsbMv = 3.0;
   localparam real FarMv = 116.0;
   localparam real EchoMv = 218.0;
+  localparam int  DeskewPs = 45;
+  localparam real EyeEdgeUi = 0.15;
 
   localparam string BenchName = "sequence_tb";
   `include "unit_bench.svh"
@@ -21,7 +23,7 @@ module sequence_tb;
   logic [3:0]  q = '0;
   logic [15:0] wdata = 16'h0;
   logic        reg_we = 1'b0;
-  logic [3:0]  reg_addr = '0;
+  logic [4:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
 
   logic [3:0]  d;
@@ -29,6 +31,7 @@ module sequence_tb;
   logic [5:0]  w;
   logic [5:0]  os_e;
   logic [5:0]  os_o;
+  logic [5:0]  deskew;
   logic [1:0]  far_mode;
   logic [15:0] rdata;
   logic [15:0] reg_rdata;
@@ -44,6 +47,7 @@ module sequence_tb;
     .w_o        (w),
     .os_e_o     (os_e),
     .os_o_o     (os_o),
+    .deskew_o   (deskew),
     .far_mode_o (far_mode),
     .wdata_i    (wdata),
     .rdata_o    (rdata),
@@ -60,6 +64,9 @@ module sequence_tb;
   real         run_offset_mv;
   real         noise_mv;
   int          sample_ps;
+  int          far_ps;
+  int          strobe_stop_ns;
+  int          strobe_pause_ns;
   int          odd_skew_ps;
   int          echo_delay_ps;
   int          demux_ps;
@@ -67,6 +74,8 @@ module sequence_tb;
   int unsigned word_offset;
   int          stuck_even;
   bit          memory_deaf;
+  bit          memory_silent;
+  longint      case_start;
 
   // Run ck_q and clk_w from one source, rising together at multiples of 16 ns
   initial begin
@@ -102,34 +111,72 @@ module sequence_tb;
   end
 
   // Send from the memory in its own word framing
-  // It sends the known word on mode 1 and PRBS7 from the seed on mode 2.
+  // It sends the known word on mode 1 and PRBS7 from the seed on mode 2. Slot m spans
+  // 1000m + far_ps to 1000m + far_ps + 1000 ps and is made a UI before it starts.
   logic [1:0]  memory_mode;
   logic [6:0]  memory_state;
+  real         far_slots [MaxBits];
 
-  function automatic real far_level(int unsigned j);
+  initial begin
+    int unsigned m;
     int unsigned position;
     bit          far_bit;
-    position = (j + 16 - word_offset) % 16;
-    if (position == 0) begin
-      if (far_mode == FarPrbs && memory_mode != FarPrbs) begin
-        memory_state = PrbsSeed;
+    m = 0;
+    memory_mode = FarIdle;
+    forever begin
+      if (1000 * longint'(m) > $time) begin
+        #(1000 * longint'(m) - $time);
       end
-      memory_mode = memory_deaf ? FarIdle : far_mode;
+      position = (m + 16 - word_offset) % 16;
+      if (position == 0) begin
+        if (far_mode == FarPrbs && memory_mode != FarPrbs) begin
+          memory_state = PrbsSeed;
+        end
+        memory_mode = (memory_silent || (memory_deaf && far_mode == FarKnown)) ? FarIdle : far_mode;
+      end
+      unique case (memory_mode)
+        FarKnown: far_slots[m % MaxBits] = KnownWord[position] ? FarMv : -FarMv;
+        FarPrbs: begin
+          far_bit = memory_state[0] ^ memory_state[1];
+          memory_state = {far_bit, memory_state[6:1]};
+          far_slots[m % MaxBits] = far_bit ? FarMv : -FarMv;
+        end
+        default: far_slots[m % MaxBits] = 0.0;
+      endcase
+      m++;
     end
-    unique case (memory_mode)
-      FarKnown: far_bit = KnownWord[position];
-      FarPrbs: begin
-        far_bit = memory_state[0] ^ memory_state[1];
-        memory_state = {far_bit, memory_state[6:1]};
-      end
-      default: return 0.0;
-    endcase
-    return far_bit ? FarMv : -FarMv;
+  end
+
+  // Take the far-end level at an instant
+  // Within EyeEdgeUi of a slot edge where the level changes the eye is closed, and the level
+  // there is a draw of either sign.
+  function automatic real far_level(longint when, int unsigned seed);
+    real         position;
+    real         fraction;
+    int unsigned slot;
+    position = real'(when - 1000 - longint'(far_ps)) / 1000.0;
+    if (position < 1.0) begin
+      return 0.0;
+    end
+    slot = int'($floor(position)) + 1;
+    fraction = position - $floor(position);
+    if (fraction < EyeEdgeUi && far_slots[slot % MaxBits] != far_slots[(slot - 1) % MaxBits]) begin
+      return FarMv * noise(seed);
+    end
+    if (fraction > 1.0 - EyeEdgeUi &&
+        far_slots[slot % MaxBits] != far_slots[(slot + 1) % MaxBits]) begin
+      return FarMv * noise(seed);
+    end
+    return far_slots[slot % MaxBits];
   endfunction
 
   // Take slicer decisions, one a UI
-  // Decision j is taken at 1000j + sample_ps, odd ones odd_skew_ps later. The local echo is the
-  // sent bit seen through echo_delay_ps, ramping over 100 ps at each of its transitions.
+  // Decision j is taken at 1000j + sample_ps plus the deskew delay, odd ones odd_skew_ps later.
+  // The local echo is the sent bit seen through echo_delay_ps, ramping over 100 ps at each of
+  // its transitions. A decision whose instant has passed after a deskew step is taken at once.
+  longint      decision_time [MaxBits];
+  int unsigned decided = 0;
+
   initial begin
     int unsigned j;
     longint      when;
@@ -144,11 +191,12 @@ module sequence_tb;
 
     j = 0;
     forever begin
-      when = 1000 * longint'(j) + longint'(sample_ps) + (j % 2 == 1 ? longint'(odd_skew_ps) : 0);
+      when = 1000 * longint'(j) + longint'(sample_ps) + (j % 2 == 1 ? longint'(odd_skew_ps) : 0)
+           + DeskewPs * longint'(deskew);
       if (when > $time) begin
         #(when - $time);
       end
-      far = far_level(j);
+      far = far_level(when, j + 7);
       echo = 0.0;
       position = real'(when - longint'(echo_delay_ps) - 3000) / 1000.0;
       if (position >= 1.0) begin
@@ -172,11 +220,14 @@ module sequence_tb;
       if (j % 2 == 0 && stuck_even >= 0) begin
         decisions[j % MaxBits] = 1'(stuck_even);
       end
+      decision_time[j % MaxBits] = when;
       j++;
+      decided = j;
     end
   end
 
   // Demultiplex, with ck4 rising demux_ps after the last decision of each group
+  // The strobe stops at strobe_stop_ns for strobe_pause_ns, when both are set.
   initial begin
     int unsigned group;
     int unsigned last;
@@ -184,9 +235,14 @@ module sequence_tb;
     group = 0;
     forever begin
       last = first_even + 4 * group + 3;
-      when = 1000 * longint'(last) + longint'(sample_ps) + longint'(demux_ps);
+      wait (decided > last);
+      when = decision_time[last % MaxBits] + longint'(demux_ps);
       if (when > $time) begin
         #(when - $time);
+      end
+      if (strobe_pause_ns > 0 && $time - case_start >= 1000 * longint'(strobe_stop_ns) &&
+          $time - case_start < 1000 * longint'(strobe_stop_ns + strobe_pause_ns)) begin
+        #(case_start + 1000 * longint'(strobe_stop_ns + strobe_pause_ns) - $time);
       end
       ck4 = 1'b1;
       #200;
@@ -229,11 +285,11 @@ module sequence_tb;
   endtask
 
   // Read every register
-  logic [15:0] registers [16];
+  logic [15:0] registers [32];
 
   task automatic read_registers();
-    for (int a = 0; a < 16; a++) begin
-      reg_addr = 4'(a);
+    for (int a = 0; a < 32; a++) begin
+      reg_addr = 5'(a);
       #1;
       registers[a] = reg_rdata;
     end
@@ -256,6 +312,7 @@ module sequence_tb;
     rst_n = 1'b0;
     repeat (4) @(posedge clk_w);
     #3000 rst_n = 1'b1;
+    case_start = $time;
 
     words = 0;
     do begin
@@ -263,7 +320,7 @@ module sequence_tb;
       words++;
       #1000;
       read_registers();
-    end while (!registers[RegStatus][0] && words < 1400);
+    end while (!registers[RegStatus][0] && words < 2100);
     repeat (run_words) @(posedge clk_w);
     #1000;
 
@@ -281,10 +338,12 @@ module sequence_tb;
     target = $rtoi(best_weight + 0.5);
 
     $display("sequence_tb: %s", name);
-    $display("sequence_tb:   done %0b, cal_fail %0b, echo_range %0b, offset_range %0b",
-             status[0], status[1], status[2], status[3]);
-    $display("sequence_tb:   timeout_step %0d, %0d word clocks, lag %0d, rotation %0d",
-             status[6:4], registers[RegCalWords], registers[RegLag], registers[RegRotation]);
+    $display("sequence_tb:   done %0b, cal_fail %0b, echo_range %0b, offset_range %0b, skew_range %0b, stall %0b",
+             status[StatDone], status[StatCalFail], status[StatEchoRange],
+             status[StatOffsetRange], status[StatSkewRange], status[StatStall]);
+    $display("sequence_tb:   fail_step %0d, %0d of %0d word clocks calibrating, lag %0d, rotation %0d, deskew %0d",
+             status[StatFailStepLsb +: 4], registers[RegCalWords], registers[RegTrainingWords],
+             registers[RegLag], registers[RegRotation], registers[RegDeskew]);
     $display("sequence_tb:   w %0d for %.1f, os_e %0d for %0d, os_o %0d for %0d",
              weight, best_weight, got_even, want_even, got_odd, want_odd);
     $display("sequence_tb:   %0d errors in %0d words checked", errors, checked);
@@ -296,7 +355,7 @@ module sequence_tb;
            got_even >= want_even - 1 && got_even <= want_even + 1 &&
            got_odd >= want_odd - 1 && got_odd <= want_odd + 1 &&
            errors == 0 && int'(checked) >= int'(run_words) - 40 &&
-           int'(registers[RegCalWords]) <= 1152;
+           int'(registers[RegCalWords]) <= 1104 && int'(registers[RegTrainingWords]) <= 1996;
     end
     report(name, ok, "");
   endtask
@@ -308,6 +367,9 @@ module sequence_tb;
     run_offset_mv = 0.0;
     noise_mv = 3.0;
     sample_ps = 500;
+    far_ps = 0;
+    strobe_stop_ns = 0;
+    strobe_pause_ns = 0;
     odd_skew_ps = 0;
     echo_delay_ps = 300;
     demux_ps = 1500;
@@ -315,7 +377,15 @@ module sequence_tb;
     word_offset = 5;
     stuck_even = -1;
     memory_deaf = 1'b0;
+    memory_silent = 1'b0;
   endtask
+
+  // Check that the sampling instant sits within 0.1 UI of the read eye's middle
+  function automatic bit centred();
+    int phase;
+    phase = (sample_ps + DeskewPs * int'(registers[RegDeskew]) - far_ps + 10000) % 1000;
+    return phase >= 400 && phase <= 600;
+  endfunction
 
   initial begin
     logic [15:0] errors;
@@ -360,7 +430,7 @@ module sequence_tb;
     report("w forced to 0 in run counts errors", registers[RegErrors] > errors + 100,
            $sformatf("%0d errors after 200 words", registers[RegErrors] - errors));
     write_register(RegControl, 16'(1 << CtrlStart));
-    repeat (1300) @(posedge clk_w);
+    repeat (2000) @(posedge clk_w);
     #1000;
     read_registers();
     report("retrain after releasing the force",
@@ -386,13 +456,40 @@ module sequence_tb;
     set_nominal();
     memory_deaf = 1'b1;
     sequence_case("memory never sends the known word", 1'b1, 10);
-    report("  alignment times out", registers[RegStatus][6:4] == 3'(StAlign),
-           $sformatf("timeout_step %0d", registers[RegStatus][6:4]));
+    report("  alignment times out", registers[RegStatus][StatFailStepLsb +: 4] == StAlign,
+           $sformatf("fail_step %0d", registers[RegStatus][StatFailStepLsb +: 4]));
 
     set_nominal();
     stuck_even = 1;
     sequence_case("even slicer stuck at one", 1'b1, 10);
-    report("  offset_range set", registers[RegStatus][3] == 1'b1, "");
+    report("  offset_range set in the idle offset step",
+           registers[RegStatus][StatOffsetRange] && !registers[RegStatus][StatSkewRange] &&
+           registers[RegStatus][StatFailStepLsb +: 4] == StIdleOffset, "");
+
+    // Move the memory's eye against the strobe over one UI
+    for (int shift = 100; shift < 1000; shift += 300) begin
+      set_nominal();
+      far_ps = shift;
+      sequence_case($sformatf("read eye %0d ps later", shift), 1'b0, 500);
+      report("  centred in the eye", centred(), $sformatf("deskew %0d", registers[RegDeskew]));
+    end
+
+    set_nominal();
+    memory_silent = 1'b1;
+    sequence_case("memory silent in centring", 1'b1, 10);
+    report("  skew_range set in centring",
+           registers[RegStatus][StatSkewRange] &&
+           registers[RegStatus][StatFailStepLsb +: 4] == StCentre, "");
+
+    // Stop the read strobe in the middle of the echo step for 3 word clocks
+    set_nominal();
+    strobe_stop_ns = 18400;
+    strobe_pause_ns = 48;
+    sequence_case("read strobe stops for 3 word clocks in the echo step", 1'b1, 10);
+    report("  stall flagged in the echo step",
+           registers[RegStatus][StatStall] &&
+           registers[RegStatus][StatFailStepLsb +: 4] == StEcho,
+           $sformatf("fail_step %0d", registers[RegStatus][StatFailStepLsb +: 4]));
 
     verdict();
     $finish;
