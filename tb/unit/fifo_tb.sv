@@ -30,7 +30,8 @@ module fifo_tb;
     .clk_w_i   (clk_w),
     .rst_w_ni  (rst_n),
     .word_o    (word),
-    .running_o (running)
+    .running_o (running),
+    .moving_o  ()
   );
 
   // Run the word clock, rising at multiples of 16 ns

@@ -15,6 +15,7 @@ module offset_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        every = 1'b0;
   logic [15:0] rx_word = '0;
   logic [15:0] sent = '0;
   logic        done;
@@ -26,6 +27,7 @@ module offset_tb;
     .clk_i      (clk),
     .rst_ni     (rst_n),
     .start_i    (start),
+    .every_i    (every),
     .rx_word_i  (rx_word),
     .sent_i     (sent),
     .done_o     (done),
@@ -45,7 +47,7 @@ module offset_tb;
   task automatic offset_case(string name, real offset_even_mv, real offset_odd_mv,
                              real residual_mv, real noise_mv, int unsigned delay_bits,
                              int stuck_even, int stuck_odd, bit expect_range,
-                             bit expect_miss = 1'b0);
+                             bit expect_miss = 1'b0, bit every_decision = 1'b0);
     logic [6:0]  history;
     bit          sent_bits [16 * MaxWords];
     logic [5:0]  even_codes [MaxWords];
@@ -60,6 +62,7 @@ module offset_tb;
     int          got_odd;
     bit          ok;
 
+    every = every_decision;
     history = 7'h5A;
     for (int n = 0; n < 16 * MaxWords; n++) begin
       sent_bits[n] = !(history[0] ^ history[1]);
@@ -146,6 +149,14 @@ module offset_tb;
     offset_case("-110 mV beyond the trim", 0.0, -110.0, 10.0, 1.0, 88, -1, -1, 1'b1);
     offset_case("even slicer stuck at one", 0.0, 10.0, 10.0, 1.0, 88, 1, -1, 1'b1);
     offset_case("odd slicer stuck at zero", -5.0, 0.0, 10.0, 1.0, 88, -1, 0, 1'b1);
+
+    // Search once on every decision, as the idle offset step does with both ends idle
+    offset_case("idle, +70 and -30 mV on every decision", 70.0, -30.0, 0.0, 1.0, 88, -1, -1,
+                1'b0, 1'b0, 1'b1);
+    offset_case("idle, -45 and +12 mV on every decision", -45.0, 12.0, 0.0, 3.0, 96, -1, -1,
+                1'b0, 1'b0, 1'b1);
+    offset_case("idle, even slicer stuck at one", 0.0, 10.0, 0.0, 1.0, 88, 1, -1, 1'b1, 1'b0,
+                1'b1);
 
     verdict();
     $finish;

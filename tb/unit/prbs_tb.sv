@@ -93,11 +93,12 @@ module prbs_tb;
     .w_o        (w),
     .os_e_o     (os_e),
     .os_o_o     (os_o),
+    .deskew_o   (),
     .far_mode_o (far_mode),
     .wdata_i    (16'h0),
     .rdata_o    (rdata),
     .reg_we_i   (1'b0),
-    .reg_addr_i (4'h0),
+    .reg_addr_i (5'h0),
     .reg_wdata_i(16'h0),
     .reg_rdata_o(reg_rdata)
   );

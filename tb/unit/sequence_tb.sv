@@ -241,8 +241,8 @@ module sequence_tb;
         #(when - $time);
       end
       if (strobe_pause_ns > 0 && $time - case_start >= 1000 * longint'(strobe_stop_ns) &&
-          $time - case_start < 1000 * longint'(strobe_stop_ns + strobe_pause_ns)) begin
-        #(case_start + 1000 * longint'(strobe_stop_ns + strobe_pause_ns) - $time);
+          $time - case_start < 1000 * (longint'(strobe_stop_ns) + longint'(strobe_pause_ns))) begin
+        #(case_start + 1000 * (longint'(strobe_stop_ns) + longint'(strobe_pause_ns)) - $time);
       end
       ck4 = 1'b1;
       #200;
@@ -489,6 +489,14 @@ module sequence_tb;
     report("  stall flagged in the echo step",
            registers[RegStatus][StatStall] &&
            registers[RegStatus][StatFailStepLsb +: 4] == StEcho,
+           $sformatf("fail_step %0d", registers[RegStatus][StatFailStepLsb +: 4]));
+
+    // Hold the read strobe off from reset for longer than the bias wait allows
+    set_nominal();
+    strobe_stop_ns = 0;
+    strobe_pause_ns = 2400;
+    sequence_case("read strobe absent for 150 word clocks from reset", 1'b1, 10);
+    report("  bias wait times out", registers[RegStatus][StatFailStepLsb +: 4] == StBias,
            $sformatf("fail_step %0d", registers[RegStatus][StatFailStepLsb +: 4]));
 
     verdict();
