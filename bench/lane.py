@@ -348,8 +348,10 @@ def train(workdir):
 
     Returns the codes that the logic found, the write bits that it sent in run
     mode, and the model's figures. A training that ends in cal_fail is not done:
-    the bench then prints the word clocks that it waited as cal_word_clocks, and
-    with no run mode there are no write bits (None) and no eye.
+    the bench then prints the word clocks that it waited as cal_word_clocks and
+    training_word_clocks, and with no run mode there are no write bits (None) and
+    no eye. The codes include the read deskew code, which the transistor lane
+    does not take yet.
     """
     workdir = Path(workdir)
     if not MODEL_BINARY.exists():
@@ -365,20 +367,22 @@ def train(workdir):
     write_file = workdir / "model_write_bits.txt"
     model = script([MODEL_BINARY, f"+params={params}", f"+eye_file={eye_file}",
                     f"+write_file={write_file}"], "logic on the model")
-    needed = ["cal_word_clocks", "waited_word_clocks", "done", "cal_fail", "w", "os_e", "os_o",
-              "lag", "rotation", "read_errors", "read_bits_checked", "w_best", "os_e_best",
-              "os_o_best"]
+    needed = ["cal_word_clocks", "training_word_clocks", "waited_word_clocks", "done", "cal_fail",
+              "w", "os_e", "os_o", "deskew", "lag", "rotation", "read_errors",
+              "read_bits_checked", "w_best", "os_e_best", "os_o_best"]
     missing = [name for name in needed if name not in model]
     if missing:
         raise LaneError(f"the model run printed no {', '.join(missing)}")
     trained = model["done"] == 1 and model["cal_fail"] == 0
     if not trained:
         model["cal_word_clocks"] = model["waited_word_clocks"]
+        model["training_word_clocks"] = model["waited_word_clocks"]
         progress(f"training did not pass: cal_fail {model['cal_fail']:g}, "
                  f"waited {model['waited_word_clocks']:g} word clocks")
-    figures.update({name if name.startswith("cal_") else f"model_{name}": value
+    figures.update({name if name.startswith(("cal_", "training_")) else f"model_{name}": value
                     for name, value in model.items()})
-    codes = {"w": int(model["w"]), "os_e": int(model["os_e"]), "os_o": int(model["os_o"])}
+    codes = {"w": int(model["w"]), "os_e": int(model["os_e"]), "os_o": int(model["os_o"]),
+             "deskew": int(model["deskew"])}
     if not trained:
         return codes, None, figures
 

@@ -6,6 +6,7 @@ module halsum_des4to16 (
   input  logic [3:0]  q_i,
   input  logic        clk_w_i,
   input  logic        rst_w_ni,
+  input  logic        restart_i,
   output logic [15:0] word_o,
   output logic        running_o,
   output logic        moving_o
@@ -38,6 +39,7 @@ module halsum_des4to16 (
     .wdata_i  ({q_i, gather_q}),
     .rclk_i   (clk_w_i),
     .rrst_ni  (rst_w_ni),
+    .restart_i(restart_i),
     .rdata_o  (word_o),
     .running_o(running_o),
     .moving_o (moving_o)

@@ -136,6 +136,7 @@ module halsum_logic
     .q_i       (q_i),
     .clk_w_i   (clk_w_i),
     .rst_w_ni  (rst_w_n),
+    .restart_i (start),
     .word_o    (rx_word),
     .running_o (rx_running),
     .moving_o  (rx_moving)

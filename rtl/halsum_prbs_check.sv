@@ -22,10 +22,11 @@ module halsum_prbs_check
   logic [15:0] errors_q;
   logic [15:0] checked_q;
 
-  // Start on the first word that is not the known word
-  // The reference starts from the seed there and then runs on by itself. It never reloads
-  // from the received bits, so it cannot lock onto the local echo.
-  assign check    = enable_i && (started_q || word_i != KnownWord);
+  // Start on the first word within 2 bits of the PRBS's first word
+  // The known word lies 9 bits from it, so a known word with a bit error cannot start the
+  // check one word early. The reference starts from the seed there and then runs on by
+  // itself. It never reloads from the received bits, so it cannot lock onto the local echo.
+  assign check    = enable_i && (started_q || popcount16(word_i ^ PrbsFirstWord) <= 5'd2);
   assign expected = started_q ? prbs7_word(reference_q) : PrbsFirstWord;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -7,6 +7,7 @@ module halsum_rx_fifo (
   input  logic [15:0] wdata_i,
   input  logic        rclk_i,
   input  logic        rrst_ni,
+  input  logic        restart_i,
   output logic [15:0] rdata_o,
   output logic        running_o,
   output logic        moving_o
@@ -20,6 +21,9 @@ module halsum_rx_fifo (
   logic [2:0]  wgray_sync;
   logic [2:0]  wbin_sync;
   logic [2:0]  wbin_last_q;
+  logic        still_q;
+  logic        moving;
+  logic        stalled;
   logic [2:0]  rbin_q;
   logic [15:0] rdata_q;
   logic        running_q;
@@ -74,17 +78,28 @@ module halsum_rx_fifo (
   always_ff @(posedge rclk_i or negedge rrst_ni) begin
     if (!rrst_ni) begin
       wbin_last_q <= '0;
+      still_q     <= 1'b0;
     end else begin
       wbin_last_q <= wbin_sync;
+      still_q     <= !moving;
     end
   end
 
-  assign moving_o = wbin_sync != wbin_last_q;
+  assign moving   = wbin_sync != wbin_last_q;
+  assign stalled  = still_q && !moving;
+  assign moving_o = moving;
 
+  // Restart the read side behind the write pointer
+  // At a start, and once the write pointer has stood still for two word clocks, the read side
+  // stops and waits for the next word to become visible. It then sits 2 to 3 word clocks
+  // behind the writes again, whatever phase the pause left the read strobe in.
   always_ff @(posedge rclk_i or negedge rrst_ni) begin
     if (!rrst_ni) begin
       rbin_q    <= '0;
       rdata_q   <= '0;
+      running_q <= 1'b0;
+    end else if (restart_i || (running_q && stalled)) begin
+      rbin_q    <= wbin_sync;
       running_q <= 1'b0;
     end else if (read) begin
       rbin_q    <= rbin_q + 3'd1;

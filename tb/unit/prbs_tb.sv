@@ -179,7 +179,7 @@ module prbs_tb;
     report("transmit bits follow the inverted recurrence", inverted_fail == 0,
            $sformatf("%0d of 505 bits break it", inverted_fail));
 
-    // Wait in the checker for the first word that is not the known word
+    // Wait in the checker for the PRBS's first word
     check_enable = 1'b1;
     repeat (5) feed(KnownWord);
     report("checker idle on the known word", !check_started && check_words == 0,
@@ -226,7 +226,8 @@ module prbs_tb;
     for (int c = 0; c < 100; c++) begin
       feed(~reference_word(c));
     end
-    report("inverted PRBS in phase fails every bit", check_errors == 1600,
+    report("inverted PRBS in phase never starts the checker",
+           !check_started && check_errors == 0 && check_words == 0,
            $sformatf("%0d errors in %0d words", check_errors, check_words));
 
     check_clear = 1'b1;
@@ -238,8 +239,35 @@ module prbs_tb;
     for (int c = 37; c < 137; c++) begin
       feed(~reference_word(c));
     end
-    report("inverted PRBS at another phase fails about half",
-           check_errors > 700 && check_errors < 900,
+    report("inverted PRBS at another phase never starts the checker",
+           !check_started && check_errors == 0 && check_words == 0,
+           $sformatf("%0d errors in %0d words", check_errors, check_words));
+
+    // Start on a known word with an error, then on a first PRBS word with one
+    check_enable = 1'b0;
+    feed(16'h0);
+    check_enable = 1'b1;
+    repeat (4) feed(KnownWord);
+    feed(KnownWord ^ 16'h0100);
+    for (int c = 0; c < 200; c++) begin
+      feed(reference_word(c));
+    end
+    report("error in the last known word does not start the check",
+           check_errors == 0 && check_words == 200,
+           $sformatf("%0d errors in %0d words", check_errors, check_words));
+
+    check_clear = 1'b1;
+    feed(16'h0);
+    check_clear = 1'b0;
+    check_enable = 1'b0;
+    feed(16'h0);
+    check_enable = 1'b1;
+    repeat (5) feed(KnownWord);
+    feed(reference_word(0) ^ 16'h0020);
+    for (int c = 1; c < 200; c++) begin
+      feed(reference_word(c));
+    end
+    report("error in the first PRBS word starts the check", check_errors == 1 && check_words == 200,
            $sformatf("%0d errors in %0d words", check_errors, check_words));
 
     // Saturate the error count
