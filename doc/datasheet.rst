@@ -175,13 +175,16 @@ The logic is synthesisable SystemVerilog in ``rtl/``, with ``halsum_logic`` on t
      - read word clock and read bits from the demux, q_i[0] the earliest, sampled on the rising edge of ck4
    * - idle_o
      - out
-     - driver idle, high during the bias wait and after a failed training
+     - driver idle, high during the bias wait, the idle offset step, read centring and after a failed training
    * - w_o[5:0]
      - out
      - echo weight, unsigned
    * - os_e_o[5:0], os_o_o[5:0]
      - out
      - trims of the even and odd slicers, two's complement; a positive code moves the decision towards one
+   * - deskew_o[5:0]
+     - out
+     - read deskew code of the bit's deskew cell, unsigned, 0 the shortest delay. It is a register output that changes only on a rising edge of clk_w and is static in between
    * - far_mode_o[1:0]
      - out
      - request to the memory: 0 idle, 1 the known word 0xE516, 2 PRBS7 from seed 0x7F
@@ -191,14 +194,14 @@ The logic is synthesisable SystemVerilog in ``rtl/``, with ``halsum_logic`` on t
    * - rdata_o[15:0]
      - out
      - aligned read word, bit 0 the earliest
-   * - reg_we_i, reg_addr_i[3:0], reg_wdata_i[15:0]
+   * - reg_we_i, reg_addr_i[4:0], reg_wdata_i[15:0]
      - in
      - register write, on clk_w
    * - reg_rdata_o[15:0]
      - out
      - register read of reg_addr_i, combinational
 
-Every register is 16 bits wide and resets to zero, except STATUS.
+Every register is 16 bits wide and resets to zero, except STATUS. Addresses 0x16 to 0x1F read as zero.
 
 .. list-table::
    :header-rows: 1
@@ -207,42 +210,86 @@ Every register is 16 bits wide and resets to zero, except STATUS.
      - Name
      - Access
      - Bits
-   * - 0x0
+   * - 0x00
      - CONTROL
      - RW
-     - [0] start training again (self-clearing), [1] send wdata_i in run mode instead of inverted PRBS7, [2] to [6] force w, os_e, os_o, lag and rotation from their FORCE registers, [7] clear the error counts (self-clearing)
-   * - 0x1
+     - [0] start training again (self-clearing), [1] send wdata_i in run mode instead of inverted PRBS7, [2] to [6] force w, os_e, os_o, lag and rotation from their FORCE registers, [7] clear the error counts (self-clearing), [8] force the deskew code from FORCE_DESKEW
+   * - 0x01
      - STATUS
      - RO
-     - [0] done (training ended, passed or failed), [1] cal_fail, [2] echo_range, [3] offset_range, [6:4] step that timed out (0 for none), [10:8] current step (1 to 6 training, 7 run, 0 failed), [11] read FIFO running, [12] read checker started. Resets to 0x0100.
-   * - 0x2 to 0x4
+     - [0] done (training ended, passed or failed), [1] cal_fail, [2] echo_range, [3] offset_range, [4] skew_range, [5] read strobe stalled during training, [6] read checker started, [7] read FIFO running, [11:8] current step, [15:12] step that failed (0 for none). Resets to 0x0100
+   * - 0x02 to 0x04
      - W, OS_E, OS_O
      - RO
      - [5:0] codes in use, frozen after training
-   * - 0x5
+   * - 0x05
      - LAG
      - RO
      - [6:0] loopback lag in bits, modulo 127
-   * - 0x6
+   * - 0x06
      - ROTATION
      - RO
      - [3:0] read word rotation
-   * - 0x7 to 0xB
+   * - 0x07 to 0x0B
      - FORCE_W, FORCE_OS_E, FORCE_OS_O, FORCE_LAG, FORCE_ROTATION
      - RW
      - values used while the matching CONTROL bit is set
-   * - 0xC
+   * - 0x0C
      - ERRORS
      - RO
      - read bit errors in run mode, saturating at 0xFFFF
-   * - 0xD
+   * - 0x0D
      - CHECKED
      - RO
      - read words checked, saturating at 0xFFFF
-   * - 0xE
+   * - 0x0E
      - CAL_WORDS
      - RO
-     - word clocks from the start of training to done
+     - word clocks spent in the idle offset, loopback lag, offset, echo and second offset steps of the last training
+   * - 0x0F
+     - TRAINING_WORDS
+     - RO
+     - word clocks from reset release or start to run, or to the failure
+   * - 0x10
+     - DESKEW
+     - RO
+     - [5:0] deskew code found by read centring, or the code in force while it runs
+   * - 0x11
+     - FORCE_DESKEW
+     - RW
+     - [5:0] deskew code used while CONTROL bit 8 is set
+   * - 0x12 to 0x15
+     - DESKEW_MAP0 to DESKEW_MAP3
+     - RO
+     - clean codes of the last read centring, bit n of DESKEW_MAPk for code 16k + n
+
+The step field of STATUS, in both places, uses the numbers below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Step
+   * - 0
+     - failed (current step), none (failed step)
+   * - 1
+     - bias wait
+   * - 2
+     - idle offset
+   * - 3
+     - read centring
+   * - 4
+     - loopback lag
+   * - 5
+     - offset
+   * - 6
+     - echo
+   * - 7
+     - offset again
+   * - 8
+     - word alignment
+   * - 9
+     - run
 
 Front end
 ---------
@@ -334,7 +381,7 @@ The memory side of the bench is a current-mode driver of 4 mA swing with 50 ohm 
 Calibration
 -----------
 
-Training starts by itself when reset is released, and again when CONTROL bit 0 is written. The sequencer runs the steps below in order. Each step has a time-out, and the time-outs sum to 1,152 word clocks, against the specification's 1,250. A stuck or out-of-range search, an echo beyond the replica's range, or a time-out ends training with cal_fail set, the driver idle and the codes held in their registers.
+Training starts by itself when reset is released, and again when CONTROL bit 0 is written. The sequencer runs the steps below in order. Every step has a time-out in ``rtl/halsum_pkg.sv``, and the time-outs sum to 1,996 word clocks. The five steps that calibrate offsets and echo (idle offset, loopback lag, offset, echo and offset again) are the specification's calibration time. Their time-outs sum to 1,104 word clocks against its 1,250, and CAL_WORDS counts the word clocks spent in them. TRAINING_WORDS counts the whole bring-up from reset release or start to run. A stuck or out-of-range search, an echo beyond the replica's range, no clean run of deskew codes, a read strobe that stops, or a time-out ends training with cal_fail set, the driver idle, the codes held in their registers and the step named in STATUS.
 
 .. list-table::
    :header-rows: 1
@@ -345,15 +392,23 @@ Training starts by itself when reset is released, and again when CONTROL bit 0 i
      - Word clocks (time-out)
    * - Bias wait
      - driver idle, memory idle
-     - fixed wait
-     - 64 (64)
+     - waits 64 word clocks and until the read FIFO's write pointer moves on every word clock
+     - 64 (128)
+   * - Idle offset
+     - driver idle, memory idle
+     - 6-bit successive approximation per slicer on every decision, 12 word clocks a step, counting 16 decisions from words read 6 or more word clocks after the trial code changed
+     - 75 (80)
+   * - Read centring
+     - driver idle, memory sends PRBS7, idle trims
+     - steps the deskew code over all 64 codes and takes the middle of a clean run (below)
+     - 646 (700)
    * - Loopback lag
-     - local inverted PRBS7 at w = 0, memory idle
+     - local inverted PRBS7 at w = 0, memory idle, idle trims
      - waits 8 words, captures 127 read bits, and takes the lag from 0 to 126 bits with the most agreements with the sent bits
      - 146 (192)
    * - Offset
      - local PRBS7 at w = 47, memory idle
-     - 6-bit successive approximation per slicer, once on decisions whose sent bit is one and once on zeros, storing the rounded mean. A step lasts 12 word clocks and counts 16 decisions from words read 6 or more word clocks after the trial code changed
+     - 6-bit successive approximation per slicer, once on decisions whose sent bit is one and once on zeros, storing the rounded mean
      - 147 (160)
    * - Echo
      - local PRBS7 from w = 47, memory idle
@@ -369,42 +424,64 @@ Training starts by itself when reset is released, and again when CONTROL bit 0 i
      - 11 (64)
    * - Run
      - both directions, codes frozen
-     - the read checker starts on the first aligned word after the known word and compares with PRBS7 from seed 0x7F
+     - the read checker starts on the first aligned word within 2 bits of the PRBS's first word and compares with PRBS7 from seed 0x7F
      -
 
-``offset_range`` is raised when the stored mean trim lies at -32 or +31. An offset beyond the trim range and a stuck slicer drive both searches to one end and raise it. A residual echo larger than the trim range drives the search on ones and the search on zeros to opposite ends with a good mean, so training goes on to the echo step, which raises ``echo_range`` when w stays at 0 or 63 for 4 updates.
+The idle offset step trims each slicer with both ends idle, so that the slicer input holds the offset alone. Read centring then scans an eye whose threshold already sits near its middle, which an untrimmed offset of up to 70 mV at ss would otherwise close. The idle trims stay in force through centring and the lag step, and the run-mode offset steps replace them.
 
-The table below is training on the real-number model with the parameters that the block decks measured at each corner, from the lane bench runs (``signoff sim signoff/halsum.toml lane``) of commit 43d7c40, with the drawn blocks extracted. The step lengths are the same at every corner. The model's own best codes come from its equations, the echo code on bits equal to both neighbours.
+Read centring
+~~~~~~~~~~~~~
+
+Each bit has its own centring engine (``halsum_centre``). It holds each deskew code for 10 word clocks, starting at code 0. Each read word is tagged with the code that was in force when its decisions were made, which is the deskew code delayed by 4 word clocks. The first 2 words of a tag are discarded and the next 8 words (128 bits, one PRBS7 period) are counted, while the next code is already applied. Counted words are read 6 to 13 word clocks after their code was applied, which holds for a decision pipeline of 3 to 5 word clocks at any ck4 phase. A code is clean when no counted bit breaks the PRBS7 recurrence b[n] = b[n-6] xor b[n-7], taken across word edges. The recurrence needs neither word alignment nor a seed, and the inverted PRBS7 of the write direction breaks it on every bit, so centring can never settle on the local echo.
+
+The engine takes the middle of the longest run of clean codes with failing codes on both sides, where codes -1 and 64 count as failing. Among runs within one code of the longest, it takes the lowest. The middle of a run of even length is its lower middle code. Runs shorter than 4 codes are never taken, and when no run of 4 or more is left, skew_range is raised. DESKEW_MAP0 to DESKEW_MAP3 keep the clean codes.
+
+A deskew range of one UI plus the widest eye always holds a whole eye, so a strobe skew beyond the range only moves the sampling point to a neighbouring bit's eye. The loopback lag and the word rotation absorb that. skew_range therefore means a closed eye or a slicer that gives no usable decisions.
+
+Flags
+~~~~~
+
+``offset_range`` is raised when the stored mean trim lies at -32 or +31. An offset beyond the trim range and a stuck slicer drive the idle search to one end and raise it in the idle offset step. A residual echo larger than the trim range drives the search on ones and the search on zeros to opposite ends with a good mean, so training goes on to the echo step, which raises ``echo_range`` when w stays at 0 or 63 for 4 updates. The stall flag is raised when the read FIFO's write pointer stands still for two word clocks after the bias wait, and the read side of the FIFO then restarts behind the write pointer, as it does at every start.
+
+Results on the model
+~~~~~~~~~~~~~~~~~~~~
+
+The table below is training on the real-number model with the stated parameters in ``tests/cases/model/`` (``build/model/halsum_tb +params=tests/cases/model/CORNER.params``, commit df65ad6). Their deskew table is stated from the plan's budget, not measured: 30, 45 and 70 ps a code at ff, tt and ss, with a slight bend. The model's own best codes come from its equations at the trained sampling phase, the echo code on bits equal to both neighbours. The centring offset is the mean sampling instant of both slicers against the middle of the read eye.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Word clocks
+     - CAL_WORDS, TRAINING_WORDS
+     - deskew, clean codes, centring offset
      - w (model's best)
      - os_e, os_o (model's best)
      - lag, rotation
      - read bits checked on the model, errors
    * - tt
-     - 664
-     - 46 (46)
-     - 3, 4 (4, 4)
-     - 75, 4
+     - 663, 1,383
+     - 22, 58, -0.025 UI
+     - 46 (45)
+     - 4, 4 (4, 4)
+     - 72, 1
      - 31,888, 0
    * - ss
-     - 664
-     - 44 (43)
-     - 10, 9 (10, 10)
-     - 75, 4
-     - 31,888, 0
+     - 663, 1,382
+     - 12, 57, -0.027 UI
+     - 44 (44)
+     - 8, 8 (8, 8)
+     - 71, 15
+     - 31,904, 0
    * - ff
-     - 664
-     - 50 (50)
-     - 5, 5 (5, 5)
-     - 75, 4
+     - 663, 1,383
+     - 37, 59, -0.004 UI
+     - 49 (49)
+     - 6, 6 (6, 6)
+     - 72, 1
      - 31,888, 0
 
-``doc/plots/training_tt.png`` shows the codes against word clocks at tt, and ``doc/plots/bathtub_tt.png`` the model's bathtub at tt (``make plots``, from the model binary on ``tests/cases/model/tt.params``).
+The step lengths are the same at every corner. These figures come from the stated parameters, not from a lane run, and the transistor lane does not take the deskew code yet.
+``doc/plots/training_tt.png`` shows the codes against word clocks at tt from before the idle offset and centring steps were added, and ``doc/plots/bathtub_tt.png`` the model's bathtub at tt (``make plots``, from the model binary on ``tests/cases/model/tt.params``).
 
 Model
 -----
@@ -416,7 +493,9 @@ The model is linear except for the converter's bend, whose coefficients come fro
 Logic bench
 -----------
 
-``tb/logic_bench.py`` runs the real logic around the model for each case in ``tests/cases/logic/``, prints each run with its result as it goes, and then runs the reset test in Icarus (``make reset-test``), which counts the output bits of ``halsum_logic`` that are still X or Z after reset. A case names its conditions and the checks that must hold. ``make logic-unit`` runs smaller self-checking benches of the serialiser path, the FIFO, the rotation, the lag search, the offset search, the LMS and the sequence on simple stand-ins.
+``tb/logic_bench.py`` runs the real logic around the model for each case in ``tests/cases/logic/``, prints each run with its result as it goes, and then runs the reset test in Icarus (``make reset-test``), which counts the output bits of ``halsum_logic`` that are still X or Z after reset. A case names its conditions and the checks that must hold. ``make logic-unit`` runs smaller self-checking benches of the serialiser path and the PRBS checker, the FIFO, the rotation, the lag search, the offset search, the LMS, the centring engine and the sequence on simple stand-ins.
+
+The centring engine's bench (``centre_tb``) feeds it maps of clean codes at decision pipelines of 3, 4 and 5 word clocks: runs of 3 and 5 codes (the 5 is taken), a run of 3 alone (skew_range), a run of 4 alone, runs within one code of each other in both orders, runs two codes apart in both orders, three runs of 10, 11 and 12 codes from code 0, a run up to code 63, every code and no code clean, and inverted PRBS7. It also shows that a pipeline of 2 or 6 word clocks gives a different map. The FIFO's bench pauses ck4 for 1 to 16 periods at four phases.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +505,28 @@ Logic bench
      - Must hold
    * - train_tt, train_ss, train_ff
      - stated parameters of each corner
-     - training passes within 1,250 word clocks, codes within one of the model's best, no read errors in 2,000 run words
+     - training passes, CAL_WORDS at most 1,250 and TRAINING_WORDS at most 2,000, sampling instant within 0.1 UI of the eye's middle, codes within one of the model's best, no read errors in 2,000 run words
+   * - calibration_count
+     - stated ss parameters (C3)
+     - CAL_WORDS within one of the word clocks that the bench sees in the five calibration steps, and TRAINING_WORDS within one of the bench's own count
+   * - strobe_sweep
+     - read strobe and data over one UI in 1/32 UI steps against the local transmit clocks (S2, D9)
+     - training passes, sampling instant within 0.1 UI of the eye's middle, w within one of the model's best, no read errors in about 600 run words
+   * - deskew_ends_ss, deskew_ends_ff
+     - strobe skews that put the chosen run at the bottom of the range (a run from code 0 within one code of the full eye above it) and as high as it goes (the full eye above a run from code 0 that is three codes shorter)
+     - as strobe_sweep
+   * - skew_beyond_range
+     - read strobe 3.5 UI early against its data at tt, where the range is 3.0 UI
+     - training passes on a neighbouring bit's eye, sampling instant within 0.1 UI of its middle, no read errors
+   * - idle_offset_ss
+     - 70 mV of offset on the even slicer at ss (C1)
+     - training passes, sampling instant within 0.1 UI of the eye's middle, trims within one of the model's best
+   * - closed_eye
+     - 150 mV rms of extra noise at both slicers (C7)
+     - cal_fail and skew_range in read centring, no clean code
+   * - offset_range, stuck_slicer
+     - 150 mV on the even slicer, and the odd slicer stuck at one (C7)
+     - cal_fail and offset_range in the idle offset step
    * - run_offset_high, run_offset_low
      - ±25 mV at the slicer input while the local driver runs (T1)
      - codes within one of the model's best, no read errors
@@ -436,24 +536,20 @@ Logic bench
    * - echo_range
      - echo 2.5 times the nominal, beyond the replica's range
      - cal_fail and echo_range, w held at 63
-   * - offset_range, stuck_slicer
-     - 150 mV on the even slicer, and the odd slicer stuck at one
-     - cal_fail and offset_range
    * - weight_zero_run
      - w forced to 0 in run mode (T3)
-     - at least a quarter of the read bits in error
-   * - strobe_sweep
-     - read strobe and data over one UI in 1/32 UI steps against the local transmit clocks (S2)
-     - training passes, w within one of the model's best, no read errors in about 600 run words
+     - at least 16,000 bits checked and at least a quarter of them in error
    * - echo_crossing
-     - even slicer sampling in the local echo's crossing, odd slicer 30 ps later (S2, T4)
-     - lag 74 or 75, codes within one of the model's best, no read errors
+     - even slicer sampling in the local echo's crossing after centring, odd slicer 30 ps later (S2, T4)
+     - lag 71 or 72, codes within one of the model's best, no read errors
    * - word_boundary
      - the memory's word framing at each of its 16 positions (S1)
      - training passes, no read errors in about 600 run words
    * - residual_high, residual_low
      - ±11 mV of residual echo following the sent bit (S4)
      - trims within one of the model's best
+
+The whole bench is 21 cases in 76 runs. On commit df65ad6 it passed every run with no unknown output after reset, and took 357 CPU seconds (3 minutes on two jobs, ``build/venv/bin/python tb/logic_bench.py --jobs 2``), about 4.7 CPU seconds a run.
 
 Planted faults
 --------------
