@@ -527,6 +527,12 @@ The centring engine's bench (``centre_tb``) feeds it maps of clean codes at deci
    * - offset_range, stuck_slicer
      - 150 mV on the even slicer, and the odd slicer stuck at one (C7)
      - cal_fail and offset_range in the idle offset step
+   * - strobe_absent
+     - read strobe absent for 3 µs from reset (D11)
+     - cal_fail, the bias wait named
+   * - strobe_stops
+     - read strobe stopped for 64 ns in the middle of each step from idle offset to word alignment (D11)
+     - cal_fail and the stall flag, the step named (2 to 8 in turn)
    * - run_offset_high, run_offset_low
      - ±25 mV at the slicer input while the local driver runs (T1)
      - codes within one of the model's best, no read errors
@@ -549,7 +555,7 @@ The centring engine's bench (``centre_tb``) feeds it maps of clean codes at deci
      - ±11 mV of residual echo following the sent bit (S4)
      - trims within one of the model's best
 
-The whole bench is 21 cases in 76 runs. On commit df65ad6 it passed every run with no unknown output after reset, and took 357 CPU seconds (3 minutes on two jobs, ``build/venv/bin/python tb/logic_bench.py --jobs 2``), about 4.7 CPU seconds a run.
+The whole bench is 23 cases in 84 runs. On commit df65ad6 it passed every run with no unknown output after reset, and took 357 CPU seconds (3 minutes on two jobs, ``build/venv/bin/python tb/logic_bench.py --jobs 2``), about 4.7 CPU seconds a run.
 
 Planted faults
 --------------

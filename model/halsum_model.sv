@@ -25,6 +25,8 @@ module halsum_model
   string eye_file;
   real   strobe_phase_ui;
   real   strobe_skew_ui;
+  real   strobe_stop_ns;
+  real   strobe_pause_ns;
   real   eo_skew_ps;
   real   ck4_phase_ui;
   int    word_offset;
@@ -65,6 +67,8 @@ module halsum_model
     if (!$value$plusargs("eye_file=%s", eye_file)) eye_file = "";
     if (!$value$plusargs("strobe_phase_ui=%f", strobe_phase_ui)) strobe_phase_ui = 0.0;
     if (!$value$plusargs("strobe_skew_ui=%f", strobe_skew_ui)) strobe_skew_ui = 0.0;
+    if (!$value$plusargs("strobe_stop_ns=%f", strobe_stop_ns)) strobe_stop_ns = 0.0;
+    if (!$value$plusargs("strobe_pause_ns=%f", strobe_pause_ns)) strobe_pause_ns = 0.0;
     if (!$value$plusargs("eo_skew_ps=%f", eo_skew_ps)) eo_skew_ps = 0.0;
     if (!$value$plusargs("ck4_phase_ui=%f", ck4_phase_ui)) ck4_phase_ui = 0.0;
     if (!$value$plusargs("word_offset=%d", word_offset)) word_offset = 0;
@@ -85,6 +89,8 @@ module halsum_model
     $display("halsum_model: strobe_phase_ui %g, strobe_skew_ui %g, eo_skew_ps %g",
              strobe_phase_ui, strobe_skew_ui, eo_skew_ps);
     $display("halsum_model: ck4_phase_ui %g, word_offset %0d", ck4_phase_ui, word_offset);
+    $display("halsum_model: read strobe stopped at %g ns for %g ns", strobe_stop_ns,
+             strobe_pause_ns);
     $display("halsum_model: offset_e_mv %g, offset_o_mv %g, run_offset_mv %g, residual_mv %g",
              offset_e_mv, offset_o_mv, run_offset_mv, residual_mv);
     $display("halsum_model: echo_scale %g, stuck_e %0d, stuck_o %0d, noise_mv %g, seed %0d",
@@ -185,6 +191,8 @@ module halsum_model
     .eo_skew_i   (eo_skew_ps),
     .skew_i      (strobe_skew_ui * Ui),
     .deskew_i    (deskew_i),
+    .stop_i      (strobe_stop_ns * 1.0e3),
+    .pause_i     (strobe_pause_ns * 1.0e3),
     .cke_time_o  (cke_time),
     .cke_count_o (cke_count),
     .cko_time_o  (cko_time),

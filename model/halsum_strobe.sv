@@ -7,6 +7,8 @@ module halsum_strobe
   input  real  eo_skew_i,                  // ps, extra delay of cko
   input  real  skew_i,                     // ps, extra delay of the strobe against its data
   input  logic [5:0] deskew_i,             // deskew code from the logic
+  input  real  stop_i,                     // ps, the strobe stops here
+  input  real  pause_i,                    // ps, for this long
   output real  cke_time_o,                 // ps, latest cke rise, published a UI early
   output int   cke_count_o,
   output real  cko_time_o,                 // ps, latest cko rise, same
@@ -143,6 +145,10 @@ module halsum_strobe
             k--;
             planned_rise -= 2.0 * Ui;
           end
+        end
+        while (pause_i > 0.0 && planned_rise >= stop_i && planned_rise < stop_i + pause_i) begin
+          k++;
+          planned_rise += 2.0 * Ui;
         end
         source_edge = k;
         rise_planned = 1'b1;
