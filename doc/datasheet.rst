@@ -555,7 +555,7 @@ The centring engine's bench (``centre_tb``) feeds it maps of clean codes at deci
      - ±11 mV of residual echo following the sent bit (S4)
      - trims within one of the model's best
 
-The whole bench is 23 cases in 84 runs. On commit df65ad6 it passed every run with no unknown output after reset, and took 357 CPU seconds (3 minutes on two jobs, ``build/venv/bin/python tb/logic_bench.py --jobs 2``), about 4.7 CPU seconds a run.
+The whole bench is 23 cases in 84 runs. On commit a48b0db it passed every run with no unknown output after reset, and took 370 CPU seconds (3 minutes 8 seconds on two jobs, ``build/venv/bin/python tb/logic_bench.py --jobs 2``), about 4.4 CPU seconds a run.
 
 Planted faults
 --------------
