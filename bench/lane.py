@@ -24,7 +24,7 @@ SOURCE_OHM = 100
 SETTLE = 20e-9
 
 BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
-               "channel_pulse.sp"]
+               "blocks/deskew.sp", "channel_pulse.sp"]
 MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
 
 READ_SEED = 0x7F
@@ -164,7 +164,7 @@ def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True, phase=0.0):
 
     # static controls
     lines += static_source("idle", "idle", 0.0)
-    for name in ("w", "os_e", "os_o"):
+    for name in ("w", "os_e", "os_o", "deskew"):
         code = int(codes[name]) & 0x3F
         for bit in range(6):
             lines += static_source(f"{name}{bit}", f"{name}{bit}", vdd * ((code >> bit) & 1))
@@ -316,11 +316,22 @@ def block_figures(runner):
                                else f"block_{Path(path).stem}") for path in BLOCK_DECKS]
         for future in futures:
             figures.update(future.result())
+    return figures
 
-    figures["sample_point_ui"] = strobe_sampling_point(figures)
 
-    # leave the step tables to the model's parameter file
+def without_tables(figures):
+    """Figures less the step and delay tables, which go to the model's parameter file."""
     return {name: value for name, value in figures.items() if not re.search(r"_\d+$", name)}
+
+
+def deskew_shift_ui(figures, code):
+    """Deskew delay at code less its delay at code 0, in UI, from the deskew deck's table."""
+    names = [f"deskew_{edge}_{index}" for edge in ("rise", "fall") for index in (0, code)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise LaneError(f"the deskew deck printed no {', '.join(missing)}")
+    rise_0, rise, fall_0, fall = (figures[name] for name in (names[0], names[1], names[2], names[3]))
+    return ((rise + fall) - (rise_0 + fall_0)) / 2 * 1e-12 / UI
 
 
 def strobe_sampling_point(figures, shift_ui=0.0):
@@ -382,7 +393,7 @@ def train(workdir):
     write_file = workdir / "model_write_bits.txt"
     model = script([MODEL_BINARY, f"+params={params}", f"+eye_file={eye_file}",
                     f"+write_file={write_file}"], "logic on the model")
-    needed = ["cal_word_clocks", "waited_word_clocks", "done", "cal_fail", "w", "os_e", "os_o",
+    needed = ["cal_word_clocks", "waited_word_clocks", "done", "cal_fail", "w", "os_e", "os_o", "deskew",
               "lag", "rotation", "read_errors", "read_bits_checked", "w_best", "os_e_best",
               "os_o_best"]
     missing = [name for name in needed if name not in model]
@@ -395,7 +406,7 @@ def train(workdir):
                  f"waited {model['waited_word_clocks']:g} word clocks")
     figures.update({name if name.startswith("cal_") else f"model_{name}": value
                     for name, value in model.items()})
-    codes = {"w": int(model["w"]), "os_e": int(model["os_e"]), "os_o": int(model["os_o"])}
+    codes = {name: int(model[name]) for name in ("w", "os_e", "os_o", "deskew")}
     if not trained:
         return codes, None, figures
 
@@ -411,10 +422,17 @@ def train(workdir):
 
 
 def run_model(runner):
-    """Bench model: block decks, the model's parameters and the logic on the model."""
-    figures = block_figures(runner)
+    """Bench model: block decks, the model's parameters and the logic on the model.
+
+    The strobe deck's cke edges are taken at deskew code 0, so the sampling point is
+    moved by the deskew delay at the code that the logic found.
+    """
+    blocks = block_figures(runner)
     codes, write, trained = train(runner.workdir)
+    figures = without_tables(blocks)
     figures.update(trained)
+    figures["sample_point_ui"] = strobe_sampling_point(
+        blocks, deskew_shift_ui(blocks, codes["deskew"]))
     return figures, codes, write
 
 
@@ -429,7 +447,7 @@ def transistor_lane(runner, vdd, codes, write, trained, phase=0.0):
     if write is None:
         raise LaneError("training on the model did not pass, so the lane has no codes to run")
     progress(f"codes from the logic on the model: w {codes['w']}, os_e {codes['os_e']}, "
-             f"os_o {codes['os_o']}, read phase {phase:g} UI")
+             f"os_o {codes['os_o']}, deskew {codes['deskew']}, read phase {phase:g} UI")
 
     # residual echo with far end and neighbours silent, and both directions
     with ThreadPoolExecutor(max_workers=min(runner.jobs, 2)) as pool:

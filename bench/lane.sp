@@ -14,6 +14,7 @@ iref vdd_ip iref 100u
 xdut dq dqs_r dqs_w d0 d1 d2 d3 ck0 ck90 ck180 ck270 ck_h ck_hb idle
 + w5 w4 w3 w2 w1 w0
 + os_e5 os_e4 os_e3 os_e2 os_e1 os_e0 os_o5 os_o4 os_o3 os_o2 os_o1 os_o0
++ deskew5 deskew4 deskew3 deskew2 deskew1 deskew0
 + rst iref q3 q2 q1 q0 ck4 vdd_ip 0 halsum_dq
 
 * package and board

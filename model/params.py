@@ -22,6 +22,7 @@ DECKS = {
     "frontend": ("bench/blocks/frontend.sp", "block_frontend"),
     "slicer": ("bench/blocks/slicer.sp", "block_slicer"),
     "strobe": ("bench/blocks/strobe.sp", "block_strobe"),
+    "deskew": ("bench/blocks/deskew.sp", "block_deskew"),
     "channel": ("bench/channel_pulse.sp", "channel_pulse"),
 }
 
@@ -33,6 +34,9 @@ STEP_FIRST = -4
 CHANNEL_UI = 40
 CHANNEL_LEAD = 8
 ARRIVAL_FRACTION = 1e-3
+
+# deskew codes, each with a rising and a falling delay in the deck
+DESKEW_CODES = 64
 
 # Stage and line share the pad current in proportion to their conductances. The line is
 # the channel's own 50 ohm, and channel_pulse.sp ends it in the same 50 ohm.
@@ -229,6 +233,14 @@ def measure(figures):
     # strobe path from the followers to cke
     params["t_strobe"] = positive("strobe_delay_ui", figure(figures, "strobe", "strobe_delay_ui")) * UI
 
+    # deskew delay per code against code 0, which the strobe deck's path holds
+    rise = table(figures, "deskew", "deskew_rise", DESKEW_CODES)
+    fall = table(figures, "deskew", "deskew_fall", DESKEW_CODES)
+    delay = (rise + fall) / 2 * 1e-12
+    if not np.all(np.diff(delay) > 0):
+        code = int(np.argmax(np.diff(delay) <= 0))
+        raise ParamsError(f"deskew: the delay does not rise from code {code} to {code + 1}")
+
     # tables last
     params["step_first"] = STEP_FIRST * grid
     params["step_points"] = STEP_POINTS
@@ -250,6 +262,9 @@ def measure(figures):
     neighbour = table(figures, "channel", "next_step")
     params["next_points"] = len(neighbour)
     steps.update({f"next_step_{index}": value for index, value in enumerate(neighbour)})
+
+    params["deskew_points"] = DESKEW_CODES
+    steps.update({f"deskew_delay_{code}": value - delay[0] for code, value in enumerate(delay)})
     return params, steps
 
 
@@ -286,7 +301,7 @@ def shown(path):
 
 
 def run_decks(run_dir, corner, command, jobs=2):
-    """Run the five decks at one corner into run_dir, in the lane's layout."""
+    """Run the block decks at one corner into run_dir, in the lane's layout."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "made_by.txt").write_text(command + "\n")
@@ -306,7 +321,7 @@ def run_decks(run_dir, corner, command, jobs=2):
 
 def main():
     parser = argparse.ArgumentParser(description="Measure the model's parameters from one run")
-    parser.add_argument("run_dir", help="run folder with the logs of the five decks")
+    parser.add_argument("run_dir", help="run folder with the logs of the block decks")
     parser.add_argument("--out", help="parameter file to write")
     parser.add_argument("--run", metavar="CORNER", help="run the decks at this corner first")
     parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs with --run")

@@ -11,7 +11,7 @@ import lane  # noqa: E402
 
 VDD = 1.8
 UI = lane.UI
-CODES = {"w": 47, "os_e": -3, "os_o": 5}
+CODES = {"w": 47, "os_e": -3, "os_o": 5, "deskew": 38}
 WRITE = [1, 0, 0, 1, 1, 1, 0, 1]
 
 
@@ -141,10 +141,11 @@ def test_sent_from_starts_at_the_first_bit_launched_after():
 
 
 def test_stimulus_sets_codes_in_twos_complement():
-    print("codes: w 47 = 101111, os_e -3 = 111101, os_o 5 = 000101, bit 0 first")
+    print("codes: w 47 = 101111, os_e -3 = 111101, os_o 5 = 000101, deskew 38 = 100110, bit 0 first")
     text, _ = lane.stimulus(VDD, 20e-9, CODES, WRITE)
     levels = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines()
-              if line.startswith(("vw", "vos_"))}
+              if line.startswith(("vw", "vos_", "vdeskew"))}
+    assert [levels[f"vdeskew{bit}"] for bit in range(6)] == [0.0, VDD, VDD, 0.0, 0.0, VDD]
     assert [levels[f"vw{bit}"] for bit in range(6)] == [VDD, VDD, VDD, VDD, 0.0, VDD]
     assert [levels[f"vos_e{bit}"] for bit in range(6)] == [VDD, 0.0, VDD, VDD, VDD, VDD]
     assert [levels[f"vos_o{bit}"] for bit in range(6)] == [VDD, 0.0, VDD, 0.0, 0.0, 0.0]
@@ -319,3 +320,33 @@ def test_strobe_sampling_point_missing_crossing():
     print("strobe sampling point: a missing data crossing fails")
     with pytest.raises(lane.LaneError, match="9 of 10"):
         lane.strobe_sampling_point(strobe_figures(0.5, count=9))
+
+
+def deskew_figures(step_ps=45.0, mismatch_ps=6.0):
+    figures = {}
+    for code in range(64):
+        figures[f"deskew_rise_{code}"] = 250.0 + step_ps * code + mismatch_ps / 2
+        figures[f"deskew_fall_{code}"] = 250.0 + step_ps * code - mismatch_ps / 2
+    return figures
+
+
+@pytest.mark.parametrize("code, expected", [(0, 0.0), (1, 0.045), (40, 1.8), (63, 2.835)])
+def test_deskew_shift_against_code_zero(code, expected):
+    print(f"deskew shift: code {code} at 45 ps a code is {expected} UI after code 0")
+    assert lane.deskew_shift_ui(deskew_figures(), code) == pytest.approx(expected, abs=1e-9)
+
+
+def test_deskew_shift_moves_the_sampling_point():
+    print("deskew shift: 0.3 UI of deskew moves edges 0.1 UI early to 0.2 UI late")
+    figures = strobe_figures(0.6)
+    figures.update(deskew_figures(step_ps=30.0))
+    shift = lane.deskew_shift_ui(figures, 10)
+    assert lane.strobe_sampling_point(figures, shift) == pytest.approx(0.2, abs=0.005)
+
+
+def test_deskew_shift_missing_code():
+    print("deskew shift: a code the deck did not print fails")
+    figures = deskew_figures()
+    del figures["deskew_fall_12"]
+    with pytest.raises(lane.LaneError, match="deskew_fall_12"):
+        lane.deskew_shift_ui(figures, 12)

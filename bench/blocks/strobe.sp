@@ -58,8 +58,9 @@ xchannel_dq dq dq_far channel
 * first, so it carries a buffered copy of dqs in place of a third channel.
 edqs2 dqs2 0 dqs 0 1
 
-* strobe receiver clocking the data receiver
-xstrobe dqs cke cko ck4ref vbp vdd_strobe 0 strobe_rx
+* strobe receiver clocking the data receiver, deskew at code 0
+xstrobe dqs strobe vbp vdd_strobe 0 strobe_rx
+xclock strobe code0 code0 code0 code0 code0 code0 cke cko ck4ref vdd_strobe 0 bit_clock
 xrx dq rep_d cke cko ck4ref rst
 + code0 code0 code0 code0 code0 code0 code0 code0 code0 code0 code0 code0
 + q3 q2 q1 q0 ck4 vbn vbp vdd_data 0 rx
@@ -75,7 +76,7 @@ voffsetp offset2p follower2p {offset/2}
 voffsetn offset2n follower2n {-offset/2}
 xdelay2 offset2p offset2n delay2p delay2n vdd_path 0 strobe_delay
 xshaper2 delay2p delay2n shaper2 shaper2b vdd_path 0 clk_shaper
-xclkbuf2 shaper2 cke2 cko2 ck4ref2 vdd_path 0 clkbuf
+xclock2 shaper2 code0 code0 code0 code0 code0 code0 cke2 cko2 ck4ref2 vdd_path 0 bit_clock
 ccke2 cke2 0 {cclock}
 ccko2 cko2 0 {cclock}
 cck4ref2 ck4ref2 0 {cclock}
