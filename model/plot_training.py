@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-STEPS = {1: "bias", 2: "lag", 3: "offset", 4: "echo", 5: "offset", 6: "align"}
+STEPS = {1: "bias", 2: "idle\noffset", 3: "centring", 4: "lag", 5: "offset", 6: "echo",
+         7: "offset", 8: "align"}
+COLUMNS = ("clock", "step", "w", "os_e", "os_o", "deskew")
 
 
 class TraceError(ValueError):
@@ -15,7 +17,7 @@ class TraceError(ValueError):
 
 
 def read_trace(path):
-    """Columns word_clock, step, w, os_e, os_o of a bench-top trace file."""
+    """Columns word_clock, step, w, os_e, os_o, deskew of a bench-top trace file."""
     path = Path(path)
     if not path.is_file():
         raise TraceError(f"{path}: no such file")
@@ -24,8 +26,8 @@ def read_trace(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 5:
-            raise TraceError(f"{path}:{number}: {len(fields)} fields, need 5")
+        if len(fields) != len(COLUMNS):
+            raise TraceError(f"{path}:{number}: {len(fields)} fields, need {len(COLUMNS)}")
         try:
             rows.append([int(field) for field in fields])
         except ValueError:
@@ -35,7 +37,7 @@ def read_trace(path):
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise TraceError(f"{path}: word clocks do not increase")
-    return {name: data[:, index] for index, name in enumerate(("clock", "step", "w", "os_e", "os_o"))}
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
 def step_spans(trace):
@@ -55,14 +57,15 @@ def plot(trace, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(7, 3.6))
+    figure, axes = plt.subplots(figsize=(8, 3.8))
     for first, last, step in step_spans(trace):
         if step in STEPS:
             axes.axvspan(first, last, color="0.92" if step % 2 else "0.85", linewidth=0)
-            axes.text((first + last) / 2, 66, STEPS[step], ha="center", fontsize=8)
+            axes.text((first + last) / 2, 68, STEPS[step], ha="center", va="top", fontsize=7)
     axes.step(trace["clock"], trace["w"], where="post", label="echo weight w")
     axes.step(trace["clock"], trace["os_e"], where="post", label="even trim os_e")
     axes.step(trace["clock"], trace["os_o"], where="post", label="odd trim os_o", linestyle="--")
+    axes.step(trace["clock"], trace["deskew"], where="post", label="deskew code")
     axes.set_xlabel("word clocks after reset release")
     axes.set_ylabel("code")
     axes.set_ylim(-34, 72)
@@ -85,7 +88,8 @@ def main():
         print(f"plot_training: FAILED: {error}")
         return 1
     for first, last, step in step_spans(trace):
-        print(f"step {STEPS.get(step, step)}: word clocks {first} to {last}")
+        name = STEPS.get(step, str(step)).replace("\n", " ")
+        print(f"step {name}: word clocks {first} to {last}")
     plot(trace, args.png, args.title)
     print(f"plot_training: wrote {args.png}")
     return 0

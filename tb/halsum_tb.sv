@@ -156,7 +156,7 @@ module halsum_tb;
     if (trace_file != "") begin
       trace_fd = $fopen(trace_file, "w");
       if (trace_fd == 0) $fatal(1, "tb: cannot write %s", trace_file);
-      $fwrite(trace_fd, "# word_clock step w os_e os_o\n");
+      $fwrite(trace_fd, "# word_clock step w os_e os_o deskew\n");
     end
     writing = 1'b0;
     waited_word_clocks = 0;
@@ -192,8 +192,8 @@ module halsum_tb;
       #1;
       read_register(AddrStatus, status);
       if (trace_fd != 0 && !trained) begin
-        $fwrite(trace_fd, "%0d %0d %0d %0d %0d\n", word_clock - training_start, status[StepLsb +: 4], w,
-                $signed(os_e), $signed(os_o));
+        $fwrite(trace_fd, "%0d %0d %0d %0d %0d %0d\n", word_clock - training_start,
+                status[StepLsb +: 4], w, $signed(os_e), $signed(os_o), deskew);
       end
       // add up the calibration steps as the bench sees them
       if (!trained && status[StepLsb +: 4] inside {halsum_pkg::StIdleOffset, halsum_pkg::StLag,
