@@ -147,6 +147,125 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
 
 The whole slice draws 35.1 mW at tt in the lane, 17.6 pJ per bit at 2 Gb/s per pin (lane run of commit 43d7c40). The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
 
+
+Deskew
+~~~~~~
+
+Each bit delays the squared read strobe by its own 6-bit code before its clock tree, so that the centring step can put that bit's sampling instant in the middle of its own eye. The cell (``cells/deskew.sch``, written by ``cells/generate_deskew.py``) is a chain of 32 taps, one every pair of L = 0.18 µm inverters, with c0 adding a pair of fast inverters in front of the chain. A step is therefore half a tap (c0 set) or the rest of the tap (c0 cleared and the next tap), and every tap and every odd node carries the same junction load, so that rising and falling edges pass the same mix of pull-ups and pull-downs. Two ranks of transmission gates select one tap of eight and one group of four, and only the selected tap's switch is on.
+
+The code is registered on the falling edge of out. A change between the registered and the applied code holds out low, opens the applied code and stretches the hold over the selector's settling. The hold is released by the next falling edge of the new tap, so out rises next on that tap's own rising edge after a whole low phase. A code change therefore drops one or two strobe pulses and never makes a short one. The half step moves only while both of its paths are high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in
+     - input
+     - squared read strobe from clk_shaper's out, one minimum inverter of load
+   * - c5 to c0
+     - input
+     - delay code from the logic, static CMOS levels, may change at any time
+   * - out
+     - output
+     - delayed strobe to clkbuf's in
+   * - vdd, vss
+     - supply
+     - 1.8 V
+
+You run the block bench at one corner with ``signoff sim signoff/halsum.toml deskew --corner tt`` or with ``bench/deck.py bench/blocks/deskew.sp --cells deskew,clkbuf --levels ""``. It drives the cell from an inverter of clk_shaper's output size with the byte's other seven inputs and 40 fF of strobe wire, loads it with clkbuf and a 10 fF clock pin on each of clkbuf's outputs, steps the code from 0 to 63 on a running 500 MHz strobe, 6 ns a code, and then jumps between 63 and 0 three times. It prints every code's rising and falling delay, the largest and smallest step, the range, the largest rise-fall difference, the shortest pulse at cke, cko and ck4ref over the whole run, and the cell's power at code 63.
+
+The figures below are from the schematic, run by ``bench/deck.py`` at commit 543263a. The ss corner and ss devices at 1.71 V and -40 C were not run with this cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Rising delay at tt (ps)
+     - Falling delay at tt (ps)
+     - Rising delay at ff (ps)
+     - Falling delay at ff (ps)
+   * - 0
+     - 940
+     - 960
+     - 677
+     - 692
+   * - 8
+     - 1332
+     - 1345
+     - 957
+     - 972
+   * - 16
+     - 1717
+     - 1730
+     - 1237
+     - 1252
+   * - 24
+     - 2102
+     - 2115
+     - 1564
+     - 1532
+   * - 32
+     - 2487
+     - 2500
+     - 1845
+     - 1812
+   * - 40
+     - 2872
+     - 2885
+     - 2125
+     - 2092
+   * - 48
+     - 3319
+     - 3269
+     - 1799
+     - 1812
+   * - 56
+     - 3704
+     - 3654
+     - 2638
+     - 2653
+   * - 63
+     - 3931
+     - 4008
+     - 2894
+     - 2909
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ff
+   * - Largest step (deskew_step)
+     - at most 0.1 UI
+     - 0.158 UI
+     - 0.561 UI
+   * - Smallest step (deskew_monotonic)
+     - above 0
+     - -0.061 UI
+     - -0.536 UI
+   * - Range, code 63 less code 0 (deskew_range)
+     - at least 1.9 UI at ff
+     - 3.02 UI
+     - 2.22 UI
+   * - Largest rise-fall difference (deskew_rise_fall)
+     - at most 10 ps
+     - 76.4 ps
+     - 59.1 ps
+   * - Shortest pulse at cke, cko, ck4ref (deskew_glitch)
+     - at least 40 %
+     - 48.8 %
+     - 47.2 %
+   * - Power at code 63 (deskew_power)
+     - at most 0.8 mW at tt
+     - 0.569 mW
+     - 0.618 mW
+
+At tt the steps from code 0 to 44 alternate between 61 and 35 ps, and rise and fall differ by 13 to 20 ps. From code 45 up at tt, and from code 20 to 47 at ff, the half step moves only one edge: the rising delay of odd codes comes out one half step short at tt, and that of even codes one half step long at ff, while the falling delay steps as it should. The steps there alternate in sign, so the step, monotonic and rise-fall rows are not met. The cause is not known yet. The ff run also reported a failed falling-edge measurement at code 37 and a delay at code 48 that is a period off, so its figures from code 20 up are not to be trusted. A 24 ns scratch run at ss devices, 1.71 V and -40 C on the same commit, with code 63 selected at power-up, showed the selected tap's pulse shrinking to about 0.6 ns and no longer crossing mid-supply at the selector, because the selected tap's own unit drives the first-rank switch and the group node and rises far more slowly than it falls there. ``doc/notes/deskew-design.md`` keeps the attempts. The full list of delays goes to the run's log, and the bench takes about 23 CPU minutes a corner.
+
 Logic
 -----
 
