@@ -264,7 +264,7 @@ The figures below are from the schematic, run by ``bench/deck.py`` at commit 543
      - 0.569 mW
      - 0.618 mW
 
-At tt the steps from code 0 to 44 alternate between 61 and 35 ps, and rise and fall differ by 13 to 20 ps. From code 45 up at tt, and from code 20 to 47 at ff, the half step moves only one edge: the rising delay of odd codes comes out one half step short at tt, and that of even codes one half step long at ff, while the falling delay steps as it should. The steps there alternate in sign, so the step, monotonic and rise-fall rows are not met. The cause is not known yet. The ff run also reported a failed falling-edge measurement at code 37 and a delay at code 48 that is a period off, so its figures from code 20 up are not to be trusted. A 24 ns scratch run at ss devices, 1.71 V and -40 C on the same commit, with code 63 selected at power-up, showed the selected tap's pulse shrinking to about 0.6 ns and no longer crossing mid-supply at the selector, because the selected tap's own unit drives the first-rank switch and the group node and rises far more slowly than it falls there. ``doc/notes/deskew-design.md`` keeps the attempts. The full list of delays goes to the run's log, and the bench takes about 23 CPU minutes a corner.
+At tt the steps from code 0 to 44 alternate between 61 and 35 ps, and rise and fall differ by 13 to 20 ps. From code 45 up at tt, and from code 20 to 47 at ff, the half step moves only one edge: the rising delay of odd codes comes out one half step short at tt, and that of even codes one half step long at ff, while the falling delay steps as it should. The steps there alternate in sign, so the step, monotonic and rise-fall rows are not met. With the code held from power-up, codes 44 and 45 at tt step by 61 ps on both edges, so the fault comes with the change of code on a running strobe, and its cause is not known yet. The ff run also reported a failed falling-edge measurement at code 37 and a delay at code 48 that is a period off, so its figures from code 20 up are not to be trusted. A 24 ns scratch run at ss devices, 1.71 V and -40 C on the same commit, with code 63 selected at power-up, showed the selected tap's pulse shrinking to about 0.6 ns and no longer crossing mid-supply at the selector, because the selected tap's own unit drives the first-rank switch and the group node and rises far more slowly than it falls there. ``doc/notes/deskew-design.md`` keeps the attempts. The full list of delays goes to the run's log, and the bench takes about 23 CPU minutes a corner.
 
 Logic
 -----

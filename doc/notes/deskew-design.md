@@ -15,7 +15,7 @@ The taps hold up to three strobe periods at once, so retiming the code on the ou
 4. One first-rank switch on at a time, gated by the group (commit 543263a, `bench/deck.py` at tt and ff): codes 0 to 44 at tt and 0 to 19 at ff are clean, with steps of 61 and 35 ps at tt and 45 and 25 ps at ff and rise less fall of -13 to -20 ps. Above those codes the half step moves one edge only, and the step, monotonic and rise-fall rows fail (datasheet, Deskew). A 24 ns scratch run at ss_cold with code 63 held from power-up found the selected tap's high pulse shrinking to about 0.6 ns without reaching mid-supply at the selector: the selected tap's minimum unit drives its switch, the group node's eight switches and 4 fF of wire, and at 1.71 V and -40 C it rises far more slowly than it falls.
 
 ## Open
-- The one-edge half step above code 44 at tt and above code 19 at ff. Its cause was not found. The E latch, which moves the half step, and the bench's edge search near the end of each window are the first suspects.
+- The one-edge half step above code 44 at tt and above code 19 at ff. With the code held from power-up (scratch runs at tt, 24 ns, codes 44 and 45) both edges move by 61 and 62 ps from code 44 to 45, and the delays match the sweep's except for the rising edge of code 45, so the cell's paths are right and the fault comes with the change of code on a running strobe. The E latch, which moves the half step, is the first suspect.
 - The selected tap must not carry the group node. A tap buffer, or an AND-OR first rank in which every tap sees one gate whether selected or not, would keep every tap's load equal and light.
 - The bench takes 23 to 25 CPU minutes a corner (869 devices, 414 ns), against the 2 minutes aimed at. The ss corner and ss_cold were not run in full.
 - The deck's own measurement has no test on a stand-in cell yet.
