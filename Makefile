@@ -96,7 +96,7 @@ RTL_PKG := rtl/halsum_pkg.sv
 RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
 UNIT_BENCHES := $(basename $(notdir $(sort $(wildcard tb/unit/*_tb.sv))))
 
-.PHONY: rtl reset-test logic-unit
+.PHONY: rtl reset-test logic-unit flow
 
 # lint and synthesis check of the logic
 rtl:
@@ -104,6 +104,10 @@ rtl:
 	verilator --lint-only -Wall --top-module halsum_logic $(RTL)
 	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); hierarchy -top halsum_logic; synth -top halsum_logic; check -assert; tee -o build/rtl/stat.txt stat'
 	@grep -E '^ +[0-9]+ +cells' build/rtl/stat.txt
+
+# logic through the kit's stock OpenROAD flow, reports in build/flow
+flow:
+	$(MAKE) -f flow/Makefile WORK=build/flow
 
 # reset test in Icarus, which keeps X and Z
 reset-test:
