@@ -1,0 +1,13 @@
+# Flow: routing takes most of the flow's time
+
+## What failed
+The flow is meant to run well inside CI's 30 minutes beside the transistor benches. With the platform's settings (core utilisation 40 %, placement density 0.60, global routing adjustment 0.2 on every layer) `make -f flow/Makefile WORK=build/flow finish` took 22 min 53 s on 2 cores (2,488 s of CPU), of which global routing took 3 min 15 s and detailed routing 16 min 26 s.
+
+## Cause
+Pin access runs three times, once in global routing and once before each detailed routing pass, and takes 2 to 2.7 minutes each time on 2 threads (about 9,200 instances, taps included). The detailed router began with 4,178 violations, mostly shorts and spacing on met1, and needed five iterations of 2 to 2.8 minutes each. One antenna violation was left after detailed routing, so the flow repaired it and routed again, with a fresh pin access.
+
+## Attempts
+1. Core utilisation 35 %, placement density 0.55, and global routing adjustments of 0.5 on met1 and 0.3 on met2 (flow/fastroute.tcl), so that global routes leave more of the pin layers free. The first iteration began with 2,934 violations and the main detailed routing pass took 544 s instead of 763 s. The whole run took 19 min 44 s (2,116 s of CPU) on commit 677f209: synthesis 25 s, floorplan and placement 1 min 32 s, clock tree 25 s, global routing 3 min 19 s (pin access 2 min 39 s), detailed routing 12 min 55 s (two pin access passes of 2 min 5 s and 2 min 19 s, the main pass with 6 min 54 s of iterations, and an antenna repair of three nets routed again), final report 29 s.
+
+## Open
+About 7 minutes of the run is pin access, which the stock flow repeats and no setting skips. The flow still needs about 20 minutes of wall time on its 2 cores, which is not well inside CI's budget beside the transistor benches.
