@@ -244,6 +244,63 @@ Every register is 16 bits wide and resets to zero, except STATUS.
      - RO
      - word clocks from the start of training to done
 
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+``make flow`` takes ``halsum_logic`` through the kit's stock OpenROAD flow for sky130hd (``flow/Makefile``, ``flow/config.mk``), from synthesis to a routed GDS in ``build/flow``. Yosys reads the same RTL as the logic bench through read_slang (``rtl/halsum_pkg.sv`` first, then every other file in ``rtl/``) and maps it at ss_100C_1v60. Placement, clock tree synthesis, timing repair and routing then time the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, with a hold margin of 0.1 ns and a setup margin of 0.1 ns. The constraints in ``flow/halsum_logic.sdc`` derate every cell and wire delay by 5 % (0.95 early, 1.05 late) and add 0.2 ns of setup uncertainty and 0.05 ns of hold uncertainty to every clock. The final report times the routed layout on OpenRCX parasitics, and ``flow/figures.py`` reads its reports. The flow uses 2 threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Ports timed on it
+     - Port delays
+   * - ck_q
+     - ck_q_i
+     - 4 ns
+     - d_o[3:0], into mux4
+     - output 1.5 ns (max) and -0.08 ns (min), from mux4's 2.5 ns settling and 80 ps hold after ck0
+   * - clk_w
+     - clk_w_i
+     - 16 ns
+     - every other port
+     - 4.8 ns in and out (max), 0.2 ns in and 0 ns out (min); rst_ni 1.0 ns (max) and 0.2 ns (min)
+   * - ck4
+     - ck4_i
+     - 4 ns
+     - q_i[3:0], from the demux
+     - input 0.6 ns (max) and 0.1 ns (min)
+
+ck_q is created first, because synthesis maps for the first period in the file. clk_w and ck_q come from one source with aligned rising edges, so the paths between them are timed as ordinary synchronous paths, the word toggle and the word into the serialiser among them. ck4 has no known phase to clk_w. Every path between ck4 and clk_w, in either direction, has a maximum delay of 4 ns without clock latency and no hold check (the Gray pointer and the FIFO words into clk_w, reset release into ck4). A clock group is not used, because it would leave these paths unbounded. The port delays count from the clock edge at the port, and the clock trees inside the logic add to them. Inputs are driven by a buf_2 and every output carries 10 fF.
+
+The routed logic gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Logic cells (taps, fill and antenna diodes excluded)
+     - 7,028
+   * - Flip-flops
+     - 1,061
+   * - Core area
+     - 190,383 µm², 40 % filled by cells after routing
+   * - Worst setup slack, slow and fast
+     - 0.341 ns and 1.621 ns
+   * - Worst hold slack, slow and fast
+     - 0.223 ns and 0.091 ns
+   * - Detailed routing violations, last iteration
+     - 0
+   * - Power at the slow and fast corners
+     - 10.6 mW and 15.4 mW
+
+The figures are from the flow's reports of ``make -f flow/Makefile WORK=build/flow finish`` on commit 677f209, on the routed layout, and the flow bench (``signoff sim signoff/halsum.toml flow``) prints the same names. The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The run took 19 min 44 s on 2 cores (2,116 s of CPU), and routing took 16 minutes of that (``doc/notes/flow-route-time.md``). The picture shows met1 to met5 of the routed logic, drawn by ``flow/plot.py`` (``make -f flow/Makefile plot`` after a run).
+
+.. image:: plots/logic_layout.png
+
 Front end
 ---------
 
