@@ -297,7 +297,7 @@ The routed logic gives these figures.
    * - Power at the slow and fast corners
      - 10.6 mW and 15.4 mW
 
-The figures are from the flow's reports of ``make -f flow/Makefile WORK=build/flow finish`` on commit 677f209, on the routed layout, and the flow bench (``signoff sim signoff/halsum.toml flow``) prints the same names. The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The run took 19 min 44 s on 2 cores (2,116 s of CPU), and routing took 16 minutes of that (``doc/notes/flow-route-time.md``). The picture shows met1 to met5 of the routed logic, drawn by ``flow/plot.py`` (``make -f flow/Makefile plot`` after a run).
+The figures are from the routed layout in ``make flow`` on commit 1e72e86, which took 22 min 19 s on 2 cores (2,394 s of CPU). ``signoff sim signoff/halsum.toml flow --corner tt`` on commit e82aa69 ran the same flow in its own folder, printed the same figures and met the rows setup_slack, hold_slack and route_violations, in 21 min 1 s (2,277 s of CPU). Routing takes about 16 minutes of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic, drawn by ``flow/plot.py`` (``make -f flow/Makefile plot`` after a run).
 
 .. image:: plots/logic_layout.png
 

@@ -121,7 +121,8 @@ def corner_power(text):
             try:
                 power[corner] = float(match.group(2))
             except ValueError as error:
-                raise ReportError(f"unreadable power total at the {corner} corner: {line!r}") from error
+                raise ReportError(
+                    f"unreadable power total at the {corner} corner: {line!r}") from error
             corner = None
     for name in CORNERS:
         if name not in power:
@@ -183,7 +184,7 @@ def main():
         progress(f"error: {error}")
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.7g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+LAYER_PROPERTIES = KIT / "libs.tech/klayout/tech/sky130A.lyp"
 
 # met1 to met5, drawing
 ROUTING_LAYERS = {(68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}

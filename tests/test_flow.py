@@ -168,7 +168,8 @@ def test_whole_run_prints_figures(tmp_path):
     lines = result.stdout.splitlines()
     for line in ("setup_slack_ns = -0.25", "hold_slack_ns = 0.02", "violations = 3",
                  "setup_slack_fast_ns = -0.25", "hold_slack_slow_ns = 0.02",
-                 "cells = 7100", "flip_flops = 1061", "power_fast_mw = 9.25"):
+                 "cells = 7100", "flip_flops = 1061", "core_area_um2 = 160000.5",
+                 "power_fast_mw = 9.25"):
         assert line in lines
 
 

@@ -10,4 +10,4 @@ Pin access runs three times, once in global routing and once before each detaile
 1. Core utilisation 35 %, placement density 0.55, and global routing adjustments of 0.5 on met1 and 0.3 on met2 (flow/fastroute.tcl), so that global routes leave more of the pin layers free. The first iteration began with 2,934 violations and the main detailed routing pass took 544 s instead of 763 s. The whole run took 19 min 44 s (2,116 s of CPU) on commit 677f209: synthesis 25 s, floorplan and placement 1 min 32 s, clock tree 25 s, global routing 3 min 19 s (pin access 2 min 39 s), detailed routing 12 min 55 s (two pin access passes of 2 min 5 s and 2 min 19 s, the main pass with 6 min 54 s of iterations, and an antenna repair of three nets routed again), final report 29 s.
 
 ## Open
-About 7 minutes of the run is pin access, which the stock flow repeats and no setting skips. The flow still needs about 20 minutes of wall time on its 2 cores, which is not well inside CI's budget beside the transistor benches.
+About 7 minutes of the run is pin access, which the stock flow repeats and no setting skips. With the same settings `make flow` took 22 min 19 s (2,394 s of CPU) on commit 1e72e86, and `signoff sim signoff/halsum.toml flow --corner tt` took 21 min 1 s (2,277 s of CPU) on commit e82aa69. The flow still needs 20 to 22 minutes of wall time on its 2 cores, which is not well inside CI's budget beside the transistor benches.
