@@ -266,7 +266,7 @@ Logic implementation
      - clk_w_i
      - 16 ns
      - every other port
-     - 4.8 ns in and out (max), 0.2 ns in and 0 ns out (min); rst_ni 1.0 ns (max) and 0.2 ns (min)
+     - 4.8 ns in and out (max), 0.2 ns in and 0 ns out (min), except rst_ni at 1.0 ns (max) and 0.2 ns (min)
    * - ck4
      - ck4_i
      - 4 ns
