@@ -3,7 +3,8 @@
 FLOW_HOME ?= /opt/orfs/flow
 PDK_ROOT ?= /opt/pdk
 WORK ?= build/flow
-NUM_CORES := 2
+# Use up to four threads, fewer on a smaller machine
+NUM_CORES := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 PYTHON ?= python3
 
 HERE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
