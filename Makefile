@@ -96,14 +96,22 @@ RTL_PKG := rtl/halsum_pkg.sv
 RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
 UNIT_BENCHES := $(basename $(notdir $(sort $(wildcard tb/unit/*_tb.sv))))
 
-.PHONY: rtl reset-test logic-unit
+.PHONY: rtl rtl-byte reset-test logic-unit
 
 # lint and synthesis check of the logic
+# read_slang needs the top named, because the byte's top also instantiates halsum_logic.
 rtl:
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall --top-module halsum_logic $(RTL)
-	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); hierarchy -top halsum_logic; synth -top halsum_logic; check -assert; tee -o build/rtl/stat.txt stat'
+	yosys -q -l build/rtl/yosys.log -p 'read_slang --top halsum_logic $(RTL); hierarchy -top halsum_logic; synth -top halsum_logic; check -assert; tee -o build/rtl/stat.txt stat'
 	@grep -E '^ +[0-9]+ +cells' build/rtl/stat.txt
+
+# the same for the byte, eight times the slice's logic and slower, so outside make test
+rtl-byte:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module halsum_byte_logic $(RTL)
+	yosys -q -l build/rtl/yosys_byte.log -p 'read_slang --top halsum_byte_logic $(RTL); hierarchy -top halsum_byte_logic; synth -top halsum_byte_logic; check -assert; tee -o build/rtl/stat_byte.txt stat'
+	@grep -E '^ +[0-9]+ +cells' build/rtl/stat_byte.txt
 
 # reset test in Icarus, which keeps X and Z
 reset-test:

@@ -62,6 +62,9 @@ package halsum_pkg;
   // Word alignment
   localparam int unsigned AlignMatches = 4;
 
+  // Byte alignment
+  localparam int unsigned ByteDelayWords = 2;
+
   // Time-outs in word clocks, 1,996 in all
   localparam int unsigned BiasTimeout = 128;
   localparam int unsigned IdleOffsetTimeout = 80;
@@ -70,6 +73,7 @@ package halsum_pkg;
   localparam int unsigned OffsetTimeout = 160;
   localparam int unsigned EchoTimeout = 512;
   localparam int unsigned AlignTimeout = 64;
+  localparam int unsigned ByteAlignTimeout = 32;
 
   // Sequencer steps, also the status encoding of the step and of the failed step
   typedef enum logic [3:0] {
@@ -82,14 +86,16 @@ package halsum_pkg;
     StEcho        = 4'd6,
     StOffsetAgain = 4'd7,
     StAlign       = 4'd8,
-    StRun         = 4'd9
+    StRun         = 4'd9,
+    StByteAlign   = 4'd10
   } step_e;
 
   // Far-end requests
   typedef enum logic [1:0] {
     FarIdle  = 2'd0,
     FarKnown = 2'd1,
-    FarPrbs  = 2'd2
+    FarPrbs  = 2'd2,
+    FarMark  = 2'd3
   } far_mode_e;
 
   // Register addresses
@@ -115,7 +121,10 @@ package halsum_pkg;
     RegDeskewMap0       = 5'h12,
     RegDeskewMap1       = 5'h13,
     RegDeskewMap2       = 5'h14,
-    RegDeskewMap3       = 5'h15
+    RegDeskewMap3       = 5'h15,
+    RegBitSelect        = 5'h16,
+    RegByteStatus       = 5'h17,
+    RegWordDelay        = 5'h18
   } reg_addr_e;
 
   // Control register bits
@@ -141,6 +150,9 @@ package halsum_pkg;
   localparam int unsigned StatStepLsb     = 8;
   localparam int unsigned StatFailStepLsb = 12;
 
+  // Byte status register
+  localparam int unsigned ByteStatWordRange = 8;
+
   // Make the next 16 PRBS7 bits, bit 0 first
   // The state holds the last seven bits, the oldest in bit 0, so bit n of the stream is
   // state bit 0 XOR state bit 1 and the state after a word is word[15:9]. Seed 7'h7F is the
@@ -155,6 +167,18 @@ package halsum_pkg;
   endfunction
 
   localparam logic [15:0] PrbsFirstWord = prbs7_word(PrbsSeed);
+
+  // Seed of a transmit stream that runs the given number of words ahead of the first
+  // Each bit of a byte sends its own phase of PRBS7, so that a neighbour's crosstalk never
+  // looks like the bit's own echo to the echo search.
+  function automatic logic [6:0] prbs7_seed(int unsigned words);
+    logic [6:0] state;
+    state = PrbsSeed;
+    for (int unsigned i = 0; i < 16 * words; i++) begin
+      state = {state[0] ^ state[1], state[6:1]};
+    end
+    return state;
+  endfunction
 
   // Count set bits in a tree
   function automatic logic [4:0] popcount16(logic [15:0] word);

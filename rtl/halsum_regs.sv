@@ -2,7 +2,9 @@
 
 module halsum_regs
   import halsum_pkg::*;
-(
+#(
+  parameter int unsigned Bits = 1
+) (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        we_i,
@@ -26,6 +28,7 @@ module halsum_regs
   output logic [6:0]  force_lag_value_o,
   output logic [3:0]  force_rotation_value_o,
   output logic [5:0]  force_deskew_value_o,
+  output logic [2:0]  bit_select_o,
 
   // status
   input  logic        done_i,
@@ -48,7 +51,9 @@ module halsum_regs
   input  logic [15:0] errors_i,
   input  logic [15:0] checked_i,
   input  logic [15:0] cal_words_i,
-  input  logic [15:0] training_words_i
+  input  logic [15:0] training_words_i,
+  input  logic [15:0] byte_status_i,
+  input  logic [15:0] word_delay_i
 );
 
   logic       start_q;
@@ -62,6 +67,9 @@ module halsum_regs
   logic [5:0] deskew_q;
   logic       write_control;
   logic [15:0] status;
+  logic [15:0] bit_select;
+  logic [15:0] byte_status;
+  logic [15:0] word_delay;
 
   assign write_control = we_i && addr_i == RegControl;
 
@@ -115,6 +123,34 @@ module halsum_regs
   assign force_rotation_value_o = rotation_q;
   assign force_deskew_value_o   = deskew_q;
 
+  // Select a bit of a byte
+  // The code and error registers show the bit that BIT_SELECT names, and a force acts on every
+  // bit. A slice has no byte registers, and they read as zero.
+  if (Bits > 1) begin : g_byte
+    logic [2:0] bit_select_q;
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        bit_select_q <= '0;
+      end else if (we_i && addr_i == RegBitSelect) begin
+        bit_select_q <= wdata_i[2:0];
+      end
+    end
+
+    assign bit_select_o = bit_select_q;
+    assign bit_select   = {13'b0, bit_select_q};
+    assign byte_status  = byte_status_i;
+    assign word_delay   = word_delay_i;
+  end else begin : g_slice
+    logic unused_byte;
+
+    assign unused_byte  = ^{byte_status_i, word_delay_i};
+    assign bit_select_o = '0;
+    assign bit_select   = '0;
+    assign byte_status  = '0;
+    assign word_delay   = '0;
+  end
+
   // Gather the status
   always_comb begin
     status                       = '0;
@@ -155,6 +191,9 @@ module halsum_regs
       RegDeskewMap1:      rdata_o = deskew_map_i[31:16];
       RegDeskewMap2:      rdata_o = deskew_map_i[47:32];
       RegDeskewMap3:      rdata_o = deskew_map_i[63:48];
+      RegBitSelect:       rdata_o = bit_select;
+      RegByteStatus:      rdata_o = byte_status;
+      RegWordDelay:       rdata_o = word_delay;
       default:            rdata_o = '0;
     endcase
   end
