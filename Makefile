@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists layout extracted layout-plots test lane bench signoff plots eye clean model model_eye model_params
+.PHONY: all venv netlists layout extracted layout-plots test lane bench signoff plots eye clean model byte model_eye model_params
 
 all: netlists
 
@@ -146,6 +146,17 @@ $(MODEL_DIR)/halsum_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_tb.sv
 	verilator $(VERILATOR_FLAGS) --top-module halsum_tb -Mdir $(MODEL_DIR)/obj \
 	  -o $(abspath $(MODEL_DIR))/halsum_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
 	  $(RTL) $(MODEL_SOURCES) tb/halsum_tb.sv
+
+# byte logic around eight slices of the model
+BYTE_DIR := build/byte
+
+byte: $(BYTE_DIR)/halsum_byte_tb
+
+$(BYTE_DIR)/halsum_byte_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv
+	@mkdir -p $(BYTE_DIR)
+	verilator $(VERILATOR_FLAGS) --top-module halsum_byte_tb -Mdir $(BYTE_DIR)/obj \
+	  -o $(abspath $(BYTE_DIR))/halsum_byte_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
+	  $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv
 
 # model at the stated parameters of a corner, with its eye and timing margin
 model_eye: model venv

@@ -7,6 +7,8 @@ module halsum_channel
   input  int   data_i [Ring],
   input  int   next1_i [Ring],
   input  int   next2_i [Ring],
+  input  real  next1_launch_i,             // ps, launch of the neighbours' symbol 0
+  input  real  next2_launch_i,
   input  int   count_i,
   output real  i_far_o                     // A, Norton current at the pad, mean of the last grid step
 );
@@ -14,7 +16,8 @@ module halsum_channel
   // Symbol pulses on the grid of this launch phase, the channel's as near-end volts per
   // ampere of the memory's drive and the neighbours' as Norton amperes.
   real data_pulse[];
-  real next_pulse[];
+  real next1_pulse[];
+  real next2_pulse[];
   int  data_span;
   int  next_span;
   real offset;
@@ -39,7 +42,8 @@ module halsum_channel
     step = new[get_count("next_points")];
     foreach (step[j]) step[j] = table_entry("next_step", j);
     next_span = int'($ceil(step.size() * Grid / Ui)) + 1;
-    shifted_pulse(step, 0.0, offset, next_span, next_pulse);
+    shifted_pulse(step, 0.0, grid_offset(next1_launch_i + Grid / 2.0), next_span, next1_pulse);
+    shifted_pulse(step, 0.0, grid_offset(next2_launch_i + Grid / 2.0), next_span, next2_pulse);
 
     i_rx = get("i_rx");
     r_line = get("r_line");
@@ -57,22 +61,39 @@ module halsum_channel
   endfunction
 
   // The waves here are smooth, so the sample at the middle of a grid step stands for its mean.
+  // newest symbol launched by now, and the grid phase of now after its launch
+  function automatic int newest_at(real now, real launch);
+    return int'($floor((now - launch) / Ui));
+  endfunction
+
+  function automatic int phase_at(real now, real launch, int newest);
+    return int'($floor((now - launch - newest * Ui - grid_offset(launch + Grid / 2.0)) / Grid + 0.5));
+  endfunction
+
   always @(posedge tick_i) begin
     real now;
     int  newest;
     int  phase;
+    int  newest1;
+    int  newest2;
     real v_near;
     real i_next;
 
     if (ready) begin
       now = $realtime - Grid / 2.0;
-      newest = int'($floor((now - launch_i) / Ui));
+      newest = newest_at(now, launch_i);
       phase = int'($floor((now - launch_i - newest * Ui - offset) / Grid + 0.5));
       if (newest >= count_i) $fatal(1, "halsum_channel: symbol %0d is not ready", newest);
       if (newest >= 0) begin
         v_near = i_rx * response(data_i, data_pulse, data_span, newest, phase);
-        i_next = response(next1_i, next_pulse, next_span, newest, phase)
-               + response(next2_i, next_pulse, next_span, newest, phase);
+
+        // The neighbours run on launches of their own, the memory's or their own drivers'.
+        newest1 = newest_at(now, next1_launch_i);
+        newest2 = newest_at(now, next2_launch_i);
+        i_next = response(next1_i, next1_pulse, next_span, newest1,
+                          phase_at(now, next1_launch_i, newest1))
+               + response(next2_i, next2_pulse, next_span, newest2,
+                          phase_at(now, next2_launch_i, newest2));
 
         // A matched line drives the pad with twice its wave behind 50 ohm.
         i_far_o = 2.0 * v_near / r_line + i_next;

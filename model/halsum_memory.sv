@@ -18,10 +18,15 @@ module halsum_memory
   localparam logic [6:0] Next1Seed = 7'h5A;
   localparam logic [6:0] Next2Seed = 7'h13;
 
+  // The byte's mark: the known word once in every MarkPeriod words, its complement in the others
+  localparam int MarkPeriod = 8;
+  localparam int MarkWord = 4;
+
   logic [6:0] data_state;
   logic [6:0] next1_state;
   logic [6:0] next2_state;
   logic [1:0] mode;
+  int         mark_words;
 
   // Each symbol is made half a UI before its launch, so that nothing reads it in the
   // same time step. far_mode is taken at the memory's own word boundaries.
@@ -34,6 +39,7 @@ module halsum_memory
     next1_state = Next1Seed;
     next2_state = Next2Seed;
     mode = 2'd0;
+    mark_words = 0;
     count_o = 0;
     for (int i = 0; i < Ring; i++) begin
       data_o[i] = 0;
@@ -51,12 +57,15 @@ module halsum_memory
       // take far_mode at a word boundary
       if (k >= word_offset_i && (k - word_offset_i) % 16 == 0) begin
         if (far_mode_i == 2'd2 && mode != 2'd2) data_state = DataSeed;
-        mode = (far_mode_i == 2'd3) ? 2'd0 : far_mode_i;
+        mark_words = (far_mode_i == 2'd3 && mode == 2'd3) ? mark_words + 1 : 0;
+        mode = far_mode_i;
       end
 
       // send the data symbol
       unique case (mode)
         2'd1: symbol = KnownWord[(k - word_offset_i) % 16] ? 1 : -1;
+        2'd3: symbol = (KnownWord[(k - word_offset_i) % 16] ^ (mark_words % MarkPeriod != MarkWord))
+                     ? 1 : -1;
         2'd2: begin
           data_state = prbs7_next(data_state);
           symbol = data_state[0] ? 1 : -1;

@@ -1,7 +1,11 @@
 // Halsum DQ slice, real-number model
 module halsum_model
   import halsum_model_pkg::*;
-(
+#(
+  parameter int         Bit = -1,
+  parameter int         Slices = 1,
+  parameter logic [1:0] NeighbourWrites = 2'b00
+) (
   input  logic        ck_q_i,
   input  logic [3:0]  d_i,
   input  logic        idle_i,
@@ -11,7 +15,10 @@ module halsum_model
   input  logic [5:0]  deskew_i,
   input  logic [1:0]  far_mode_i,
   output logic        ck4_o,
-  output logic [3:0]  q_o
+  output logic [3:0]  q_o,
+  input  int          next1_i [Ring],     // write stream of the neighbour below, in its slots
+  input  int          next2_i [Ring],     // and of the one above
+  output int          sent_o [Ring]       // this slice's own write stream
 );
 
   // the model's own best codes, found once the strobe has settled
@@ -25,6 +32,7 @@ module halsum_model
   string eye_file;
   real   strobe_phase_ui;
   real   strobe_skew_ui;
+  real   data_skew_ui;
   real   strobe_stop_ns;
   real   strobe_pause_ns;
   real   eo_skew_ps;
@@ -41,6 +49,9 @@ module halsum_model
   int    seed;
 
   real   launch;
+  real   data_launch;
+  real   next_launch [2];
+  int    noise_seed;
   real   i_run;
   real   i_residual;
   real   offset_e;
@@ -55,6 +66,8 @@ module halsum_model
     os_o_best = 0;
     best_found = 1'b0;
     launch = 0.0;
+    data_launch = 0.0;
+    next_launch = '{0.0, 0.0};
     i_run = 0.0;
     i_residual = 0.0;
     offset_e = 0.0;
@@ -81,6 +94,21 @@ module halsum_model
     if (!$value$plusargs("stuck_e=%d", stuck_e)) stuck_e = -1;
     if (!$value$plusargs("stuck_o=%d", stuck_o)) stuck_o = -1;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    data_skew_ui = 0.0;
+
+    // take a byte's own conditions of this bit
+    if (Bit >= 0) begin
+      void'($value$plusargs($sformatf("bit%0d_data_skew_ui=%%f", Bit), data_skew_ui));
+      void'($value$plusargs($sformatf("bit%0d_offset_e_mv=%%f", Bit), offset_e_mv));
+      void'($value$plusargs($sformatf("bit%0d_offset_o_mv=%%f", Bit), offset_o_mv));
+      void'($value$plusargs($sformatf("bit%0d_noise_mv=%%f", Bit), noise_mv));
+      void'($value$plusargs($sformatf("bit%0d_stuck_e=%%d", Bit), stuck_e));
+      void'($value$plusargs($sformatf("bit%0d_stuck_o=%%d", Bit), stuck_o));
+      $display("halsum_model: bit %0d, data_skew_ui %g", Bit, data_skew_ui);
+    end
+    noise_seed = (Bit < 0) ? seed : seed + 1000 * (Bit + 1);
+    if (data_skew_ui < -0.25)
+      $fatal(1, "halsum_model: a data skew must not be below -0.25 UI, the memory makes a symbol half a UI ahead");
     if (strobe_phase_ui < 0.0) $fatal(1, "halsum_model: +strobe_phase_ui must not be negative");
     if (ck4_phase_ui < 0.0) $fatal(1, "halsum_model: +ck4_phase_ui must not be negative");
     if (word_offset < 0 || word_offset > 15) $fatal(1, "halsum_model: +word_offset must be 0 to 15");
@@ -99,12 +127,18 @@ module halsum_model
     // load the parameters, then put the bench conditions in the model's units
     load(params_file);
     launch = strobe_phase_ui * Ui;
+    data_launch = launch + data_skew_ui * Ui;
+    next_launch[0] = NeighbourWrites[0] ? get_ps("t_tx") : launch;
+    next_launch[1] = NeighbourWrites[1] ? get_ps("t_tx") : launch;
     i_run = run_offset_mv * 1.0e-3 / settled_echo_gain();
     i_residual = residual_mv * 1.0e-3 / settled_echo_gain();
     offset_e = offset_e_mv * 1.0e-3;
     offset_o = offset_o_mv * 1.0e-3;
     ck4_delay = ck4_phase_ui * Ui;
-    ready = 1'b1;
+
+    // Start the grid once every slice of a byte has its conditions
+    slices_set++;
+    if (slices_set == Slices) ready = 1'b1;
 
     // run the 1/32 UI grid, posedges on the grid
     forever #(Grid / 2.0) tick = ~tick;
@@ -133,23 +167,43 @@ module halsum_model
     .count_o       (symbols_ready)
   );
 
-  // DQ channel
+  // Take a neighbour's own write stream where the byte has one, else the bench source
+  int next1_in [Ring];
+  int next2_in [Ring];
+
+  if (NeighbourWrites[0]) begin : g_next1_write
+    assign next1_in = next1_i;
+  end else begin : g_next1_bench
+    assign next1_in = next1;
+  end
+
+  if (NeighbourWrites[1]) begin : g_next2_write
+    assign next2_in = next2_i;
+  end else begin : g_next2_bench
+    assign next2_in = next2;
+  end
+
+  // DQ channel, which delays this bit's data by its own skew
   real i_far;
 
   halsum_channel u_channel (
-    .tick_i   (tick),
-    .launch_i (launch),
-    .data_i   (data),
-    .next1_i  (next1),
-    .next2_i  (next2),
-    .count_i  (symbols_ready),
-    .i_far_o  (i_far)
+    .tick_i        (tick),
+    .launch_i      (data_launch),
+    .data_i        (data),
+    .next1_i       (next1_in),
+    .next2_i       (next2_in),
+    .next1_launch_i(next_launch[0]),
+    .next2_launch_i(next_launch[1]),
+    .count_i       (symbols_ready),
+    .i_far_o       (i_far)
   );
 
   // local driver and replica
   real i_pad;
   real i_rep;
   int  sent [Ring];
+
+  assign sent_o = sent;
 
   halsum_driver u_driver (
     .tick_i       (tick),
@@ -220,7 +274,7 @@ module halsum_model
     .offset_i      (offset_e),
     .noise_i       (noise_mv * 1.0e-3),
     .stuck_i       (stuck_e),
-    .seed_i        (2 * seed),
+    .seed_i        (2 * noise_seed),
     .decision_o    (even_decision),
     .count_o       (even_count),
     .sample_time_o (even_instant),
@@ -237,7 +291,7 @@ module halsum_model
     .offset_i      (offset_o),
     .noise_i       (noise_mv * 1.0e-3),
     .stuck_i       (stuck_o),
-    .seed_i        (2 * seed + 1),
+    .seed_i        (2 * noise_seed + 1),
     .decision_o    (odd_decision),
     .count_o       (odd_count),
     .sample_time_o (odd_instant),
@@ -469,11 +523,11 @@ module halsum_model
   end
 
   function automatic int window_of(real at);
-    return int'($floor((at - launch - strobe_delay) / Ui));
+    return int'($floor((at - data_launch - strobe_delay) / Ui));
   endfunction
 
   function automatic real phase_in_window(real at);
-    real offset = (at - launch - strobe_delay) / Ui;
+    real offset = (at - data_launch - strobe_delay) / Ui;
     return offset - $floor(offset);
   endfunction
 
@@ -527,7 +581,7 @@ module halsum_model
           decided[(row_index - 2) % Ring] = 1'b0;
         end
         row_index = k;
-        row_phase = v_time - launch - strobe_delay - k * Ui;
+        row_phase = v_time - data_launch - strobe_delay - k * Ui;
         if (k >= 0) filled[k % Ring] = 0;
       end
       if (k >= 0 && filled[k % Ring] < GridPerUi) begin

@@ -14,6 +14,9 @@ package halsum_model_pkg;
   string source = "";
   bit    ready = 1'b0;
 
+  // slices of a byte that have taken their bench conditions
+  int    slices_set = 0;
+
   function automatic bit is_digit(byte c);
     return c >= "0" && c <= "9";
   endfunction
@@ -61,6 +64,10 @@ package halsum_model_pkg;
     string line;
     string words[$];
     real   value;
+
+    // Read a file once, since every slice of a byte asks for the same one
+    if (source == path) return;
+    if (source != "") $fatal(1, "halsum_model: %s after %s, one parameter file a run", path, source);
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "halsum_model: cannot open parameter file %s", path);

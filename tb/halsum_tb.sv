@@ -75,6 +75,12 @@ module halsum_tb;
     .reg_rdata_o (reg_rdata)
   );
 
+  // The slice's neighbours are the model's bench sources, so no write stream comes in.
+  int no_stream [halsum_model_pkg::Ring];
+  int sent [halsum_model_pkg::Ring];
+
+  initial foreach (no_stream[i]) no_stream[i] = 0;
+
   halsum_model u_model (
     .ck_q_i     (ck_q),
     .d_i        (d),
@@ -85,7 +91,10 @@ module halsum_tb;
     .deskew_i   (deskew),
     .far_mode_i (far_mode),
     .ck4_o      (ck4),
-    .q_o        (q)
+    .q_o        (q),
+    .next1_i    (no_stream),
+    .next2_i    (no_stream),
+    .sent_o     (sent)
   );
 
   // ck_q rises with every clk_w rise and three times between
