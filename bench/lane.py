@@ -26,6 +26,9 @@ SETTLE = 20e-9
 BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
                "blocks/deskew.sp", "channel_pulse.sp"]
 MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
+BYTE_BINARY = ROOT / "build" / "byte" / "halsum_byte_tb"
+BYTE_BITS = 8
+BYTE_RUN_WORDS = 200
 
 READ_SEED = 0x7F
 NEIGHBOUR_SEEDS = (0x5A, 0x13)
@@ -424,6 +427,38 @@ def train(workdir):
     return codes, read_write_bits(write_file), figures
 
 
+def byte_figures(printed, bits=BYTE_BITS):
+    """The byte bench top's figures as byte_*. A missing figure fails.
+
+    A byte that ends in cal_fail is reported with its figures, not raised, because
+    the slice's own figures of the same run still stand.
+    """
+    per_bit = ["deskew", "w", "w_best", "os_e", "os_o", "lag", "rotation", "word_delay",
+               "read_errors", "read_bits_checked", "failed", "first_word_clock"]
+    needed = ["cal_word_clocks", "training_word_clocks", "done", "cal_fail", "fail_step",
+              "failed_bits", "word_range", "read_errors", "read_bits_checked",
+              "first_word_spread", "byte_pass"]
+    needed += [f"bit{bit}_{name}" for bit in range(bits) for name in per_bit]
+    missing = [name for name in needed if name not in printed]
+    if missing:
+        raise LaneError(f"the byte run printed no {', '.join(missing[:4])}"
+                        f"{' and more' if len(missing) > 4 else ''}")
+    return {name if name.startswith("byte_") else f"byte_{name}": value
+            for name, value in printed.items()}
+
+
+def train_byte(workdir):
+    """The byte's logic trained on eight slices of this run's model, sharing one strobe path."""
+    if not BYTE_BINARY.exists():
+        raise LaneError(f"{BYTE_BINARY} is missing (make byte)")
+    params = Path(workdir) / "model.params"
+    figures = byte_figures(script([BYTE_BINARY, f"+params={params}",
+                                   f"+run_words={BYTE_RUN_WORDS}"], "byte logic on the model"))
+    progress(f"byte: pass {figures['byte_pass']:g}, cal_fail {figures['byte_cal_fail']:g}, "
+             f"{figures['byte_read_errors']:g} errors in {figures['byte_read_bits_checked']:g} bits")
+    return figures
+
+
 def run_model(runner):
     """Bench model: block decks, the model's parameters and the logic on the model.
 
@@ -434,6 +469,7 @@ def run_model(runner):
     codes, write, trained = train(runner.workdir)
     figures = without_tables(blocks)
     figures.update(trained)
+    figures.update(train_byte(runner.workdir))
     figures["sample_point_ui"] = strobe_sampling_point(
         blocks, deskew_shift_ui(blocks, codes["deskew"]))
     return figures, codes, write

@@ -84,6 +84,8 @@ module halsum_channel
       newest = newest_at(now, launch_i);
       phase = int'($floor((now - launch_i - newest * Ui - offset) / Grid + 0.5));
       if (newest >= count_i) $fatal(1, "halsum_channel: symbol %0d is not ready", newest);
+      if (count_i - newest + data_span > Ring)
+        $fatal(1, "halsum_channel: the data lags the memory by more than the symbol ring holds");
       if (newest >= 0) begin
         v_near = i_rx * response(data_i, data_pulse, data_span, newest, phase);
 

@@ -225,6 +225,7 @@ module halsum_byte_tb;
     logic [15:0] value;
     logic [15:0] byte_status;
     logic [15:0] delays;
+    logic [63:0] clean_map;
     int          errors;
     int          bits_checked;
     int          earliest;
@@ -251,6 +252,9 @@ module halsum_byte_tb;
       write_register(RegBitSelect, 16'(b));
       read_register(RegDeskew, value);
       $display("bit%0d_deskew = %0d", b, value[5:0]);
+      for (int i = 0; i < 4; i++) read_register(RegDeskewMap0 + 5'(i), clean_map[16 * i +: 16]);
+      $display("tb: bit %0d clean deskew codes, code 63 first: %b", b, clean_map);
+      $display("bit%0d_deskew_clean_codes = %0d", b, $countones(clean_map));
       read_register(RegEchoWeight, value);
       $display("bit%0d_w = %0d", b, value[5:0]);
       $display("bit%0d_w_best = %0d", b, w_best[b]);
@@ -302,9 +306,13 @@ module halsum_byte_tb;
       $display("tb: byte PASS, trained, aligned and error-free");
     end else begin
       $display("byte_pass = 0");
-      $display("tb: byte FAIL, done %0d, cal_fail %0d, failed bits %08b, errors %0d, first words %0d to %0d",
-               status[StatDone], status[StatCalFail], byte_status[Bits-1:0], errors, earliest,
-               latest);
+      $display("tb: byte FAIL, done %0d, cal_fail %0d, bits named %08b, read errors %0d",
+               status[StatDone], status[StatCalFail], byte_status[Bits-1:0], errors);
+      if (all_seen)
+        $display("tb: first PRBS words delivered from word clock %0d to %0d of run", earliest,
+                 latest);
+      else
+        $display("tb: not every bit delivered the first PRBS word");
     end
   endtask
 

@@ -16,6 +16,8 @@ import deck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic"
 BINARY = ROOT / "build" / "model" / "halsum_tb"
+BYTE_CASES = ROOT / "tests" / "cases" / "byte"
+BYTE_BINARY = ROOT / "build" / "byte" / "halsum_byte_tb"
 RESET_TEST = ["make", "-s", "reset-test"]
 
 FATAL_LINE = re.compile(r"%Error|%Fatal|\$fatal|Assertion failed|error:", re.IGNORECASE)
@@ -172,14 +174,19 @@ def main():
     parser = argparse.ArgumentParser(description="Logic bench around the model")
     parser.add_argument("cases", nargs="*", help="case files (default tests/cases/logic/*.case)")
     parser.add_argument("--jobs", type=int, default=max(1, min(4, (os.cpu_count() or 2) // 2)))
+    parser.add_argument("--byte", action="store_true",
+                        help="run the byte's cases (default tests/cases/byte/*.case) on the byte "
+                             "bench top, without the slice's reset test")
     args = parser.parse_args()
 
-    paths = [Path(path) for path in args.cases] or sorted(CASES.glob("*.case"))
+    cases_dir, binary, target = ((BYTE_CASES, BYTE_BINARY, "make byte") if args.byte
+                                 else (CASES, BINARY, "make model"))
+    paths = [Path(path) for path in args.cases] or sorted(cases_dir.glob("*.case"))
     if not paths:
-        print(f"logic: FAILED: no case files in {CASES}")
+        print(f"logic: FAILED: no case files in {cases_dir}")
         return 1
-    if not BINARY.exists():
-        print(f"logic: FAILED: {BINARY} is missing (make model)")
+    if not binary.exists():
+        print(f"logic: FAILED: {binary} is missing ({target})")
         return 1
     try:
         cases = [read_case(path) for path in paths]
@@ -191,12 +198,17 @@ def main():
     progress(f"{len(cases)} cases, {len(runs)} runs, {args.jobs} at a time")
     failures = 0
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(judge, label, checks, BINARY, run_args)
+        futures = [pool.submit(judge, label, checks, binary, run_args)
                    for label, checks, run_args in runs]
         for future in futures:
             passed, line = future.result()
             failures += not passed
             progress(line)
+
+    if args.byte:
+        print(f"runs = {len(runs)}")
+        print(f"failures = {failures}")
+        return 0
 
     try:
         unknown = reset_unknowns()
