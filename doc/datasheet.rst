@@ -557,6 +557,172 @@ The centring engine's bench (``centre_tb``) feeds it maps of clean codes at deci
 
 The whole bench is 23 cases in 84 runs. On commit a48b0db it passed every run with no unknown output after reset, and took 370 CPU seconds (3 minutes 8 seconds on two jobs, ``build/venv/bin/python tb/logic_bench.py --jobs 2``), about 4.4 CPU seconds a run.
 
+Byte lane
+---------
+
+The byte's logic is ``halsum_byte_logic`` in ``rtl/``, which is ``halsum_logic`` built for eight bits. ``halsum_logic`` takes the number of bits as its parameter ``Bits`` (1 for the slice), and the slice and the byte share every module. Each bit has its own serialiser, deserialiser, read FIFO with its own ck4, rotation, PRBS checker and error count, and its own copies of the centring, lag, offset, echo and alignment engines. One sequencer runs every step for all eight bits at once, and a step ends when the engine of every bit is done, so the byte trains in the word clocks of one bit plus the byte-alignment step. Each bit sends its own phase of inverted PRBS7 in training, bit n running n words ahead of bit 0, so that a neighbour's crosstalk is never a copy of a bit's own echo.
+
+Ports
+~~~~~
+
+The byte's ports are the slice's, with every per-bit port eight times as wide. Bit n's field is ``[4n+3:4n]`` of ``d_o`` and ``q_i``, bit n of ``ck4_i``, ``[6n+5:6n]`` of ``w_o``, ``os_e_o``, ``os_o_o`` and ``deskew_o``, and ``[16n+15:16n]`` of ``wdata_i`` and ``rdata_o``. ``idle_o`` and ``far_mode_o`` are shared, because the byte has one sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - d_o[31:0], q_i[31:0]
+     - out, in
+     - write bits to each bit's mux4 and read bits from each bit's demux
+   * - ck4_i[7:0]
+     - in
+     - read word clock of each bit, divided from that bit's own deskewed strobe
+   * - w_o, os_e_o, os_o_o, deskew_o [47:0]
+     - out
+     - codes of each bit
+   * - wdata_i[127:0], rdata_o[127:0]
+     - in, out
+     - write and read words of each bit. rdata_o carries each bit after its byte-alignment delay, so every bit of one memory word leaves in the same word clock
+   * - far_mode_o[1:0]
+     - out
+     - as the slice's, and 3 for the byte's mark (below)
+
+Registers
+~~~~~~~~~
+
+The byte has the slice's registers and three more. The code, error and count registers (W to ROTATION, ERRORS, CHECKED, DESKEW and the DESKEW_MAP registers) show the bit that BIT_SELECT names. A force register acts on every bit. STATUS holds the byte's step and flags, and its flags are raised when any bit fails. In the slice, addresses 0x16 to 0x18 read as zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x16
+     - BIT_SELECT
+     - RW
+     - [2:0] bit shown in the per-bit registers
+   * - 0x17
+     - BYTE_STATUS
+     - RO
+     - [7:0] bits that failed the step named in STATUS, [8] word_range (a skew beyond the byte alignment's range)
+   * - 0x18
+     - WORD_DELAY
+     - RO
+     - [2n+1:2n] delay of bit n in words, 0 to 2
+
+Training
+~~~~~~~~
+
+The byte runs the slice's steps and then byte alignment, step 10 in the step fields of STATUS, before run. A bit fails a step when its engine raises its range flag, when it is not done at the step's time-out, or when its read words stop flowing. Training then ends with cal_fail, the step named in STATUS and the failed bits in BYTE_STATUS.
+
+Each bit centres on its own eye, and with a deskew range of several UI at the slow corner, or with board skew, two bits can deliver one memory word in different word clocks after word alignment. In byte alignment the memory is asked for its mark (far_mode 3). From the next word boundary it sends the complement of the known word 0xE516 on every bit, and the known word itself in the fifth word of every eight, in the same beat on all bits. Each bit waits for the complement, so that known words left over from word alignment are not taken, and notes the word clock of its first known word. The window of three word clocks that holds the most bits is kept, and on a tie the one that starts at the lowest-numbered bit's arrival. Every bit in it is delayed by whole words up to the latest, by 0 to 2 words, and any bit outside it is named in BYTE_STATUS with word_range and cal_fail. The step has a time-out of 32 word clocks, so the byte's time-outs sum to 2,028 word clocks against the slice's 1,996. It took 15 word clocks in the run at tt.
+
+Model bench top
+~~~~~~~~~~~~~~~
+
+``make byte`` builds ``build/byte/halsum_byte_tb``, the byte's logic around eight slices of the real-number model. The slices share one strobe path: the strobe launch, the strobe delay and the deskew table are the same for every bit, and each bit's deskew cell takes its own code. Each bit has its own channel, memory data stream and slicer noise. The memory keeps one word framing for the byte, and ``+bitN_data_skew_ui`` delays bit N's read data against that framing and against the shared DQS_R, from -0.25 UI up to tens of UI. The near-end crosstalk into each bit comes from its neighbours' own write streams, through the coupling of the model's bench neighbours, and bit 0 and bit 7 keep a bench source on their open side. ``+bitN_noise_mv``, ``+bitN_stuck_e``, ``+bitN_stuck_o``, ``+bitN_offset_e_mv`` and ``+bitN_offset_o_mv`` set one bit's conditions, and the slice's plusargs set all bits.
+
+    build/byte/halsum_byte_tb +params=tests/cases/model/tt.params +bit3_data_skew_ui=0.2
+
+The bench trains from reset, runs 600 words (``+run_words=N``), and prints each bit's codes, read errors and bits checked, its byte-alignment delay, the model's best codes at its trained phase, and the word clock of the run in which it delivered the PRBS's first word (``bitN_first_word_clock``). The byte's figures follow: cal_word_clocks, training_word_clocks, done, cal_fail, fail_step, failed_bits, word_range and the slice's flags, the total read errors and bits checked, first_word_spread (0 when every bit delivers the first word in the same word clock), and the verdict byte_pass, which is 1 only when training passed, every bit checked bits with no error and the spread is 0.
+
+``tb/logic_bench.py --byte`` runs the cases in ``tests/cases/byte/`` on it, two at a time with ``--jobs 2``, and prints each run with its result as it goes. The byte's cases are not part of the logic bench that signoff runs.
+
+Results on the model
+~~~~~~~~~~~~~~~~~~~~
+
+The cases below ran on commit 3fb4164 (``build/venv/bin/python tb/logic_bench.py --byte --jobs 2``), in 3 minutes 25 CPU seconds. Three of eight fail and stay as listed misses, each with a note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Conditions
+     - Required
+     - Result
+   * - skew_tt, skew_ss, skew_ff
+     - per-bit read skews of 0, +0.25, -0.25, +0.125, -0.125, +0.2, -0.2 and +0.05 UI against DQS_R, at each corner
+     - training passes, byte_pass, every bit centred within 0.1 UI and its echo weight within one code of the model's best
+     - tt misses on bit 5's weight (44 against 46). ss ends in cal_fail in word alignment with bit 0 named, after bits 0 and 4 centred 0.47 and 0.23 UI off (``byte-centring-merged-eyes.md``). ff misses on bits 4 and 5 (47 against 49, ``byte-echo-weight-crosstalk.md``)
+   * - words_apart
+     - bit 2 16.1 UI and bit 3 32.2 UI late at tt, one and two words (C4)
+     - training passes, byte_pass, bit 3 delayed by 0 words, bit 2 by 1 and the others by 2
+     - pass
+   * - early_bit
+     - every bit 32 UI late but bit 6, at ff
+     - training passes, byte_pass, bit 6 alone delayed by 2 words
+     - pass
+   * - beyond_range
+     - bit 3 48.1 UI late at tt, three words
+     - cal_fail in byte alignment with word_range, bit 3 alone named
+     - pass
+   * - closed_eye
+     - 150 mV rms of extra noise on bit 5's slicers at tt (C7)
+     - cal_fail in read centring with skew_range, bit 5 alone named
+     - pass
+   * - stuck_slicer
+     - bit 2's odd slicer stuck at one at tt (C7)
+     - cal_fail in the idle offset step with offset_range, bit 2 alone named
+     - pass
+
+The model bench (``bench/lane.py --model``, and the lane bench, which runs it first) also trains the byte on the corner's own ``model.params`` for 200 run words, and prints every figure of the byte bench top with the prefix ``byte_`` (``byte_pass``, ``byte_cal_word_clocks``, ``byte_bit3_deskew`` and so on). It needs ``make byte`` first. The figures below are from that code path on the stated parameters in ``tests/cases/model/``, not from a run of the block decks, at commit 3fb4164.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - byte_pass
+     - CAL_WORDS, TRAINING_WORDS
+     - deskew codes, bits 0 to 7
+     - w (model's best)
+     - read errors, bits checked
+     - CPU time
+   * - tt
+     - 1
+     - 671, 1,406
+     - 22 on every bit
+     - 46, 46, 46, 45, 45, 45, 46, 46 (45)
+     - 0, 25,728
+     - 22.8 s
+   * - ss
+     - 0
+     - cal_fail after 1,437 word clocks, word alignment, bit 4 named
+     - 46, 12, 12, 12, 46, 12, 46, 12
+     - 44, 44, 44, 44, 42, 44, 44, 45 (44)
+     - none checked
+     - 21.3 s
+   * - ff
+     - 1
+     - 671, 1,406
+     - 37 on every bit
+     - 49, 49, 49, 49, 47, 47, 48, 50 (49)
+     - 0, 25,728
+     - 26.5 s
+
+CAL_WORDS is 671 against the slice's 663 at tt, because the echo step lasts until the last of the eight bits has settled. The CPU time of one byte run is 21 to 28 seconds, about 8 times the slice's.
+
+Synthesis
+~~~~~~~~~
+
+``make rtl-byte`` checks the byte as ``make rtl`` checks the slice: Verilator's lint with ``-Wall`` and Yosys ``synth`` with ``check -assert``. It is not part of ``make test``, because Yosys takes about a minute on it. The counts below are Yosys's generic gates at commit c1d7da3, not the kit's cells. The byte has not been through the OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top
+     - Cells
+     - Flip-flops
+   * - halsum_logic (slice)
+     - 7,219
+     - 1,239
+   * - halsum_byte_logic
+     - 57,759
+     - 9,524
+
 Planted faults
 --------------
 
