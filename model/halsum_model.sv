@@ -174,13 +174,25 @@ module halsum_model
   if (NeighbourWrites[0]) begin : g_next1_write
     assign next1_in = next1_i;
   end else begin : g_next1_bench
+    int unused_next1;
+
     assign next1_in = next1;
+    always_comb begin
+      unused_next1 = 0;
+      foreach (next1_i[i]) unused_next1 ^= next1_i[i];
+    end
   end
 
   if (NeighbourWrites[1]) begin : g_next2_write
     assign next2_in = next2_i;
   end else begin : g_next2_bench
+    int unused_next2;
+
     assign next2_in = next2;
+    always_comb begin
+      unused_next2 = 0;
+      foreach (next2_i[i]) unused_next2 ^= next2_i[i];
+    end
   end
 
   // DQ channel, which delays this bit's data by its own skew
