@@ -64,14 +64,14 @@ layout-plots: layout
 test: venv netlists rtl logic-unit
 	$(PYTHON) -m pytest -q tests
 
-# one bench at one corner
-lane: venv netlists model extracted
+# one bench at one corner, the model bench training the byte too
+lane: venv netlists model byte extracted
 	signoff sim signoff/halsum.toml lane --corner $(CORNER)
 
-bench: venv netlists model extracted
+bench: venv netlists model byte extracted
 	signoff sim signoff/halsum.toml $(BENCH) --corner $(CORNER)
 
-signoff: venv netlists model extracted
+signoff: venv netlists model byte extracted
 	signoff run signoff/halsum.toml
 
 plots: venv model
@@ -182,7 +182,7 @@ CROSSED_CORNERS ?= ss_cold ff_hot_low_vdd tt_cold tt_hot ss_rc_low ff_rc_high
 CROSSED_LANE ?=
 CROSSED_TABLE ?= build/crossed/table.txt
 
-crossed: venv netlists model extracted
+crossed: venv netlists model byte extracted
 	$(PYTHON) bench/lane.py --crossed --corners "$(CROSSED_CORNERS)" \
 	  $(if $(CROSSED_LANE),--lane-at $(CROSSED_LANE)) --jobs $(JOBS) \
 	  --dir $(RUNS)/crossed --table $(CROSSED_TABLE)
@@ -191,6 +191,6 @@ crossed: venv netlists model extracted
 CORNERS ?= tt
 PHASES ?= 0.25 0.5 0.75
 
-phase-sweep: venv netlists model extracted
+phase-sweep: venv netlists model byte extracted
 	$(PYTHON) bench/lane.py --phase-sweep "$(PHASES)" --corners "$(CORNERS)" --jobs $(JOBS) \
 	  --dir $(RUNS)/phase --table build/phase/table.txt
