@@ -3,6 +3,8 @@
 ## What failed
 On the stated ss parameters the byte ends training in cal_fail in word alignment (fail step 8). Without skews, bits 0, 4 and 6 centred on deskew code 46, which the model puts 0.47 UI from the middle of their eyes, while the other five bits took code 12 (-0.03 UI), and bit 4 was named. With the per-bit skews of `tests/cases/byte/skew_ss.case`, bits 0 and 4 centred 0.47 and 0.23 UI off, and bit 0 was named. Byte bench top of commit 3fb4164, `build/byte/halsum_byte_tb +params=tests/cases/model/ss.params`.
 
+Over noise seeds 1 to 4 at the stated ss parameters without skews (`+seed=N`, 100 run words after seed 1), seed 1 and seed 3 ended in cal_fail in word alignment (bits 4 and 1 named), and seed 4 trained every bit on code 12 with no error. Seed 2 is the worst outcome: bits 2 and 4 centred on code 46, training passed without cal_fail, and run mode counted 118 errors in 13,056 read bits.
+
 ## Cause
 The stated ss deskew table steps 70 ps a code, and each code is judged on 128 counted bits. Bit 0's map of clean codes fails only at codes 5, 20, 33 and 59. The crossing near code 46 fell between two codes whose 128 bits both showed no PRBS7 recurrence violation, so codes 34 to 58 formed one clean run of 25 codes that spans two eyes, and its middle is a crossing. The engine takes the longest run, which is exactly the merged one.
 
