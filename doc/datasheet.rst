@@ -621,6 +621,8 @@ The byte runs the slice's steps and then byte alignment, step 10 in the step fie
 
 Each bit centres on its own eye, and with a deskew range of several UI at the slow corner, or with board skew, two bits can deliver one memory word in different word clocks after word alignment. In byte alignment the memory is asked for its mark (far_mode 3). From the next word boundary it sends the complement of the known word 0xE516 on every bit, and the known word itself in the fifth word of every eight, in the same beat on all bits. Each bit waits for the complement, so that known words left over from word alignment are not taken, and notes the word clock of its first known word. The window of three word clocks that holds the most bits is kept, and on a tie the one that starts at the lowest-numbered bit's arrival. Every bit in it is delayed by whole words up to the latest, by 0 to 2 words, and any bit outside it is named in BYTE_STATUS with word_range and cal_fail. The step has a time-out of 32 word clocks, so the byte's time-outs sum to 2,028 word clocks against the slice's 1,996. It took 15 word clocks in the run at tt.
 
+The byte also needed a change to the centring engine that it shares with the slice. A crossing can fall between two deskew codes whose counted bits all pass, and the two eyes around it then form one clean run about twice as long as an eye, whose middle is a crossing. The engine therefore keeps every run of 4 codes or more until the scan ends, and refuses the longest run with failing codes on both sides when it is at least 1.75 times the next longest such run and that one is at least 8 codes long. Among the other runs it chooses as before. A run that touches code 0 or 63 is never refused, because it may be a cut eye (``doc/notes/byte-centring-merged-eyes.md``).
+
 Model bench top
 ~~~~~~~~~~~~~~~
 
@@ -635,7 +637,7 @@ The bench trains from reset, runs 600 words (``+run_words=N``), and prints each 
 Results on the model
 ~~~~~~~~~~~~~~~~~~~~
 
-The cases below ran on commit 3fb4164 (``build/venv/bin/python tb/logic_bench.py --byte --jobs 2``), in 3 minutes 25 CPU seconds. Three of eight fail and stay as listed misses, each with a note.
+The cases below ran on commit 947f256 (``build/venv/bin/python tb/logic_bench.py --byte --jobs 2``), in 3 minutes 37 CPU seconds. Three of eight fail and stay as listed misses, each with a note.
 
 .. list-table::
    :header-rows: 1
@@ -647,7 +649,7 @@ The cases below ran on commit 3fb4164 (``build/venv/bin/python tb/logic_bench.py
    * - skew_tt, skew_ss, skew_ff
      - per-bit read skews of 0, +0.25, -0.25, +0.125, -0.125, +0.2, -0.2 and +0.05 UI against DQS_R, at each corner
      - training passes, byte_pass, every bit centred within 0.1 UI and its echo weight within one code of the model's best
-     - tt misses on bit 5's weight (44 against 46). ss ends in cal_fail in word alignment with bit 0 named, after bits 0 and 4 centred 0.47 and 0.23 UI off (``byte-centring-merged-eyes.md``). ff misses on bits 4 and 5 (47 against 49, ``byte-echo-weight-crosstalk.md``)
+     - tt misses on bit 5's weight (44 against 46) and ff on bits 4 and 5 (47 against 49, ``byte-echo-weight-crosstalk.md``). ss trains with no read error, but misses on bit 4, centred 0.23 UI off on a run at the top of the range (``byte-centring-merged-eyes.md``)
    * - words_apart
      - bit 2 16.1 UI and bit 3 32.2 UI late at tt, one and two words (C4)
      - training passes, byte_pass, bit 3 delayed by 0 words, bit 2 by 1 and the others by 2
@@ -669,7 +671,7 @@ The cases below ran on commit 3fb4164 (``build/venv/bin/python tb/logic_bench.py
      - cal_fail in the idle offset step with offset_range, bit 2 alone named
      - pass
 
-The model bench (``bench/lane.py --model``, and the lane bench, which runs it first) also trains the byte on the corner's own ``model.params`` for 200 run words, and prints every figure of the byte bench top with the prefix ``byte_`` (``byte_pass``, ``byte_cal_word_clocks``, ``byte_bit3_deskew`` and so on). It needs ``make byte`` first. The figures below are from that code path on the stated parameters in ``tests/cases/model/``, not from a run of the block decks, at commit 3fb4164.
+The model bench (``bench/lane.py --model``, and the lane bench, which runs it first) also trains the byte on the corner's own ``model.params`` for 200 run words, and prints every figure of the byte bench top with the prefix ``byte_`` (``byte_pass``, ``byte_cal_word_clocks``, ``byte_bit3_deskew`` and so on). It needs ``make byte`` first. The figures below are from that code path on the stated parameters in ``tests/cases/model/``, not from a run of the block decks, at commit 947f256.
 
 .. list-table::
    :header-rows: 1
@@ -687,41 +689,47 @@ The model bench (``bench/lane.py --model``, and the lane bench, which runs it fi
      - 22 on every bit
      - 46, 46, 46, 45, 45, 45, 46, 46 (45)
      - 0, 25,728
-     - 22.8 s
+     - 25.6 s
    * - ss
-     - 0
-     - cal_fail after 1,437 word clocks, word alignment, bit 4 named
-     - 46, 12, 12, 12, 46, 12, 46, 12
-     - 44, 44, 44, 44, 42, 44, 44, 45 (44)
-     - none checked
-     - 21.3 s
+     - 1
+     - 695, 1,428
+     - 12 on every bit
+     - 44, 44, 44, 44, 44, 44, 45, 45 (44)
+     - 0, 25,856
+     - 26.6 s
    * - ff
      - 1
      - 671, 1,406
      - 37 on every bit
      - 49, 49, 49, 49, 47, 47, 48, 50 (49)
      - 0, 25,728
-     - 26.5 s
+     - 21.4 s
 
-CAL_WORDS is 671 against the slice's 663 at tt, because the echo step lasts until the last of the eight bits has settled. The CPU time of one byte run is 21 to 28 seconds, about 8 times the slice's.
+CAL_WORDS is 671 against the slice's 663 at tt, because the echo step lasts until the last of the eight bits has settled. Before the change to the centring engine, the byte at ss ended in cal_fail in word alignment (commit 3fb4164), and over noise seeds 1 to 4 it failed three times, once with training passed and 118 errors in 13,056 read bits. With the change, seeds 1 to 4 trained every bit on code 12 with no error. The CPU time of one byte run is 21 to 28 seconds, about 8 times the slice's.
 
 Synthesis
 ~~~~~~~~~
 
-``make rtl-byte`` checks the byte as ``make rtl`` checks the slice: Verilator's lint with ``-Wall`` and Yosys ``synth`` with ``check -assert``. It is not part of ``make test``, because Yosys takes about a minute on it. The counts below are Yosys's generic gates at commit c1d7da3, not the kit's cells. The byte has not been through the OpenROAD flow.
+``make rtl-byte`` checks the byte as ``make rtl`` checks the slice: Verilator's lint with ``-Wall`` and Yosys ``synth`` with ``check -assert``. It is not part of ``make test``, because Yosys takes about a minute on it. The counts below are Yosys's generic gates, not the kit's cells, before the change to the centring engine (commit c1d7da3) and with it (commit 947f256). The byte has not been through the OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
 
    * - Top
-     - Cells
-     - Flip-flops
+     - Cells, c1d7da3
+     - Flip-flops, c1d7da3
+     - Cells, 947f256
+     - Flip-flops, 947f256
    * - halsum_logic (slice)
      - 7,219
      - 1,239
+     - 10,119
+     - 1,384
    * - halsum_byte_logic
      - 57,759
      - 9,524
+     - 80,680
+     - 10,684
 
 Planted faults
 --------------
