@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists layout extracted layout-plots test lane bench signoff plots eye clean model model_eye model_params
+.PHONY: all venv netlists layout extracted layout-plots test lane bench signoff plots eye clean model byte model_eye model_params
 
 all: netlists
 
@@ -64,14 +64,14 @@ layout-plots: layout
 test: venv netlists rtl logic-unit
 	$(PYTHON) -m pytest -q tests
 
-# one bench at one corner
-lane: venv netlists model extracted
+# one bench at one corner, the model bench training the byte too
+lane: venv netlists model byte extracted
 	signoff sim signoff/halsum.toml lane --corner $(CORNER)
 
-bench: venv netlists model extracted
+bench: venv netlists model byte extracted
 	signoff sim signoff/halsum.toml $(BENCH) --corner $(CORNER)
 
-signoff: venv netlists model extracted
+signoff: venv netlists model byte extracted
 	signoff run signoff/halsum.toml
 
 plots: venv model
@@ -96,18 +96,26 @@ RTL_PKG := rtl/halsum_pkg.sv
 RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
 UNIT_BENCHES := $(basename $(notdir $(sort $(wildcard tb/unit/*_tb.sv))))
 
-.PHONY: rtl reset-test logic-unit flow
+.PHONY: rtl rtl-byte reset-test logic-unit flow
 
 # lint and synthesis check of the logic
+# read_slang needs the top named, because the byte's top also instantiates halsum_logic.
 rtl:
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall --top-module halsum_logic $(RTL)
-	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); hierarchy -top halsum_logic; synth -top halsum_logic; check -assert; tee -o build/rtl/stat.txt stat'
+	yosys -q -l build/rtl/yosys.log -p 'read_slang --top halsum_logic $(RTL); hierarchy -top halsum_logic; synth -top halsum_logic; check -assert; tee -o build/rtl/stat.txt stat'
 	@grep -E '^ +[0-9]+ +cells' build/rtl/stat.txt
 
 # logic through the kit's stock OpenROAD flow, reports in build/flow
 flow:
 	$(MAKE) -f flow/Makefile WORK=build/flow
+
+# the same for the byte, eight times the slice's logic and slower, so outside make test
+rtl-byte:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module halsum_byte_logic $(RTL)
+	yosys -q -l build/rtl/yosys_byte.log -p 'read_slang --top halsum_byte_logic $(RTL); hierarchy -top halsum_byte_logic; synth -top halsum_byte_logic; check -assert; tee -o build/rtl/stat_byte.txt stat'
+	@grep -E '^ +[0-9]+ +cells' build/rtl/stat_byte.txt
 
 # reset test in Icarus, which keeps X and Z
 reset-test:
@@ -143,6 +151,17 @@ $(MODEL_DIR)/halsum_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_tb.sv
 	  -o $(abspath $(MODEL_DIR))/halsum_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
 	  $(RTL) $(MODEL_SOURCES) tb/halsum_tb.sv
 
+# byte logic around eight slices of the model
+BYTE_DIR := build/byte
+
+byte: $(BYTE_DIR)/halsum_byte_tb
+
+$(BYTE_DIR)/halsum_byte_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv
+	@mkdir -p $(BYTE_DIR)
+	verilator $(VERILATOR_FLAGS) --top-module halsum_byte_tb -Mdir $(BYTE_DIR)/obj \
+	  -o $(abspath $(BYTE_DIR))/halsum_byte_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
+	  $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv
+
 # model at the stated parameters of a corner, with its eye and timing margin
 model_eye: model venv
 	$(MODEL_DIR)/halsum_tb +params=tests/cases/model/$(CORNER).params \
@@ -167,7 +186,7 @@ CROSSED_CORNERS ?= ss_cold ff_hot_low_vdd tt_cold tt_hot ss_rc_low ff_rc_high
 CROSSED_LANE ?=
 CROSSED_TABLE ?= build/crossed/table.txt
 
-crossed: venv netlists model extracted
+crossed: venv netlists model byte extracted
 	$(PYTHON) bench/lane.py --crossed --corners "$(CROSSED_CORNERS)" \
 	  $(if $(CROSSED_LANE),--lane-at $(CROSSED_LANE)) --jobs $(JOBS) \
 	  --dir $(RUNS)/crossed --table $(CROSSED_TABLE)
@@ -176,6 +195,6 @@ crossed: venv netlists model extracted
 CORNERS ?= tt
 PHASES ?= 0.25 0.5 0.75
 
-phase-sweep: venv netlists model extracted
+phase-sweep: venv netlists model byte extracted
 	$(PYTHON) bench/lane.py --phase-sweep "$(PHASES)" --corners "$(CORNERS)" --jobs $(JOBS) \
 	  --dir $(RUNS)/phase --table build/phase/table.txt
