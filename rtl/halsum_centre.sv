@@ -36,12 +36,12 @@ module halsum_centre
   logic [63:0]   clean_q;
   logic [5:0]    run_start_q;
   logic [6:0]    run_length_q;
+  logic          have_q;
+  logic [5:0]    chosen_start_q;
+  logic [6:0]    chosen_length_q;
+  logic [5:0]    longest_start_q;
+  logic [6:0]    longest_length_q;
   logic          range_q;
-
-  logic [CentreMaxRuns-1:0]      stored_q;
-  logic [CentreMaxRuns-1:0][5:0] stored_start_q;
-  logic [CentreMaxRuns-1:0][6:0] stored_length_q;
-  logic [3:0]                    stored_count_q;
 
   logic [22:0]   stream;
   logic [15:0]   violations;
@@ -52,16 +52,11 @@ module halsum_centre
   logic          run_ends;
   logic [5:0]    end_start;
   logic [6:0]    end_length;
-  logic          keep;
-  logic [CentreMaxRuns:0]      candidate;
-  logic [CentreMaxRuns:0][5:0] candidate_start;
-  logic [CentreMaxRuns:0][5:0] candidate_end;
-  logic [CentreMaxRuns:0][6:0] candidate_len;
-  logic [CentreMaxRuns:0]      bounded;
-  logic [CentreMaxRuns:0]      eligible;
   logic          have_next;
   logic [5:0]    chosen_start_next;
   logic [6:0]    chosen_length_next;
+  logic [5:0]    longest_start_next;
+  logic [6:0]    longest_length_next;
   logic [5:0]    result;
   logic          last;
 
@@ -173,73 +168,27 @@ module halsum_centre
     end
   end
 
-  // Keep every run of at least CentreMinRun codes, in code order
-  // At most 12 fit below code 63 with a failing code after each, and the run that closes at
-  // code 63 is judged as it closes.
-  assign keep = tag_end && run_ends && end_length >= 7'(CentreMinRun);
-
+  // Keep the lowest run within one code of the longest
+  // A run one code longer than the longest so far leaves only the lowest run of that longest
+  // length in the running, and a run two or more codes longer leaves itself alone.
   always_comb begin
-    for (int i = 0; i < CentreMaxRuns; i++) begin
-      candidate[i]       = stored_q[i];
-      candidate_start[i] = stored_start_q[i];
-      candidate_end[i]   = stored_start_q[i] + 6'(stored_length_q[i] - 7'd1);
-      candidate_len[i]   = stored_length_q[i];
-    end
-    candidate[CentreMaxRuns]       = keep;
-    candidate_start[CentreMaxRuns] = end_start;
-    candidate_end[CentreMaxRuns]   = end_start + 6'(end_length - 7'd1);
-    candidate_len[CentreMaxRuns]   = end_length;
-  end
-
-  // Refuse a run that holds a missed crossing
-  // A crossing can fall between two codes whose counted bits all pass, and the two eyes around
-  // it then form one run about twice as long as any other run with failing codes on both
-  // sides. The longest such run is refused when it is at least 1.75 times the next longest
-  // and that one is at least twice CentreMinRun, so that a short clean patch in a noisy
-  // crossing never counts as an eye.
-  always_comb begin
-    logic [6:0] first_length;
-    logic [6:0] second_length;
-    logic [3:0] first_index;
-    logic       merged;
-    first_length  = '0;
-    second_length = '0;
-    first_index   = '0;
-    for (int i = 0; i <= CentreMaxRuns; i++) begin
-      bounded[i] = candidate[i] && candidate_start[i] != 6'd0 &&
-                   candidate_end[i] != 6'(DeskewCodes - 1);
-      if (bounded[i] && candidate_len[i] > first_length) begin
-        second_length = first_length;
-        first_length  = candidate_len[i];
-        first_index   = 4'(i);
-      end else if (bounded[i] && candidate_len[i] > second_length) begin
-        second_length = candidate_len[i];
-      end
-    end
-    merged = second_length >= 7'(2 * CentreMinRun) &&
-             {2'b0, first_length} * 9'd4 >= {2'b0, second_length} * 9'd7;
-    for (int i = 0; i <= CentreMaxRuns; i++) begin
-      eligible[i] = candidate[i] && !(merged && 4'(i) == first_index);
-    end
-  end
-
-  // Take the lowest run within one code of the longest
-  always_comb begin
-    logic [6:0] longest;
-    longest = '0;
-    for (int i = 0; i <= CentreMaxRuns; i++) begin
-      if (eligible[i] && candidate_len[i] > longest) begin
-        longest = candidate_len[i];
-      end
-    end
-    have_next          = 1'b0;
-    chosen_start_next  = '0;
-    chosen_length_next = '0;
-    for (int i = CentreMaxRuns; i >= 0; i--) begin
-      if (eligible[i] && candidate_len[i] + 7'd1 >= longest) begin
-        have_next          = 1'b1;
-        chosen_start_next  = candidate_start[i];
-        chosen_length_next = candidate_len[i];
+    have_next           = have_q;
+    chosen_start_next   = chosen_start_q;
+    chosen_length_next  = chosen_length_q;
+    longest_start_next  = longest_start_q;
+    longest_length_next = longest_length_q;
+    if (run_ends && end_length >= 7'(CentreMinRun)) begin
+      if (!have_q || end_length > longest_length_q + 7'd1) begin
+        have_next           = 1'b1;
+        chosen_start_next   = end_start;
+        chosen_length_next  = end_length;
+        longest_start_next  = end_start;
+        longest_length_next = end_length;
+      end else if (end_length == longest_length_q + 7'd1) begin
+        chosen_start_next   = longest_start_q;
+        chosen_length_next  = longest_length_q;
+        longest_start_next  = end_start;
+        longest_length_next = end_length;
       end
     end
   end
@@ -250,28 +199,31 @@ module halsum_centre
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      run_start_q     <= '0;
-      run_length_q    <= '0;
-      stored_q        <= '0;
-      stored_start_q  <= '0;
-      stored_length_q <= '0;
-      stored_count_q  <= '0;
-      range_q         <= 1'b0;
+      run_start_q      <= '0;
+      run_length_q     <= '0;
+      have_q           <= 1'b0;
+      chosen_start_q   <= '0;
+      chosen_length_q  <= '0;
+      longest_start_q  <= '0;
+      longest_length_q <= '0;
+      range_q          <= 1'b0;
     end else if (start_i) begin
-      run_start_q     <= '0;
-      run_length_q    <= '0;
-      stored_q        <= '0;
-      stored_count_q  <= '0;
-      range_q         <= 1'b0;
+      run_start_q      <= '0;
+      run_length_q     <= '0;
+      have_q           <= 1'b0;
+      chosen_start_q   <= '0;
+      chosen_length_q  <= '0;
+      longest_start_q  <= '0;
+      longest_length_q <= '0;
+      range_q          <= 1'b0;
     end else if (tag_end) begin
-      run_start_q  <= end_start;
-      run_length_q <= (tag_clean && !run_ends) ? end_length : '0;
-      if (keep && stored_count_q != 4'(CentreMaxRuns)) begin
-        stored_q[stored_count_q]        <= 1'b1;
-        stored_start_q[stored_count_q]  <= end_start;
-        stored_length_q[stored_count_q] <= end_length;
-        stored_count_q                  <= stored_count_q + 4'd1;
-      end
+      run_start_q      <= end_start;
+      run_length_q     <= (tag_clean && !run_ends) ? end_length : '0;
+      have_q           <= have_next;
+      chosen_start_q   <= chosen_start_next;
+      chosen_length_q  <= chosen_length_next;
+      longest_start_q  <= longest_start_next;
+      longest_length_q <= longest_length_next;
       if (last) begin
         range_q <= !have_next;
       end

@@ -42,7 +42,6 @@ package halsum_pkg;
   localparam int unsigned CentreDiscardWords = 2;
   localparam int unsigned CentreTagDelay = DecisionSkip - CentreDiscardWords;
   localparam int unsigned CentreMinRun = 4;
-  localparam int unsigned CentreMaxRuns = 12;
 
   // Loopback lag
   localparam int unsigned LagWaitWords = 8;

@@ -151,10 +151,6 @@ module centre_tb;
                   runs_map('{0, 11, 23}, '{9, 21, 34}), latency, 1'b0, 16);
       centre_case("a run up to code 63 is taken", runs_map('{5, 40}, '{20, 63}),
                   latency, 1'b0, 51);
-      centre_case("a run holding a missed crossing is refused",
-                  runs_map('{0, 6, 21, 34, 60}, '{4, 19, 32, 58, 63}), latency, 1'b0, 12);
-      centre_case("a run 3.25 times a patch of 4 is kept", runs_map('{10, 20}, '{13, 32}),
-                  latency, 1'b0, 26);
       centre_case("every code clean", runs_map('{0}, '{63}), latency, 1'b0, 31);
       centre_case("no code clean", '0, latency, 1'b0, -1);
       centre_case("inverted PRBS7 fails every code", runs_map('{0}, '{63}), latency, 1'b1, -1,
