@@ -25,6 +25,8 @@ SETTLE = 20e-9
 
 BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
                "blocks/deskew.sp", "channel_pulse.sp"]
+# The model takes the deskew's held codes only, so its code changes are left to its own bench.
+BLOCK_PARAMS = {"blocks/deskew.sp": {"changes": "0"}}
 MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
 BYTE_BINARY = ROOT / "build" / "byte" / "halsum_byte_tb"
 BYTE_BITS = 8
@@ -316,7 +318,8 @@ def block_figures(runner):
     figures = {}
     with ThreadPoolExecutor(max_workers=min(runner.jobs, len(BLOCK_DECKS))) as pool:
         futures = [pool.submit(runner.deck, path, Path(path).stem if "/" not in path
-                               else f"block_{Path(path).stem}") for path in BLOCK_DECKS]
+                               else f"block_{Path(path).stem}", BLOCK_PARAMS.get(path))
+                   for path in BLOCK_DECKS]
         for future in futures:
             figures.update(future.result())
     return figures

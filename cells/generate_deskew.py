@@ -143,7 +143,7 @@ def build():
     sheet.switch("HS1", "p1", "chain", "e0", "eb0", SWITCH_N, SWITCH_P, "c0 set: one fast pair")
     sheet.nand("BH", ["p0", "p1"], "bothb", LOGIC_N, LOGIC_P, "low while both paths are high")
     sheet.inverter("BHI", "bothb", "both", LOGIC_N, LOGIC_P, "minimum", "minimum")
-    sheet.latch("E", "q0", "e0", "eb0", "both", "bothb", "moves the half step only while both paths are high")
+    sheet.latch("E", "k0", "e0", "eb0", "both", "bothb", "moves the half step only while both paths are high")
 
     # tapped chain
     sheet.newline("tapped chain: one tap every two units")
@@ -175,15 +175,12 @@ def build():
                        "dummy: the next unit a tap sees", "dummy: the next unit a tap sees", UNIT_L)
         sheet.capacitor(f"CWG{group}", f"g{group}", "4f", "wire estimate 40 um met1 along 8 taps, 4 fF")
 
-    # second rank: one group into the selected node, all off while held
+    # second rank: one group into the selected node
     sheet.newline("second rank: group, by c5 and c4")
     for group in range(GROUPS):
         sheet.switch(f"R{group}", f"h{group}", "sel", f"r{group}", f"rb{group}",
                      SWITCH_N, SWITCH_P, "as the first rank, so both ranks load alike")
-        sheet.switch(f"W{group}", f"h{group}", "watch", f"w{group}", f"wb{group}",
-                     SWITCH_N, SWITCH_P, "ungated copy for the clear edge")
     sheet.capacitor("CWSEL", "sel", "4f", "wire estimate 40 um met1 over 4 groups, 4 fF")
-    sheet.mos("p", "MPHOLD", "sel", "holdb", "vdd", SWITCH_P, "holds sel high, so out low, while held")
 
     # output driver
     sheet.newline("output driver")
@@ -191,7 +188,6 @@ def build():
     sheet.inverter("X2", "drive1", "drive2", 1.0, 2.0, "fan-out 3", "p twice n")
     sheet.inverter("OUT", "drive2", "out", OUTPUT_N, OUTPUT_P,
                    "clk_shaper's output n for clkbuf", "p sets rise against fall")
-    sheet.inverter("A", "watch", "a", UNIT_N, UNIT_P, "unit: edge for the clear pulse", "unit")
 
     # code register on the falling edge of out
     sheet.newline("code register, clocked as out falls")
@@ -201,63 +197,22 @@ def build():
         sheet.latch(f"M{bit}", f"c{bit}", f"m{bit}", f"mb{bit}", "ckb", "ck", "master, open while out is high")
         sheet.latch(f"K{bit}", f"m{bit}", f"k{bit}", f"kb{bit}", "ck", "ckb", "slave, open while out is low")
 
-    # applied code, opened only while the output is held
-    sheet.newline("applied code, open while held")
-    for bit in range(6):
-        sheet.latch(f"L{bit}", f"k{bit}", f"q{bit}", f"qb{bit}", "hold", "holdb", "opens while out is held low")
-
-    # registered code against applied code
-    sheet.newline("change detector")
-    for bit in range(6):
-        sheet.switch(f"X{bit}A", f"qb{bit}", f"x{bit}", f"k{bit}", f"kb{bit}", LOGIC_N, LOGIC_P, "xor, pass qb when k")
-        sheet.switch(f"X{bit}B", f"q{bit}", f"x{bit}", f"kb{bit}", f"k{bit}", LOGIC_N, LOGIC_P, "xor, pass q when not k")
-    sheet.nor("DL", ["x0", "x1", "x2"], "same_low", LOGIC_N, 1.26, "p series of three")
-    sheet.nor("DH", ["x3", "x4", "x5"], "same_high", LOGIC_N, 1.26, "p series of three")
-    sheet.nand("DF", ["same_low", "same_high"], "differ", LOGIC_N, LOGIC_P, "high while the codes differ")
-
-    # hold set on a change, stretched over the selector's settling
-    sheet.newline("hold: set by a change, cleared by the next falling tap edge")
-    stretch = "differ"
-    for index in range(4):
-        sheet.inverter(f"ST{index}", stretch, f"stretch{index}", LOGIC_N, LOGIC_P,
-                       "long L: stretches the set past the selector's settling",
-                       "long L: stretches the set past the selector's settling", STRETCH_L)
-        stretch = f"stretch{index}"
-    sheet.nor("SN", ["differ", stretch], "setb", LOGIC_N, 0.84, "set while either is high")
-    sheet.inverter("SET", "setb", "set", LOGIC_N, LOGIC_P, "minimum", "minimum")
-
-    # clear pulse as the selected tap falls
-    pulse = "a"
-    for index in range(5):
-        sheet.inverter(f"PD{index}", pulse, f"pulse{index}", LOGIC_N, LOGIC_P,
-                       "five units set the clear pulse width", "five units set the clear pulse width")
-        pulse = f"pulse{index}"
-    sheet.nor("PC", ["a", pulse], "fell", LOGIC_N, 0.84, "high for five units after a falls")
-    sheet.inverter("PCB", "fell", "fellb", LOGIC_N, LOGIC_P, "minimum", "minimum")
-    sheet.nor("CLR", ["fellb", "set"], "clear", LOGIC_N, 0.84, "set wins over clear")
-
-    # hold latch
-    sheet.nor("H", ["clear", "holdb"], "hold", LOGIC_N, 0.84, "cross-coupled with HB")
-    sheet.nor("HB", ["set", "hold"], "holdb", 0.84, 1.68, "drives six latches and the rank gates")
-
     # decoders
     sheet.newline("decoders")
     for place in range(GROUP):
-        bits = [f"q{bit + 1}" if place >> bit & 1 else f"qb{bit + 1}" for bit in range(3)]
+        bits = [f"k{bit + 1}" if place >> bit & 1 else f"kb{bit + 1}" for bit in range(3)]
         sheet.nand(f"DS{place}", bits, f"sb{place}", LOGIC_N, LOGIC_P, "first-rank select")
         sheet.inverter(f"DSI{place}", f"sb{place}", f"s{place}", LOGIC_N, LOGIC_P,
                        "drives four gates", "drives four gates")
         for group in range(GROUPS):
-            sheet.nor(f"DT{group}_{place}", [f"sb{place}", f"wb{group}"], f"s{group}_{place}", LOGIC_N, 0.84,
+            sheet.nor(f"DT{group}_{place}", [f"sb{place}", f"rb{group}"], f"s{group}_{place}", LOGIC_N, 0.84,
                       "one tap switch on: an open switch loads its tap")
             sheet.inverter(f"DTI{group}_{place}", f"s{group}_{place}", f"sb{group}_{place}",
                            LOGIC_N, LOGIC_P, "minimum", "minimum")
     for group in range(GROUPS):
-        bits = [f"q{bit + 4}" if group >> bit & 1 else f"qb{bit + 4}" for bit in range(2)]
-        sheet.nand(f"DR{group}", bits + ["holdb"], f"rb{group}", LOGIC_N, LOGIC_P, "second-rank select, off while held")
+        bits = [f"k{bit + 4}" if group >> bit & 1 else f"kb{bit + 4}" for bit in range(2)]
+        sheet.nand(f"DR{group}", bits, f"rb{group}", LOGIC_N, LOGIC_P, "second-rank select")
         sheet.inverter(f"DRI{group}", f"rb{group}", f"r{group}", LOGIC_N, LOGIC_P, "minimum", "minimum")
-        sheet.nand(f"DW{group}", bits, f"wb{group}", LOGIC_N, LOGIC_P, "watch select")
-        sheet.inverter(f"DWI{group}", f"wb{group}", f"w{group}", LOGIC_N, LOGIC_P, "minimum", "minimum")
 
     return HEADER + "\n".join(sheet.lines) + "\n"
 

@@ -312,7 +312,8 @@ def run_decks(run_dir, corner, command, jobs=2):
     def one(name):
         path, folder = DECKS[name]
         progress(f"running {folder} at {corner}")
-        return deck.run(ROOT / path, run_dir / folder, header, netlist, name=folder)
+        params = {"changes": "0"} if name == "deskew" else None
+        return deck.run(ROOT / path, run_dir / folder, header, netlist, params, name=folder)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for future in [pool.submit(one, name) for name in DECKS]:
