@@ -14,3 +14,5 @@ The byte makes this likelier than the slice. An inner bit's neighbours are the b
 Attempt 1 (commit 947f256): the centring engine keeps every run of 4 codes or more until the scan ends, at most 12 below code 63 and the one that closes there. The longest run with failing codes on both sides is refused when it is at least 1.75 times the next longest such run and that one is at least 8 codes long, and the choice among the rest is the old one. A merged run is about twice an eye, while the table's bend makes eyes at the two ends of the range differ by at most 1.26 times, and the floor of 8 codes keeps a short clean patch in a noisy crossing from counting as an eye. The old rule chose the same run whenever nothing is refused. `centre_tb` has a case with bit 0's map above (the old engine took code 46, the new one takes 12) and a run of 13 beside a patch of 4 (kept). The slice's logic bench passed its 84 runs, and the slice grew from 7,219 to 10,119 Yosys cells (1,239 to 1,384 flip-flops).
 
 On the byte at the stated ss parameters, noise seeds 1 to 4 now train every bit on code 12 with no read error. `skew_ss.case` still misses: bit 4, with its read data 0.125 UI early, took code 54, 0.23 UI from the middle of its eye, and run mode counted no error. Its map has a clean run of 18 codes that touches code 63 and holds a missed crossing. The rule above judges only runs with failing codes on both sides, because a run at either end of the range may be a cut eye of any length, and 18 codes is only 1.3 times the longest full eye, within reach of the table's bend. A run at an end of the range would need its own test (for example its length against the longest full eye measured at the same end), which is not made.
+
+Attempt 1 was reverted (commit a498aa0). Its rule is a change to the read-centring step's own rule, which the plan sets, so it must first go through the plan's review, and it made the slice's logic about 40 % larger. The miss stays listed, with the byte cases of the commit after the revert in the datasheet. The plainer fixes that such a review should weigh are more counted bits per code near a run's ends, or a finer deskew step at the slow corners.
