@@ -175,10 +175,17 @@ model_params: venv netlists
 	    --out tests/cases/model/$$corner.params || exit 1; \
 	done
 
+# every deskew code stepped on a running strobe, about 25 CPU minutes a corner
+deskew-sweep: venv netlists
+	for corner in $(CORNERS); do \
+	  $(PYTHON) bench/deck.py bench/deskew_sweep.sp --corner $$corner \
+	    --dir $(abspath $(RUNS))/deskew_sweep_$$corner || exit 1; \
+	done
+
 # Sweeps outside CI, two simulations at a time unless JOBS says otherwise
 JOBS ?= 2
 RUNS ?= build/runs
-.PHONY: crossed phase-sweep
+.PHONY: crossed phase-sweep deskew-sweep
 
 # short benches at the crossings of process, supply, temperature and res and cap,
 # and the whole lane at CROSSED_LANE when it names one of them

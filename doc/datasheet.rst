@@ -151,9 +151,9 @@ The whole slice draws 35.1 mW at tt in the lane, 17.6 pJ per bit at 2 Gb/s per p
 Deskew
 ~~~~~~
 
-Each bit delays the squared read strobe by its own 6-bit code before its clock tree, so that the centring step can put that bit's sampling instant in the middle of its own eye. The cell (``cells/deskew.sch``, written by ``cells/generate_deskew.py``) is a chain of 32 taps, one every pair of L = 0.18 µm inverters, with c0 adding a pair of fast inverters in front of the chain. A step is therefore half a tap (c0 set) or the rest of the tap (c0 cleared and the next tap), and every tap and every odd node carries the same junction load, so that rising and falling edges pass the same mix of pull-ups and pull-downs. Two ranks of transmission gates select one tap of eight and one group of four, and only the selected tap's switch is on.
+Each bit delays the squared read strobe by its own 6-bit code before its clock tree, so that the centring step can put that bit's sampling instant in the middle of its own eye. The cell (``cells/deskew.sch``, written by ``cells/generate_deskew.py``) is a chain of 32 taps, one every pair of L = 0.18 µm inverters, with c0 adding a pair of fast inverters in front of the chain. A step is therefore about half a tap (c0 set) or the rest of the tap (c0 cleared and the next tap). Every tap and every odd node carries the same junction load, so that rising and falling edges pass the same mix of pull-ups and pull-downs. Two ranks of transmission gates select one tap of eight and one group of four, and only the selected tap's switch is on.
 
-The code is registered on the falling edge of out. A change between the registered and the applied code holds out low, opens the applied code and stretches the hold over the selector's settling. The hold is released by the next falling edge of the new tap, so out rises next on that tap's own rising edge after a whole low phase. A code change therefore drops one or two strobe pulses and never makes a short one. The half step moves only while both of its paths are high.
+The code is registered on the falling edge of out and drives the decoders from there. A one-code step then switches one register and decoder delay after out falls, when the old and the new tap are both low, because adjacent taps lie less than 0.1 UI apart, so the next rising edge comes from the new tap after a whole low phase. The half step moves only while both of its paths are high. A jump over many codes is not protected, and can cut one strobe pulse short. The centring step makes one-code steps and then one jump to the code it found, before the loopback-lag step.
 
 .. list-table::
    :header-rows: 1
@@ -174,63 +174,57 @@ The code is registered on the falling edge of out. A change between the register
      - supply
      - 1.8 V
 
-You run the block bench at one corner with ``signoff sim signoff/halsum.toml deskew --corner tt`` or with ``bench/deck.py bench/blocks/deskew.sp --cells deskew,clkbuf --levels ""``. It drives the cell from an inverter of clk_shaper's output size with the byte's other seven inputs and 40 fF of strobe wire, loads it with clkbuf and a 10 fF clock pin on each of clkbuf's outputs, steps the code from 0 to 63 on a running 500 MHz strobe, 6 ns a code, and then jumps between 63 and 0 three times. It prints every code's rising and falling delay, the largest and smallest step, the range, the largest rise-fall difference, the shortest pulse at cke, cko and ck4ref over the whole run, and the cell's power at code 63.
+The block bench ``bench/blocks/deskew.sp`` (``signoff sim signoff/halsum.toml deskew --corner tt``) drives two cells from an inverter of clk_shaper's output size, with six more of the byte's deskew inputs and 40 fF of strobe wire on the strobe, and loads each with clkbuf and a 10 fF clock pin on each of clkbuf's outputs. One cell holds code 0 and the other code 1 from power-up. Each code's rising and falling delay is the held cell's own delay from in to out plus its tap's delay along the chain against tap 0, so one 12 ns run gives every code. The first cell then steps to code 1 and code 2 for 6 ns each on the running strobe, and the bench prints the shortest pulse at cke, cko and ck4ref over those steps. The lane and model benches run the same deck without the steps and give the model each code's delay against code 0. ``make deskew-sweep`` steps every code from 0 to 63 on a running strobe and jumps between 0 and 63, as a check of the short deck (about 25 CPU minutes a corner). On the cell before the hold latch was removed, at tt, the short deck matched the sweep at codes 0 and 1 and read a constant 17 ps (rising) and 42 ps (falling) more from code 4 up, because tap 0's edge through the half-step switch is slower than the others' (``doc/notes/deskew-design.md``).
 
-The figures below are from the schematic, run by ``bench/deck.py`` at commit 543263a. The ss corner and ss devices at 1.71 V and -40 C were not run with this cell.
+The figures below are from the schematic, run by ``bench/deck.py bench/blocks/deskew.sp`` at commit c704d16.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Rising delay at tt (ps)
-     - Falling delay at tt (ps)
-     - Rising delay at ff (ps)
-     - Falling delay at ff (ps)
+     - tt, rising and falling (ps)
+     - ss (ps)
+     - ff (ps)
    * - 0
-     - 940
-     - 960
-     - 677
-     - 692
+     - 878, 873
+     - 1232, 1223
+     - 632, 631
+   * - 1
+     - 939, 935
+     - 1316, 1309
+     - 677, 676
    * - 8
-     - 1332
-     - 1345
-     - 957
-     - 972
+     - 1287, 1300
+     - 1813, 1812
+     - 925, 944
    * - 16
-     - 1717
-     - 1730
-     - 1237
-     - 1252
+     - 1672, 1685
+     - 2352, 2350
+     - 1205, 1224
    * - 24
-     - 2102
-     - 2115
-     - 1564
-     - 1532
+     - 2057, 2070
+     - 2890, 2888
+     - 1486, 1504
    * - 32
-     - 2487
-     - 2500
-     - 1845
-     - 1812
+     - 2442, 2455
+     - 3428, 3426
+     - 1766, 1784
    * - 40
-     - 2872
-     - 2885
-     - 2125
-     - 2092
+     - 2827, 2840
+     - 3966, 3965
+     - 2046, 2065
    * - 48
-     - 3319
-     - 3269
-     - 1799
-     - 1812
+     - 3212, 3225
+     - 4504, 4503
+     - 2326, 2345
    * - 56
-     - 3704
-     - 3654
-     - 2638
-     - 2653
+     - 3597, 3611
+     - 5043, 5041
+     - 2607, 2625
    * - 63
-     - 3931
-     - 4008
-     - 2894
-     - 2909
+     - 3947, 3961
+     - 5530, 5531
+     - 2862, 2880
 
 .. list-table::
    :header-rows: 1
@@ -238,33 +232,47 @@ The figures below are from the schematic, run by ``bench/deck.py`` at commit 543
    * - Row
      - Limit
      - tt
+     - ss
      - ff
+     - ss devices, 1.71 V, -40 °C
    * - Largest step (deskew_step)
      - at most 0.1 UI
-     - 0.158 UI
-     - 0.561 UI
+     - 0.075 UI
+     - 0.097 UI
+     - 0.056 UI
+     - 0.118 UI, not met
    * - Smallest step (deskew_monotonic)
      - above 0
-     - -0.061 UI
-     - -0.536 UI
+     - 0.034 UI
+     - 0.048 UI
+     - 0.024 UI
+     - 0.050 UI
    * - Range, code 63 less code 0 (deskew_range)
      - at least 1.9 UI at ff
-     - 3.02 UI
-     - 2.22 UI
+     - 3.08 UI
+     - 4.30 UI
+     - 2.24 UI
+     - 4.48 UI
    * - Largest rise-fall difference (deskew_rise_fall)
      - at most 10 ps
-     - 76.4 ps
-     - 59.1 ps
-   * - Shortest pulse at cke, cko, ck4ref (deskew_glitch)
+     - 14.7 ps, not met
+     - 8.6 ps
+     - 19.0 ps, not met
+     - 74.1 ps, not met
+   * - Shortest pulse at cke, cko, ck4ref over the steps 0, 1, 2 (deskew_glitch)
      - at least 40 %
-     - 48.8 %
+     - 43.7 %
      - 47.2 %
-   * - Power at code 63 (deskew_power)
+     - 48.0 %
+     - 48.4 %
+   * - Power at code 0 (deskew_power)
      - at most 0.8 mW at tt
-     - 0.569 mW
-     - 0.618 mW
+     - 0.58 mW
+     - 0.53 mW
+     - 0.61 mW
+     - 0.48 mW
 
-At tt the steps from code 0 to 44 alternate between 61 and 35 ps, and rise and fall differ by 13 to 20 ps. From code 45 up at tt, and from code 20 to 47 at ff, the half step moves only one edge: the rising delay of odd codes comes out one half step short at tt, and that of even codes one half step long at ff, while the falling delay steps as it should. The steps there alternate in sign, so the step, monotonic and rise-fall rows are not met. With the code held from power-up, codes 44 and 45 at tt step by 61 ps on both edges, so the fault comes with the change of code on a running strobe, and its cause is not known yet. The ff run also reported a failed falling-edge measurement at code 37 and a delay at code 48 that is a period off, so its figures from code 20 up are not to be trusted. A 24 ns scratch run at ss devices, 1.71 V and -40 C on the same commit, with code 63 selected at power-up, showed the selected tap's pulse shrinking to about 0.6 ns and no longer crossing mid-supply at the selector, because the selected tap's own unit drives the first-rank switch and the group node and rises far more slowly than it falls there. ``doc/notes/deskew-design.md`` keeps the attempts. The full list of delays goes to the run's log, and the bench takes about 23 CPU minutes a corner.
+The last column is ss devices at 1.71 V and -40 °C with res and cap high, the slowest crossing, run by ``bench/deck.py --corner ss_cold`` (it is not one of the signoff corners). The rise-fall difference misses 10 ps at tt and ff (14.7 and 19.0 ps) and at the slowest crossing (74.1 ps), and the largest step misses 0.1 UI at the slowest crossing (0.118 UI). Both stand in ``signoff/pending`` with the attempts in ``doc/notes/deskew-design.md``. The steps alternate between the rest of a tap pair and the half step (61 and 35 ps at tt, 85 and 50 ps at ss).
 
 Logic
 -----
@@ -797,7 +805,7 @@ The byte runs the slice's steps and then byte alignment, step 10 in the step fie
 
 Each bit centres on its own eye, and with a deskew range of several UI at the slow corner, or with board skew, two bits can deliver one memory word in different word clocks after word alignment. In byte alignment the memory is asked for its mark (far_mode 3). From the next word boundary it sends the complement of the known word 0xE516 on every bit, and the known word itself in the fifth word of every eight, in the same beat on all bits. Each bit waits for the complement, so that known words left over from word alignment are not taken, and notes the word clock of its first known word. The window of three word clocks that holds the most bits is kept, and on a tie the one that starts at the lowest-numbered bit's arrival. Every bit in it is delayed by whole words up to the latest, by 0 to 2 words, and any bit outside it is named in BYTE_STATUS with word_range and cal_fail. The step has a time-out of 32 word clocks, so the byte's time-outs sum to 2,028 word clocks against the slice's 1,996. It took 15 word clocks in the run at tt.
 
-The byte also needed a change to the centring engine that it shares with the slice. A crossing can fall between two deskew codes whose counted bits all pass, and the two eyes around it then form one clean run about twice as long as an eye, whose middle is a crossing. The engine therefore keeps every run of 4 codes or more until the scan ends, and refuses the longest run with failing codes on both sides when it is at least 1.75 times the next longest such run and that one is at least 8 codes long. Among the other runs it chooses as before. A run that touches code 0 or 63 is never refused, because it may be a cut eye (``doc/notes/byte-centring-merged-eyes.md``).
+At the stated ss parameters the byte can centre a bit on two eyes merged into one clean run, where a crossing falls between two deskew codes whose counted bits all pass. The middle of that run is a crossing. A rule that refused such runs was tried and reverted, because it changes the centring step's own rule and made the logic about 40 % larger, and the miss stays listed (``doc/notes/byte-centring-merged-eyes.md``).
 
 Model bench top
 ~~~~~~~~~~~~~~~
@@ -808,12 +816,12 @@ Model bench top
 
 The bench trains from reset, runs 600 words (``+run_words=N``), and prints each bit's codes, read errors and bits checked, its byte-alignment delay, the model's best codes at its trained phase, and the word clock of the run in which it delivered the PRBS's first word (``bitN_first_word_clock``). The byte's figures follow: cal_word_clocks, training_word_clocks, done, cal_fail, fail_step, failed_bits, word_range and the slice's flags, the total read errors and bits checked, first_word_spread (0 when every bit delivers the first word in the same word clock), and the verdict byte_pass, which is 1 only when training passed, every bit checked bits with no error and the spread is 0.
 
-``tb/logic_bench.py --byte`` runs the cases in ``tests/cases/byte/`` on it, two at a time with ``--jobs 2``, and prints each run with its result as it goes. The byte's cases are not part of the logic bench that signoff runs.
+``tb/logic_bench.py --byte`` runs the cases in ``tests/cases/byte/`` on it and prints each run with its result as it goes. Signoff runs it as the bench ``byte``, whose failures the row ``byte_cases`` holds.
 
 Results on the model
 ~~~~~~~~~~~~~~~~~~~~
 
-The cases below ran on commit 947f256 (``build/venv/bin/python tb/logic_bench.py --byte --jobs 2``), in 3 minutes 37 CPU seconds. Three of eight fail and stay as listed misses, each with a note.
+The cases below ran on commit a498aa0 (``build/venv/bin/python tb/logic_bench.py --byte --jobs 2``), in 2 minutes 54 CPU seconds. Three of eight fail and stay as listed misses in ``signoff/pending``, each with a note.
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +833,7 @@ The cases below ran on commit 947f256 (``build/venv/bin/python tb/logic_bench.py
    * - skew_tt, skew_ss, skew_ff
      - per-bit read skews of 0, +0.25, -0.25, +0.125, -0.125, +0.2, -0.2 and +0.05 UI against DQS_R, at each corner
      - training passes, byte_pass, every bit centred within 0.1 UI and its echo weight within one code of the model's best
-     - tt misses on bit 5's weight (44 against 46) and ff on bits 4 and 5 (47 against 49, ``byte-echo-weight-crosstalk.md``). ss trains with no read error, but misses on bit 4, centred 0.23 UI off on a run at the top of the range (``byte-centring-merged-eyes.md``)
+     - tt misses on bit 5's weight (44 against 46) and ff on bits 4 and 5 (47 against 49, ``byte-echo-weight-crosstalk.md``). ss ends in cal_fail in word alignment, with bit 0 centred 0.47 UI off on two merged eyes and bit 4 0.23 UI off (``byte-centring-merged-eyes.md``)
    * - words_apart
      - bit 2 16.1 UI and bit 3 32.2 UI late at tt, one and two words (C4)
      - training passes, byte_pass, bit 3 delayed by 0 words, bit 2 by 1 and the others by 2
@@ -847,65 +855,25 @@ The cases below ran on commit 947f256 (``build/venv/bin/python tb/logic_bench.py
      - cal_fail in the idle offset step with offset_range, bit 2 alone named
      - pass
 
-The model bench (``bench/lane.py --model``, and the lane bench, which runs it first) also trains the byte on the corner's own ``model.params`` for 200 run words, and prints every figure of the byte bench top with the prefix ``byte_`` (``byte_pass``, ``byte_cal_word_clocks``, ``byte_bit3_deskew`` and so on). It needs ``make byte`` first. The figures below are from that code path on the stated parameters in ``tests/cases/model/``, not from a run of the block decks, at commit 947f256.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - byte_pass
-     - CAL_WORDS, TRAINING_WORDS
-     - deskew codes, bits 0 to 7
-     - w (model's best)
-     - read errors, bits checked
-     - CPU time
-   * - tt
-     - 1
-     - 671, 1,406
-     - 22 on every bit
-     - 46, 46, 46, 45, 45, 45, 46, 46 (45)
-     - 0, 25,728
-     - 25.6 s
-   * - ss
-     - 1
-     - 695, 1,428
-     - 12 on every bit
-     - 44, 44, 44, 44, 44, 44, 45, 45 (44)
-     - 0, 25,856
-     - 26.6 s
-   * - ff
-     - 1
-     - 671, 1,406
-     - 37 on every bit
-     - 49, 49, 49, 49, 47, 47, 48, 50 (49)
-     - 0, 25,728
-     - 21.4 s
-
-CAL_WORDS is 671 against the slice's 663 at tt, because the echo step lasts until the last of the eight bits has settled. Before the change to the centring engine, the byte at ss ended in cal_fail in word alignment (commit 3fb4164), and over noise seeds 1 to 4 it failed three times, once with training passed and 118 errors in 13,056 read bits. With the change, seeds 1 to 4 trained every bit on code 12 with no error. The CPU time of one byte run is 21 to 28 seconds, about 8 times the slice's.
+The model bench (``bench/lane.py --model``, and the lane bench, which runs it first) also trains the byte on the corner's own ``model.params`` for 200 run words, and prints every figure of the byte bench top with the prefix ``byte_`` (``byte_pass``, ``byte_cal_word_clocks``, ``byte_bit3_deskew`` and so on). It needs ``make byte`` first. The rows ``byte_training`` and ``byte_cal_time`` hold it at tt, ss and ff, and the figures are in Results. One byte run takes 21 to 28 CPU seconds, about 8 times the slice's.
 
 Synthesis
 ~~~~~~~~~
 
-``make rtl-byte`` checks the byte as ``make rtl`` checks the slice: Verilator's lint with ``-Wall`` and Yosys ``synth`` with ``check -assert``. It is not part of ``make test``, because Yosys takes about a minute on it. The counts below are Yosys's generic gates, not the kit's cells, before the change to the centring engine (commit c1d7da3) and with it (commit 947f256). The byte has not been through the OpenROAD flow.
+``make rtl-byte`` checks the byte as ``make rtl`` checks the slice: Verilator's lint with ``-Wall`` and Yosys ``synth`` with ``check -assert``. It is not part of ``make test``, because Yosys takes about a minute on it. The counts below are Yosys's generic gates, not the kit's cells, at commit c1d7da3, whose logic is the same as this release's. The byte has not been through the OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
 
    * - Top
-     - Cells, c1d7da3
-     - Flip-flops, c1d7da3
-     - Cells, 947f256
-     - Flip-flops, 947f256
+     - Cells
+     - Flip-flops
    * - halsum_logic (slice)
      - 7,219
      - 1,239
-     - 10,119
-     - 1,384
    * - halsum_byte_logic
      - 57,759
      - 9,524
-     - 80,680
-     - 10,684
 
 Planted faults
 --------------
@@ -920,10 +888,10 @@ Planted faults
      - Caught by
    * - ``lag_exact_match.patch``
      - the loopback lag step takes a lag only where all 127 read bits equal the sent bits
-     - ``logic_bench``: ``echo_crossing.case`` finds lag 0 where 74 or 75 is right
+     - ``logic_bench``: ``echo_crossing.case`` finds lag 0 where 71 or 72 is right
    * - ``echo_dac_msb.patch``
      - echo_dac's bit-5 sink and source copied from bit 4, 16 sub-units where 32 are needed
-     - ``cal_time``: the model's replica falls to about two thirds (k_dac 0.93 against 1.39 at tt), the LMS stays at 63, training ends in echo_range, and the model bench waits its 1,300 word clocks
+     - ``cal_time``: the model's replica falls to about two thirds (k_dac 0.93 against 1.39 at tt), the LMS stays at 63, training ends in echo_range, and the model bench waits its 2,100 word clocks
    * - ``txdrv_pad_wire.patch``
      - txdrv's pad wire estimate typed as 5p in place of 5f
      - ``return_loss``: 8.4, 7.1 and 8.8 dB at tt, ss and ff against at least 10 dB (``signoff sim`` on a patched copy of commit eaf7c08)

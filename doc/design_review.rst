@@ -189,3 +189,88 @@ These cases were found while the stage, its copy and the converter were drawn an
      - serious
      - Not fixed. The shorter strobe path of D4 holds every short bench at ss_cold, with cke 0.15 UI late on the strobe block bench, but the lane there still samples 0.42 UI late and makes 26 read errors in 142 bits (commit 9d522ca), and the copy's step differs from the echo's by 6.1 %. The lane and the block bench disagree by 0.27 UI there, which is not yet explained.
      - ``make crossed`` (outside CI), recorded in the datasheet under Crossed corners, and ``crossed_ss_cold`` in ``signoff/pending``.
+
+Review of the landed slice and of the revised plan
+--------------------------------------------------
+
+The landed slice (drawn front end, logic and model) was read as a designer reads it, with the lanes at tt, ss and ff checked against a bit comparison written apart from the project's code, and the RTL read as the stock flow sees it. The plan was then revised for trained read centring and the byte lane, and the revision was read again by a reviewer who had no part in it. D8 to D14 and C1 to C7 are those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D8
+     - At ss devices, 1.71 V and -40 °C the strobe block bench folded its data crossings into 0 to 1 UI before averaging them. Three landed near 0.97 and seven near 0.03, so it printed a sampling point of +0.148 UI where the crossings lie near +0.45 UI and the lane made 26 read errors.
+     - serious
+     - The strobe deck prints its cke edges and data crossings, and ``measure.sampling_point`` folds them around the eye's own middle with a circular mean (``measure.circular_mean``). ``measure.sampling_offset`` uses the same mean.
+     - ``tests/test_measure.py`` (crossings straddling the fold, the same set moved by one UI and by half a UI, early and late, garbled input) and ``tests/test_lane.py``. The lane prints the block bench's point at the trained deskew code (``lane.sample_point_ui``) beside its own (``lane.sample_offset_ui``).
+   * - D9
+     - The gate-dominated strobe path takes 0.39 UI at ff devices with res and cap high and 0.91 UI at ss devices, 1.71 V and -40 °C, a spread of 0.5 UI against a window of ±0.15 UI, so no fixed delay holds the stated range.
+     - critical
+     - A per-bit deskew cell between clk_shaper and clkbuf, and a read-centring step in the logic after the idle offset step, with the local driver idle and the memory sending PRBS7.
+     - The deskew rows ``deskew_monotonic``, ``deskew_range``, ``deskew_step``, ``deskew_rise_fall`` and ``deskew_power`` at tt, ss and ff (rise against fall is not met and stands in ``signoff/pending``), the logic bench's ``strobe_sweep.case``, ``deskew_ends_ss.case``, ``deskew_ends_ff.case`` and ``skew_beyond_range.case``, and the lane at tt, ss and ff on the trained code. The crossings' own configuration is not built yet (``crossed_ss_cold`` in ``signoff/pending``).
+   * - D10
+     - The read FIFO was never re-primed after the read strobe paused: a pause of 10 or 11 ck4 periods left each read within 3 ns of the write of the same slot, so 16 bits were sampled while they changed.
+     - serious
+     - The read side restarts a fixed distance behind the synchronised write pointer at every start and whenever that pointer stops advancing for two word clocks.
+     - ``tb/unit/fifo_tb.sv`` (pauses of 1 to 16 ck4 periods at several ck4 phases) and the centring cases of the logic bench.
+   * - D11
+     - With reset released before ck4 ran, training ended with offset_range and both trims at +31, the signature of a stuck slicer, and a strobe that stopped during word alignment could leave status done with no errors counted.
+     - moderate
+     - The bias wait also waits for the FIFO's write pointer to advance (time-out 128), a stall during training ends it with cal_fail and the step named, and the reading flag drops on a stall.
+     - ``strobe_absent.case`` and ``strobe_stops.case`` (the strobe stopping in each step from the idle offset to word alignment).
+   * - D12
+     - With one bit wrong in the last known word the read checker started on that word, one word off, and counted 1,619 errors in 201 words.
+     - moderate
+     - The checker starts at the first aligned word within 2 bits of the PRBS's first word.
+     - ``tb/unit/prbs_tb.sv``: an error in the last known word, and one in the first PRBS word.
+   * - D13
+     - The line's DC level is the stage's trip point, not V_TT, so at ff the lowest one at the memory's sampling instants lay 0.7 mV above V_TT and the highest zero 37.4 mV below it. write_eye_height passes while a memory receiver that decides at V_TT has no margin, and the trims spend up to 19 of their 31 codes on the same DC shift.
+     - serious
+     - Not fixed yet.
+     - ``d13_line_at_vtt`` in ``signoff/pending``.
+   * - D14
+     - The model's timing margin was the width of its 1e-12 bathtub around its best phase, not the margin around the trained sampling instant, so it printed 0.77 UI where the lane sampled 0.42 UI late.
+     - serious
+     - Not fixed yet.
+     - ``d14_margin_at_sampling_instant`` in ``signoff/pending``.
+   * - C1
+     - With the local driver idle the ss budget leaves about 57 mV of eye either side of the threshold, so an untrimmed offset above that makes every deskew code fail and centring ends in skew_range.
+     - serious
+     - An idle offset step (both ends idle, successive approximation on all decisions) runs before centring.
+     - ``idle_offset_ss.case`` (70 mV on one slicer at ss).
+   * - C2
+     - 700 word clocks for 64 codes left too few for the decision pipeline, and a code change could cut one strobe cycle into a runt that made ck4 jump.
+     - serious
+     - Glitch-free code changes in the deskew cell, decisions tagged with the code in force when they were made, two words discarded after a change, 10 word clocks a code.
+     - Row ``deskew_glitch`` (one-code steps on a running strobe at tt, ss and ff) and ``tb/unit/centre_tb.sv`` (tag latency and discarded words). Jumps over many codes are not protected yet (``deskew_jumps`` in ``signoff/pending``).
+   * - C3
+     - The calibration time had no definition that the logic could mark.
+     - serious
+     - The logic counts the word clocks of the idle offset, lag, offset, echo and second offset steps (``cal_word_clocks``), and the whole bring-up beside it (``training_word_clocks``).
+     - Rows ``cal_time`` and ``training_time`` (2,000 word clocks), and ``calibration_count.case`` (the count against the step durations).
+   * - C4
+     - Two bits of a byte can centre on eyes whole bits apart, so per-bit word alignment can leave them a word apart and rdata mixes two memory words while every checker counts no errors.
+     - serious
+     - A byte-alignment step after word alignment delays the early bits by 0 to 2 words.
+     - ``tests/cases/byte/words_apart.case`` and ``early_bit.case`` (every bit delivers the first PRBS word in the same word clock), and the row ``byte_training`` on the model at tt, ss and ff.
+   * - C5
+     - The skew_range floor was stated in UI, which the logic cannot see.
+     - moderate
+     - The floor is 4 codes.
+     - ``tb/unit/centre_tb.sv``: runs of 3 and 5 codes take the 5, a run of 3 alone raises skew_range, a run of 4 alone is taken.
+   * - C6
+     - 63 equal steps covering 1.9 UI at the fastest crossing leave at most 0.08 UI at the slowest only if the cell slows by at most 2.65 times.
+     - moderate
+     - The largest step at the slowest crossing may be 0.1 UI, which still centres within 0.05 UI.
+     - Row ``deskew_step`` at tt, ss and ff. At ss devices, 1.71 V and -40 °C the step is 0.118 UI (``deskew_slowest_crossing`` in ``signoff/pending``).
+   * - C7
+     - A skew beyond the deskew range only centres a bit on a neighbouring eye, so a case built on it cannot fail.
+     - moderate
+     - The failing cases are a bit whose eye is closed or whose slicer is stuck, and a skew beyond the byte alignment's word range.
+     - ``closed_eye.case`` and ``stuck_slicer.case`` (cal_fail with the step named), and the byte's ``beyond_range.case``, ``closed_eye.case`` and ``stuck_slicer.case`` (cal_fail with the bit named), run by the row ``byte_cases``.

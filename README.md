@@ -1,6 +1,6 @@
 # Halsum
 
-Halsum is the controller-side DQ slice of a simultaneous bidirectional DRAM interface in SKY130 at 1.8 V. One pin carries 1 Gb/s out and 1 Gb/s in at the same time, and the write and read strobes are forwarded on pins of their own. The slice terminates the line with the input resistance of an inverter-based shunt-feedback transimpedance stage, and removes its own transmitted wave after that stage with a quarter-scale replica driver and a quarter-scale copy of the stage, weighted by a 6-bit DAC. The echo cancels inside the single-to-differential converter, so the followers and slicers carry only the received signal.
+Halsum is the controller-side DQ slice of a simultaneous bidirectional DRAM interface in SKY130 at 1.8 V. One pin carries 1 Gb/s out and 1 Gb/s in at the same time, and the write and read strobes are forwarded on pins of their own. The slice terminates the line with the input resistance of an inverter-based shunt-feedback transimpedance stage, and removes its own transmitted wave after that stage with a quarter-scale replica driver and a quarter-scale copy of the stage, weighted by a 6-bit DAC. The echo cancels inside the single-to-differential converter, so the followers and slicers carry only the received signal. Each bit delays the forwarded read strobe by a 6-bit deskew code that the logic trains from the read data, so the slicers sample in the middle of that bit's own eye. The byte lane (eight slices sharing both strobes) is built in the logic and the real-number model.
 
 ```
  wdata ──> ser16to4 ──> mux4 ──> predrv ──┬──> txdrv ─────────────────────┬── DQ pad ── channel ── memory
@@ -14,8 +14,8 @@ Halsum is the controller-side DQ slice of a simultaneous bidirectional DRAM inte
                                                       slicer_e (cke), slicer_o (cko), 6-bit offset DAC each
                                                                              │
  rdata <── FIFO, rotation <── des4to16 <── q3..q0, ck4 <── demux (2:4, divide by 2) <──┘
- (logic: sequencer, offset search, echo LMS, PRBS, registers set w, os_e, os_o and idle)
- DQS_R pad ── frontend copy (zero weight) ── strobe_delay ── clk_shaper ── clkbuf ── cke, cko, ck4ref
+ (logic: sequencer, offset search, read centring, echo LMS, PRBS, registers set w, os_e, os_o, deskew and idle)
+ DQS_R pad ── frontend copy (zero weight) ── strobe_delay ── clk_shaper ── deskew (6-bit code) ── clkbuf ── cke, cko, ck4ref
  ck_h, ck_hb ──> strobe_mux ──> predrv ──> txdrv ── DQS_W pad
  iref ──> bias ──> vbn, vbp
 ```
