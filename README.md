@@ -68,7 +68,11 @@ Build the logic and the real-number model into one Verilator binary, then train 
     make model
     build/model/halsum_tb +params=tests/cases/model/tt.params
 
-`make bench BENCH=model` runs the block decks and the training at one corner, and `make bench BENCH=logic` the logic bench with its cases in `tests/cases/logic/` and the reset test.
+`make bench BENCH=model` runs the block decks and the training at one corner, `make bench BENCH=logic` the logic bench with its cases in `tests/cases/logic/` and the reset test, `make bench BENCH=byte` the byte's cases in `tests/cases/byte/` (after `make byte`), and `make bench BENCH=deskew` the deskew cell's bench.
+
+Take the logic through the kit's stock OpenROAD flow at the slow and fast corners (about 20 minutes on 2 to 4 threads, reports in `build/flow`):
+
+    make flow
 
 `make lane CORNER=ss` runs another corner, `make bench BENCH=lane CORNER=ff` names the bench, and `make signoff` runs the whole sign-off (`signoff run signoff/halsum.toml`), as `.ci/run` does after the tests.
 
@@ -79,9 +83,10 @@ Build the logic and the real-number model into one Verilator binary, then train 
 | cells/ | xschem leaf cells and their symbols |
 | spice/ | hand-written SPICE levels above the leaves, up to `halsum_dq` |
 | bench/ | the channel generator and netlist, the memory-side bench, block decks, the lane deck and the lane script with its measurements |
-| rtl/ | the slice's logic in SystemVerilog, `halsum_logic` on top |
+| rtl/ | the logic in SystemVerilog, `halsum_logic` (the slice) and `halsum_byte_logic` (eight bits) on top |
+| flow/ | the stock OpenROAD flow of the slice's logic, its constraints and its report reader |
 | model/ | the real-number model, its parameter script, the eye, budget and plot scripts |
-| tb/ | the bench top of the logic around the model, the logic bench, the reset test and unit benches |
+| tb/ | the bench tops of the slice and the byte around the model, the logic bench, the reset test and unit benches |
 | signoff/ | the configuration, the specification's limits and the pending list |
 | doc/ | the datasheet, the design review, design notes and plots |
 | layout/ | Magic scripts of the drawn blocks (tia, tia_copy, s2d) and the picture script |
