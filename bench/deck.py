@@ -16,6 +16,9 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.
 FAILURE_LINE = re.compile(r"error|failed|not found|could not|singular|aborted", re.IGNORECASE)
 # ngspice goes on to true gmin stepping after this warning, and reports an error if that fails too
 RECOVERED_LINE = re.compile(r"^warning: dynamic gmin stepping failed$", re.IGNORECASE)
+DYNAMIC_GMIN_LINE = re.compile(r"^note: starting dynamic gmin stepping$", re.IGNORECASE)
+TRUE_GMIN_DONE_LINE = re.compile(r"^note: true gmin stepping completed$", re.IGNORECASE)
+SINGULAR_LINE = re.compile(r"^warning: singular matrix:\s+check node \S+$", re.IGNORECASE)
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": None, "cap": None},
@@ -138,18 +141,33 @@ def compose(deck_text, header, netlist, params=None, levels=None):
 
 
 def parse_figures(text, may_fail=()):
-    """name = number lines of a run's output, and its failure lines."""
+    """name = number lines of a run's output, and its failure lines.
+
+    A singular matrix met during dynamic gmin stepping is dropped once ngspice
+    abandons that stepping and completes true gmin stepping, because the operating
+    point then comes from the second method.
+    """
     figures = {}
     failures = []
+    stepping = []
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
             continue
+        if DYNAMIC_GMIN_LINE.match(line.strip()):
+            stepping = []
+            continue
+        if TRUE_GMIN_DONE_LINE.match(line.strip()):
+            failures = [failure for failure in failures if failure not in stepping]
+            stepping = []
+            continue
         if RECOVERED_LINE.match(line.strip()):
             continue
         if FAILURE_LINE.search(line) and not any(name in line for name in may_fail):
             failures.append(line.strip())
+            if SINGULAR_LINE.match(line.strip()):
+                stepping.append(line.strip())
     return figures, failures
 
 

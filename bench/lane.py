@@ -24,9 +24,7 @@ SOURCE_OHM = 100
 SETTLE = 20e-9
 
 BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
-               "blocks/deskew.sp", "channel_pulse.sp"]
-# The model takes the deskew's held codes only, so its code changes are left to its own bench.
-BLOCK_PARAMS = {"blocks/deskew.sp": {"changes": "0"}}
+               "channel_pulse.sp"]
 MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
 BYTE_BINARY = ROOT / "build" / "byte" / "halsum_byte_tb"
 BYTE_BITS = 8
@@ -318,8 +316,7 @@ def block_figures(runner):
     figures = {}
     with ThreadPoolExecutor(max_workers=min(runner.jobs, len(BLOCK_DECKS))) as pool:
         futures = [pool.submit(runner.deck, path, Path(path).stem if "/" not in path
-                               else f"block_{Path(path).stem}", BLOCK_PARAMS.get(path))
-                   for path in BLOCK_DECKS]
+                               else f"block_{Path(path).stem}") for path in BLOCK_DECKS]
         for future in futures:
             figures.update(future.result())
     return figures
@@ -331,11 +328,11 @@ def without_tables(figures):
 
 
 def deskew_shift_ui(figures, code):
-    """Deskew delay at code less its delay at code 0, in UI, from the deskew deck's table."""
+    """Deskew delay at code less its delay at code 0, in UI, from the strobe deck's table."""
     names = [f"deskew_{edge}_{index}" for edge in ("rise", "fall") for index in (0, code)]
     missing = [name for name in names if name not in figures]
     if missing:
-        raise LaneError(f"the deskew deck printed no {', '.join(missing)}")
+        raise LaneError(f"the strobe deck printed no {', '.join(missing)}")
     rise_0, rise, fall_0, fall = (figures[name] for name in (names[0], names[1], names[2], names[3]))
     return ((rise + fall) - (rise_0 + fall_0)) / 2 * 1e-12 / UI
 

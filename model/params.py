@@ -22,7 +22,6 @@ DECKS = {
     "frontend": ("bench/blocks/frontend.sp", "block_frontend"),
     "slicer": ("bench/blocks/slicer.sp", "block_slicer"),
     "strobe": ("bench/blocks/strobe.sp", "block_strobe"),
-    "deskew": ("bench/blocks/deskew.sp", "block_deskew"),
     "channel": ("bench/channel_pulse.sp", "channel_pulse"),
 }
 
@@ -233,13 +232,13 @@ def measure(figures):
     # strobe path from the followers to cke
     params["t_strobe"] = positive("strobe_delay_ui", figure(figures, "strobe", "strobe_delay_ui")) * UI
 
-    # deskew delay per code against code 0, which the strobe deck's path holds
-    rise = table(figures, "deskew", "deskew_rise", DESKEW_CODES)
-    fall = table(figures, "deskew", "deskew_fall", DESKEW_CODES)
+    # deskew delay per code against code 0, from the strobe deck's two held cells
+    rise = table(figures, "strobe", "deskew_rise", DESKEW_CODES)
+    fall = table(figures, "strobe", "deskew_fall", DESKEW_CODES)
     delay = (rise + fall) / 2 * 1e-12
     if not np.all(np.diff(delay) > 0):
         code = int(np.argmax(np.diff(delay) <= 0))
-        raise ParamsError(f"deskew: the delay does not rise from code {code} to {code + 1}")
+        raise ParamsError(f"strobe: the deskew delay does not rise from code {code} to {code + 1}")
 
     # tables last
     params["step_first"] = STEP_FIRST * grid
@@ -312,8 +311,7 @@ def run_decks(run_dir, corner, command, jobs=2):
     def one(name):
         path, folder = DECKS[name]
         progress(f"running {folder} at {corner}")
-        params = {"changes": "0"} if name == "deskew" else None
-        return deck.run(ROOT / path, run_dir / folder, header, netlist, params, name=folder)
+        return deck.run(ROOT / path, run_dir / folder, header, netlist, name=folder)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for future in [pool.submit(one, name) for name in DECKS]:

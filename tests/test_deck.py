@@ -77,6 +77,29 @@ def test_recovered_gmin_warning_is_not_a_failure():
     assert len(failures) == 1
 
 
+STEPPING = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xshaper2.gaten
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+"""
+
+
+def test_singular_matrix_in_abandoned_gmin_stepping():
+    print("a singular matrix inside dynamic gmin stepping is dropped once true gmin stepping completes")
+    figures, failures = deck.parse_figures(STEPPING + "Note: True gmin stepping completed\nx = 1")
+    assert failures == [] and figures == {"x": 1.0}
+
+
+@pytest.mark.parametrize("tail", ["x = 1", "Error: True gmin stepping failed\nx = 1",
+                                  "Note: True gmin stepping completed\n"
+                                  "Warning: singular matrix:  check node xdut.n1\nx = 1"])
+def test_singular_matrix_not_recovered(tail):
+    print(f"a singular matrix stays a failure when followed by {tail.splitlines()[0]!r}")
+    _, failures = deck.parse_figures(STEPPING + tail)
+    assert any("singular matrix" in failure for failure in failures)
+
+
 def test_crossed_corner_headers():
     print("crossings: ss devices cold, ff devices hot at 1.71 V, and res and cap against the devices")
     cold = deck.corner_header("ss_cold")

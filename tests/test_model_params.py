@@ -52,10 +52,9 @@ def figures(**changes):
         decks["channel"][f"near_end_step_{index}"] = 0.2 if index == 0 else 1.0 + 0.03 * index / 768
     for index in range(128):
         decks["channel"][f"next_step_{index}"] = 5e-5 if 2 <= index < 34 else 0.0
-    decks["deskew"] = {"deskew_power_mw": 0.6}
     for code in range(64):
-        decks["deskew"][f"deskew_rise_{code}"] = 300.0 + 40.0 * code + 4.0
-        decks["deskew"][f"deskew_fall_{code}"] = 300.0 + 40.0 * code - 4.0 + (10.0 if code == 20 else 0.0)
+        decks["strobe"][f"deskew_rise_{code}"] = 300.0 + 40.0 * code + 4.0
+        decks["strobe"][f"deskew_fall_{code}"] = 300.0 + 40.0 * code - 4.0 + (10.0 if code == 20 else 0.0)
     for key, value in changes.items():
         deck, name = key.split("__")
         if value is None:
@@ -244,14 +243,14 @@ def test_deskew_table_against_code_zero(tmp_path):
     assert steps["deskew_delay_63"] == pytest.approx(2520e-12)
 
 
-@pytest.mark.parametrize("change", [{"deskew__deskew_rise_17": None}, {"deskew__deskew_fall_63": None}])
+@pytest.mark.parametrize("change", [{"strobe__deskew_rise_17": None}, {"strobe__deskew_fall_63": None}])
 def test_deskew_table_missing_code_fails(tmp_path, change):
     print(f"deskew: {list(change)[0]} missing")
-    with pytest.raises(params.ParamsError, match="deskew"):
+    with pytest.raises(params.ParamsError, match="deskew_(rise|fall)"):
         measured(tmp_path, **change)
 
 
 def test_deskew_not_monotonic_fails(tmp_path):
     print("deskew: a code that delays less than the one below it fails")
     with pytest.raises(params.ParamsError, match="from code 30 to 31"):
-        measured(tmp_path, deskew__deskew_rise_31=1400.0, deskew__deskew_fall_31=1400.0)
+        measured(tmp_path, strobe__deskew_rise_31=1400.0, strobe__deskew_fall_31=1400.0)

@@ -5,11 +5,9 @@ Deskew cell block bench
 .param cclock=10f
 .param tmeasure=12n
 .param window=6n
-.param changes=2
 .csparam period={period}
 .csparam tmeasure={tmeasure}
 .csparam window={window}
-.csparam changes={changes}
 .csparam vdd_level={vdd}
 
 * supplies, one for each power that is printed
@@ -32,7 +30,6 @@ xop strobe_other strobe vdd_source vdd_source sky130_fd_pr__pfet_01v8 L=0.15 W=0
 cwire strobe 0 40f
 
 * even codes: code 0 until tmeasure, then code 1 and code 2 for a window each
-* The model's table needs only the held codes, so the lane runs it with changes=0.
 * Jumps over many codes on a running strobe are run by bench/deskew_sweep.sp.
 vcode0 code0 0 pwl(0 0 {tmeasure} 0 {tmeasure+100p} {vdd} {tmeasure+window} {vdd}
 + {tmeasure+window+100p} 0)
@@ -67,7 +64,7 @@ cck4ref_odd ck4ref_odd 0 {cclock}
 + v(xodd.t14) v(xodd.t15) v(xodd.t16) v(xodd.t17) v(xodd.t18) v(xodd.t19) v(xodd.t20)
 + v(xodd.t21) v(xodd.t22) v(xodd.t23) v(xodd.t24) v(xodd.t25) v(xodd.t26) v(xodd.t27)
 + v(xodd.t28) v(xodd.t29) v(xodd.t30) v(xodd.t31)
-.param tstop={tmeasure+changes*window}
+.param tstop={tmeasure+2*window}
 .csparam tstop={tstop}
 .tran 5p {tstop} 0 5p
 
@@ -176,35 +173,33 @@ echo "deskew_range_ui = $&range_ui"
 echo "deskew_rise_fall_ps = $&mismatch"
 
 * shortest pulse at the clock tree's outputs while the code changes
-if changes > 0
-  let t_start = tmeasure - period
-  let t_stop = tstop - period
-  let shortest = period
-  foreach clock cke cko ck4ref
-    let t_last = -1
-    meas tran t_last when v($clock)=$&vmid cross=1 td=$&t_start > /dev/null
-    if t_last < 0
-      echo "deskew $clock never crosses"
-    end
-    let pulses = 0
-    while t_last < t_stop
-      let t_next = -1
-      let t_after = t_last + 1p
-      meas tran t_next when v($clock)=$&vmid cross=1 td=$&t_after > /dev/null
-      if t_next < 0
-        let t_next = t_stop
-      end
-      let width = t_next - t_last
-      if width < shortest & t_next < t_stop
-        let shortest = width
-      end
-      let t_last = t_next
-      let pulses = pulses + 1
-    end
-    echo "deskew $clock: $&pulses edges while the code changes"
+let t_start = tmeasure - period
+let t_stop = tstop - period
+let shortest = period
+foreach clock cke cko ck4ref
+  let t_last = -1
+  meas tran t_last when v($clock)=$&vmid cross=1 td=$&t_start > /dev/null
+  if t_last < 0
+    echo "deskew $clock never crosses"
   end
-  let shortest_pct = 100 * shortest / period
-  echo "deskew_pulse_min_pct = $&shortest_pct"
+  let pulses = 0
+  while t_last < t_stop
+    let t_next = -1
+    let t_after = t_last + 1p
+    meas tran t_next when v($clock)=$&vmid cross=1 td=$&t_after > /dev/null
+    if t_next < 0
+      let t_next = t_stop
+    end
+    let width = t_next - t_last
+    if width < shortest & t_next < t_stop
+      let shortest = width
+    end
+    let t_last = t_next
+    let pulses = pulses + 1
+  end
+  echo "deskew $clock: $&pulses edges while the code changes"
 end
+let shortest_pct = 100 * shortest / period
+echo "deskew_pulse_min_pct = $&shortest_pct"
 .endc
 .end

@@ -59,12 +59,14 @@ xchannel_dq dq dq_far channel
 edqs2 dqs2 0 dqs 0 1
 
 * strobe receiver clocking the data receiver, deskew at code 0
+* The second path's deskew holds code 1, so the two give every code's delay.
 xstrobe dqs strobe vbp vdd_strobe 0 strobe_rx
 xclock strobe code0 code0 code0 code0 code0 code0 cke cko ck4ref vdd_strobe 0 bit_clock
 xrx dq rep_d cke cko ck4ref rst
 + code0 code0 code0 code0 code0 code0 code0 code0 code0 code0 code0 code0
 + q3 q2 q1 q0 ck4 vbn vbp vdd_data 0 rx
 vcode code0 0 0
+vcode_odd code1 0 {vdd}
 vreset reset_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 rreset reset_src rst 1k
 
@@ -76,7 +78,7 @@ voffsetp offset2p follower2p {offset/2}
 voffsetn offset2n follower2n {-offset/2}
 xdelay2 offset2p offset2n delay2p delay2n vdd_path 0 strobe_delay
 xshaper2 delay2p delay2n shaper2 shaper2b vdd_path 0 clk_shaper
-xclock2 shaper2 code0 code0 code0 code0 code0 code0 cke2 cko2 ck4ref2 vdd_path 0 bit_clock
+xclock2 shaper2 code0 code0 code0 code0 code0 code1 cke2 cko2 ck4ref2 vdd_path 0 bit_clock
 ccke2 cke2 0 {cclock}
 ccko2 cko2 0 {cclock}
 cck4ref2 ck4ref2 0 {cclock}
@@ -210,6 +212,66 @@ while k <= 10
   let phase = (tcross - tref) / ui
   echo "strobe_cross_$&k = $&phase"
   let k = k + 1
+end
+* deskew delay of every code: each held cell's own delay from in to out, and each
+* tap's delay along its chain against tap 0, as in bench/blocks/deskew.sp
+* Phases are unwrapped along the chain, which holds while each tap adds less
+* than half a period.
+let period = 2 * ui
+let t_ref = tstop - 3 * period
+let pass = 0
+while pass < 4
+  let first = pass % 2
+  if pass < 2
+    set edge = rise
+    set name = deskew_rise_
+  else
+    set edge = fall
+    set name = deskew_fall_
+  end
+  if first = 0
+    set tap = xclock.xdeskew.t
+    set input = strobe
+    set output = xclock.delayed
+  else
+    set tap = xclock2.xdeskew.t
+    set input = shaper2
+    set output = xclock2.delayed
+  end
+  let t_in = -1
+  meas tran t_in when v($input)=$&vmid $edge=1 td=$&t_ref > /dev/null
+  if t_in < 0
+    echo "strobe deskew input edge of pass $&pass failed"
+  end
+  let delays = vector(32)
+  let previous = 0
+  let k = 0
+  while k < 32
+    let t_tap = -1
+    let t_look = t_in - 0.5 * period
+    meas tran t_tap when v($tap$&k)=$&vmid $edge=1 td=$&t_look > /dev/null
+    if t_tap < 0
+      echo "strobe deskew tap $&k of pass $&pass failed"
+    end
+    let phase = t_tap - t_in
+    let delays[k] = phase - period * floor((phase - previous) / period + 0.5)
+    let previous = delays[k]
+    let k = k + 1
+  end
+  let t_out = -1
+  let t_tap0 = t_in + delays[0]
+  meas tran t_out when v($output)=$&vmid $edge=1 td=$&t_tap0 > /dev/null
+  if t_out < 0
+    echo "strobe deskew output of pass $&pass failed"
+  end
+  let k = 0
+  while k < 32
+    let code = 2 * k + first
+    let delay_ps = (t_out - t_in + delays[k] - delays[0]) * 1e12
+    echo "$name$&code = $&delay_ps"
+    let k = k + 1
+  end
+  let pass = pass + 1
 end
 .endc
 .end
