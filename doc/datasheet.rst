@@ -664,8 +664,21 @@ The table below is training on the real-number model with the stated parameters 
      - 72, 1
      - 31,888, 0
 
-The step lengths are the same at every corner. These figures come from the stated parameters, not from a lane run, and the transistor lane does not take the deskew code yet.
-``doc/plots/training_tt.png`` shows the codes against word clocks at tt from before the idle offset and centring steps were added, and ``doc/plots/bathtub_tt.png`` the model's bathtub at tt (``make plots``, from the model binary on ``tests/cases/model/tt.params``).
+The step lengths are the same at every corner. These figures come from the stated parameters, not from a lane run. The lane bench trains on the parameters that its own block decks measure, with the deskew table of its strobe deck, and runs the transistor lane on the deskew code found there (Results).
+
+``doc/plots/training_tt.png`` shows the codes, the deskew code among them, against word clocks at tt, and ``doc/plots/bathtub_tt.png`` the model's bathtub at tt (``make plots``, from the model binary on ``tests/cases/model/tt.params`` at commit c58ebef).
+
+Timing
+------
+
+The memory launches DQ and DQS_R edge-aligned, and both pass the same channel and the same front end, so the read sampling instant is set by the strobe path alone: strobe_delay, clk_shaper, the bit's deskew and clkbuf. Without the deskew that path is mostly gates and moves by about 0.5 UI over the stated range. The read-centring step therefore sets each bit's deskew code from its own read data, and the lane checks the result against the middle of the read eye at every corner (``r7_read_sample_offset``, within ±0.15 UI). The strobe block bench gives the same point from its own cke edges and data crossings at the trained code (``r7_sampling_point``). Both are measured against the middle of the eye's open region, with every phase folded around that middle.
+
+The write strobe passes a copy of mux4's output stage, predrv and txdrv, as the data do, and is launched half a UI after the data, so the memory samples in the middle of the write eye (``write_sample_offset``). Read words cross from the strobe's ck4 to clk_w through a four-word FIFO with Gray pointers, and the routed logic's clocks and crossings are given under Logic implementation.
+
+Energy
+------
+
+The slice's energy per bit is the mean power of its whole supply in the lane with both directions active, 100 µA of reference included, divided by 2 Gb/s. The strobe receive path and the write strobe are counted whole for the one bit, and the byte shares them among eight bits. The block powers are given under Blocks, and the energy at every corner under Results.
 
 Model
 -----

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 STEPS = {1: "bias", 2: "idle\noffset", 3: "centring", 4: "lag", 5: "offset", 6: "echo",
-         7: "offset", 8: "align"}
+         7: "offset", 8: "align", 9: "run"}
 COLUMNS = ("clock", "step", "w", "os_e", "os_o", "deskew")
 
 
