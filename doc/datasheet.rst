@@ -471,7 +471,7 @@ The routed logic gives these figures.
    * - Power at the slow and fast corners
      - 11 mW and 16 mW
 
-The figures are from the routed layout of ``make flow`` on commit edc73ec, the logic with read centring, which took 16 min 16 s on 4 threads (2,809 s of CPU) while lane runs shared the machine. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. Routing takes most of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of commit edc73ec, drawn by ``flow/plot.py`` (``make -f flow/Makefile plot`` after a run).
+The figures are from the routed layout of ``make flow`` on commit edc73ec, the logic with read centring, which took 16 min 16 s on 4 threads (2,809 s of CPU) while lane runs shared the machine. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. Routing takes most of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of commit edc73ec, drawn by ``layout/plot.py --routing`` (``make -f flow/Makefile plot`` after a run).
 
 .. image:: plots/logic_layout.png
 

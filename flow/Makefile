@@ -35,4 +35,5 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PLOT ?= doc/plots/logic_layout.png
 
 plot:
-	$(PYTHON_EXE) $(HERE)/plot.py $(WORK_DIR)/results/sky130hd/halsum_logic/base/6_final.gds $(PLOT)
+	$(PYTHON_EXE) $(HERE)/../layout/plot.py --routing --width 800 \
+	  $(WORK_DIR)/results/sky130hd/halsum_logic/base/6_final.gds $(PLOT)
