@@ -141,11 +141,11 @@ logic-unit:
 # real-number model around the logic, built by Verilator from source
 MODEL_DIR := build/model
 MODEL_SOURCES := $(sort $(wildcard model/*_pkg.sv)) $(filter-out %_pkg.sv,$(sort $(wildcard model/*.sv)))
-VERILATOR_FLAGS := --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY
+VERILATOR_FLAGS := --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY -Itb
 
 model: $(MODEL_DIR)/halsum_tb
 
-$(MODEL_DIR)/halsum_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_tb.sv
+$(MODEL_DIR)/halsum_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_tb.sv tb/bench_clocks.svh
 	@mkdir -p $(MODEL_DIR)
 	verilator $(VERILATOR_FLAGS) --top-module halsum_tb -Mdir $(MODEL_DIR)/obj \
 	  -o $(abspath $(MODEL_DIR))/halsum_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
@@ -156,7 +156,7 @@ BYTE_DIR := build/byte
 
 byte: $(BYTE_DIR)/halsum_byte_tb
 
-$(BYTE_DIR)/halsum_byte_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv
+$(BYTE_DIR)/halsum_byte_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv tb/bench_clocks.svh
 	@mkdir -p $(BYTE_DIR)
 	verilator $(VERILATOR_FLAGS) --top-module halsum_byte_tb -Mdir $(BYTE_DIR)/obj \
 	  -o $(abspath $(BYTE_DIR))/halsum_byte_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
