@@ -14,11 +14,12 @@ COMBINED = "libs.tech/combined"
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE_LINE = re.compile(r"error|failed|not found|could not|singular|aborted", re.IGNORECASE)
-# ngspice goes on to true gmin stepping after this warning, and reports an error if that fails too
-RECOVERED_LINE = re.compile(r"^warning: dynamic gmin stepping failed$", re.IGNORECASE)
-DYNAMIC_GMIN_LINE = re.compile(r"^note: starting dynamic gmin stepping$", re.IGNORECASE)
-TRUE_GMIN_DONE_LINE = re.compile(r"^note: true gmin stepping completed$", re.IGNORECASE)
-SINGULAR_LINE = re.compile(r"^warning: singular matrix:\s+check node \S+$", re.IGNORECASE)
+# operating-point search: its start, the warnings of its methods, and a method that succeeded
+OP_START_LINE = re.compile(r"^note: starting dynamic gmin stepping$", re.IGNORECASE)
+OP_WARNING_LINE = re.compile(r"^warning: (singular matrix:\s+check node \S+|dynamic gmin stepping failed|"
+                             r"true gmin stepping failed|source stepping failed)$", re.IGNORECASE)
+OP_DONE_LINE = re.compile(r"^note: (true gmin stepping completed|transient op finished successfully)$",
+                          re.IGNORECASE)
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": None, "cap": None},
@@ -143,31 +144,30 @@ def compose(deck_text, header, netlist, params=None, levels=None):
 def parse_figures(text, may_fail=()):
     """name = number lines of a run's output, and its failure lines.
 
-    A singular matrix met during dynamic gmin stepping is dropped once ngspice
-    abandons that stepping and completes true gmin stepping, because the operating
-    point then comes from the second method.
+    The warnings of an operating-point search (a singular matrix, a stepping method
+    that failed) are dropped once ngspice reports that a later method of the same
+    search succeeded, because the operating point then comes from that method.
     """
     figures = {}
     failures = []
-    stepping = []
+    searching = []
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
+        stripped = line.strip()
+        match = FIGURE_LINE.match(stripped)
         if match:
             figures[match.group(1)] = float(match.group(2))
             continue
-        if DYNAMIC_GMIN_LINE.match(line.strip()):
-            stepping = []
+        if OP_START_LINE.match(stripped):
+            searching = []
             continue
-        if TRUE_GMIN_DONE_LINE.match(line.strip()):
-            failures = [failure for failure in failures if failure not in stepping]
-            stepping = []
-            continue
-        if RECOVERED_LINE.match(line.strip()):
+        if OP_DONE_LINE.match(stripped):
+            failures = [failure for failure in failures if failure not in searching]
+            searching = []
             continue
         if FAILURE_LINE.search(line) and not any(name in line for name in may_fail):
-            failures.append(line.strip())
-            if SINGULAR_LINE.match(line.strip()):
-                stepping.append(line.strip())
+            failures.append(stripped)
+            if OP_WARNING_LINE.match(stripped):
+                searching.append(stripped)
     return figures, failures
 
 

@@ -32,6 +32,8 @@ xterm dqs_w_far vtt mem_term
 xnext1 dq neighbour1 vtt next_source
 xnext2 dq neighbour2 vtt next_source
 
+* 1 Tohm from every node to ground, as in the strobe deck, for the deskew's operating point
+.option rshunt=1e12
 .tran 5p {tstop} 0 {tmax}
 .save v(xdut.xrx.outp) v(xdut.xrx.outn) v(xdut.cke) v(xdut.cko) v(ck4) v(q3) v(q2) v(q1) v(q0)
 + v(fwd) v(dqs_w_far) v(vtt) v(dq) i(vsupply)

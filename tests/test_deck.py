@@ -70,11 +70,26 @@ def test_corner_headers_differ():
 
 def test_recovered_gmin_warning_is_not_a_failure():
     print("dynamic gmin stepping that ngspice recovers from is not a failure, a failed op is")
-    text = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nx = 1"
-    _, failures = deck.parse_figures(text)
+    text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\n")
+    _, failures = deck.parse_figures(text + "Note: True gmin stepping completed\nx = 1")
     assert failures == []
-    _, failures = deck.parse_figures(text + "\nError: True gmin stepping failed")
+    _, failures = deck.parse_figures(text + "Warning: True gmin stepping failed\nx = 1")
+    assert len(failures) == 2
+    _, failures = deck.parse_figures(text + "Note: True gmin stepping completed\n"
+                                     "Error: Transient op failed, timestep too small")
     assert len(failures) == 1
+
+
+def test_transient_op_after_failed_stepping():
+    print("an operating point found by the transient op after every stepping failed is not a failure")
+    text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+            "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n")
+    _, failures = deck.parse_figures(text + "Note: Transient op finished successfully\nx = 1")
+    assert failures == []
+    _, failures = deck.parse_figures(text + "Error: Transient op failed, timestep too small\nx = 1")
+    assert len(failures) == 4
 
 
 STEPPING = """Note: Starting dynamic gmin stepping

@@ -83,6 +83,10 @@ ccke2 cke2 0 {cclock}
 ccko2 cko2 0 {cclock}
 cck4ref2 ck4ref2 0 {cclock}
 
+* 1 Tohm from every node to ground lets ngspice find the operating point at ff, where
+* every stepping method failed on the deskew cells' latches. It adds 2 pA at most.
+.option rshunt=1e12
+
 * 5 ps steps leave nine or more points between 20 and 80 % of each cke edge at ss.
 * Against 2 ps, at tt, the figures moved by 0.1 ps at most.
 .tran 5p {tstop} 0 5p
