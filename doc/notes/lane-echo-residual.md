@@ -31,3 +31,7 @@ Commit 0729134 removes the MIM and sizes the copy's reference so that the block 
 | ff | 48 | 4.6 | 21.4 | 5.5 / 12.4 |
 
 The residual at the sampling instant meets 12 mV at every corner. Over the whole UI it improved at ss and got worse at tt and ff, where its largest value now sits 18 to 20 sixty-fourths of a UI after the sampling instant, on the local transitions. Without the MIM the copy follows its own input current within 1 ps, so the drivers' early replica now shows in full: in the scratch bench at ff the copy crossed 1.7 ps early on rising echo edges and 8.3 ps early on falling ones, against 0.6 ps when fed an exact quarter of txdrv's current. Putting the lag back into the copy would fail the block deck's replica step at ss, which holds the receiver alone. The residual over the whole UI stays above 12 mV until predrv gives both drivers the same edges (frontend-replica-edge-timing.md). The best figures so far are 16.1 mV at tt (attempt 3), 13.8 mV at ss and 12.4 mV at ff (before this attempt).
+
+## The trained read phase at ss
+
+With the deskew in the strobe path and the read phase trained (release run of commit c58ebef, extracted front end), the lane at ss samples 0.041 UI after the middle of the read eye, where it sampled 0.095 UI after it with the fixed strobe path. The echo step froze w = 44 against the model's best of 43 at that phase, and the residual at the sampling instant is 12.98 mV against 12 (13.7 mV over the whole local UI). The sampling instant moved within the local UI, and the residual over the UI, which this note's earlier attempts could not bring under 12 mV, now sets the residual at the instant too. No attempt has been made at this corner since. The row stands in signoff/pending.
