@@ -132,12 +132,18 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
    * - clkbuf
      - cke, cko and ck4ref for both slicers and the demux in two stages, cko rising one UI after cke
      - 0.19 mW
+   * - deskew
+     - 32-tap inverter chain with a half step and a two-rank selector, 6-bit code registered on the falling output (below)
+     - 0.58 mW
    * - bias
      - vbn and vbp from the 100 µA reference, unit devices nfet 4/0.5 and pfet 12/0.5 µm at 100 µA
      - 0.35 mW with the reference
    * - strobe_rx
-     - frontend copy at zero weight, strobe_delay, clk_shaper, clkbuf
-     - 11.18 mW
+     - frontend copy at zero weight, strobe_delay, clk_shaper, shared by the byte's bits
+     - 11.18 mW with one bit_clock
+   * - bit_clock
+     - the bit's deskew and clkbuf
+     - in strobe_rx
    * - strobe_mux
      - copy of mux4's selection gates and output buffer, sending 1010 from ck_h and ck_hb, with mux4's loads
      - in strobe_tx
@@ -145,7 +151,7 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
      - strobe_mux, predrv and txdrv, with a copy of echo_dac at code zero loading predrv as DQ's echo_dac does
      - about 6.1 mW
 
-The whole slice draws 35.1 mW at tt in the lane, 17.6 pJ per bit at 2 Gb/s per pin (lane run of commit 43d7c40). The powers above are from the block decks in the same run, except strobe_tx, which is the remainder of the lane's total.
+The whole slice draws 35.6 mW at tt in the lane, 17.8 pJ per bit at 2 Gb/s per pin (release run of commit c58ebef, with the deskew). The powers above are from the block decks of the lane run of commit 43d7c40, before the deskew, except the deskew's own (its bench, commit c704d16), and strobe_tx is the remainder of that lane's total.
 
 
 Deskew
@@ -272,7 +278,7 @@ The figures below are from the schematic, run by ``bench/deck.py bench/blocks/de
      - 0.61 mW
      - 0.48 mW
 
-The last column is ss devices at 1.71 V and -40 °C with res and cap high, the slowest crossing, run by ``bench/deck.py --corner ss_cold`` (it is not one of the signoff corners). The rise-fall difference misses 10 ps at tt and ff (14.7 and 19.0 ps) and at the slowest crossing (74.1 ps), and the largest step misses 0.1 UI at the slowest crossing (0.118 UI). Both stand in ``signoff/pending`` with the attempts in ``doc/notes/deskew-design.md``. The steps alternate between the rest of a tap pair and the half step (61 and 35 ps at tt, 85 and 50 ps at ss).
+The last column is ss devices at 1.71 V and -40 °C with res and cap high, the slowest crossing, run by ``bench/deck.py --corner ss_cold`` (it is not one of the signoff corners). The deskew bench of the release run (``signoff run signoff/halsum.toml --release``, commit c58ebef, the same cell and deck) gave the same figures at tt but a rise-fall difference of 20.8 ps at ss and 12.8 ps at ff, and largest steps of 0.089 and 0.057 UI there. The cause of that difference between the two runners at ss and ff was not found. The rise-fall difference misses 10 ps at tt and ff (14.7 and 19.0 ps) and at the slowest crossing (74.1 ps), and the largest step misses 0.1 UI at the slowest crossing (0.118 UI). Both stand in ``signoff/pending`` with the attempts in ``doc/notes/deskew-design.md``. The steps alternate between the rest of a tap pair and the half step (61 and 35 ps at tt, 85 and 50 ps at ss).
 
 Logic
 -----
@@ -915,7 +921,7 @@ Planted faults
 Results
 -------
 
-The figures below are from the lane bench runs (``signoff sim signoff/halsum.toml lane``) at tt, ss and ff on commit 43d7c40, with the stage, its copy and the converter simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, and with the codes that the logic found on the model in the same run: w of 46 (3, 4), 44 (10, 9), 50 (5, 5) (even and odd trims in parentheses) at tt, ss and ff. The return loss is from ``signoff sim signoff/halsum.toml return_loss`` on the same commit, and the slicer offset from the mismatch runs of commit 277faee, on the slicer alone, which has not changed since. The rows marked R, S and L are the project's own, from the design review, and hold at every corner.
+The figures at tt and ss are from the release run (``signoff run signoff/halsum.toml --release``) on commit c58ebef, and those at ff from ``signoff sim signoff/halsum.toml lane --corner ff`` on commit 3c034fb, because the release run's strobe deck found no operating point at ff (below). The stage, its copy and the converter are simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, on the codes that the logic found on the model in the same run. The rows marked R, S, L and C are the project's own. The byte row gives CAL_WORDS and TRAINING_WORDS of the byte in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -937,24 +943,24 @@ The figures below are from the lane bench runs (``signoff sim signoff/halsum.tom
      - 143 and 150
    * - Eye height at the slicer input
      - at least 50 mV at ss
-     - 246 mV
-     - 227 mV
-     - 242 mV
+     - 245 mV
+     - 225 mV
+     - 237 mV
    * - Eye width at the slicer input
      - at least 0.55 UI at ss
      - 0.90 UI
-     - 0.88 UI
-     - 0.90 UI
+     - 0.89 UI
+     - 0.89 UI
    * - Residual echo at the sampling instant
      - at most 12 mV
-     - 6.4 mV
-     - 10.2 mV
-     - 4.2 mV
+     - 6.5 mV
+     - 13.0 mV, not met
+     - 6.9 mV
    * - Residual echo over the whole local UI (S3)
      - at most 12 mV (project row, not met)
-     - 16.8 mV
-     - 12.4 mV
-     - 21.3 mV
+     - 16.6 mV
+     - 13.7 mV
+     - 21.5 mV
    * - Return loss at the pad up to 500 MHz
      - at least 10 dB
      - 32.3 dB
@@ -962,24 +968,34 @@ The figures below are from the lane bench runs (``signoff sim signoff/halsum.tom
      - 17.6 dB
    * - Energy per bit
      - at most 25 pJ at tt (14 pJ stretch)
-     - 17.6 pJ
-     - 13.6 pJ
-     - 24.4 pJ
-   * - Calibration time on the model
+     - 17.8 pJ
+     - 13.8 pJ
+     - 24.7 pJ
+   * - Calibration time on the model (CAL_WORDS)
      - at most 1,250 word clocks
-     - 664
-     - 664
-     - 664
+     - 663
+     - 663
+     - 663
+   * - Whole bring-up on the model (TRAINING_WORDS, C3)
+     - at most 2,000 word clocks
+     - 1,383
+     - 1,382
+     - 1,383
+   * - Codes found on the model: w, os_e, os_o, deskew
+     - 
+     - 46, 3, 4, 24
+     - 44, 11, 11, 11
+     - 51, 5, 4, 15
    * - Model eye height, and its error against the transistors'
      - within 20 %
-     - 238.4 mV, 3.2 %
-     - 235.7 mV, 4.0 %
-     - 233.0 mV, 3.6 %
+     - 240.4 mV, 2.0 %
+     - 245.9 mV, 9.2 %
+     - 227.1 mV, 4.1 %
    * - Timing margin at an estimated 1e-12 (model, stretch)
      - at least 0.3 UI
-     - 0.78 UI
-     - 0.76 UI
-     - 0.78 UI
+     - 0.77 UI
+     - 0.73 UI
+     - 0.77 UI
    * - Stage input resistance (R3)
      - 38 to 66 ohm
      - 48.7 ohm
@@ -1027,38 +1043,68 @@ The figures below are from the lane bench runs (``signoff sim signoff/halsum.tom
      - 3e-05 µA at most
    * - Strobe duty cycle of cke and cko, 30 mV injected (R6)
      - 47.5 to 52.5 %
-     - 50.2, 50.9 %
-     - 50.7, 50.9 %
-     - 50.0, 51.0 %
-   * - cke against the data eye centre, strobe block bench (R7)
+     - 50.4, 50.9 %
+     - 49.7, 51.2 %
+     - 52.0, 48.2 %
+   * - cke at the trained deskew code against the data eye centre, strobe block bench (R7)
      - within ±0.15 UI
-     - -0.004 UI
-     - +0.105 UI
-     - -0.116 UI
+     - +0.023 UI
+     - +0.099 UI
+     - +0.026 UI
    * - Read sampling edges against the middle of the read eye, lane (R7)
      - within ±0.15 UI
-     - -0.018 UI
-     - +0.095 UI
-     - -0.128 UI
+     - -0.012 UI
+     - +0.041 UI
+     - +0.023 UI
    * - DQS_W at the memory against the middle of the write eye (L1)
      - within ±0.15 UI
-     - -0.006 UI
-     - -0.013 UI
-     - -0.011 UI
+     - -0.010 UI
+     - -0.015 UI
+     - -0.005 UI
    * - Write eye at the memory's sampling instants (L1)
      - at least 13.2 mV
-     - 50.9 mV
-     - 49.4 mV
-     - 38.1 mV
+     - 51.9 mV
+     - 53.5 mV
+     - 38.7 mV
+   * - Byte on the model: trained, aligned, no read error
+     - passes
+     - passes (663, 1,398)
+     - passes (663, 1,396)
+     - passes (671, 1,406)
    * - Slicer residual offset after trim, worst of 16 mismatch samples
      - at most 8 mV
      - 2.6 mV
-     - 3.0 mV
-     - 4.5 mV
+     - 
+     - 
 
-The residual echo over the whole local UI misses the project's row at every corner, and is listed in ``signoff/pending`` with its three recorded attempts (``doc/notes/lane-echo-residual.md``, ``doc/notes/frontend-replica-edge-timing.md``). Its cause is a difference of pulse width between txdrv's pad current and echo_dac's replica, which no filter after the stage can correct. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
+The residual echo at the sampling instant misses 12 mV at ss. The trained read phase samples 0.041 UI after the middle of the read eye there, where the fixed strobe path sampled 0.095 UI after it with 10.2 mV, and the residual over the whole local UI, which misses at every corner after three recorded attempts (``doc/notes/lane-echo-residual.md``, ``doc/notes/frontend-replica-edge-timing.md``), now sets the residual at the instant too. Both stand in ``signoff/pending``. Its cause is a difference of pulse width between txdrv's pad current and echo_dac's replica, which no filter after the stage can correct. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
 
 The slicer's residual is bisected from one decision taken at the operating point after the trim search. That decision starts with the output latch near metastability, so at ff it can read a few millivolts away from the offset of the running slicer (``doc/notes/slicer-first-decision.md``). The residuals above are from that deck as it stands.
+
+Release run
+~~~~~~~~~~~
+
+``signoff run signoff/halsum.toml --release`` ran on a clone of commit c58ebef with the drawn blocks extracted. Its spec check ended FAIL with 16 of 45 items passed in 3,083 s, on a machine that lane runs shared. What stopped it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - Every row at ff (model and lane benches)
+     - the strobe deck found no operating point at ff: every stepping method failed on the two deskew cells' latches, and ngspice's transient operating point stopped on a time step too small. Commit 3c034fb puts 1 Tohm from every node to ground in the strobe and lane decks, after which the transient operating point succeeds, and the lane at ff passes every row it held before (table above)
+   * - echo_residual at ss
+     - 12.98 mV against 12, listed in ``signoff/pending``
+   * - s3_echo_residual_ui at tt, ss and ff
+     - out of reach after three recorded attempts (the row's ``out_of_reach``), listed in ``signoff/pending``
+   * - deskew_rise_fall at tt, ss and ff
+     - 14.7, 20.8 and 12.8 ps against 10 ps after four recorded attempts, listed in ``signoff/pending``
+   * - byte_cases
+     - 3 of 8 runs fail, listed in ``signoff/pending``
+   * - the open items of ``signoff/pending`` without a row
+     - parts not built yet (crossed configuration, D13, D14, the transistor byte run), each with its reason
+
+The planted faults were not reached before the run was stopped to give the machine to CI. A release needs every row met or out of reach, so this release is not cut.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
