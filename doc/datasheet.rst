@@ -427,7 +427,7 @@ The step field of STATUS, in both places, uses the numbers below.
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-``make flow`` takes ``halsum_logic`` through the kit's stock OpenROAD flow for sky130hd (``flow/Makefile``, ``flow/config.mk``), from synthesis to a routed GDS in ``build/flow``. Yosys reads the same RTL as the logic bench through read_slang (``rtl/halsum_pkg.sv`` first, then every other file in ``rtl/``) and maps it at ss_100C_1v60. Placement, clock tree synthesis, timing repair and routing then time the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, with a hold margin of 0.1 ns and a setup margin of 0.1 ns. The constraints in ``flow/halsum_logic.sdc`` derate every cell and wire delay by 5 % (0.95 early, 1.05 late) and add 0.2 ns of setup uncertainty and 0.05 ns of hold uncertainty to every clock. The final report times the routed layout on OpenRCX parasitics, and ``flow/figures.py`` reads its reports. The flow uses up to 4 threads, fewer on a machine with fewer cores.
+``make flow`` takes ``halsum_logic`` through the kit's stock OpenROAD flow for sky130hd (``flow/Makefile``, ``flow/config.mk``), from synthesis to a routed GDS in ``build/flow``. Yosys reads the same RTL as the logic bench through read_slang (``rtl/halsum_pkg.sv`` first, then every other file in ``rtl/``) and maps it at ss_100C_1v60. Placement, clock tree synthesis, timing repair and routing then time the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, with a hold margin of 0.1 ns and a setup margin of 0.1 ns. The constraints in ``flow/halsum_logic.sdc`` derate every cell and wire delay by 5 % (0.95 early, 1.05 late) and add 0.2 ns of setup uncertainty and 0.05 ns of hold uncertainty to every clock. The final report times the routed layout on OpenRCX parasitics, and ``flow/figures.py`` reads its reports. The flow uses 2 threads.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +477,7 @@ The routed logic gives these figures.
    * - Power at the slow and fast corners
      - 11 mW and 16 mW
 
-The figures are from the routed layout of ``make flow`` on commit edc73ec, the logic with read centring, which took 16 min 16 s on 4 threads (2,809 s of CPU) while lane runs shared the machine. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. Routing takes most of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of commit edc73ec, drawn by ``layout/plot.py --routing`` (``make -f flow/Makefile plot`` after a run).
+The figures are from the routed layout of ``make flow`` on commit edc73ec, the logic with read centring, which took 16 min 16 s on 4 threads (2,809 s of CPU) while lane runs shared the machine, before the flow went back to 2 threads. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. Routing takes most of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of commit edc73ec, drawn by ``layout/plot.py --routing`` (``make -f flow/Makefile plot`` after a run).
 
 .. image:: plots/logic_layout.png
 

@@ -3,8 +3,9 @@
 FLOW_HOME ?= /opt/orfs/flow
 PDK_ROOT ?= /opt/pdk
 WORK ?= build/flow
-# Use up to four threads, fewer on a smaller machine
-NUM_CORES := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# Two threads: under signoff run, nproc reports a single core, which left the flow on one
+# thread (doc/notes/flow-route-time.md)
+NUM_CORES := 2
 PYTHON ?= python3
 
 HERE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

@@ -11,3 +11,6 @@ Pin access runs three times, once in global routing and once before each detaile
 
 ## Open
 About 7 minutes of the run is pin access, which the stock flow repeats and no setting skips. With the same settings `make flow` took 22 min 19 s (2,394 s of CPU) on commit 1e72e86, and `signoff sim signoff/halsum.toml flow --corner tt` took 21 min 1 s (2,277 s of CPU) on commit e82aa69. The flow still needs 20 to 22 minutes of wall time on its 2 cores, which is not well inside CI's budget beside the transistor benches.
+
+## Threads under signoff run
+Commit c764079 set the flow's threads from nproc, capped at four. Under `signoff run` nproc reports a single core, so the clean-clone CI run of commit b63e364 routed the logic on one thread: detailed routing was still in pin access 25 minutes after global routing ended, and the flow was the last bench of that run. The flow is back to a fixed 2 threads, as in the `signoff sim` run of commit e82aa69 (21 minutes).
