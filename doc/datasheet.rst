@@ -1658,6 +1658,6 @@ Benches and runs
 
 ``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
 
-With the deskew, the flow and the byte, CI is far longer. ``.ci/run`` on a clean clone of commit b63e364 with HOME unset started at 00:18 and had finished the build, the tests and every row but the flow's after 36 minutes, with a release run sharing the machine for its first 13 minutes. The flow then ran on one thread (doc/notes/flow-route-time.md), and the planted faults come after it, so that run took well over the 30 minutes aimed at. The strobe deck now carries a deskew on each of its two paths and takes about 7 CPU minutes a run against under 2 before, and it runs nine times (model, lane and the echo_dac fault at three corners). ``ci_time`` in ``signoff/pending`` keeps this open.
+With the deskew, the flow and the byte, CI is far longer. ``.ci/run`` on a clean clone of commit b63e364 with HOME unset started at 00:18 and had finished the build, the tests and every row but the flow's after 36 minutes, with a release run sharing the machine for its first 13 minutes. The flow then ran on one thread (doc/notes/flow-route-time.md) and the planted faults came after it (908 s, all three caught). The run ended with exit 0 and SIGNOFF OPEN after 3,998 s (230 CPU minutes), well over the 30 minutes aimed at, and the three drawn blocks' configurations ended SIGNOFF PASS. The strobe deck now carries a deskew on each of its two paths and takes about 7 CPU minutes a run against under 2 before, and it runs nine times (model, lane and the echo_dac fault at three corners). ``ci_time`` in ``signoff/pending`` keeps this open.
 
 The measurements are in ``bench/measure.py``, with tests in ``tests/test_measure.py``. Sampling offsets are measured from the middle of the eye's open region. The eye height is the lowest one less the highest zero at the best phase of the UI, over every bit after a 20 ns settling time, and the eye width is the part of the UI around that phase where the height stays above zero. The residual echo is the largest distance of the slicer input from its mean at the rising edges of cke and cko, with the far end and the neighbours silent. The energy per bit is the mean power of the slice's supply, 100 µA of reference included, divided by 2 Gb/s.
