@@ -2,7 +2,10 @@
 """Deck runner"""
 
 import argparse
+import fcntl
 import glob
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -193,6 +196,69 @@ def run(deck, workdir, header, netlist, params=None, name=None, may_fail=(), lev
     if failures:
         raise DeckError(f"{name}: {failures[0]} (see {workdir / (name + '.log')})")
     return figures
+
+
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include|lib)\s+\"?([^\s\"]+)\"?(.*)$", re.IGNORECASE)
+
+
+def deck_key(text, base, _open=()):
+    """Digest of a deck with each included file's content in place of its path.
+
+    Two benches that compose the same deck on equal netlists from their own folders get
+    the same digest. Comment lines are left out, because signoff heads each bench's
+    netlist with the bench's name. Kit files under PDK_ROOT are taken by path, because
+    the kit does not change between runs.
+    """
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        match = INCLUDE_LINE.match(line)
+        if match:
+            path = Path(match.group(1))
+            path = (path if path.is_absolute() else Path(base) / path).resolve()
+            if kit in path.parents:
+                line = f".include {path}{match.group(2)}"
+            elif path in _open:
+                raise DeckError(f"{path} includes itself")
+            elif not path.exists():
+                raise DeckError(f"included file missing: {path}")
+            else:
+                inner = deck_key(path.read_text(errors="replace"), path.parent, _open + (path,))
+                line = f".include sha256:{inner}{match.group(2)}"
+        lines.append(line)
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def run_shared(deck, workdir, header, netlist, shared, params=None, name=None, may_fail=(), levels=None):
+    """run(), once for every bench that composes the same deck on the same netlists.
+
+    Two commands of one signoff run (the model bench and the lane bench at one corner)
+    run the same block decks. The first to take the lock in shared runs the deck and
+    leaves its figures and log there; the other waits and takes them. A deck that fails
+    leaves nothing, so the next bench runs it again.
+    """
+    deck = Path(deck)
+    if not deck.exists():
+        raise DeckError(f"deck missing: {deck}")
+    name = name or deck.stem
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = compose(deck.read_text(), header, netlist, params, levels)
+    folder = Path(shared) / deck_key(text, workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "figures.json"
+        if done.exists():
+            (workdir / f"{name}.log").write_text((folder / "run.log").read_text())
+            (workdir / f"{name}.shared").write_text(f"figures and log taken from {folder}\n")
+            return json.loads(done.read_text())
+        figures = run(deck, workdir, header, netlist, params, name, may_fail, levels)
+        (folder / "run.log").write_text((workdir / f"{name}.log").read_text())
+        done.write_text(json.dumps(figures))
+        return figures
 
 
 def main():

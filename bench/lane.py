@@ -25,6 +25,8 @@ SETTLE = 20e-9
 
 BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
                "channel_pulse.sp"]
+# block decks' results, shared by the benches of a run that compose them alike
+SHARED_DECKS = ROOT / "build" / "shared_decks"
 MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
 BYTE_BINARY = ROOT / "build" / "byte" / "halsum_byte_tb"
 BYTE_BITS = 8
@@ -190,6 +192,15 @@ class Runner:
         except deck.DeckError as error:
             raise LaneError(str(error)) from error
 
+    def block(self, path, name):
+        """A block deck, run once for the model and lane benches of one signoff run."""
+        progress(f"running {name}")
+        try:
+            return deck.run_shared(ROOT / "bench" / path, self.workdir / name, self.header,
+                                   self.netlist, SHARED_DECKS, name=name)
+        except deck.DeckError as error:
+            raise LaneError(str(error)) from error
+
     def lane(self, name, vdd, stop, codes, write, step=ECHO_STEP, **conditions):
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -315,7 +326,7 @@ def block_figures(runner):
     """Block decks and the channel's step, run side by side."""
     figures = {}
     with ThreadPoolExecutor(max_workers=min(runner.jobs, len(BLOCK_DECKS))) as pool:
-        futures = [pool.submit(runner.deck, path, Path(path).stem if "/" not in path
+        futures = [pool.submit(runner.block, path, Path(path).stem if "/" not in path
                                else f"block_{Path(path).stem}") for path in BLOCK_DECKS]
         for future in futures:
             figures.update(future.result())

@@ -87,9 +87,22 @@ cck4ref2 ck4ref2 0 {cclock}
 * every stepping method failed on the deskew cells' latches. It adds 2 pA at most.
 .option rshunt=1e12
 
-* 5 ps steps leave nine or more points between 20 and 80 % of each cke edge at ss.
-* Against 2 ps, at tt, the figures moved by 0.1 ps at most.
-.tran 5p {tstop} 0 5p
+* save what is measured
+.save i(vstrobe) i(vpath) i(vbias) v(dqs) v(strobe) v(shaper2) v(cke) v(cko) v(cke2) v(cko2)
++ v(xstrobe.outp) v(xstrobe.outn) v(xstrobe.delayp) v(xstrobe.delayn) v(xrx.outp) v(xrx.outn)
++ v(xclock.delayed) v(xclock2.delayed)
++ v(xclock.xdeskew.t0) v(xclock.xdeskew.t1) v(xclock.xdeskew.t2) v(xclock.xdeskew.t3) v(xclock.xdeskew.t4) v(xclock.xdeskew.t5) v(xclock.xdeskew.t6) v(xclock.xdeskew.t7)
++ v(xclock.xdeskew.t8) v(xclock.xdeskew.t9) v(xclock.xdeskew.t10) v(xclock.xdeskew.t11) v(xclock.xdeskew.t12) v(xclock.xdeskew.t13) v(xclock.xdeskew.t14) v(xclock.xdeskew.t15)
++ v(xclock.xdeskew.t16) v(xclock.xdeskew.t17) v(xclock.xdeskew.t18) v(xclock.xdeskew.t19) v(xclock.xdeskew.t20) v(xclock.xdeskew.t21) v(xclock.xdeskew.t22) v(xclock.xdeskew.t23)
++ v(xclock.xdeskew.t24) v(xclock.xdeskew.t25) v(xclock.xdeskew.t26) v(xclock.xdeskew.t27) v(xclock.xdeskew.t28) v(xclock.xdeskew.t29) v(xclock.xdeskew.t30) v(xclock.xdeskew.t31)
++ v(xclock2.xdeskew.t0) v(xclock2.xdeskew.t1) v(xclock2.xdeskew.t2) v(xclock2.xdeskew.t3) v(xclock2.xdeskew.t4) v(xclock2.xdeskew.t5) v(xclock2.xdeskew.t6) v(xclock2.xdeskew.t7)
++ v(xclock2.xdeskew.t8) v(xclock2.xdeskew.t9) v(xclock2.xdeskew.t10) v(xclock2.xdeskew.t11) v(xclock2.xdeskew.t12) v(xclock2.xdeskew.t13) v(xclock2.xdeskew.t14) v(xclock2.xdeskew.t15)
++ v(xclock2.xdeskew.t16) v(xclock2.xdeskew.t17) v(xclock2.xdeskew.t18) v(xclock2.xdeskew.t19) v(xclock2.xdeskew.t20) v(xclock2.xdeskew.t21) v(xclock2.xdeskew.t22) v(xclock2.xdeskew.t23)
++ v(xclock2.xdeskew.t24) v(xclock2.xdeskew.t25) v(xclock2.xdeskew.t26) v(xclock2.xdeskew.t27) v(xclock2.xdeskew.t28) v(xclock2.xdeskew.t29) v(xclock2.xdeskew.t30) v(xclock2.xdeskew.t31)
+
+* Steps of at most 10 ps moved the cke edges and data crossings by 1 ps at most against
+* 5 ps, and the deskew delays by 0.2 % (7 ps at code 63), at tt, in 70 % of the time.
+.tran 5p {tstop} 0 10p
 
 .control
 run
