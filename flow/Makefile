@@ -3,9 +3,9 @@
 FLOW_HOME ?= /opt/orfs/flow
 PDK_ROOT ?= /opt/pdk
 WORK ?= build/flow
-# Two threads: under signoff run, nproc reports a single core, which left the flow on one
-# thread (doc/notes/flow-route-time.md)
-NUM_CORES := 2
+# Four threads, fixed: signoff sets OMP_NUM_THREADS=1, so nproc reports one core under
+# signoff run, and the flow is the longest bench of CI (doc/notes/flow-route-time.md)
+NUM_CORES := 4
 PYTHON ?= python3
 
 HERE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

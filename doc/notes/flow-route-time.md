@@ -14,3 +14,8 @@ About 7 minutes of the run is pin access, which the stock flow repeats and no se
 
 ## Threads under signoff run
 Commit c764079 set the flow's threads from nproc, capped at four. Under `signoff run` nproc reports a single core, so the clean-clone CI run of commit b63e364 routed the logic on one thread: detailed routing was still in pin access 25 minutes after global routing ended, and the flow was the last bench of that run. The flow is back to a fixed 2 threads, as in the `signoff sim` run of commit e82aa69 (21 minutes).
+
+## Four threads, and signal routing from met2
+nproc honours OMP_NUM_THREADS, which signoff sets to 1 for every tool it starts, so nproc's one core under `signoff run` says nothing of the machine. With 4 threads (`make -f flow/Makefile WORK=/tmp/flow4 NUM_CORES=4 finish` on commit f76521d, two helpers' simulations sharing the 8 cores) the flow took 15 min 32 s (41 CPU minutes), with the same figures as on 2 threads: setup 0.353 ns, hold 0.101 ns, 0 violations. Global routing took 1 min 40 s, and detailed routing five iterations of 1 to 1.7 minutes from 3,976 violations, then a second pin access and reroute after the antenna repair. The flow now runs on 4 threads.
+
+Routing signals from met2 up (MIN_ROUTING_LAYER = met2, same run otherwise) left met1 to pin access but crowded met2: the first iteration ended with 21,738 violations, 10,599 of them shorts on met2, after 6 min 50 s. That run was stopped, and signals still route from met1.
