@@ -34,6 +34,10 @@ xnext2 dq neighbour2 vtt next_source
 
 * 1 Tohm from every node to ground, as in the strobe deck, for the deskew's operating point
 .option rshunt=1e12
+
+* KLU ran the far-end-silent lane at tt in 350 s against 453 s, and the waves after 20 ns
+* differed by 7 uV at most
+.option klu
 .tran 5p {tstop} 0 {tmax}
 .save v(xdut.xrx.outp) v(xdut.xrx.outn) v(xdut.cke) v(xdut.cko) v(ck4) v(q3) v(q2) v(q1) v(q0)
 + v(fwd) v(dqs_w_far) v(vtt) v(dq) i(vsupply)
