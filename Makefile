@@ -162,6 +162,14 @@ $(BYTE_DIR)/halsum_byte_tb: $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv tb/benc
 	  -o $(abspath $(BYTE_DIR))/halsum_byte_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" \
 	  $(RTL) $(MODEL_SOURCES) tb/halsum_byte_tb.sv
 
+# two adjacent bits of the byte on transistors, trained on the model, outside CI
+PAIR_CORNER ?= tt
+
+.PHONY: byte-pair
+
+byte-pair: venv netlists byte extracted
+	$(PYTHON) bench/pair.py --corner $(PAIR_CORNER) --dir $(abspath build/byte_pair/$(PAIR_CORNER))
+
 # model at the stated parameters of a corner, with its eye and timing margin
 model_eye: model venv
 	$(MODEL_DIR)/halsum_tb +params=tests/cases/model/$(CORNER).params \

@@ -141,7 +141,24 @@ def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True, phase=0.0):
         else:
             lines += [f"vneighbour{index} neighbour{index} 0 {vdd / 2:.4f}"]
 
-    # write words from the serialiser, launched on ck0
+    # write words and the local clocks
+    write_lines, write = word_sources(vdd, count, write)
+    lines += write_lines
+    lines += clock_sources(vdd, stop)
+
+    # static controls
+    lines += static_source("idle", "idle", 0.0)
+    lines += code_sources(vdd, codes)
+    lines += pwl_source("rst", "rst", [(0.0, vdd), (5e-9, vdd), (5e-9 + EDGE, 0.0)])
+    return "\n".join(lines) + "\n", {"read": read, "write": write}
+
+
+def word_sources(vdd, count, write, suffix=""):
+    """Sources of the write words, launched on ck0, and the write stream repeated to count bits.
+
+    suffix follows each node name (d0 to d3), for a deck with more than one bit.
+    """
+    lines = []
     write = np.resize(np.asarray(write, dtype=np.uint8), count)
     word_start = (CK0_RISE + SERIALISER_DELAY) * 1e-9
     for lane_bit in range(4):
@@ -153,7 +170,13 @@ def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True, phase=0.0):
                 time = word_start + word * 4 * UI
                 points.append((time - EDGE / 2, vdd * parallel[word - 1]))
                 points.append((time + EDGE / 2, vdd * parallel[word]))
-        lines += pwl_source(f"d{lane_bit}", f"d{lane_bit}", points)
+        lines += pwl_source(f"d{lane_bit}{suffix}", f"d{lane_bit}{suffix}", points)
+    return lines, write
+
+
+def clock_sources(vdd, stop):
+    """Sources of the quarter-rate write clocks and the half-rate strobe phases."""
+    lines = []
 
     # quarter-rate write clocks
     for phase, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
@@ -164,15 +187,18 @@ def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True, phase=0.0):
     for shift, name in enumerate(("ck_h", "ck_hb")):
         rise = (CK_H_RISE + shift) * 1e-9
         lines += pwl_source(name, name, clock(2 * UI, rise, stop, vdd))
+    return lines
 
-    # static controls
-    lines += static_source("idle", "idle", 0.0)
+
+def code_sources(vdd, codes, suffix=""):
+    """Static sources of the codes w, os_e, os_o and deskew, bit 0 of each code first."""
+    lines = []
     for name in ("w", "os_e", "os_o", "deskew"):
         code = int(codes[name]) & 0x3F
         for bit in range(6):
-            lines += static_source(f"{name}{bit}", f"{name}{bit}", vdd * ((code >> bit) & 1))
-    lines += pwl_source("rst", "rst", [(0.0, vdd), (5e-9, vdd), (5e-9 + EDGE, 0.0)])
-    return "\n".join(lines) + "\n", {"read": read, "write": write}
+            lines += static_source(f"{name}{bit}{suffix}", f"{name}{bit}{suffix}",
+                                   vdd * ((code >> bit) & 1))
+    return lines
 
 
 class Runner:
@@ -387,12 +413,7 @@ def train(workdir):
     workdir = Path(workdir)
     if not MODEL_BINARY.exists():
         raise LaneError(f"{MODEL_BINARY} is missing (make model)")
-    params = workdir / "model.params"
-    figures = {f"param_{name}": value for name, value in script(
-        [sys.executable, ROOT / "model" / "params.py", workdir, "--out", params],
-        "model parameters").items()}
-    figures.update({f"budget_{name}": value for name, value in script(
-        [sys.executable, ROOT / "model" / "budget.py", workdir], "budget").items()})
+    params, figures = model_parameters(workdir)
 
     eye_file = workdir / "model_eye.txt"
     write_file = workdir / "model_write_bits.txt"
@@ -427,6 +448,18 @@ def train(workdir):
     return codes, read_write_bits(write_file), figures
 
 
+def model_parameters(workdir):
+    """The model's parameter file from this run's block decks, and the energy and echo budget."""
+    workdir = Path(workdir)
+    params = workdir / "model.params"
+    figures = {f"param_{name}": value for name, value in script(
+        [sys.executable, ROOT / "model" / "params.py", workdir, "--out", params],
+        "model parameters").items()}
+    figures.update({f"budget_{name}": value for name, value in script(
+        [sys.executable, ROOT / "model" / "budget.py", workdir], "budget").items()})
+    return params, figures
+
+
 def byte_figures(printed, bits=BYTE_BITS):
     """The byte bench top's figures as byte_*. A missing figure fails.
 
@@ -447,13 +480,17 @@ def byte_figures(printed, bits=BYTE_BITS):
             for name, value in printed.items()}
 
 
-def train_byte(workdir):
-    """The byte's logic trained on eight slices of this run's model, sharing one strobe path."""
+def train_byte(workdir, conditions=()):
+    """The byte's logic trained on eight slices of this run's model, sharing one strobe path.
+
+    conditions are further plusargs of the byte bench top, such as per-bit skews.
+    """
     if not BYTE_BINARY.exists():
         raise LaneError(f"{BYTE_BINARY} is missing (make byte)")
     params = Path(workdir) / "model.params"
     figures = byte_figures(script([BYTE_BINARY, f"+params={params}",
-                                   f"+run_words={BYTE_RUN_WORDS}"], "byte logic on the model"))
+                                   f"+run_words={BYTE_RUN_WORDS}", *conditions],
+                                  "byte logic on the model"))
     progress(f"byte: pass {figures['byte_pass']:g}, cal_fail {figures['byte_cal_fail']:g}, "
              f"{figures['byte_read_errors']:g} errors in {figures['byte_read_bits_checked']:g} bits")
     return figures

@@ -100,6 +100,8 @@ module halsum_byte_tb;
   `include "bench_clocks.svh"
 
   int          run_words;
+  string       write_dir;
+  int          write_fd [Bits];
   int          word_clock;
   int          run_start;
   int          first_word_clock [Bits];
@@ -127,6 +129,14 @@ module halsum_byte_tb;
 
     if (!$value$plusargs("run_words=%d", run_words)) run_words = 600;
     if (run_words < 64) $fatal(1, "tb: +run_words must be at least 64");
+    if (!$value$plusargs("write_dir=%s", write_dir)) write_dir = "";
+    foreach (write_fd[b]) begin
+      write_fd[b] = 0;
+      if (write_dir != "") begin
+        write_fd[b] = $fopen($sformatf("%s/write_bits_%0d.txt", write_dir, b), "w");
+        if (write_fd[b] == 0) $fatal(1, "tb: cannot write the write bits of bit %0d in %s", b, write_dir);
+      end
+    end
 
     rst_n = 1'b0;
     reg_we = 1'b0;
@@ -185,8 +195,25 @@ module halsum_byte_tb;
       waited_word_clocks = word_clock;
       $display("tb: training did not end in %0d word clocks", word_clock);
     end
+    foreach (write_fd[b]) begin
+      if (write_fd[b] != 0) begin
+        $fwrite(write_fd[b], "\n");
+        $fclose(write_fd[b]);
+      end
+    end
     report();
     $finish;
+  end
+
+  // Record the bits that each bit sends once training has passed, d[0] of each word first.
+  // They are read at the ck_q fall, clear of their launch on the rise.
+  always @(negedge ck_q) begin
+    if (trained) begin
+      foreach (write_fd[b]) begin
+        if (write_fd[b] != 0)
+          $fwrite(write_fd[b], "%b%b%b%b", d[4*b], d[4*b+1], d[4*b+2], d[4*b+3]);
+      end
+    end
   end
 
   task automatic report();
