@@ -76,9 +76,11 @@ def case_conditions(path, bits=BITS):
 
 def bit_codes(byte, bit):
     """Codes of one bit of the byte's training, and a failure if that bit did not train."""
-    for name in ("byte_done", "byte_cal_fail", f"byte_bit{bit}_failed"):
-        if name not in byte:
-            raise PairError(f"the byte run printed no {name}")
+    names = ["byte_done", "byte_cal_fail", f"byte_bit{bit}_failed"]
+    names += [f"byte_bit{bit}_{name}" for name in CODES]
+    missing = [name for name in names if name not in byte]
+    if missing:
+        raise PairError(f"the byte run printed no {', '.join(missing)}")
     if byte["byte_done"] != 1 or byte["byte_cal_fail"] != 0 or byte[f"byte_bit{bit}_failed"] != 0:
         raise PairError(f"training on the model did not pass for bit {bit} (done "
                         f"{byte['byte_done']:g}, cal_fail {byte['byte_cal_fail']:g}), "
@@ -275,13 +277,15 @@ def main():
         codes, writes, trained = train(runner, conditions)
         vdd = deck.CORNERS[args.corner]["vdd"]
         figures = run_pair(runner, vdd, codes, writes, skews, args.stop * 1e-9)
-    except (PairError, lane.LaneError, deck.DeckError, measure.MeasureError) as error:
+        for bit in range(BITS):
+            name = f"byte_bit{bit}_centring_offset_ui"
+            if name not in trained:
+                raise PairError(f"the byte run printed no {name}")
+            figures[f"bit{bit}_model_centring_offset_ui"] = trained[name]
+    except (PairError, lane.LaneError, deck.DeckError, ValueError) as error:
         print(f"pair: FAILED: {error}")
         return 1
     figures["cpu_minutes"] = (child_cpu_seconds() - started) / 60
-    for bit in range(BITS):
-        figures[f"bit{bit}_model_centring_offset_ui"] = trained.get(
-            f"byte_bit{bit}_centring_offset_ui", math.nan)
     errors = sum(figures[f"bit{bit}_{name}"] for bit in range(BITS)
                  for name in ("read_errors", "write_errors"))
     figures["errors"] = errors

@@ -833,14 +833,14 @@ Model bench top
 
     build/byte/halsum_byte_tb +params=tests/cases/model/tt.params +bit3_data_skew_ui=0.2
 
-The bench trains from reset, runs 600 words (``+run_words=N``), and prints each bit's codes, read errors and bits checked, its byte-alignment delay, the model's best codes at its trained phase, and the word clock of the run in which it delivered the PRBS's first word (``bitN_first_word_clock``). The byte's figures follow: cal_word_clocks, training_word_clocks, done, cal_fail, fail_step, failed_bits, word_range and the slice's flags, the total read errors and bits checked, first_word_spread (0 when every bit delivers the first word in the same word clock), and the verdict byte_pass, which is 1 only when training passed, every bit checked bits with no error and the spread is 0.
+The bench trains from reset, runs 600 words (``+run_words=N``), and prints each bit's codes, read errors and bits checked, its byte-alignment delay, the model's best codes at its trained phase, and the word clock of the run in which it delivered the PRBS's first word (``bitN_first_word_clock``). The byte's figures follow: cal_word_clocks, training_word_clocks, done, cal_fail, fail_step, failed_bits, word_range and the slice's flags, the total read errors and bits checked, first_word_spread (0 when every bit delivers the first word in the same word clock), and the verdict byte_pass, which is 1 only when training passed, every bit checked bits with no error and the spread is 0. With ``+write_dir=DIR`` it also writes the bits that bit N sends in run mode to ``DIR/write_bits_N.txt``, d[0] of each word first.
 
 ``tb/logic_bench.py --byte`` runs the cases in ``tests/cases/byte/`` on it and prints each run with its result as it goes. Signoff runs it as the bench ``byte``, whose failures the row ``byte_cases`` holds.
 
 Results on the model
 ~~~~~~~~~~~~~~~~~~~~
 
-The cases below ran on commit a498aa0 (``build/venv/bin/python tb/logic_bench.py --byte --jobs 2``), in 2 minutes 54 CPU seconds. Three of eight fail and stay as listed misses in ``signoff/pending``, each with a note.
+The cases below ran on commit a498aa0 (``build/venv/bin/python tb/logic_bench.py --byte --jobs 2``), in 2 minutes 54 CPU seconds. Three of eight fail and stay as listed misses in ``signoff/pending``, each with a note. pair_skew came later and ran alone on commit fbe7b81 (``tb/logic_bench.py --byte tests/cases/byte/pair_skew.case``) in 33 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -873,8 +873,75 @@ The cases below ran on commit a498aa0 (``build/venv/bin/python tb/logic_bench.py
      - bit 2's odd slicer stuck at one at tt (C7)
      - cal_fail in the idle offset step with offset_range, bit 2 alone named
      - pass
+   * - pair_skew
+     - bit 1 0.125 UI late at tt, the skew of the transistor pair below
+     - training passes, byte_pass, bits 0 and 1 centred within 0.1 UI with no read error
+     - pass
 
 The model bench (``bench/lane.py --model``, and the lane bench, which runs it first) also trains the byte on the corner's own ``model.params`` for 200 run words, and prints every figure of the byte bench top with the prefix ``byte_`` (``byte_pass``, ``byte_cal_word_clocks``, ``byte_bit3_deskew`` and so on). It needs ``make byte`` first. The rows ``byte_training`` and ``byte_cal_time`` hold it at tt, ss and ff, and the figures are in Results. One byte run takes 21 to 28 CPU seconds, about 8 times the slice's.
+
+Two bits on transistors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor byte is too slow for CI, so ``make byte-pair`` runs two adjacent bits of it outside CI, and no row holds its figures. The SPICE level ``spice/halsum_pair.spice`` holds one bias, one strobe_rx that feeds the bit_clock of each bit, one strobe_tx, and each bit's own transmit and receive paths with its own codes. In the deck ``bench/pair.sp`` each bit has its own channel, memory tap and memory driver, and the channels of DQS_R and DQS_W are shared. Each bit takes near-end crosstalk from the wave that the other bit launches into its own line, taken at that bit's pad by a directional tap and passed through the same -26 dB coupled run as the bench neighbours, and from one bench neighbour on its open side (the lane's first neighbour below bit 0 and its second above bit 1). Bit 1 reads the memory's PRBS7 64 bits on from bit 0, so that a read of the other bit's data shows as errors.
+
+``bench/pair.py`` runs the block decks at the corner, writes the model's parameters from them, and trains the byte's logic on eight model slices with the plusargs of ``tests/cases/byte/pair_skew.case``, in which bit 1's read data arrive 0.125 UI late against the shared DQS_R. The pair then runs 180 ns with both directions and every neighbour active, on the codes that the logic found for bits 0 and 1 and the bits that each of them sent in run mode, with bit 1's read data launched 0.125 UI late in the deck as well. Errors are counted against the bits sent, as in the lane. The eye height at the sampling instants is the lowest one less the highest zero of the slicer input at the rising edges of the bit's own cke and cko. The peak is the lane's eye height at the best phase across the UI, and the sampling offset is the lane's, the mean sampling instant against the middle of the eye's open region. The run writes ``table.txt`` and ``figures.txt`` to ``build/byte_pair/CORNER/``, and it exits with 1 when a bit errs or a step fails.
+
+::
+
+    make byte-pair
+    make byte-pair PAIR_CORNER=ss
+
+The figures below are from those two commands at commit fbe7b81, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic. The pair's deck took 29.5 CPU minutes at tt and 26.1 at ss, and the whole command 39.1 and 37.7, on a machine that other runs shared. The model's centring offset is the byte bench top's for the same bit in the same training. As in the lane, 142 and 149 bits prove no low error rate. The pair draws 13.5 pJ per bit at tt and 10.4 pJ at ss over both pins at 2 Gb/s each, with one strobe path and one bias for the two bits. The pair was not run at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, bit 0
+     - tt, bit 1
+     - ss, bit 0
+     - ss, bit 1
+   * - Codes found on the model: w, os_e, os_o, deskew
+     - 46, 4, 4, 24
+     - 45, 4, 4, 27
+     - 43, 11, 11, 11
+     - 44, 11, 10, 12
+   * - Read errors in bits compared
+     - 0 in 142
+     - 0 in 142
+     - 0 in 142
+     - 0 in 142
+   * - Write errors in bits compared
+     - 0 in 149
+     - 0 in 149
+     - 0 in 149
+     - 0 in 149
+   * - Eye height at the sampling instants
+     - 258 mV
+     - 225 mV
+     - 215 mV
+     - 192 mV
+   * - Eye height at the best phase
+     - 289 mV
+     - 262 mV
+     - 229 mV
+     - 222 mV
+   * - Read sampling offset from the middle of the eye
+     - -0.0004 UI
+     - +0.030 UI
+     - +0.044 UI
+     - -0.039 UI
+   * - Model's centring offset
+     - -0.013 UI
+     - +0.020 UI
+     - +0.045 UI
+     - -0.031 UI
+   * - Write eye height at the memory's sampling instants
+     - 52.0 mV
+     - 50.2 mV
+     - 49.0 mV
+     - 49.8 mV
 
 Synthesis
 ~~~~~~~~~

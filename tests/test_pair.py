@@ -100,8 +100,10 @@ def test_bit_codes_missing_figure_fails():
     print("codes: a byte run that printed no deskew of bit 1 fails")
     figures = byte()
     del figures["byte_bit1_deskew"]
-    with pytest.raises(KeyError):
+    pair.bit_codes(figures, 0)
+    with pytest.raises(pair.PairError):
         pair.bit_codes(figures, 1)
+    figures = byte()
     del figures["byte_bit1_failed"]
     with pytest.raises(pair.PairError):
         pair.bit_codes(figures, 1)
