@@ -180,7 +180,7 @@ The code is registered on the falling edge of out and drives the decoders from t
      - supply
      - 1.8 V
 
-The block bench ``bench/blocks/deskew.sp`` (``signoff sim signoff/halsum.toml deskew --corner tt``) drives two cells from an inverter of clk_shaper's output size, with six more of the byte's deskew inputs and 40 fF of strobe wire on the strobe, and loads each with clkbuf and a 10 fF clock pin on each of clkbuf's outputs. One cell holds code 0 and the other code 1 from power-up. Each code's rising and falling delay is the held cell's own delay from in to out plus its tap's delay along the chain against tap 0, so one 12 ns run gives every code. The first cell then steps to code 1 and code 2 for 6 ns each on the running strobe, and the bench prints the shortest pulse at cke, cko and ck4ref over those steps. The strobe deck (``bench/blocks/strobe.sp``) measures the same table on the bit clocks of its own two strobe paths, which hold code 0 and code 1 behind the real clk_shaper, and the model takes each code's delay against code 0 from there. ``make deskew-sweep`` steps every code from 0 to 63 on a running strobe and jumps between 0 and 63, as a check of the short deck (about 25 CPU minutes a corner). On the cell before the hold latch was removed, at tt, the short deck matched the sweep at codes 0 and 1 and read a constant 17 ps (rising) and 42 ps (falling) more from code 4 up, because tap 0's edge through the half-step switch is slower than the others' (``doc/notes/deskew-design.md``).
+The block bench ``bench/blocks/deskew.sp`` (``signoff sim signoff/halsum.toml deskew --corner tt``) drives two cells from an inverter of clk_shaper's output size, with six more of the byte's deskew inputs and 40 fF of strobe wire on the strobe, and loads each with clkbuf and a 10 fF clock pin on each of clkbuf's outputs. One cell holds code 0 and the other code 1 from power-up. Each code's rising and falling delay is the held cell's own delay from in to out plus its tap's delay along the chain against tap 0, so one 12 ns run gives every code. The first cell then steps to code 1 and code 2 for 6 ns each on the running strobe, and the bench prints the shortest pulse at cke, cko and ck4ref over those steps. The strobe deck (``bench/blocks/strobe.sp``) measures the same table on the bit clocks of its own two strobe paths, which hold code 0 and code 1 behind the real clk_shaper, and the model takes each code's delay against code 0 from there. ``make deskew-sweep`` steps every code from 0 to 63 on a running strobe and jumps between 0 and 63, as a check of the short deck (about 25 CPU minutes a corner). On the cell before the hold latch was removed, at tt, the short deck matched the sweep at codes 0 and 1 and read a constant 17 ps (rising) and 42 ps (falling) more from code 4 up, because tap 0's edge through the half-step switch is slower than the others' (``doc/notes/deskew-design.md``). On the final cell (``make deskew-sweep CORNERS=C`` at commit d97a5fe, schematic) the sweep disagrees with the short deck. At ss its largest step is 0.229 UI, one step is -0.093 UI, rise and fall differ by up to 111.6 ps and the shortest pulse is 14.7 % of the strobe period. At ff the figures are 0.116 UI, -0.046 UI, 46.5 ps and 41.8 %, and at tt the sweep stopped on a missing rising edge at code 22. Over some ranges of codes one edge takes code k's delay and the other code k+1's or k-1's, at codes that the short deck's two held cells never select. The cause is not found yet, and ``deskew_jumps`` in ``signoff/pending`` holds it.
 
 The figures below are from the schematic, run by ``bench/deck.py bench/blocks/deskew.sp`` at commit c704d16.
 
