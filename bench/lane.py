@@ -111,6 +111,17 @@ def read_launch(phase):
     return READ_LAUNCH + read_phase(phase) * UI * 1e9
 
 
+def model_strobe_phase(phase=0.0):
+    """The model's +strobe_phase_ui for a read phase of this bench, in UI from 0 up to 1.
+
+    The model launches the memory on its own ck0 grid, while this bench launches
+    it READ_LAUNCH - CK0_RISE after a ck0 rise, so the two must be told apart for
+    the model to sample the same point of the local UI as the lane.
+    """
+    shift = (READ_LAUNCH - CK0_RISE) * 1e-9 / UI + read_phase(phase)
+    return round(shift % 1.0, 6)
+
+
 def stimulus(vdd, stop, codes, write, far_end=True, neighbours=True, phase=0.0):
     """Bench sources of one lane run, and the bits that they send.
 
@@ -374,15 +385,14 @@ def read_write_bits(path):
     return np.array([int(bit) for bit in text], dtype=np.uint8)
 
 
-def train(workdir):
+def train(workdir, phase=0.0):
     """Model parameters from this run's decks, then the logic on the model from reset to run.
 
     Returns the codes that the logic found, the write bits that it sent in run
     mode, and the model's figures. A training that ends in cal_fail is not done:
     the bench then prints the word clocks that it waited as cal_word_clocks and
     training_word_clocks, and with no run mode there are no write bits (None) and
-    no eye. The codes include the read deskew code, which the transistor lane
-    does not take yet.
+    no eye. The model runs at the lane's read phase (phase, in UI).
     """
     workdir = Path(workdir)
     if not MODEL_BINARY.exists():
@@ -397,7 +407,8 @@ def train(workdir):
     eye_file = workdir / "model_eye.txt"
     write_file = workdir / "model_write_bits.txt"
     model = script([MODEL_BINARY, f"+params={params}", f"+eye_file={eye_file}",
-                    f"+write_file={write_file}"], "logic on the model")
+                    f"+write_file={write_file}", f"+strobe_phase_ui={model_strobe_phase(phase):g}"],
+                   "logic on the model")
     needed = ["cal_word_clocks", "training_word_clocks", "waited_word_clocks", "done", "cal_fail",
               "w", "os_e", "os_o", "deskew", "lag", "rotation", "read_errors",
               "read_bits_checked", "w_best", "os_e_best", "os_o_best"]
@@ -459,14 +470,14 @@ def train_byte(workdir):
     return figures
 
 
-def run_model(runner):
+def run_model(runner, phase=0.0):
     """Bench model: block decks, the model's parameters and the logic on the model.
 
     The strobe deck's cke edges are taken at deskew code 0, so the sampling point is
     moved by the deskew delay at the code that the logic found.
     """
     blocks = block_figures(runner)
-    codes, write, trained = train(runner.workdir)
+    codes, write, trained = train(runner.workdir, phase)
     figures = without_tables(blocks)
     figures.update(trained)
     figures.update(train_byte(runner.workdir))
@@ -476,7 +487,7 @@ def run_model(runner):
 
 
 def run_lane(runner, vdd, phase=0.0):
-    figures, codes, write = run_model(runner)
+    figures, codes, write = run_model(runner, phase)
     figures.update(transistor_lane(runner, vdd, codes, write, figures, phase))
     return figures
 
@@ -775,6 +786,46 @@ def names(text):
     return [name for name in re.split(r"[,\s]+", text or "") if name]
 
 
+CODE_RANGES = {"w": (0, 63), "os_e": (-32, 31), "os_o": (-32, 31), "deskew": (0, 63)}
+
+
+def held_codes(text):
+    """Codes given as w=N,os_e=N,os_o=N,deskew=N, each once and inside its range."""
+    codes = {}
+    for item in names(text):
+        name, equals, value = item.partition("=")
+        if not equals or name not in CODE_RANGES:
+            raise LaneError(f"held code {item!r} is not one of {', '.join(CODE_RANGES)} as NAME=N")
+        if name in codes:
+            raise LaneError(f"held code {name} is given twice")
+        try:
+            code = int(value)
+        except ValueError:
+            raise LaneError(f"held code {item!r} is not a whole number") from None
+        low, high = CODE_RANGES[name]
+        if not low <= code <= high:
+            raise LaneError(f"held code {name} = {code} lies outside {low} to {high}")
+        codes[name] = code
+    missing = [name for name in CODE_RANGES if name not in codes]
+    if missing:
+        raise LaneError(f"held codes lack {', '.join(missing)}")
+    return codes
+
+
+def held_echo(args, phase):
+    """--held-codes: the far-end-silent lane alone, on codes and write bits from an earlier run."""
+    codes = held_codes(args.held_codes)
+    write = read_write_bits(args.write_bits)
+    runner = corner_runner(args.corner, args.dir, args.jobs)
+    vdd = deck.CORNERS[args.corner]["vdd"]
+    progress(f"held codes: w {codes['w']}, os_e {codes['os_e']}, os_o {codes['os_o']}, "
+             f"deskew {codes['deskew']}, read phase {phase:g} UI")
+    table, _ = runner.lane("echo", vdd, ECHO_STOP, codes, write, far_end=False,
+                           neighbours=False, phase=phase)
+    at_instants, over_ui = echo_residual(table, vdd)
+    return {"echo_residual_mv": at_instants * 1e3, "echo_residual_ui_mv": over_ui * 1e3}
+
+
 def sweep_main(args):
     """--crossed and --phase-sweep: many runs outside signoff, one table."""
     corners = names(args.corners) or (list(deck.CROSSED) if args.crossed else ["tt"])
@@ -814,6 +865,11 @@ def main():
                         help="read phases in UI: the lane at each of --corners (default tt)")
     parser.add_argument("--corners", help="corners of --crossed or --phase-sweep")
     parser.add_argument("--table", help="file for the table of --crossed or --phase-sweep")
+    parser.add_argument("--held-codes", metavar="CODES",
+                        help="run only the far-end-silent lane at --corner on w=N,os_e=N,os_o=N,"
+                             "deskew=N, with the write bits of --write-bits")
+    parser.add_argument("--write-bits", metavar="FILE",
+                        help="bits that the logic sent in run mode (model_write_bits.txt of a run)")
     args = parser.parse_args()
     if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -831,6 +887,20 @@ def main():
         phase = read_phase(args.read_phase)
     except LaneError as error:
         parser.error(str(error))
+
+    if args.held_codes:
+        if not (args.corner and args.dir and args.write_bits):
+            parser.error("--held-codes needs --corner, --dir and --write-bits")
+        if args.corner not in deck.CORNERS:
+            parser.error(f"unknown corner {args.corner}")
+        try:
+            figures = held_echo(args, phase)
+        except (LaneError, deck.DeckError, ValueError) as error:
+            print(f"lane: FAILED: {error}")
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
 
     if args.corner:
         if not args.dir:
@@ -858,7 +928,7 @@ def main():
 
     try:
         runner = Runner(workdir, header, netlist, args.jobs)
-        figures = run_model(runner)[0] if args.model else run_lane(runner, vdd, phase)
+        figures = run_model(runner, phase)[0] if args.model else run_lane(runner, vdd, phase)
     except (LaneError, deck.DeckError, ValueError) as error:
         print(f"lane: FAILED: {error}")
         return 1

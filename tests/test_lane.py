@@ -350,3 +350,39 @@ def test_deskew_shift_missing_code():
     del figures["deskew_fall_12"]
     with pytest.raises(lane.LaneError, match="deskew_fall_12"):
         lane.deskew_shift_ui(figures, 12)
+
+
+@pytest.mark.parametrize("text", ["w=42,os_e=-3,os_o=5,deskew=38",
+                                  "deskew=38 os_o=5 os_e=-3 w=42"])
+def test_held_codes_in_any_order(text):
+    print(f"held codes {text!r}: w 42, os_e -3, os_o 5, deskew 38")
+    assert lane.held_codes(text) == {"w": 42, "os_e": -3, "os_o": 5, "deskew": 38}
+
+
+@pytest.mark.parametrize("text", ["", "w=42,os_e=-3,os_o=5", "w=42,os_e=-3,os_o=5,deskew=38,w=43",
+                                  "w=64,os_e=0,os_o=0,deskew=0", "w=4,os_e=32,os_o=0,deskew=0",
+                                  "w=4,os_e=0,os_o=-33,deskew=0", "w=4.5,os_e=0,os_o=0,deskew=0",
+                                  "w 42,os_e=0,os_o=0,deskew=0", "gain=3,w=4,os_e=0,os_o=0,deskew=0"])
+def test_held_codes_missing_repeated_or_garbled_fail(text):
+    print(f"held codes {text!r} fail")
+    with pytest.raises(lane.LaneError):
+        lane.held_codes(text)
+
+
+@pytest.mark.parametrize("phase, expected", [(0, 0.5), ("0.25", 0.75), (0.6, 0.1), (0.9375, 0.4375)])
+def test_model_strobe_phase_from_the_bench_launches(phase, expected):
+    print(f"model strobe phase: read phase {phase} UI is {expected} UI after the model's ck0 grid")
+    assert lane.model_strobe_phase(phase) == pytest.approx(expected, abs=1e-9)
+
+
+def test_model_strobe_phase_follows_the_launch_constants(monkeypatch):
+    print("model strobe phase: ck0 moved 0.25 UI later moves the memory 0.25 UI earlier against it")
+    monkeypatch.setattr(lane, "CK0_RISE", 0.75)
+    assert lane.model_strobe_phase(0) == pytest.approx(0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase", ["-0.1", "1", "half"])
+def test_model_strobe_phase_refuses_a_bad_read_phase(phase):
+    print(f"model strobe phase: read phase {phase!r} fails")
+    with pytest.raises(lane.LaneError):
+        lane.model_strobe_phase(phase)

@@ -34,10 +34,13 @@ module echo_tb;
   always #8000 clk = ~clk;
 
   // Slice the residual echo, proportional to the weight error and signed by the sent bit
-  // Offset, noise and a large disturbance of random sign on bits next to a transition are added.
+  // Offset, noise, a large disturbance of random sign on bits next to a transition and a term
+  // of the previous sent bit are added. With previous_mv set, best is the best code over every
+  // bit, bits equal to both neighbours alone would move it by previous_mv / mv_per_code, and
+  // the case asks for the exact code.
   task automatic echo_case(string name, real best, real mv_per_code, real offset_mv,
                            real noise_mv, real edge_mv, int unsigned delay_bits,
-                           bit expect_range, bit trace);
+                           bit expect_range, bit trace, real previous_mv = 0.0);
     logic [6:0]  history;
     bit          sent_bits [16 * MaxWords + 32];
     logic [5:0]  weights [MaxWords];
@@ -70,7 +73,8 @@ module echo_tb;
         source = (16 * c + i - int'(delay_bits)) / 16;
         level = (best - real'(16 * c + i < delay_bits ? EchoNominal : weights[source])) *
                 mv_per_code * (sent_bits[n] ? 1.0 : -1.0) + offset_mv +
-                noise_mv * noise(n + delay_bits * 13);
+                noise_mv * noise(n + delay_bits * 13) +
+                previous_mv * (sent_bits[n-1] ? 1.0 : -1.0);
         if (sent_bits[n] != sent_bits[n-1] || sent_bits[n] != sent_bits[n+1]) begin
           level += edge_mv * (noise(n * 3 + 1) > 0.0 ? 1.0 : -1.0);
         end
@@ -90,6 +94,8 @@ module echo_tb;
     target = target < 0 ? 0 : target > 63 ? 63 : target;
     if (expect_range) begin
       ok = done && range_flag;
+    end else if (previous_mv != 0.0) begin
+      ok = done && !range_flag && int'(weight) == target && words <= EchoTimeout;
     end else begin
       ok = done && !range_flag && int'(weight) >= target - 1 && int'(weight) <= target + 1 &&
            words <= EchoTimeout;
@@ -115,6 +121,9 @@ module echo_tb;
     echo_case("best 8.0, small gain", 8.0, 2.0, 1.0, 2.0, 20.0, 88, 1'b0, 1'b0);
     echo_case("echo beyond the replica (best 72)", 72.0, 3.5, 0.0, 2.0, 30.0, 88, 1'b1, 1'b1);
     echo_case("best below zero (-6)", -6.0, 3.5, 0.0, 2.0, 30.0, 88, 1'b1, 1'b0);
+    echo_case("best 43.0, previous bit +2.4 mV", 43.0, 4.5, 0.0, 1.5, 0.0, 88, 1'b0, 1'b1, 2.4);
+    echo_case("best 44.0, previous bit -2.4 mV", 44.0, 4.5, 0.0, 1.5, 0.0, 88, 1'b0, 1'b1, -2.4);
+    echo_case("best 40.0, previous bit +2.4 mV", 40.0, 4.5, 1.0, 1.5, 0.0, 96, 1'b0, 1'b0, 2.4);
 
     verdict();
     $finish;
