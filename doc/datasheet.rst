@@ -602,7 +602,7 @@ Training starts by itself when reset is released, and again when CONTROL bit 0 i
      - 147 (160)
    * - Echo
      - local PRBS7 from w = 47, memory idle
-     - sign-sign LMS, one update per 8 word clocks on bits equal to both sent neighbours, 6 updates of 4, 4 of 2, then updates of 1 until the last 8 codes span 2 or less. The rounded mean of the last 8 codes is frozen
+     - sign-sign LMS, one update per 8 word clocks on bits equal to both sent neighbours, 6 updates of 4, 4 of 2, then updates of 1 until the last 8 codes span 2 or less. The mean of the last 8 codes is frozen, and a fractional mean is rounded towards the lean of every bit's decisions (agreements less disagreements) in those 8 updates
      - 148 (512)
    * - Offset again
      - local PRBS7 at the frozen w, memory idle
@@ -618,6 +618,8 @@ Training starts by itself when reset is released, and again when CONTROL bit 0 i
      -
 
 The idle offset step trims each slicer with both ends idle, so that the slicer input holds the offset alone. Read centring then scans an eye whose threshold already sits near its middle, which an untrimmed offset of up to 70 mV at ss would otherwise close. The idle trims stay in force through centring and the lag step, and the run-mode offset steps replace them.
+
+The echo step updates only on bits equal to both sent neighbours, so that a strobe sampling the local echo in its transitions cannot move the weight. On those bits the tail of the earlier bits adds to the present bit's echo, so the final dither can sit half a code or more from the code that is best on every bit (in the transistor lane at ss the steady bits balance at w = 43.6 and every bit at 42.9, and only 43 meets 12 mV). The decisions on every bit therefore choose which of the two dither codes is frozen, and they never move the weight beyond them.
 
 Read centring
 ~~~~~~~~~~~~~
@@ -636,7 +638,7 @@ Flags
 Results on the model
 ~~~~~~~~~~~~~~~~~~~~
 
-The table below is training on the real-number model with the stated parameters in ``tests/cases/model/`` (``build/model/halsum_tb +params=tests/cases/model/CORNER.params``, commit df65ad6). Their deskew table is stated from the plan's budget, not measured: 30, 45 and 70 ps a code at ff, tt and ss, with a slight bend. The model's own best codes come from its equations at the trained sampling phase, the echo code on bits equal to both neighbours. The centring offset is the mean sampling instant of both slicers against the middle of the read eye.
+The table below is training on the real-number model with the stated parameters in ``tests/cases/model/`` (``build/model/halsum_tb +params=tests/cases/model/CORNER.params``, commit 9346b7f). Their deskew table is stated from the plan's budget, not measured: 30, 45 and 70 ps a code at ff, tt and ss, with a slight bend. The model's own best codes come from its equations at the trained sampling phase, the echo code on bits equal to both neighbours. The centring offset is the mean sampling instant of both slicers against the middle of the read eye.
 
 .. list-table::
    :header-rows: 1
@@ -651,7 +653,7 @@ The table below is training on the real-number model with the stated parameters 
    * - tt
      - 663, 1,383
      - 22, 58, -0.025 UI
-     - 46 (45)
+     - 45 (45)
      - 4, 4 (4, 4)
      - 72, 1
      - 31,888, 0
@@ -921,7 +923,7 @@ Planted faults
 Results
 -------
 
-The figures at tt and ss are from the release run (``signoff run signoff/halsum.toml --release``) on commit c58ebef, and those at ff from ``signoff sim signoff/halsum.toml lane --corner ff`` on commit 3c034fb, because the release run's strobe deck found no operating point at ff (below). The stage, its copy and the converter are simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, on the codes that the logic found on the model in the same run. The rows marked R, S, L and C are the project's own. The byte row gives CAL_WORDS and TRAINING_WORDS of the byte in parentheses.
+The figures at tt and ss are from the release run (``signoff run signoff/halsum.toml --release``) on commit c58ebef, and those at ff from ``signoff sim signoff/halsum.toml lane --corner ff`` on commit 3c034fb, because the release run's strobe deck found no operating point at ff (below). The stage, its copy and the converter are simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, on the codes that the logic found on the model in the same run. The two rows of residual echo are from ``bench/lane.py --corner CORNER`` on commit 9346b7f, which changed the echo step's rounding and the model's local phase, with the same netlists. The rows marked R, S, L and C are the project's own. The byte row gives CAL_WORDS and TRAINING_WORDS of the byte in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -953,14 +955,14 @@ The figures at tt and ss are from the release run (``signoff run signoff/halsum.
      - 0.89 UI
    * - Residual echo at the sampling instant
      - at most 12 mV
-     - 6.5 mV
-     - 13.0 mV, not met
-     - 6.9 mV
+     - 5.4 mV
+     - 12.9 mV, not met
+     - 3.7 mV
    * - Residual echo over the whole local UI (S3)
      - at most 12 mV (project row, not met)
-     - 16.6 mV
-     - 13.7 mV
-     - 21.5 mV
+     - 16.5 mV
+     - 14.0 mV
+     - 21.3 mV
    * - Return loss at the pad up to 500 MHz
      - at least 10 dB
      - 32.3 dB
@@ -1077,7 +1079,7 @@ The figures at tt and ss are from the release run (``signoff run signoff/halsum.
      - 
      - 
 
-The residual echo at the sampling instant misses 12 mV at ss. The trained read phase samples 0.041 UI after the middle of the read eye there, where the fixed strobe path sampled 0.095 UI after it with 10.2 mV, and the residual over the whole local UI, which misses at every corner after three recorded attempts (``doc/notes/lane-echo-residual.md``, ``doc/notes/frontend-replica-edge-timing.md``), now sets the residual at the instant too. Both stand in ``signoff/pending``. Its cause is a difference of pulse width between txdrv's pad current and echo_dac's replica, which no filter after the stage can correct. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
+The residual echo at the sampling instant misses 12 mV at ss. The slicers sample near the middle of the local UI there, and the figure is set by the echo weight: with the trims and deskew code held, the lane gives 13.2, 9.4, 13.0 and 18.2 mV at w = 42, 43, 44 and 45, so only 43 meets 12 mV. The logic trains 44 because the model, on which it trains in the lane bench, balances the echo 0.76 code higher than the transistors at ss (``doc/notes/lane-echo-residual.md``). The residual over the whole local UI misses at every corner after three recorded attempts (``doc/notes/frontend-replica-edge-timing.md``), because echo and replica differ in pulse width at the local edges, which no filter after the stage can correct. Both stand in ``signoff/pending``. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
 
 The slicer's residual is bisected from one decision taken at the operating point after the trim search. That decision starts with the output latch near metastability, so at ff it can read a few millivolts away from the offset of the running slicer (``doc/notes/slicer-first-decision.md``). The residuals above are from that deck as it stands.
 

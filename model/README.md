@@ -59,7 +59,9 @@ The stated files in `tests/cases/model/` were written this way at tt, ss and ff 
 | +seed | 1 | noise seed |
 | +eye_file=FILE | none | slicer input of every memory bit while the memory sends |
 
-At the 32nd cke rise the model prints its own best codes: the echo code with the smallest largest residual at its sampling instants with the far end idle and local inverted PRBS7, and the trims that cancel each slicer's mean in run mode. Only bits equal to both neighbours count for the code, as in the echo step of the logic. Near a local edge the residual of a changing bit is set by the sampling phase, and no code cancels it, so over every bit the best code wanders by several codes when cke sits on an echo crossing. Both residuals are printed. It also prints `echo_crossing_strobe_phase_ui`, the strobe phase that puts cke on a local echo crossing. The bench top `tb/halsum_tb.sv` prints these as `w_best`, `os_e_best` and `os_o_best`.
+The model launches the memory on its own ck0 grid, and the lane bench launches it 1.5 UI after a ck0 rise, so the lane trains the model with `+strobe_phase_ui` at 0.5 plus its read phase. Both then sample the same point of the local UI.
+
+At the 32nd cke rise the model prints its own best codes: the echo code with the smallest largest residual at its sampling instants with the far end idle and local inverted PRBS7, and the trims that cancel each slicer's mean in run mode. Only bits equal to both neighbours count for the code, as in the updates of the logic's echo step. Near a local edge the residual of a changing bit is set by the sampling phase, and no code cancels it, so over every bit the best code wanders by several codes when cke sits on an echo crossing. Both residuals are printed. It also prints `echo_crossing_strobe_phase_ui`, the strobe phase that puts cke on a local echo crossing. The bench top `tb/halsum_tb.sv` prints these as `w_best`, `os_e_best` and `os_o_best`.
 
 The bench top runs the logic around the model from reset. It waits up to 1,300 word clocks for training to end, then runs 2,000 words, unless `+words=N` sets the whole run. `+force_w_run=N` forces the echo weight once training is done, `+retrain` starts training again, and `+write_file=FILE` records the bits that the logic sends after training, d[0] of each word first, as one line of 0 and 1. At the end it prints one `name = value` line each for cal_word_clocks, waited_word_clocks, done, cal_fail, echo_range, offset_range, timeout_step, w, os_e, os_o, lag, rotation, read_errors, read_bits_checked and the model's best codes.
 

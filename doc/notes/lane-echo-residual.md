@@ -35,3 +35,47 @@ The residual at the sampling instant meets 12 mV at every corner. Over the whole
 ## The trained read phase at ss
 
 With the deskew in the strobe path and the read phase trained (release run of commit c58ebef, extracted front end), the lane at ss samples 0.041 UI after the middle of the read eye, where it sampled 0.095 UI after it with the fixed strobe path. The echo step froze w = 44 against the model's best of 43 at that phase, and the residual at the sampling instant is 12.98 mV against 12 (13.7 mV over the whole local UI). The sampling instant moved within the local UI, and the residual over the UI, which this note's earlier attempts could not bring under 12 mV, now sets the residual at the instant too. No attempt has been made at this corner since. The row stands in signoff/pending.
+
+## Residual at ss with the trained read phase
+
+The far-end-silent lane alone was run on held codes (`bench/lane.py --corner C --dir RUN --jobs 1 --held-codes w=W,os_e=E,os_o=O,deskew=D --write-bits FILE`), with the trims, deskew code and write bits of the CI lanes of commit b63e364 (schematic, tia, tia_copy and s2d extracted). The design was that of f76521d. The weight alone moves the residual at ss, and exactly one code meets 12 mV there.
+
+| Corner, codes held | w | At the sampling instant (mV) | Over the whole UI (mV) |
+|---|---|---|---|
+| ss, deskew 11, os_e 11, os_o 11 | 42 | 13.17 | 19.06 |
+| ss | 43 | 9.41 | 15.82 |
+| ss | 44 (trained) | 12.98 | 13.70 |
+| ss | 45 | 18.15 | 18.88 |
+| tt, deskew 24, os_e 3, os_o 4 | 46 (trained, CI) | 5.42 | 16.19 |
+| tt | 47 | 9.87 | 15.31 |
+| ff, deskew 15, os_e 5, os_o 4 | 50 | 3.71 | 22.35 |
+| ff | 51 (trained, CI) | 6.94 | 21.52 |
+
+### Where the residual comes from
+A least-squares fit of the 40 sampled values on the local bits (a script in the run folder) gives the terms below at ss. One code moves the present bit's term by 4.50 mV and every other term by less than 0.1 mV. The present bit's term crosses zero at w = 42.9. The terms that the weight cannot reach are the previous bit (+2.4 mV), the line's slow near-end tail at the next three lags (+1.5, +1.2 and +1.2 mV) and the next bit (+0.5 mV), and together they leave about 8 mV in the worst pattern of the run.
+
+Fitted at every 1/32 UI, the replica's step at the slicer crosses half way 0.56 UI before the sampling instant at ss, and the next one 0.44 UI after it (0.63 and 0.37 UI at tt, about 0.8 and 0.2 UI at ff). The slicers therefore sample near the middle of the local UI, and the figure is set by the weight, not by a local transition. The earlier section's reading, that the residual over the UI now sets the residual at the instant, does not hold.
+
+Three things put the trained weight one code high at ss:
+
+- The echo step counts only bits equal to both sent neighbours. On those bits the previous bit's +2.4 mV adds to the present bit's term, so on the transistors the steady bits balance at w = 43.56, against 42.9 on every bit. The final dither then runs between 43 and 44, and the rounded mean of 43.5 is 44.
+- The model samples half a UI away from the lane. The model launches the memory on its own ck0 grid, while the lane launches it 1.5 UI after a ck0 rise, so the model sampled 216 ps after the start of the local bit at ss against 718 ps in the lane (266 against 773 ps at tt, 362 against 894 ps at ff). The logic was trained on a point of the local UI that the lane never samples.
+- At the lane's own sampling point the model balances the echo at w = 43.74 on every bit, against 42.98 on the transistors (45.84 against 45.46 at tt, 49.92 against 50.01 at ff). At ss, 0.16 code of the difference is echo_dac's own bend: the txdrv deck at code 43 gives 417.19 µA against 415.61 µA on the model's straight line through code 47. A further 0.12 code comes from the drivers' edges: into the txdrv deck's loads, echo_dac's current stands 0.29 % above its settled ratio to the pad current 0.7 UI after an edge, where the model assumes ideal steps. The remaining 0.5 code (1.1 %) was not found. Moving the pad and copy loads of that deck to the lane's DC level of the line (0.879 V) changed the ratio by 0.05 %.
+
+### Attempt 1 at ss: round the final dither by every bit's decisions
+Cause: the first item above. Change (commit 9346b7f): the echo step also counts decisions on every bit in each update window, and at freeze a fractional mean of the last 8 codes is rounded down when the sum of those windows' leans (agreements less disagreements) is negative and up when it is positive. The frozen code therefore stays one of the two dither codes, so bits sampled in a local transition still cannot move the search (S2). The unit bench `echo_tb` gained three cases with a previous-bit term of ±2.4 mV, which ask for the exact code, and the rounded mean fails two of them. The logic bench passes its 84 runs.
+
+On the model with the parameters of the CI lanes of b63e364 and the model's old local phase, the trained codes are 46 at tt, 44 at ss and 50 at ff, against 46, 44 and 51 before. The held runs above give 5.42, 12.98 and 3.71 mV for those codes. On the stated parameters of `tests/cases/model/` the code at tt is 45 against the model's best of 45 (46 before). The byte's cases fail as before (3 of 8). In `skew_tt.case` bit 5 stays two codes off and bits 0 and 4 come to the model's best, and in `skew_ff.case` bit 4 comes within one code while bit 2 moves from one to two codes off (`byte-echo-weight-crosstalk.md`).
+
+### Attempt 2 at ss: train the model at the lane's local phase
+Cause: the second item above. Change (commit 9346b7f): `bench/lane.py` runs the model with `+strobe_phase_ui` equal to the lane's memory launch after its own ck0 grid (0.5 UI, plus any `--read-phase`). The model then samples 716, 766 and 862 ps after the start of the local bit at ss, tt and ff. The trained codes stay at 44, 46 and 50, the model's best code at ss becomes 44 (43 before), and the model's eye height agrees with the transistors' within 1.1, 2.8 and 0.5 % at tt, ss and ff (2.0, 9.2 and 4.1 % in the CI lanes of b63e364).
+
+The whole lane on commit 9346b7f (`bench/lane.py --corner C --dir RUN --jobs 2` at ss and `--jobs 1` at tt and ff, schematic with tia, tia_copy and s2d extracted). Every other row of `signoff/halsum.limits.toml` that these runs print held at all three corners, apart from s3_echo_residual_ui and the stretch energy row as before.
+
+| Corner | Codes (w, os_e, os_o, deskew) | At the sampling instant (mV) | Over the whole UI (mV) | model_eye_error_pct | Errors |
+|---|---|---|---|---|---|
+| tt | 46, 4, 4, 24 | 5.41 | 16.53 | 1.10 | 0 |
+| ss | 44, 13, 13, 11 | 12.95 | 13.98 | 2.83 | 0 |
+| ff | 50, 4, 4, 15 | 3.68 | 21.29 | 0.49 | 0 |
+
+The residual at ss still misses 12 mV. The logic now rounds towards the code that is best on every bit, but it can only find the code that the model makes best, and at ss the model puts that code 0.76 code higher than the transistors do. The lane meets 12 mV at ss only at w = 43, so the model must match the transistors' balance within about 1 %. The next step lies in the txdrv block deck, which should print echo_dac's current at the codes around the trained one, and the drivers' currents a fraction of a UI after an edge, so that the model can take echo_dac's bend and the edges' ratio from the same run, and the remaining 1.1 % must be found. The best figure at ss so far is 12.95 mV.
