@@ -26,9 +26,9 @@ module halsum_echo_lms
   logic [5:0]   agree_q;
   logic [5:0]   disagree_q;
   logic [47:0]  recent_q;
-  logic [55:0]  leans_q;
+  logic [47:0]  every_recent_q;
+  logic [8:0]   every_total_q;
   logic [5:0]   every_agree_q;
-  logic [5:0]   every_disagree_q;
   logic [2:0]   rail_q;
   logic         range_q;
   logic         review_q;
@@ -38,8 +38,6 @@ module halsum_echo_lms
   logic [5:0]   agree_next;
   logic [5:0]   disagree_next;
   logic [5:0]   every_agree_next;
-  logic [5:0]   every_disagree_next;
-  logic [6:0]   lean_next;
   logic         counting;
   logic         last_word;
   logic [5:0]   step;
@@ -49,7 +47,6 @@ module halsum_echo_lms
   logic [5:0]   recent_min;
   logic [5:0]   recent_max;
   logic [8:0]   recent_sum;
-  logic [9:0]   lean_sum;
   logic [5:0]   spread_q;
   logic [5:0]   frozen_q;
   logic         review_late_q;
@@ -71,14 +68,15 @@ module halsum_echo_lms
   assign agree_next    = agree_q + (counting ? 6'(popcount16(steady & match)) : 6'd0);
   assign disagree_next = disagree_q + (counting ? 6'(popcount16(steady & ~match)) : 6'd0);
 
-  // Count decisions on every bit apart
+  // Count agreements on every bit apart
   // The tail of the previous bits' echo adds to every steady bit alike, so the steady
   // decisions can centre the final dither half a code or more from the code that is best on
   // every bit. These counts only pick one of the two dither codes, so that bits sampled in
-  // a local transition still cannot move the search.
-  assign every_agree_next    = every_agree_q + (counting ? 6'(popcount16(match)) : 6'd0);
-  assign every_disagree_next = every_disagree_q + (counting ? 6'(popcount16(~match)) : 6'd0);
-  assign lean_next           = 7'(every_agree_next) - 7'(every_disagree_next);
+  // a local transition still cannot move the search. Every update counts the same number of
+  // decisions, so the last eight updates lean up when more than half of theirs agree.
+  localparam logic [8:0] EveryHalf = 9'(8 * 16 * (EchoUpdateWords - DecisionSkip) / 2);
+
+  assign every_agree_next = every_agree_q + (counting ? 6'(popcount16(match)) : 6'd0);
 
   // Update by 4, then 2, then 1
   // Decisions that mostly agree with the sent bit mean the echo is under-cancelled.
@@ -132,20 +130,6 @@ module halsum_echo_lms
     recent_sum = {1'b0, sum2[7:0]} + {1'b0, sum2[15:8]};
   end
 
-  // Sum the leans of the last eight updates
-  always_comb begin
-    logic [31:0] pair_sum;
-    logic [9:0]  lean [8];
-    for (int i = 0; i < 8; i++) begin
-      lean[i] = 10'($signed(leans_q[7*i +: 7]));
-    end
-    for (int i = 0; i < 4; i++) begin
-      pair_sum[8*i +: 8] = 8'(lean[2*i]) + 8'(lean[2*i+1]);
-    end
-    lean_sum = 10'($signed(pair_sum[7:0])) + 10'($signed(pair_sum[15:8])) +
-               10'($signed(pair_sum[23:16])) + 10'($signed(pair_sum[31:24]));
-  end
-
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       spread_q <= '0;
@@ -153,9 +137,9 @@ module halsum_echo_lms
     end else begin
       spread_q <= recent_max - recent_min;
       // Round a fractional mean towards every bit's lean
-      if (recent_sum[2:0] == 3'd0 || lean_sum == 10'd0) begin
+      if (recent_sum[2:0] == 3'd0 || every_total_q == EveryHalf) begin
         frozen_q <= 6'((recent_sum + 9'd4) >> 3);
-      end else if (lean_sum[9]) begin
+      end else if (every_total_q < EveryHalf) begin
         frozen_q <= 6'(recent_sum >> 3);
       end else begin
         frozen_q <= 6'((recent_sum >> 3) + 9'd1);
@@ -176,9 +160,9 @@ module halsum_echo_lms
       agree_q          <= '0;
       disagree_q       <= '0;
       every_agree_q    <= '0;
-      every_disagree_q <= '0;
       recent_q         <= '0;
-      leans_q          <= '0;
+      every_recent_q   <= '0;
+      every_total_q    <= '0;
       rail_q           <= '0;
       range_q          <= 1'b0;
       review_q         <= 1'b0;
@@ -191,9 +175,9 @@ module halsum_echo_lms
       agree_q          <= '0;
       disagree_q       <= '0;
       every_agree_q    <= '0;
-      every_disagree_q <= '0;
       recent_q         <= '0;
-      leans_q          <= '0;
+      every_recent_q   <= '0;
+      every_total_q    <= '0;
       rail_q           <= '0;
       range_q          <= 1'b0;
       review_q         <= 1'b0;
@@ -209,15 +193,14 @@ module halsum_echo_lms
         agree_q          <= agree_next;
         disagree_q       <= disagree_next;
         every_agree_q    <= every_agree_next;
-        every_disagree_q <= every_disagree_next;
       end else begin
         agree_q          <= '0;
         disagree_q       <= '0;
         every_agree_q    <= '0;
-        every_disagree_q <= '0;
         weight_q         <= weight_next;
         recent_q         <= {weight_next, recent_q[47:6]};
-        leans_q          <= {lean_next, leans_q[55:7]};
+        every_recent_q   <= {every_agree_next, every_recent_q[47:6]};
+        every_total_q    <= every_total_q + 9'(every_agree_next) - 9'(every_recent_q[5:0]);
         if (updates_q != 6'd63) begin
           updates_q <= updates_q + 6'd1;
         end
