@@ -602,7 +602,7 @@ Training starts by itself when reset is released, and again when CONTROL bit 0 i
      - 147 (160)
    * - Echo
      - local PRBS7 from w = 47, memory idle
-     - sign-sign LMS, one update per 8 word clocks on bits equal to both sent neighbours, 6 updates of 4, 4 of 2, then updates of 1 until the last 8 codes span 2 or less. The mean of the last 8 codes is frozen, and a fractional mean is rounded towards the lean of every bit's decisions (agreements less disagreements) in those 8 updates
+     - sign-sign LMS, one update per 8 word clocks on bits equal to both sent neighbours, 6 updates of 4, 4 of 2, then updates of 1 until the last 8 codes span 2 or less. The mean of the last 8 codes is frozen. A fractional mean is rounded down when fewer than half of every bit's decisions in those 8 updates agree with the sent bit, and up when more than half do
      - 148 (512)
    * - Offset again
      - local PRBS7 at the frozen w, memory idle

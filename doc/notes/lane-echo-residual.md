@@ -63,7 +63,7 @@ Three things put the trained weight one code high at ss:
 - At the lane's own sampling point the model balances the echo at w = 43.74 on every bit, against 42.98 on the transistors (45.84 against 45.46 at tt, 49.92 against 50.01 at ff). At ss, 0.16 code of the difference is echo_dac's own bend: the txdrv deck at code 43 gives 417.19 µA against 415.61 µA on the model's straight line through code 47. A further 0.12 code comes from the drivers' edges: into the txdrv deck's loads, echo_dac's current stands 0.29 % above its settled ratio to the pad current 0.7 UI after an edge, where the model assumes ideal steps. The remaining 0.5 code (1.1 %) was not found. Moving the pad and copy loads of that deck to the lane's DC level of the line (0.879 V) changed the ratio by 0.05 %.
 
 ### Attempt 1 at ss: round the final dither by every bit's decisions
-Cause: the first item above. Change (commit 9346b7f): the echo step also counts decisions on every bit in each update window, and at freeze a fractional mean of the last 8 codes is rounded down when the sum of those windows' leans (agreements less disagreements) is negative and up when it is positive. The frozen code therefore stays one of the two dither codes, so bits sampled in a local transition still cannot move the search (S2). The unit bench `echo_tb` gained three cases with a previous-bit term of ±2.4 mV, which ask for the exact code, and the rounded mean fails two of them. The logic bench passes its 84 runs.
+Cause: the first item above. Change (commit 9346b7f, and 162542d, which keeps a running sum of the agreements in place of a tree over the leans and picks the same codes): the echo step also counts the agreements with the sent bit on every bit in each update window, and at freeze a fractional mean of the last 8 codes is rounded down when fewer than half of those 8 windows' decisions agree and up when more than half do. The frozen code therefore stays one of the two dither codes, so bits sampled in a local transition still cannot move the search (S2). The unit bench `echo_tb` gained three cases with a previous-bit term of ±2.4 mV, which ask for the exact code, and the rounded mean fails two of them. The logic bench passes its 84 runs. The routed logic of 162542d (`make flow`, 36 min on 2 threads) has 8,925 cells and 1,302 flip-flops against 8,836 and 1,239 in the CI run of b63e364, and no routing violations. Its worst setup slack is 0.168 ns at the slow corner and 1.584 ns at the fast one (0.353 and 1.637 ns before), on the register read path from reg_addr_i to reg_rdata_o, and its worst hold slack 0.238 and 0.088 ns (0.275 and 0.101 ns before).
 
 On the model with the parameters of the CI lanes of b63e364 and the model's old local phase, the trained codes are 46 at tt, 44 at ss and 50 at ff, against 46, 44 and 51 before. The held runs above give 5.42, 12.98 and 3.71 mV for those codes. On the stated parameters of `tests/cases/model/` the code at tt is 45 against the model's best of 45 (46 before). The byte's cases fail as before (3 of 8). In `skew_tt.case` bit 5 stays two codes off and bits 0 and 4 come to the model's best, and in `skew_ff.case` bit 4 comes within one code while bit 2 moves from one to two codes off (`byte-echo-weight-crosstalk.md`).
 
