@@ -52,7 +52,7 @@ The far-end-silent lane alone was run on held codes (`bench/lane.py --corner C -
 | ff | 51 (trained, CI) | 6.94 | 21.52 |
 
 ### Where the residual comes from
-A least-squares fit of the 40 sampled values on the local bits (a script in the run folder) gives the terms below at ss. One code moves the present bit's term by 4.50 mV and every other term by less than 0.1 mV. The present bit's term crosses zero at w = 42.9. The terms that the weight cannot reach are the previous bit (+2.4 mV), the line's slow near-end tail at the next three lags (+1.5, +1.2 and +1.2 mV) and the next bit (+0.5 mV), and together they leave about 8 mV in the worst pattern of the run.
+A least-squares fit of the 40 sampled values on the local bits (a script in the run folder) separates the residual at ss into terms. One code moves the present bit's term by 4.50 mV and every other term by less than 0.1 mV. The present bit's term crosses zero at w = 42.9. The terms that the weight cannot reach are the previous bit (+2.4 mV), the line's slow near-end tail at the next three lags (+1.5, +1.2 and +1.2 mV) and the next bit (+0.5 mV), and together they leave about 8 mV in the worst pattern of the run.
 
 Fitted at every 1/32 UI, the replica's step at the slicer crosses half way 0.56 UI before the sampling instant at ss, and the next one 0.44 UI after it (0.63 and 0.37 UI at tt, about 0.8 and 0.2 UI at ff). The slicers therefore sample near the middle of the local UI, and the figure is set by the weight, not by a local transition. The earlier section's reading, that the residual over the UI now sets the residual at the instant, does not hold.
 
@@ -60,7 +60,7 @@ Three things put the trained weight one code high at ss:
 
 - The echo step counts only bits equal to both sent neighbours. On those bits the previous bit's +2.4 mV adds to the present bit's term, so on the transistors the steady bits balance at w = 43.56, against 42.9 on every bit. The final dither then runs between 43 and 44, and the rounded mean of 43.5 is 44.
 - The model samples half a UI away from the lane. The model launches the memory on its own ck0 grid, while the lane launches it 1.5 UI after a ck0 rise, so the model sampled 216 ps after the start of the local bit at ss against 718 ps in the lane (266 against 773 ps at tt, 362 against 894 ps at ff). The logic was trained on a point of the local UI that the lane never samples.
-- At the lane's own sampling point the model balances the echo at w = 43.74 on every bit, against 42.98 on the transistors (45.84 against 45.46 at tt, 49.92 against 50.01 at ff). At ss, 0.16 code of the difference is echo_dac's own bend: the txdrv deck at code 43 gives 417.19 µA against 415.61 µA on the model's straight line through code 47. A further 0.12 code comes from the drivers' edges: into the txdrv deck's loads, echo_dac's current stands 0.29 % above its settled ratio to the pad current 0.7 UI after an edge, where the model assumes ideal steps. The remaining 0.5 code (1.1 %) was not found. Moving the pad and copy loads of that deck to the lane's DC level of the line (0.879 V) changed the ratio by 0.05 %.
+- At the lane's own sampling point the model balances the echo at w = 43.74 on every bit, against 42.98 on the transistors (45.84 against 45.46 at tt, 49.92 against 50.01 at ff). At ss, 0.16 code of the difference is echo_dac's own bend: the txdrv deck at code 43 (`bench/deck.py bench/blocks/txdrv.sp --corner ss --param wcode=43`) gives 417.19 µA against 415.61 µA on the model's straight line through code 47. A further 0.12 code comes from the drivers' edges: in a copy of that deck in the run folder that writes both currents, into the deck's loads, echo_dac's current stands 0.29 % above its settled ratio to the pad current 0.7 UI after an edge, where the model assumes ideal steps. The remaining 0.5 code (1.1 %) was not found. Moving the pad and copy loads of that deck to the lane's DC level of the line (0.879 V) changed the ratio by 0.05 %.
 
 ### Attempt 1 at ss: round the final dither by every bit's decisions
 Cause: the first item above. Change (commit 9346b7f, and 162542d, which keeps a running sum of the agreements in place of a tree over the leans and picks the same codes): the echo step also counts the agreements with the sent bit on every bit in each update window, and at freeze a fractional mean of the last 8 codes is rounded down when fewer than half of those 8 windows' decisions agree and up when more than half do. The frozen code therefore stays one of the two dither codes, so bits sampled in a local transition still cannot move the search (S2). The unit bench `echo_tb` gained three cases with a previous-bit term of ±2.4 mV, which ask for the exact code, and the rounded mean fails two of them. The logic bench passes its 84 runs. The routed logic of 162542d (`make flow`, 36 min on 2 threads) has 8,925 cells and 1,302 flip-flops against 8,836 and 1,239 in the CI run of b63e364, and no routing violations. Its worst setup slack is 0.168 ns at the slow corner and 1.584 ns at the fast one (0.353 and 1.637 ns before), on the register read path from reg_addr_i to reg_rdata_o, and its worst hold slack 0.238 and 0.088 ns (0.275 and 0.101 ns before).
@@ -70,7 +70,7 @@ On the model with the parameters of the CI lanes of b63e364 and the model's old 
 ### Attempt 2 at ss: train the model at the lane's local phase
 Cause: the second item above. Change (commit 9346b7f): `bench/lane.py` runs the model with `+strobe_phase_ui` equal to the lane's memory launch after its own ck0 grid (0.5 UI, plus any `--read-phase`). The model then samples 716, 766 and 862 ps after the start of the local bit at ss, tt and ff. The trained codes stay at 44, 46 and 50, the model's best code at ss becomes 44 (43 before), and the model's eye height agrees with the transistors' within 1.1, 2.8 and 0.5 % at tt, ss and ff (2.0, 9.2 and 4.1 % in the CI lanes of b63e364).
 
-The whole lane on commit 9346b7f (`bench/lane.py --corner C --dir RUN --jobs 2` at ss and `--jobs 1` at tt and ff, schematic with tia, tia_copy and s2d extracted). Every other row of `signoff/halsum.limits.toml` that these runs print held at all three corners, apart from s3_echo_residual_ui and the stretch energy row as before.
+The whole lane on commit 9346b7f (`bench/lane.py --corner C --dir RUN --jobs 2` at ss and `--jobs 1` at tt and ff, schematic with tia, tia_copy and s2d extracted). The model built from 162542d trains the same codes and sends the same write bits on these runs' parameters. Every other row of `signoff/halsum.limits.toml` that these runs print held at all three corners, apart from s3_echo_residual_ui and the stretch energy row as before.
 
 | Corner | Codes (w, os_e, os_o, deskew) | At the sampling instant (mV) | Over the whole UI (mV) | model_eye_error_pct | Errors |
 |---|---|---|---|---|---|
