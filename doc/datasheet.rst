@@ -463,21 +463,21 @@ The routed logic gives these figures.
    * - Figure
      - Value
    * - Logic cells (taps, fill and antenna diodes excluded)
-     - 8,836
+     - 8,925
    * - Flip-flops
-     - 1,239
+     - 1,302
    * - Core area
-     - 220,156 µm²
+     - 227,937 µm²
    * - Worst setup slack, slow and fast
-     - 0.353 ns and 1.637 ns
+     - 0.168 ns and 1.584 ns
    * - Worst hold slack, slow and fast
-     - 0.275 ns and 0.101 ns
+     - 0.238 ns and 0.088 ns
    * - Detailed routing violations, last iteration
      - 0
    * - Power at the slow and fast corners
-     - 11 mW and 16 mW
+     - 12.7 mW and 18.4 mW
 
-The figures are from the routed layout of ``make flow`` on commit edc73ec, the logic with read centring, which took 16 min 16 s on 4 threads (2,809 s of CPU) while lane runs shared the machine, before the flow went back to 2 threads. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. Routing takes most of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of commit edc73ec, drawn by ``layout/plot.py --routing`` (``make -f flow/Makefile plot`` after a run).
+The figures are from the flow bench of the CI run of commit 0a16bd4, on 4 threads, with the echo step's rounding by every bit's decisions. Before that rounding (commit edc73ec) the logic had 8,836 cells and 0.353 and 0.101 ns of setup and hold slack. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. Routing takes most of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of commit edc73ec, before that rounding, drawn by ``layout/plot.py --routing`` (``make -f flow/Makefile plot`` after a run).
 
 .. image:: plots/logic_layout.png
 
@@ -854,7 +854,7 @@ The cases below ran on commit a498aa0 (``build/venv/bin/python tb/logic_bench.py
    * - skew_tt, skew_ss, skew_ff
      - per-bit read skews of 0, +0.25, -0.25, +0.125, -0.125, +0.2, -0.2 and +0.05 UI against DQS_R, at each corner
      - training passes, byte_pass, every bit centred within 0.1 UI and its echo weight within one code of the model's best
-     - tt misses on bit 5's weight (44 against 46) and ff on bits 4 and 5 (47 against 49, ``byte-echo-weight-crosstalk.md``). ss ends in cal_fail in word alignment, with bit 0 centred 0.47 UI off on two merged eyes and bit 4 0.23 UI off (``byte-centring-merged-eyes.md``)
+     - tt misses on bit 5's weight (44 against 46) and ff on bits 4 and 5 (47 against 49, ``byte-echo-weight-crosstalk.md``). ss ends in cal_fail in word alignment, with bit 0 centred 0.47 UI off on two merged eyes and bit 4 0.23 UI off (``byte-centring-merged-eyes.md``). In the CI run of commit 0a16bd4, with the echo step's new rounding, ff misses on bits 2 and 5 (47 against 49), and ss trains without cal_fail with bit 0 still 0.47 UI off and reads 423 errors in 77,056 bits, a training that reports success on a bit that cannot read
    * - words_apart
      - bit 2 16.1 UI and bit 3 32.2 UI late at tt, one and two words (C4)
      - training passes, byte_pass, bit 3 delayed by 0 words, bit 2 by 1 and the others by 2
@@ -990,7 +990,7 @@ Planted faults
 Results
 -------
 
-The figures at tt and ss are from the release run (``signoff run signoff/halsum.toml --release``) on commit c58ebef, and those at ff from ``signoff sim signoff/halsum.toml lane --corner ff`` on commit 3c034fb, because the release run's strobe deck found no operating point at ff (below). The stage, its copy and the converter are simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, on the codes that the logic found on the model in the same run. The two rows of residual echo are from ``bench/lane.py --corner CORNER`` on commit 9346b7f, which changed the echo step's rounding and the model's local phase, with the same netlists. The rows marked R, S, L and C are the project's own. The byte row gives CAL_WORDS and TRAINING_WORDS of the byte in parentheses.
+The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a clean clone of commit 0a16bd4, with HOME unset. The stage, its copy and the converter are simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, on the codes that the logic found on the model in the same run. The rows marked R, S, L and C are the project's own. The byte row gives CAL_WORDS and TRAINING_WORDS of the byte in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -1024,12 +1024,12 @@ The figures at tt and ss are from the release run (``signoff run signoff/halsum.
      - at most 12 mV
      - 5.4 mV
      - 12.9 mV, not met
-     - 3.7 mV
+     - 3.1 mV
    * - Residual echo over the whole local UI (S3)
      - at most 12 mV (project row, not met)
      - 16.5 mV
      - 14.0 mV
-     - 21.3 mV
+     - 21.5 mV
    * - Return loss at the pad up to 500 MHz
      - at least 10 dB
      - 32.3 dB
@@ -1052,18 +1052,18 @@ The figures at tt and ss are from the release run (``signoff run signoff/halsum.
      - 1,383
    * - Codes found on the model: w, os_e, os_o, deskew
      - 
-     - 46, 3, 4, 24
-     - 44, 11, 11, 11
-     - 51, 5, 4, 15
+     - 46, 4, 4, 24
+     - 44, 13, 13, 11
+     - 50, 4, 4, 15
    * - Model eye height, and its error against the transistors'
      - within 20 %
-     - 240.4 mV, 2.0 %
-     - 245.9 mV, 9.2 %
-     - 227.1 mV, 4.1 %
+     - 242.7 mV, 1.1 %
+     - 231.6 mV, 2.8 %
+     - 238.0 mV, 0.5 %
    * - Timing margin at an estimated 1e-12 (model, stretch)
      - at least 0.3 UI
      - 0.77 UI
-     - 0.73 UI
+     - 0.78 UI
      - 0.77 UI
    * - Stage input resistance (R3)
      - 38 to 66 ohm
@@ -1117,14 +1117,14 @@ The figures at tt and ss are from the release run (``signoff run signoff/halsum.
      - 52.0, 48.2 %
    * - cke at the trained deskew code against the data eye centre, strobe block bench (R7)
      - within ±0.15 UI
-     - +0.023 UI
-     - +0.099 UI
      - +0.026 UI
+     - +0.101 UI
+     - +0.030 UI
    * - Read sampling edges against the middle of the read eye, lane (R7)
      - within ±0.15 UI
      - -0.012 UI
      - +0.041 UI
-     - +0.023 UI
+     - +0.020 UI
    * - DQS_W at the memory against the middle of the write eye (L1)
      - within ±0.15 UI
      - -0.010 UI
@@ -1138,7 +1138,7 @@ The figures at tt and ss are from the release run (``signoff run signoff/halsum.
    * - Byte on the model: trained, aligned, no read error
      - passes
      - passes (663, 1,398)
-     - passes (663, 1,396)
+     - passes (679, 1,412)
      - passes (671, 1,406)
    * - Slicer residual offset after trim, worst of 16 mismatch samples
      - at most 8 mV
@@ -1169,7 +1169,7 @@ Release run
    * - deskew_rise_fall at tt, ss and ff
      - 14.7, 20.8 and 12.8 ps against 10 ps after four recorded attempts, listed in ``signoff/pending``
    * - byte_cases
-     - 3 of 8 runs fail, listed in ``signoff/pending``
+     - 3 of 9 runs fail (CI run of commit 0a16bd4), listed in ``signoff/pending``
    * - the open items of ``signoff/pending`` without a row
      - parts not built yet (crossed configuration, D13, D14, the transistor byte run), each with its reason
 
@@ -1727,6 +1727,6 @@ Benches and runs
 
 ``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The two benches at one corner compose the same block decks on equal netlists, so each block deck runs once: the first bench to reach a deck runs it and leaves its figures and log in ``build/shared_decks/``, under a digest of the deck with the content of every project file it includes, and the other bench waits for them and takes them (``bench/deck.py`` ``run_shared``). A deck that fails leaves nothing there. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step, both with ngspice's KLU solver. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
 
-With the deskew, the flow and the byte, CI is far longer. ``.ci/run`` on a clean clone of commit b63e364 with HOME unset started at 00:18 and had finished the build, the tests and every row but the flow's after 36 minutes, with a release run sharing the machine for its first 13 minutes. The flow then ran on one thread (doc/notes/flow-route-time.md) and the planted faults came after it (908 s, all three caught). The run ended with exit 0 and SIGNOFF OPEN after 3,998 s (230 CPU minutes), well over the 30 minutes aimed at, and the three drawn blocks' configurations ended SIGNOFF PASS. The strobe deck now carries a deskew on each of its two paths and takes about 7 CPU minutes a run against under 2 before, and it runs nine times (model, lane and the echo_dac fault at three corners). ``ci_time`` in ``signoff/pending`` keeps this open.
+With the deskew, the flow and the byte, CI is far longer. ``.ci/run`` on a clean clone of commit b63e364 took 3,998 s, with the flow on one thread, because signoff sets OMP_NUM_THREADS=1 and nproc honours it. The flow now runs on 4 threads, the model and lane benches share their block decks, the strobe deck saves only what it measures at a 10 ps step, and the lanes use KLU (``doc/notes/ci-run-time.md``). ``.ci/run`` on a clean clone of commit 0a16bd4, with HOME unset, then took 3,259 s on 8 cores and ended with exit 0, with a flow on 2 threads and two ngspice runs of other work sharing the machine. The build and the tests took 5 minutes, the rows 2,149 s with the flow last at about 35 minutes, and the three planted faults 794 s after them, all caught. The slice ended SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS. This is well over the 30 minutes aimed at, and ``ci_time`` in ``signoff/pending`` keeps it open.
 
 The measurements are in ``bench/measure.py``, with tests in ``tests/test_measure.py``. Sampling offsets are measured from the middle of the eye's open region. The eye height is the lowest one less the highest zero at the best phase of the UI, over every bit after a 20 ns settling time, and the eye width is the part of the UI around that phase where the height stays above zero. The residual echo is the largest distance of the slicer input from its mean at the rising edges of cke and cko, with the far end and the neighbours silent. The energy per bit is the mean power of the slice's supply, 100 µA of reference included, divided by 2 Gb/s.
