@@ -26,7 +26,6 @@ SETTLE = 20e-9
 BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
                "channel_pulse.sp"]
 # block decks' results, shared by the benches of a run that compose them alike
-SHARED_DECKS = ROOT / "build" / "shared_decks"
 MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
 BYTE_BINARY = ROOT / "build" / "byte" / "halsum_byte_tb"
 BYTE_BITS = 8
@@ -230,13 +229,8 @@ class Runner:
             raise LaneError(str(error)) from error
 
     def block(self, path, name):
-        """A block deck, run once for the model and lane benches of one signoff run."""
-        progress(f"running {name}")
-        try:
-            return deck.run_shared(ROOT / "bench" / path, self.workdir / name, self.header,
-                                   self.netlist, SHARED_DECKS, name=name)
-        except deck.DeckError as error:
-            raise LaneError(str(error)) from error
+        """A block deck, run in this bench's own folder."""
+        return self.deck(path, name)
 
     def lane(self, name, vdd, stop, codes, write, step=ECHO_STEP, **conditions):
         folder = self.workdir / name

@@ -334,3 +334,57 @@ def energy_pj_per_bit(t, i_supply, vdd, t0, t1, bit_rate=2e9):
     if mean_power < 0:
         raise MeasureError(f"mean supply power {mean_power:.4g} W is negative: check the current's sign")
     return float(mean_power / bit_rate * 1e12)
+
+
+def read_dac_table(path, codes=64):
+    """Codes and settled currents of the echo_dac bench's table: code, data one, data zero.
+
+    Every code from 0 to codes - 1 must appear once, in order, with two finite currents.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, need code, one and zero")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: bad number in {line.strip()!r}") from None
+        if not all(np.isfinite(values)):
+            raise MeasureError(f"{path}:{number}: bad number in {line.strip()!r}")
+        rows.append(values)
+    if [int(row[0]) for row in rows] != list(range(codes)) or any(row[0] != int(row[0]) for row in rows):
+        raise MeasureError(f"{path}: codes are not 0 to {codes - 1} once each, in order")
+    table = np.array(rows)
+    return table[:, 1], table[:, 2]
+
+
+def dac_linearity(currents):
+    """Linearity of a current DAC from its current at every code, one data state.
+
+    The sign of the current does not matter, only its size. The LSB is the endpoint
+    step, (|I(last)| - |I(0)|) / (codes - 1). Returns the LSB, the full scale |I(last)|,
+    the smallest step in LSB (negative where the code is not monotonic), the largest
+    step error |step - LSB| in LSB (DNL), and the largest distance from the endpoint
+    line in LSB (INL).
+    """
+    size = np.abs(np.asarray(currents, dtype=float))
+    if size.ndim != 1 or size.size < 3 or not np.all(np.isfinite(size)):
+        raise MeasureError("currents must be at least three finite values")
+    lsb = (size[-1] - size[0]) / (size.size - 1)
+    if lsb <= 0:
+        raise MeasureError(f"the last code's current {size[-1]:.4g} is not above the first's {size[0]:.4g}")
+    steps = np.diff(size) / lsb
+    line = size[0] + lsb * np.arange(size.size)
+    return {
+        "lsb": float(lsb),
+        "full_scale": float(size[-1]),
+        "step_min_lsb": float(np.min(steps)),
+        "dnl_lsb": float(np.max(np.abs(steps - 1))),
+        "inl_lsb": float(np.max(np.abs(size - line)) / lsb),
+    }

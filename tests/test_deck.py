@@ -1,6 +1,5 @@
 """Deck runner tests"""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -149,71 +148,3 @@ def test_drawn_cells_come_from_their_reduced_extraction(tmp_path, monkeypatch):
 
     with pytest.raises(deck.DeckError):
         deck.built_netlist(tmp_path, drawn=("tia", "fvf"))
-
-
-def shared_setup(tmp_path, netlist_text="* cells of bench a\nr1 a 0 1k\n"):
-    folder = tmp_path / "bench_a"
-    folder.mkdir(exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text(netlist_text)
-    header = folder / "header.spice"
-    header.write_text("* tt\n.temp 27\n")
-    deck_path = tmp_path / "block.sp"
-    deck_path.write_text("Block\n.param wide=1\nv1 a 0 1\n.end\n")
-    return deck_path, folder, header, netlist
-
-
-def test_deck_key_follows_content_not_paths(tmp_path):
-    deck_path, folder, header, netlist = shared_setup(tmp_path)
-    other = tmp_path / "bench_b"
-    other.mkdir()
-    (other / "cells.spice").write_text("* cells of bench b\nr1 a 0 1k\n")
-    (other / "header.spice").write_text(header.read_text())
-    text_a = deck.compose(deck_path.read_text(), header, netlist, levels=[])
-    text_b = deck.compose(deck_path.read_text(), other / "header.spice", other / "cells.spice", levels=[])
-    assert deck.deck_key(text_a, folder) == deck.deck_key(text_b, other)
-
-    (other / "cells.spice").write_text("* cells of bench b\nr1 a 0 2k\n")
-    assert deck.deck_key(text_a, folder) != deck.deck_key(text_b, other)
-    text_c = deck.compose(deck_path.read_text(), header, netlist, {"wide": 2}, levels=[])
-    assert deck.deck_key(text_a, folder) != deck.deck_key(text_c, folder)
-
-
-def test_deck_key_missing_include_fails(tmp_path):
-    with pytest.raises(deck.DeckError):
-        deck.deck_key("Deck\n.include gone.spice\n", tmp_path)
-
-
-def fake_ngspice(calls, output="gain = 2\n", code=0):
-    def run(argv, cwd, capture_output, text):
-        calls.append(cwd)
-        return subprocess.CompletedProcess(argv, code, output, "")
-    return run
-
-
-def test_run_shared_runs_once(tmp_path, monkeypatch):
-    deck_path, folder, header, netlist = shared_setup(tmp_path)
-    calls = []
-    monkeypatch.setattr(deck.subprocess, "run", fake_ngspice(calls))
-    shared = tmp_path / "shared"
-    first = deck.run_shared(deck_path, folder / "one", header, netlist, shared, levels=[])
-    second = deck.run_shared(deck_path, folder / "two", header, netlist, shared, levels=[])
-    assert first == second == {"gain": 2.0}
-    assert len(calls) == 1
-    assert (folder / "two" / "block.log").read_text() == "gain = 2\n"
-
-    netlist.write_text("r1 a 0 3k\n")
-    deck.run_shared(deck_path, folder / "three", header, netlist, shared, levels=[])
-    assert len(calls) == 2
-
-
-def test_run_shared_failure_leaves_nothing(tmp_path, monkeypatch):
-    deck_path, folder, header, netlist = shared_setup(tmp_path)
-    calls = []
-    monkeypatch.setattr(deck.subprocess, "run", fake_ngspice(calls, "Error: no such model\n"))
-    shared = tmp_path / "shared"
-    with pytest.raises(deck.DeckError):
-        deck.run_shared(deck_path, folder / "one", header, netlist, shared, levels=[])
-    monkeypatch.setattr(deck.subprocess, "run", fake_ngspice(calls))
-    assert deck.run_shared(deck_path, folder / "two", header, netlist, shared, levels=[]) == {"gain": 2.0}
-    assert len(calls) == 2

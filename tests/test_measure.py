@@ -454,3 +454,103 @@ def test_sampling_point_rejects():
         measure.sampling_point([], [0.0, 1.0])
     with pytest.raises(MeasureError):
         measure.sampling_point([0.1, 1.1], [])
+
+
+# echo_dac bench: linearity from the current at every code
+
+def dac_table(path, one, zero):
+    lines = ["* code i_one_ua i_zero_ua"]
+    lines += [f"{code} {a:.6g} {b:.6g}" for code, (a, b) in enumerate(zip(one, zero))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def binary_dac(unit, weights=(1, 2, 4, 8, 16, 32), codes=64):
+    return np.array([sum(w * unit for bit, w in enumerate(weights) if code >> bit & 1)
+                     for code in range(codes)], dtype=float)
+
+
+def test_dac_linearity_of_a_straight_line():
+    result = measure.dac_linearity(-10.0 * np.arange(64))
+    assert result["lsb"] == pytest.approx(10.0)
+    assert result["full_scale"] == pytest.approx(630.0)
+    assert result["step_min_lsb"] == pytest.approx(1.0)
+    assert result["dnl_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert result["inl_lsb"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dac_linearity_finds_a_halved_msb():
+    # bit 5 carries 16 units where it needs 32: full scale 47 units, the step 31 to 32 is -15
+    currents = binary_dac(10.0, weights=(1, 2, 4, 8, 16, 16))
+    result = measure.dac_linearity(currents)
+    lsb = 470.0 / 63
+    assert result["lsb"] == pytest.approx(lsb)
+    assert result["step_min_lsb"] == pytest.approx(-150.0 / lsb)
+    assert result["dnl_lsb"] == pytest.approx(150.0 / lsb + 1)
+
+
+def test_dac_linearity_of_a_bend():
+    # a quadratic bow of 2 units at mid-scale is an INL of 2 units and a DNL under 0.2 unit
+    codes = np.arange(64)
+    currents = 10.0 * codes + 2.0 * 10.0 * 4 * codes * (63 - codes) / 63**2
+    result = measure.dac_linearity(currents)
+    assert result["inl_lsb"] == pytest.approx(2.0, rel=0.01)
+    assert result["dnl_lsb"] < 0.2
+
+
+def test_dac_linearity_rejects_a_falling_or_short_table():
+    with pytest.raises(MeasureError):
+        measure.dac_linearity(10.0 * np.arange(64)[::-1])
+    with pytest.raises(MeasureError):
+        measure.dac_linearity([0.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.dac_linearity([0.0, np.nan, 2.0])
+
+
+def test_read_dac_table(tmp_path):
+    one = -10.0 * np.arange(64)
+    zero = 10.5 * np.arange(64)
+    a, b = measure.read_dac_table(dac_table(tmp_path / "t.txt", one, zero))
+    assert np.allclose(a, one) and np.allclose(b, zero)
+
+
+@pytest.mark.parametrize("garble", ["missing", "gap", "order", "word", "short", "nan"])
+def test_read_dac_table_rejects_garbled_input(tmp_path, garble):
+    path = dac_table(tmp_path / "t.txt", -10.0 * np.arange(64), 10.0 * np.arange(64))
+    lines = path.read_text().splitlines()
+    if garble == "missing":
+        path.unlink()
+    elif garble == "gap":
+        del lines[20]
+    elif garble == "order":
+        lines[20], lines[21] = lines[21], lines[20]
+    elif garble == "word":
+        lines[20] = "19 -190 abc"
+    elif garble == "short":
+        lines[20] = "19 -190"
+    elif garble == "nan":
+        lines[20] = "19 nan 190"
+    if garble != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.read_dac_table(path)
+
+
+def test_echo_dac_post_takes_the_worse_state_in_both_orders(tmp_path):
+    import echo_dac_post
+    good = 10.0 * np.arange(64)
+    bad = binary_dac(10.0, weights=(1, 2, 4, 8, 16, 16))
+    first = echo_dac_post.figures(dac_table(tmp_path / "a.txt", -bad, good))
+    second = echo_dac_post.figures(dac_table(tmp_path / "b.txt", -good, bad))
+    for result in (first, second):
+        assert result["echo_dac_dnl_lsb"] > 20
+        assert result["echo_dac_step_min_lsb"] < -20
+        assert result["echo_dac_full_scale_ua"] == pytest.approx(470.0)
+        assert result["echo_dac_one_zero_pct"] == pytest.approx(160.0 / 630.0 * 100)
+
+
+def test_echo_dac_post_fails_on_a_missing_table(tmp_path, capsys, monkeypatch):
+    import echo_dac_post
+    monkeypatch.setattr(sys, "argv", ["echo_dac_post.py", str(tmp_path)])
+    assert echo_dac_post.main() == 1
+    assert "FAIL" in capsys.readouterr().out
