@@ -24,8 +24,7 @@ SOURCE_OHM = 100
 SETTLE = 20e-9
 
 BLOCK_DECKS = ["blocks/txdrv.sp", "blocks/frontend.sp", "blocks/slicer.sp", "blocks/strobe.sp",
-               "channel_pulse.sp"]
-# block decks' results, shared by the benches of a run that compose them alike
+               "channel_pulse.sp", "blocks/echo_dac.sp"]
 MODEL_BINARY = ROOT / "build" / "model" / "halsum_tb"
 BYTE_BINARY = ROOT / "build" / "byte" / "halsum_byte_tb"
 BYTE_BITS = 8

@@ -151,7 +151,7 @@ Every leaf is an xschem schematic in ``cells/``, netlisted by ``make netlists`` 
      - strobe_mux, predrv and txdrv, with a copy of echo_dac at code zero loading predrv as DQ's echo_dac does
      - about 6.1 mW
 
-The echo_dac bench (``bench/blocks/echo_dac.sp``, figures from ``bench/echo_dac_post.py``) holds the data at one and at zero through predrv and steps the weight over all 64 codes at the operating point, into the 200 ohm of tia_copy's pad side. The LSB is the endpoint step, the DNL the largest error of one step against it and the INL the largest distance from the endpoint line, each the worse of the two data states. The figures above are from ``bench/deck.py`` runs of the schematic at each corner on the working tree that added the bench; the row ``echo_dac_dnl`` holds the DNL to 0.5 LSB at every corner, so that every code adds current and the echo step's sign-sign search meets no dead zone or reversal. The INL is the bend that the model's straight k_dac leaves out (doc/notes/lane-echo-residual.md).
+The echo_dac bench (``bench/blocks/echo_dac.sp``, figures from ``bench/echo_dac_post.py``) holds the data at one and at zero through predrv and steps the weight over all 64 codes at the operating point, into the 200 ohm of tia_copy's pad side. The LSB is the endpoint step, the DNL the largest error of one step against it and the INL the largest distance from the endpoint line, each the worse of the two data states. The figures above are from ``bench/deck.py`` runs of the schematic at each corner on commit f128247; the row ``echo_dac_dnl`` holds the DNL to 0.5 LSB at every corner, so that every code adds current and the echo step's sign-sign search meets no dead zone or reversal. The INL is the bend that the model's straight k_dac leaves out (doc/notes/lane-echo-residual.md).
 
 The whole slice draws 35.6 mW at tt in the lane, 17.8 pJ per bit at 2 Gb/s per pin (release run of commit c58ebef, with the deskew). The powers above are from the block decks of the lane run of commit 43d7c40, before the deskew, except the deskew's own (its bench, commit c704d16), and strobe_tx is the remainder of that lane's total.
 
@@ -981,7 +981,7 @@ Planted faults
      - ``logic_bench``: ``echo_crossing.case`` finds lag 0 where 71 or 72 is right
    * - ``echo_dac_msb.patch``
      - echo_dac's bit-5 sink and source copied from bit 4, 16 sub-units where 32 are needed
-     - ``echo_dac_dnl``: the current falls from code 31 to code 32, a step of -20.1 LSB and a DNL of 21.1 LSB at tt against at most 0.5 (``bench/deck.py bench/blocks/echo_dac.sp`` on a patched copy of the working tree before commit of the bench, schematic). Until the echo_dac bench existed this fault was caught by ``cal_time`` through the model bench, whose training ended in echo_range after 2,100 word clocks, which cost a whole model bench at every corner
+     - ``echo_dac_dnl``: the current falls from code 31 to code 32, a step of -20.1 LSB and a DNL of 21.1 LSB at tt against at most 0.5 (``bench/deck.py bench/blocks/echo_dac.sp`` on a patched copy of commit f128247, schematic). Until the echo_dac bench existed this fault was caught by ``cal_time`` through the model bench, whose training ended in echo_range after 2,100 word clocks, which cost a whole model bench at every corner
    * - ``txdrv_pad_wire.patch``
      - txdrv's pad wire estimate typed as 5p in place of 5f
      - ``return_loss``: 8.4, 7.1 and 8.8 dB at tt, ss and ff against at least 10 dB (``signoff sim`` on a patched copy of commit eaf7c08)

@@ -139,7 +139,14 @@ package halsum_model_pkg;
   endfunction
 
   // echo_dac current of code w
+  // A run of the block decks gives the DAC's settled current at every code (dac_points),
+  // with its bend. Stated parameters may leave it out, and then the DAC is a straight line.
   function automatic real replica_current(int w);
+    if (given.exists("dac_points")) begin
+      if (get_count("dac_points") != 64)
+        $fatal(1, "halsum_model: dac_points must be 64, not %g", get("dac_points"));
+      return get($sformatf("dac_current_%0d", w));
+    end
     return w / 63.0 * get("k_dac") * get("i_tx") / 4.0;
   endfunction
 

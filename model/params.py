@@ -23,6 +23,7 @@ DECKS = {
     "slicer": ("bench/blocks/slicer.sp", "block_slicer"),
     "strobe": ("bench/blocks/strobe.sp", "block_strobe"),
     "channel": ("bench/channel_pulse.sp", "channel_pulse"),
+    "echo_dac": ("bench/blocks/echo_dac.sp", "block_echo_dac"),
 }
 
 # front end steps: 96 points from 4 grid steps before the edge midpoint
@@ -36,6 +37,9 @@ ARRIVAL_FRACTION = 1e-3
 
 # deskew codes, each with a rising and a falling delay in the deck
 DESKEW_CODES = 64
+
+# echo_dac codes, each with its settled current
+DAC_CODES = 64
 
 # Stage and line share the pad current in proportion to their conductances. The line is
 # the channel's own 50 ohm, and channel_pulse.sp ends it in the same 50 ohm.
@@ -264,6 +268,13 @@ def measure(figures):
 
     params["deskew_points"] = DESKEW_CODES
     steps.update({f"deskew_delay_{code}": value - delay[0] for code, value in enumerate(delay)})
+
+    # echo_dac's settled current at every code, the mean of both data states
+    dac = table(figures, "echo_dac", "echo_dac_ua", DAC_CODES) * 1e-6
+    if not dac[-1] > dac[0]:
+        raise ParamsError(f"echo_dac: code 63 gives {dac[-1]:.4g} A, not more than code 0's {dac[0]:.4g} A")
+    params["dac_points"] = DAC_CODES
+    steps.update({f"dac_current_{code}": value for code, value in enumerate(dac)})
     return params, steps
 
 

@@ -52,6 +52,9 @@ def figures(**changes):
         decks["channel"][f"near_end_step_{index}"] = 0.2 if index == 0 else 1.0 + 0.03 * index / 768
     for index in range(128):
         decks["channel"][f"next_step_{index}"] = 5e-5 if 2 <= index < 34 else 0.0
+    decks["echo_dac"] = {"echo_dac_points": 64}
+    for code in range(64):
+        decks["echo_dac"][f"echo_dac_ua_{code}"] = 10.0 * code + 0.002 * code * (63 - code)
     for code in range(64):
         decks["strobe"][f"deskew_rise_{code}"] = 300.0 + 40.0 * code + 4.0
         decks["strobe"][f"deskew_fall_{code}"] = 300.0 + 40.0 * code - 4.0 + (10.0 if code == 20 else 0.0)
@@ -254,3 +257,21 @@ def test_deskew_not_monotonic_fails(tmp_path):
     print("deskew: a code that delays less than the one below it fails")
     with pytest.raises(params.ParamsError, match="from code 30 to 31"):
         measured(tmp_path, strobe__deskew_rise_31=1400.0, strobe__deskew_fall_31=1400.0)
+
+
+def test_dac_table_in_amperes_with_its_bend(tmp_path):
+    print("the model's echo_dac table is the deck's current at every code, in A")
+    values, steps = measured(tmp_path)
+    assert values["dac_points"] == 64
+    assert steps["dac_current_0"] == pytest.approx(0.0)
+    assert steps["dac_current_1"] == pytest.approx((10.0 + 0.002 * 62) * 1e-6)
+    assert steps["dac_current_32"] == pytest.approx((320.0 + 0.002 * 32 * 31) * 1e-6)
+    assert steps["dac_current_63"] == pytest.approx(630e-6)
+
+
+@pytest.mark.parametrize("change", [{"echo_dac__echo_dac_ua_17": None},
+                                    {"echo_dac__echo_dac_ua_63": 0.0},
+                                    {"echo_dac__echo_dac_ua_5": float("nan")}])
+def test_dac_table_missing_falling_or_garbled_fails(tmp_path, change):
+    with pytest.raises(params.ParamsError):
+        measured(tmp_path, **change)

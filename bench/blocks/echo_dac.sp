@@ -4,7 +4,7 @@ echo_dac block bench: settled replica current at every weight code
 * code must add current: a step that falls or shrinks to nothing leaves the loop
 * dithering around a dead zone. The deck writes the settled current at each code
 * with the data held at one and at zero, and bench/echo_dac_post.py prints the
-* linearity from that table.
+* linearity from that table. The mean of the two at each code is the model's table.
 
 .csparam vdd_level={vdd}
 
@@ -63,9 +63,11 @@ while code < 64
   op
   let izero = i(vrep)*1e6
   echo "$&code $ione_text $&izero" >> echo_dac_codes.txt
+  let imean = (abs($ione_text) + abs(izero))/2
+  echo "echo_dac_ua_$&code = $&imean"
   destroy all
   let code = code + 1
 end
-echo "echo_dac_codes_written = 64"
+echo "echo_dac_points = 64"
 .endc
 .end
