@@ -1727,7 +1727,7 @@ The sweep was run again after the repairs of this release, at every corner, with
 Benches and runs
 ----------------
 
-``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The two benches at one corner compose the same block decks on equal netlists, so each block deck runs once: the first bench to reach a deck runs it and leaves its figures and log in ``build/shared_decks/``, under a digest of the deck with the content of every project file it includes, and the other bench waits for them and takes them (``bench/deck.py`` ``run_shared``). A deck that fails leaves nothing there. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step, both with ngspice's KLU solver. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
+``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The two benches at one corner run the same block decks, each in its own run folder, because no bench takes another's results. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step, both with ngspice's KLU solver. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
 
 With the deskew, the flow and the byte, CI is far longer. ``.ci/run`` on a clean clone of commit b63e364 took 3,998 s, with the flow on one thread, because signoff sets OMP_NUM_THREADS=1 and nproc honours it. The flow now runs on 4 threads, the model and lane benches share their block decks, the strobe deck saves only what it measures at a 10 ps step, and the lanes use KLU (``doc/notes/ci-run-time.md``). ``.ci/run`` on a clean clone of commit 0a16bd4, with HOME unset, then took 3,259 s on 8 cores and ended with exit 0, with a flow on 2 threads and two ngspice runs of other work sharing the machine. The build and the tests took 5 minutes, the rows 2,149 s with the flow last at about 35 minutes, and the three planted faults 794 s after them, all caught. The slice ended SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS. This is well over the 30 minutes aimed at, and ``ci_time`` in ``signoff/pending`` keeps it open.
 

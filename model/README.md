@@ -8,7 +8,7 @@ The model stands in for the slice's analog path so that the calibration logic ca
 |---|---|---|
 | halsum_memory.sv | memory driver and two neighbours | 4 mA Norton symbols on the memory's own word framing (`+word_offset`): idle, KnownWord from bit 0, or PRBS7 from seed 7'h7F restarted at the word boundary where far_mode turns to 2. The neighbours send PRBS7 from 7'h5A and 7'h13 while the memory sends. |
 | halsum_channel.sv | DQ channel and crosstalk | the memory's step at the near end from `bench/channel_pulse.sp`, as the Norton current 2 v/50 ohm, and the neighbours' near-end crosstalk current from the same run |
-| halsum_driver.sv | mux4, predrv, txdrv, echo_dac | d[0] leaves on the ck270 rise 3 UI after the ck_q rise that launched the word, plus t_tx. The pad current is ±i_tx plus the run-mode mean, with the line's slow near-end echo. The replica is w/63 × k_dac × i_tx/4 with inverted data into the copy. |
+| halsum_driver.sv | mux4, predrv, txdrv, echo_dac | d[0] leaves on the ck270 rise 3 UI after the ck_q rise that launched the word, plus t_tx. The pad current is ±i_tx plus the run-mode mean, with the line's slow near-end echo. The replica is echo_dac's settled current at code w (dac_current_w) with inverted data into the copy, or w/63 × k_dac × i_tx/4 where a parameter file has no DAC table. |
 | halsum_frontend.sv | tia, tia_copy, s2d, fvf | i_stage = i_pad × r_line/(r_line + r_in), v_tout = -z_t i_stage, v_cout = -4 z_t / replica_weight × i_copy, each through its measured step to the followers, then units A and B of the converter bend as h(x) = x + k2 x² + k3 x³ at the slicer's scale before they sum, with k2 of each unit set by its own bias |
 | halsum_strobe.sv | strobe_rx | the memory's 1010 pattern through the same channel and front end crosses its mean d_s after launch, and cke follows t_strobe later. cko follows the falling crossings. |
 | halsum_slicer.sv | slicer and trim DAC | decision = v + offset + code × v_os_lsb + noise > 0 at the clock plus t_aperture, ready t_clk_q later |
@@ -27,6 +27,7 @@ Note that the model is linear except for the converter. The stage's own bend (0.
 | i_tx | local pad current, half of one less zero | txdrv.sp |
 | i_tx_mean, i_rep_mean | run-mode mean of txdrv and of echo_dac at code 47 | txdrv.sp |
 | k_dac | echo_dac full scale over a quarter of i_tx (1.33 by design) | txdrv.sp, echo_dac at code 47 |
+| dac_current_0 .. dac_current_63 | echo_dac's settled current at every code, mean of both data states (A) | echo_dac.sp |
 | t_tx, t_rep_skew | ck270 rise to the pad current crossing, and echo_dac against it | txdrv.sp |
 | r_in, z_t, a_s2d, a_fvf | stage input resistance and transimpedance, converter and follower gains | frontend.sp |
 | replica_weight | copy current, in quarters of the echo current, that cancels the echo | frontend.sp |

@@ -8,7 +8,7 @@ Three things set the time. The flow ran on one thread, because signoff sets OMP_
 
 ## Fix
 - The flow runs on 4 threads (15 min 32 s and 41 CPU minutes alone, with the same figures as on 2).
-- The model and lane benches of one run compose the same block decks on equal netlists, so each block deck runs once: the first bench runs it and leaves its figures in build/shared_decks/, keyed by a digest of the deck with the content of every project file it includes, and the other waits for it and takes them (bench/deck.py run_shared).
+- The model and lane benches of one run compose the same block decks on equal netlists, so each block deck runs once: the first bench runs it and leaves its figures in build/shared_decks/, keyed by a digest of the deck with the content of every project file it includes, and the other waits for it and takes them (bench/deck.py run_shared). This was taken out again (commit f128247): benches share no results, so each bench runs its own block decks in its own folder.
 - The strobe deck saves only the nodes it measures and runs at a 10 ps largest step: 248 s against 349 s at tt, with cke edges and data crossings within 1 ps and deskew delays within 7 ps at code 63 of the 5 ps run.
 - The lane decks use ngspice's KLU solver: the far-end-silent lane at tt took 350 s against 453 s, and its waves after 20 ns differed by 7 uV at most. KLU did not speed the strobe deck, whose figures it left unchanged.
 
@@ -19,3 +19,20 @@ Timed alone at tt on commit 15e7e2c with a loaded machine: `signoff sim signoff/
 
 ## Open
 By the benches' single-run times the whole run needs about 150 CPU minutes (an estimate, since CPU time was not recorded), so 8 cores cannot hold it under 30 minutes whatever the order. What would shorten it most: a flow that starts on an idle machine or needs less routing, a cheaper catch for the echo_dac fault, and fewer CPU minutes in the slicer-offset samples, the deskew bench and the lane with both directions. ci_time stays in signoff/pending.
+
+## Where the CPU time goes
+Measured one at a time on an idle machine at ff, commit f128247 (`signoff sim signoff/halsum.toml lane --corner ff`, 1,969 CPU seconds, 22 min 16 s): the block decks txdrv 30 s, channel step 15 s, front end 74 s, slicer 77 s and strobe 8 min 31 s, the training 1 min, then the far-end-silent lane 7 min 40 s and the lane with both directions 12 min 47 s side by side. The model bench is that run less its two lanes, about 12 CPU minutes.
+
+The deskew cell sets most of it. It has 696 of halsum_dq's 1,114 devices. The strobe deck, which carries two of them, took 486 s at ff, and 48 s with each deskew replaced by two inverters (same number of time points, 3,608). The far-end-silent lane took 404 s, and 164 s with that replacement. Three things add up:
+- ngspice's reading of a deck grows with the square of the device count with the kit's models: a chain of 250, 500 and 1,000 inverters took 5, 31 and 113 s to read. The strobe deck spends about 100 s reading.
+- Every operating point with the cell fails gmin and source stepping and is found by the transient operating point: about 150 s of the strobe deck and 80 s of the lane.
+- Each time point costs about 10 times as much in the strobe deck as without the cell.
+
+Three ways round it were tried and dropped:
+- `set ngbehavior=hsa` (which signoff's own decks use) reads the 1,000-inverter chain in 8 s, but made every Newton iteration about a third slower: the far-end-silent lane took 483 s against 404 s.
+- Going straight to the transient operating point (`optran 0 0 0`) found the strobe deck's in 68 s against 150 s, but failed on the lane.
+- Node sets on the deskew's register and half-step latches halved the lane's operating point (42 s against 83 s), which is small beside the run.
+
+The planted echo_dac fault is now caught by a bench of its own (`bench/blocks/echo_dac.sp`, 3 s a corner) in place of the model bench at every corner.
+
+By these single-run times the whole run needs about 200 CPU minutes (an estimate: the lane and model benches about 120, the flow 41 to 62, the deskew bench 12, the slicer samples 6, the logic and byte benches 6, the faults 5), so 8 cores need about 25 minutes after the 5 minutes of build and tests, and the lane at ff alone is 22 minutes long. A deskew cell of a few hundred devices would cut the strobe deck and the lanes most.

@@ -79,3 +79,9 @@ The whole lane on commit 9346b7f (`bench/lane.py --corner C --dir RUN --jobs 2` 
 | ff | 50, 4, 4, 15 | 3.68 | 21.29 | 0.49 | 0 |
 
 The residual at ss still misses 12 mV. The logic now rounds towards the code that is best on every bit, but it can only find the code that the model makes best, and at ss the model puts that code 0.76 code higher than the transistors do. The lane meets 12 mV at ss only at w = 43, so the model must match the transistors' balance within about 1 %. The next step lies in the txdrv block deck, which should print echo_dac's current at the codes around the trained one, and the drivers' currents a fraction of a UI after an edge, so that the model can take echo_dac's bend and the edges' ratio from the same run, and the remaining 1.1 % must be found. The best figure at ss so far is 12.95 mV.
+
+### Attempt 3 at ss: give the model echo_dac's current at every code
+Cause: the third item above, echo_dac's bend. The model took the DAC as a straight line through its current at code 47, while at ss the transistors' DAC bows 1.39 LSB above that line at mid-scale (INL against the endpoint line).
+Change (commit 0fc6eb4): the echo_dac block deck (`bench/blocks/echo_dac.sp`) steps the weight over all 64 codes at the operating point with the data held at one and at zero, into tia_copy's 200 ohm pad side, and prints the mean of the two currents at each code. The lane and model benches run it with the other block decks (3 s), `model/params.py` writes the 64 currents as `dac_current_<code>`, and the model takes the replica's current from that table. Stated parameter files without the table keep the straight line. The deck's current at code 47 agrees with the txdrv deck's settled `echo_dac_w47_ua` within 0.03 % at tt, ss and ff (487.61 against 487.64 µA at tt).
+Result at ss (`bench/lane.py --corner ss --dir build/runs/dac_ss --jobs 2`, commit 0fc6eb4, schematic with tia, tia_copy and s2d extracted, 1,506 CPU seconds): the logic trains w = 43 on the model (44 before), os_e and os_o 12, deskew 11. The lane makes no read or write error in 142 and 149 bits, and the residual echo at the sampling instant is 9.40 mV against 12 (12.95 mV before), 16.04 mV over the whole UI. The model's eye height agrees with the transistors' within 1.99 %. The edges' ratio (0.12 code) and the unexplained 0.5 code remain in the model, but the rounding of attempt 1 now lands on the transistors' best code. tt and ff were not rerun here; CI runs them.
+
