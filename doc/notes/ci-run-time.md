@@ -36,3 +36,8 @@ Three ways round it were tried and dropped:
 The planted echo_dac fault is now caught by a bench of its own (`bench/blocks/echo_dac.sp`, 3 s a corner) in place of the model bench at every corner.
 
 By these single-run times the whole run needs about 200 CPU minutes (an estimate: the lane and model benches about 120, the flow 41 to 62, the deskew bench 12, the slicer samples 6, the logic and byte benches 6, the faults 5), so 8 cores need about 25 minutes after the 5 minutes of build and tests, and the lane at ff alone is 22 minutes long. A deskew cell of a few hundred devices would cut the strobe deck and the lanes most.
+
+## A deskew cell of fewer devices, not merged yet
+Branch deskew-lean (commit 39a816e) replaces the tapped cell with six binary stages in series, one for each code bit, each a fast and a slow branch of inverter pairs chosen by transmission gates: 283 devices against 696. At commit 1753ed3 (`bench/deck.py bench/blocks/deskew.sp`, schematic) it meets every deskew row at tt, ss and ff: largest step 0.053, 0.069 and 0.039 UI, range 2.31 UI at ff, rise against fall 5.0, 4.4 and 3.4 ps, shortest pulse over the steps and jumps 48.2, 47.7 and 48.5 %, 0.53 mW at tt. At ss devices, 1.71 V and -40 C the step is 0.067 UI and rise against fall 12.8 ps. The strobe deck at ff took 151 s against 486 s on a shared machine, and found its operating point by gmin stepping.
+
+It is not merged, because it changes what a code change does to the clocks. To leave no partial pulse in the line, the cell stops its input for a low half of the strobe, waits four strobe periods for the line to empty, and only then loads the new code, so every code change drops 4 to 5 strobe pulses and a jump up to about 9 at ss (1 to 2 with the tapped cell). The model's strobe still slips at most one cycle on a change, and the read FIFO's distance behind the write pointer and the centring step's two discarded words were not checked against the longer gap. The model, the logic bench and the full sweep must follow before the cell replaces the tapped one.
