@@ -967,6 +967,13 @@ def main():
                 print(f"lane: {path} is missing")
                 return 2
 
+    # Give way to the lane bench
+    # Under signoff run both benches start at once, and the lane bench's strobe deck, training
+    # and lane with both directions are the run's longest chain, so the model bench runs at a
+    # lower priority. Its figures do not change.
+    if args.model:
+        os.nice(10)
+
     try:
         runner = Runner(workdir, header, netlist, args.jobs)
         figures = run_model(runner, phase)[0] if args.model else run_lane(runner, vdd, phase)
