@@ -972,7 +972,7 @@ def main():
     # and lane with both directions are the run's longest chain, so the model bench runs at a
     # lower priority. Its figures do not change.
     if args.model:
-        os.nice(10)
+        os.nice(5)
 
     try:
         runner = Runner(workdir, header, netlist, args.jobs)
