@@ -51,6 +51,8 @@ The flow keeps the settings of run D (`flow/config.mk`, `flow/fastroute.tcl`, `f
 | met1 adjustment in `fastroute.tcl` | 0.9 (was 0.5) | 4,418 to 3,102 violations after the first iteration at 0.8, a seventh fewer at 0.9 than at 0.8 after the second |
 | `PRE_GLOBAL_ROUTE_TCL` | `grt_antenna.tcl` | the global route's antenna repair inserts diodes only, because the detailed router does not keep jumpers |
 
+`signoff sim signoff/halsum.toml flow --corner tt` on commit 1ce48f7 took 8 min 21 s and 1,142 CPU seconds on 4 threads, against 23 min 25 s and 4,220 s for run base. It gave the figures of run D: setup slack 0.123 ns (slow corner), hold slack 0.099 ns (fast corner), 0 routing violations, 9,111 cells and 1,302 flip-flops, with no reroute after the antenna repair.
+
 Without a222oi_1, synthesis maps the same logic to a22oi_1 and nand2_1 (9,111 cells in run D against 8,925). OpenSTA's vectorless power estimate rose from 12.7 to 20.3 mW at the slow corner and from 18.4 to 29.2 mW at the fast one. The synthesised netlist alone, with no wires, shows the same rise (7.9 to 13.9 mW at the slow corner, xnor2_1 alone from 0.6 to 2.0 mW), so it comes from the netlist and not from the layout. That estimate bounds nothing.
 
 ## Open
