@@ -13,7 +13,7 @@ The antenna repair after detailed routing found one net each time and routed the
 Global placement spent 16 to 22 rounds of its routability loop on a congestion estimate that it never met ("could not reach target"), although global routing later reported no overflow on any layer.
 
 ## Attempts
-Every run is `make -f flow/Makefile WORK=build/flow_<run> NUM_CORES=4 finish` from commit f128247 with only `flow/` changed, timed by `/usr/bin/time` (CPU is user and system time), and read by `flow/figures.py`. The figures are from the routed layout. Other helpers' simulations shared the 8 cores, so CPU time can vary by a few percent from run to run.
+Every run is `make -f flow/Makefile WORK=build/flow_<run> NUM_CORES=4 finish` from commit f128247 with only `flow/` changed, timed by `/usr/bin/time` (CPU is user and system time), and read by `flow/figures.py`. The figures are from the routed layout. Other simulations shared the machine's 8 cores, so CPU time can vary by a few percent from run to run.
 
 | Run | Change from the run above | Wall | CPU | Violations after each iteration | Reroute after antenna repair | Setup (ns) | Hold (ns) |
 |---|---|---|---|---|---|---|---|
@@ -65,4 +65,4 @@ With the platform's settings (core utilisation 40 %, placement density 0.60, glo
 
 Under `signoff run` nproc reports one core, because signoff sets OMP_NUM_THREADS=1 for every tool it starts and nproc honours it. The clean-clone CI run of commit b63e364, whose flow took its threads from nproc, routed on one thread and was still in pin access 25 minutes after global routing. The flow now runs on a fixed 4 threads. On commit f76521d it took 15 min 32 s (41 CPU minutes) with the same figures as on 2 threads.
 
-Routing signals from met2 up (`MIN_ROUTING_LAYER` = met2) left met1 to pin access but crowded met2: the first iteration ended with 21,738 violations, 10,599 of them shorts on met2, and the run was stopped.
+Routing signals from met2 up (`MIN_ROUTING_LAYER` = met2) left met1 to pin access but crowded met2. The first iteration ended with 21,738 violations, 10,599 of them shorts on met2, and the run was stopped.
