@@ -429,7 +429,7 @@ The step field of STATUS, in both places, uses the numbers below.
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-``make flow`` takes ``halsum_logic`` through the kit's stock OpenROAD flow for sky130hd (``flow/Makefile``, ``flow/config.mk``), from synthesis to a routed GDS in ``build/flow``. Yosys reads the same RTL as the logic bench through read_slang (``rtl/halsum_pkg.sv`` first, then every other file in ``rtl/``) and maps it at ss_100C_1v60. Placement, clock tree synthesis, timing repair and routing then time the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, with a hold margin of 0.1 ns and a setup margin of 0.1 ns. The constraints in ``flow/halsum_logic.sdc`` derate every cell and wire delay by 5 % (0.95 early, 1.05 late) and add 0.2 ns of setup uncertainty and 0.05 ns of hold uncertainty to every clock. The final report times the routed layout on OpenRCX parasitics, and ``flow/figures.py`` reads its reports. The flow uses 2 threads.
+``make flow`` takes ``halsum_logic`` through the kit's stock OpenROAD flow for sky130hd (``flow/Makefile``, ``flow/config.mk``), from synthesis to a routed GDS in ``build/flow``. Yosys reads the same RTL as the logic bench through read_slang (``rtl/halsum_pkg.sv`` first, then every other file in ``rtl/``) and maps it at ss_100C_1v60. Placement, clock tree synthesis, timing repair and routing then time the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, with a hold margin of 0.1 ns and a setup margin of 0.1 ns. The constraints in ``flow/halsum_logic.sdc`` derate every cell and wire delay by 5 % (0.95 early, 1.05 late) and add 0.2 ns of setup uncertainty and 0.05 ns of hold uncertainty to every clock. The final report times the routed layout on OpenRCX parasitics, and ``flow/figures.py`` reads its reports. The flow uses 4 threads. Synthesis does not use a222oi_1, whose six inputs lie too close on li1 for pin access from met1. Placement keeps one free site beside every cell and places for wire length and timing without the routability loop, global routing leaves met1 to pin access, and the global route's antenna repair inserts diodes only (``doc/notes/flow-route-time.md``).
 
 .. list-table::
    :header-rows: 1
@@ -465,21 +465,21 @@ The routed logic gives these figures.
    * - Figure
      - Value
    * - Logic cells (taps, fill and antenna diodes excluded)
-     - 8,925
+     - 9,111
    * - Flip-flops
      - 1,302
    * - Core area
      - 227,937 µm²
    * - Worst setup slack, slow and fast
-     - 0.168 ns and 1.584 ns
+     - 0.123 ns and 1.601 ns
    * - Worst hold slack, slow and fast
-     - 0.238 ns and 0.088 ns
+     - 0.289 ns and 0.099 ns
    * - Detailed routing violations, last iteration
      - 0
    * - Power at the slow and fast corners
-     - 12.7 mW and 18.4 mW
+     - 20.3 mW and 29.2 mW
 
-The figures are from the flow bench of the CI run of commit 0a16bd4, on 4 threads, with the echo step's rounding by every bit's decisions. Before that rounding (commit edc73ec) the logic had 8,836 cells and 0.353 and 0.101 ns of setup and hold slack. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. Routing takes most of a run (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of commit edc73ec, before that rounding, drawn by ``layout/plot.py --routing`` (``make -f flow/Makefile plot`` after a run).
+The figures are from the flow bench of the CI run of commit 3a90d50, on 4 threads, which took 11 min 31 s beside the rest of the run. Without a222oi_1 the logic maps to 9,111 cells against 8,925 (CI run of commit 0a16bd4, 0.168 and 0.088 ns of setup and hold slack, 12.7 and 18.4 mW), and the power estimate rises to 20.3 and 29.2 mW, an increase that already shows in the synthesised netlist. Before the echo step's rounding by every bit's decisions (commit edc73ec) the logic had 8,836 cells and 0.353 and 0.101 ns of setup and hold slack. The first flow, on the logic before read centring (commit 1e72e86, 7,028 cells), gave 0.341 and 0.091 ns and took 22 min 19 s on 2 threads. With the settings above a run takes about 19 CPU minutes on 4 threads against about 70 before (``doc/notes/flow-route-time.md``). The power is OpenSTA's estimate at its default switching activity, with no activity from simulation, so it bounds nothing. The picture shows met1 to met5 of the routed logic of that CI run, drawn by ``layout/plot.py --routing`` (``make -f flow/Makefile plot`` after a run).
 
 .. image:: plots/logic_layout.png
 
@@ -992,7 +992,7 @@ Planted faults
 Results
 -------
 
-The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a clean clone of commit 0a16bd4, with HOME unset. The stage, its copy and the converter are simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, on the codes that the logic found on the model in the same run. The rows marked R, S, L and C are the project's own. The byte row gives CAL_WORDS and TRAINING_WORDS of the byte in parentheses.
+The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a clean clone of commit 3a90d50, with HOME unset. The stage, its copy and the converter are simulated from their extracted layout (Magic, capacitance only, parallel fingers merged) and every other block from its schematic, on the codes that the logic found on the model in the same run. The rows marked R, S, L and C are the project's own. The byte row gives CAL_WORDS and TRAINING_WORDS of the byte in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -1015,7 +1015,7 @@ The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a cle
    * - Eye height at the slicer input
      - at least 50 mV at ss
      - 245 mV
-     - 225 mV
+     - 234 mV
      - 237 mV
    * - Eye width at the slicer input
      - at least 0.55 UI at ss
@@ -1025,13 +1025,13 @@ The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a cle
    * - Residual echo at the sampling instant
      - at most 12 mV
      - 5.4 mV
-     - 12.9 mV, not met
+     - 9.4 mV
      - 3.1 mV
    * - Residual echo over the whole local UI (S3)
      - at most 12 mV (project row, not met)
      - 16.5 mV
-     - 14.0 mV
-     - 21.5 mV
+     - 16.0 mV
+     - 22.4 mV
    * - Return loss at the pad up to 500 MHz
      - at least 10 dB
      - 32.3 dB
@@ -1055,18 +1055,18 @@ The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a cle
    * - Codes found on the model: w, os_e, os_o, deskew
      - 
      - 46, 4, 4, 24
-     - 44, 13, 13, 11
-     - 50, 4, 4, 15
+     - 43, 12, 12, 11
+     - 50, 5, 4, 15
    * - Model eye height, and its error against the transistors'
      - within 20 %
-     - 242.7 mV, 1.1 %
-     - 231.6 mV, 2.8 %
-     - 238.0 mV, 0.5 %
+     - 242.4 mV, 1.2 %
+     - 239.0 mV, 2.0 %
+     - 238.6 mV, 0.7 %
    * - Timing margin at an estimated 1e-12 (model, stretch)
      - at least 0.3 UI
      - 0.77 UI
-     - 0.78 UI
      - 0.77 UI
+     - 0.78 UI
    * - Stage input resistance (R3)
      - 38 to 66 ohm
      - 48.7 ohm
@@ -1148,7 +1148,7 @@ The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a cle
      - 
      - 
 
-The residual echo at the sampling instant misses 12 mV at ss. The slicers sample near the middle of the local UI there, and the figure is set by the echo weight: with the trims and deskew code held, the lane gives 13.2, 9.4, 13.0 and 18.2 mV at w = 42, 43, 44 and 45, so only 43 meets 12 mV. The logic trains 44 because the model, on which it trains in the lane bench, balances the echo 0.76 code higher than the transistors at ss (``doc/notes/lane-echo-residual.md``). The residual over the whole local UI misses at every corner after three recorded attempts (``doc/notes/frontend-replica-edge-timing.md``), because echo and replica differ in pulse width at the local edges, which no filter after the stage can correct. Both stand in ``signoff/pending``. The memory's receiver is not specified, so the write eye's minimum of 13.2 mV is the incident wave that the slice's own receiver would need for the specification's 50 mV at its slicer at the plan's slow-corner gains.
+The residual echo at the sampling instant meets 12 mV at every corner since the model takes echo_dac's current at every code from the echo_dac block deck (commit 0fc6eb4): at ss the logic now trains w = 43 on the model, where the lane gives 9.4 mV, against w = 44 and 12.9 mV with the straight-line DAC (``doc/notes/lane-echo-residual.md``, attempt 3).
 
 The slicer's residual is bisected from one decision taken at the operating point after the trim search. That decision starts with the output latch near metastability, so at ff it can read a few millivolts away from the offset of the running slicer (``doc/notes/slicer-first-decision.md``). The residuals above are from that deck as it stands.
 
@@ -1165,13 +1165,13 @@ Release run
    * - Every row at ff (model and lane benches)
      - the strobe deck found no operating point at ff: every stepping method failed on the two deskew cells' latches, and ngspice's transient operating point stopped on a time step too small. Commit 3c034fb puts 1 Tohm from every node to ground in the strobe and lane decks, after which the transient operating point succeeds, and the lane at ff passes every row it held before (table above)
    * - echo_residual at ss
-     - 12.98 mV against 12, listed in ``signoff/pending``
+     - 12.98 mV against 12 in that run; met since commit 0fc6eb4 (9.40 mV in the CI run of commit 3a90d50)
    * - s3_echo_residual_ui at tt, ss and ff
      - out of reach after three recorded attempts (the row's ``out_of_reach``), listed in ``signoff/pending``
    * - deskew_rise_fall at tt, ss and ff
      - 14.7, 20.8 and 12.8 ps against 10 ps after four recorded attempts, listed in ``signoff/pending``
    * - byte_cases
-     - 3 of 9 runs fail (CI run of commit 0a16bd4), listed in ``signoff/pending``
+     - 3 of 9 runs fail (CI runs of commits 0a16bd4 and 3a90d50), listed in ``signoff/pending``
    * - the open items of ``signoff/pending`` without a row
      - parts not built yet (crossed configuration, D13, D14, the transistor byte run), each with its reason
 
@@ -1729,6 +1729,6 @@ Benches and runs
 
 ``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The two benches at one corner run the same block decks, each in its own run folder, because no bench takes another's results. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step, both with ngspice's KLU solver. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
 
-With the deskew, the flow and the byte, CI is far longer. ``.ci/run`` on a clean clone of commit b63e364 took 3,998 s, with the flow on one thread, because signoff sets OMP_NUM_THREADS=1 and nproc honours it. The flow now runs on 4 threads, the model and lane benches share their block decks, the strobe deck saves only what it measures at a 10 ps step, and the lanes use KLU (``doc/notes/ci-run-time.md``). ``.ci/run`` on a clean clone of commit 0a16bd4, with HOME unset, then took 3,259 s on 8 cores and ended with exit 0, with a flow on 2 threads and two ngspice runs of other work sharing the machine. The build and the tests took 5 minutes, the rows 2,149 s with the flow last at about 35 minutes, and the three planted faults 794 s after them, all caught. The slice ended SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS. This is well over the 30 minutes aimed at, and ``ci_time`` in ``signoff/pending`` keeps it open.
+With the deskew, the flow and the byte, CI grew to 3,998 s on a clean clone of commit b63e364 and 3,259 s on commit 0a16bd4. ``.ci/run`` on a clean clone of commit 3a90d50, with HOME unset and nothing else running on the 8 cores, took 1,760 s (29 min 20 s) and ended with exit 0. The build took 1 min 48 s, with the two Verilator builds beside the netlists, layout and extraction, and the tests ran beside the sign-off. The rows took 1,519 s: the lane benches ended 22, 22 and 27 minutes into the run at tt, ss and ff, the model benches, which run at a lower priority, 20 to 22 minutes in, and the flow on 4 threads took 11 min 31 s. The planted faults took 136 s after the rows, the echo_dac fault now being caught by the echo_dac bench. What shortened it: the flow's settings (about 19 CPU minutes against 70), the echo_dac fault's own bench, the model bench's lower priority, and the build and tests beside the rest. Each bench now runs its own block decks, so the model and lane benches at one corner both run the strobe deck, which with its two deskew cells takes about 8 minutes at ff (``doc/notes/ci-run-time.md``). The margin to 30 minutes is small, and a run on 2 cores was not made; by the benches' single-run times the whole run needs about 170 CPU minutes (an estimate), about 85 minutes on 2 cores.
 
 The measurements are in ``bench/measure.py``, with tests in ``tests/test_measure.py``. Sampling offsets are measured from the middle of the eye's open region. The eye height is the lowest one less the highest zero at the best phase of the UI, over every bit after a 20 ns settling time, and the eye width is the part of the UI around that phase where the height stays above zero. The residual echo is the largest distance of the slicer input from its mean at the rising edges of cke and cko, with the far end and the neighbours silent. The energy per bit is the mean power of the slice's supply, 100 µA of reference included, divided by 2 Gb/s.

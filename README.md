@@ -22,34 +22,34 @@ Halsum is the controller-side DQ slice of a simultaneous bidirectional DRAM inte
 
 ## Results
 
-The transistor and model figures come from `signoff run signoff/halsum.toml` in `.ci/run` on a clean clone of commit 0a16bd4, and the routed logic's from the flow bench of the same run. The stage, its copy and the converter are simulated from their extracted layout (capacitance only) and every other block from its schematic. Each lane run first measures the blocks, fits the real-number model, trains the real logic on the model from reset to run (read centring included), and then runs the whole transistor lane on the codes and the write stream that the logic produced, the deskew code among them, with both directions active and two neighbouring bits, through the project's own channel model, over 180 ns (142 to 150 bits compared each way). A short run proves no low error rate, and ngspice's devices are silent in transient.
+The transistor and model figures come from `signoff run signoff/halsum.toml` in `.ci/run` on a clean clone of commit 3a90d50, and the routed logic's from the flow bench of the same run. The stage, its copy and the converter are simulated from their extracted layout (capacitance only) and every other block from its schematic. Each lane run first measures the blocks, fits the real-number model, trains the real logic on the model from reset to run (read centring included), and then runs the whole transistor lane on the codes and the write stream that the logic produced, the deskew code among them, with both directions active and two neighbouring bits, through the project's own channel model, over 180 ns (142 to 150 bits compared each way). A short run proves no low error rate, and ngspice's devices are silent in transient.
 
 | Specification row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, both directions (read + write bits compared) | 0 | 0 (142 + 149) | 0 (142 + 149) | 0 (143 + 150) | extracted front end |
-| Eye height at the slicer input, both directions active | at least 50 mV at ss | 245 mV | 225 mV | 237 mV | extracted front end |
+| Eye height at the slicer input, both directions active | at least 50 mV at ss | 245 mV | 234 mV | 237 mV | extracted front end |
 | Eye width at the slicer input | at least 0.55 UI at ss | 0.90 UI | 0.89 UI | 0.89 UI | extracted front end |
-| Residual local echo at the sampling instant, far end silent | at most 12 mV | 5.4 mV | 12.9 mV, not met | 3.1 mV | extracted front end |
-| Residual local echo over the whole local UI (project row S3) | at most 12 mV | 16.5 mV, not met | 14.0 mV, not met | 21.5 mV, not met | extracted front end |
+| Residual local echo at the sampling instant, far end silent | at most 12 mV | 5.4 mV | 9.4 mV | 3.1 mV | extracted front end |
+| Residual local echo over the whole local UI (project row S3) | at most 12 mV | 16.5 mV, not met | 16.0 mV, not met | 22.4 mV, not met | extracted front end |
 | Return loss at the pad up to 500 MHz | at least 10 dB | 32.3 dB | 17.7 dB | 17.6 dB | extracted front end |
 | Slicer residual offset after trim, 16 mismatch samples | at most 8 mV | 2.6 mV | | | schematic |
 | Energy per bit at 2 Gb/s per pin | at most 25 pJ at tt | 17.8 pJ | 13.8 pJ | 24.7 pJ | extracted front end |
 | Energy per bit, stretch | at most 14 pJ at tt | 17.8 pJ, not met | | | extracted front end |
 | Offset and echo calibration time | at most 1,250 word clocks | 663 | 663 | 663 | model |
 | Whole bring-up, reset release to run (project row) | at most 2,000 word clocks | 1,383 | 1,382 | 1,383 | model |
-| Model eye height against the transistors' | within 20 % | 1.1 % | 2.8 % | 0.5 % | model and extracted front end |
-| Timing margin at an estimated 1e-12, stretch | at least 0.3 UI | 0.77 UI | 0.78 UI | 0.77 UI | model, 1.2 to 1.4 mV rms noise and an assumed 0.01 UI rms jitter |
+| Model eye height against the transistors' | within 20 % | 1.2 % | 2.0 % | 0.7 % | model and extracted front end |
+| Timing margin at an estimated 1e-12, stretch | at least 0.3 UI | 0.77 UI | 0.77 UI | 0.78 UI | model, 1.2 to 1.4 mV rms noise and an assumed 0.01 UI rms jitter |
 | Read sampling edges against the middle of the read eye (project row) | within ±0.15 UI | -0.012 UI | +0.041 UI | +0.020 UI | extracted front end, trained deskew code 24, 11 and 15 |
 | Logic bench failures | 0 | 0 of 84 runs | | | model |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | RTL |
-| Setup and hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.168 and 0.088 ns | | | routed logic, 8,925 cells |
+| Setup and hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.123 and 0.099 ns | | | routed logic, 9,111 cells |
 | Routing violations | 0 | 0 | | | routed logic |
 | Deskew rise against fall (project row) | at most 10 ps | 14.7 ps, not met | 20.8 ps, not met | 12.8 ps, not met | schematic |
 | Byte lane on the model, eight bits trained (project row) | passes | passes | passes | passes | model |
 | Byte cases (project row) | 0 failures | 3 of 9 runs fail | | | model |
 | Two bits of the byte sharing the strobe paths, bit 1 read 0.125 UI late (`make byte-pair`, commit fbe7b81, outside CI) | 0 errors | 0 (both bits, both directions) | 0 (both bits, both directions) | | extracted front end |
 
-The slice trains its own read sampling phase: the read-centring step steps each bit's deskew code over its 64 codes and takes the middle of the longest run of codes that pass a PRBS7 recurrence check. The residual echo at the sampling instant misses 12 mV at ss by one code of the echo weight: the lane meets it there only at w = 43, and the model, on which the logic trains, balances the echo 0.76 code higher than the transistors. It stands in `signoff/pending` with the residual over the UI (S3). The datasheet gives the release run's result, the crossed corners and the read-phase sweep of earlier commits, and what is not met.
+The slice trains its own read sampling phase: the read-centring step steps each bit's deskew code over its 64 codes and takes the middle of the longest run of codes that pass a PRBS7 recurrence check. The residual echo at the sampling instant meets 12 mV at every corner since the model takes echo_dac's current at every code from its block deck, so that at ss the logic trains w = 43 on the model. The residual over the whole local UI (S3) stands in `signoff/pending`. The datasheet gives the release run's result, the crossed corners and the read-phase sweep of earlier commits, and what is not met.
 
 `doc/plots/training_tt.png` shows the codes against word clocks during training at tt, `doc/plots/bathtub_tt.png` the model's bathtub, `doc/plots/channel_loss.png` the channel's loss (`make plots`), and `doc/plots/logic_layout.png` the routed logic. `doc/plots/eye_ss.png` is the eye at the slicer input at ss from the run of commit 117735d (`make eye`). `doc/plots/layout_*.png` are the three drawn blocks (`make layout-plots`).
 

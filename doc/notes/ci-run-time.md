@@ -41,3 +41,11 @@ By these single-run times the whole run needs about 200 CPU minutes (an estimate
 Branch deskew-lean (commit 39a816e) replaces the tapped cell with six binary stages in series, one for each code bit, each a fast and a slow branch of inverter pairs chosen by transmission gates: 283 devices against 696. At commit 1753ed3 (`bench/deck.py bench/blocks/deskew.sp`, schematic) it meets every deskew row at tt, ss and ff: largest step 0.053, 0.069 and 0.039 UI, range 2.31 UI at ff, rise against fall 5.0, 4.4 and 3.4 ps, shortest pulse over the steps and jumps 48.2, 47.7 and 48.5 %, 0.53 mW at tt. At ss devices, 1.71 V and -40 C the step is 0.067 UI and rise against fall 12.8 ps. The strobe deck at ff took 151 s against 486 s on a shared machine, and found its operating point by gmin stepping.
 
 It is not merged, because it changes what a code change does to the clocks. To leave no partial pulse in the line, the cell stops its input for a low half of the strobe, waits four strobe periods for the line to empty, and only then loads the new code, so every code change drops 4 to 5 strobe pulses and a jump up to about 9 at ss (1 to 2 with the tapped cell). The model's strobe still slips at most one cycle on a change, and the read FIFO's distance behind the write pointer and the centring step's two discarded words were not checked against the longer gap. The model, the logic bench and the full sweep must follow before the cell replaces the tapped one.
+
+## Result of the second round
+`.ci/run` on a clean clone of commit 3a90d50, HOME unset, nothing else running on the 8 cores, took 1,760 s (29 min 20 s), exit 0. The build took 1 min 48 s and the tests ran beside the sign-off. The slice's rows took 1,519 s (SIGNOFF OPEN, 43 of 46 items, the three failures on the pending list), and the planted faults 136 s after them. The lane benches ended 22, 22 and 27 minutes into the run at tt, ss and ff, the model benches 20 to 22 minutes in, and the flow took 11 min 31 s. A first start of the same run on commit 23aba43, with a 4-thread flow of other work on the machine, was stopped after 19 minutes to take in the flow's new settings.
+
+What changed since the run of 0a16bd4: the echo_dac fault is caught by its own bench, the model bench runs at nice 5 so that the lane bench's chain of strobe deck, training and lane with both directions gets the cores first, the Verilator builds run beside the rest of the build and the tests beside the sign-off, and the flow's settings cut it from about 70 to 19 CPU minutes (flow-route-time.md). The block decks are no longer shared, which costs each corner a second strobe deck.
+
+## Open
+The margin to 30 minutes is 40 s. The run was not made on 2 cores; by the single-run times above it needs about 170 CPU minutes (an estimate), about 85 minutes on 2 cores. The deskew cell is still most of every transistor deck's time, and branch deskew-lean holds the cell that would cut it.
