@@ -1155,27 +1155,25 @@ The slicer's residual is bisected from one decision taken at the operating point
 Release run
 ~~~~~~~~~~~
 
-``signoff run signoff/halsum.toml --release`` ran on a clone of commit c58ebef with the drawn blocks extracted. Its spec check ended FAIL with 16 of 45 items passed in 3,083 s, on a machine that lane runs shared. What stopped it:
+``signoff run signoff/halsum.toml --release`` ran on a clone of commit 5f7186f, with the drawn blocks extracted and nothing else on the 8 cores after the CI run. It took 1,675 s and ended SIGNOFF FAIL, with the spec check at 43 of 46 items in 1,546 s and the planted faults at 3 of 3 in 128 s. Under the release bars an open item fails, and these stopped it:
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Reason
-   * - Every row at ff (model and lane benches)
-     - the strobe deck found no operating point at ff: every stepping method failed on the two deskew cells' latches, and ngspice's transient operating point stopped on a time step too small. Commit 3c034fb puts 1 Tohm from every node to ground in the strobe and lane decks, after which the transient operating point succeeds, and the lane at ff passes every row it held before (table above)
-   * - echo_residual at ss
-     - 12.98 mV against 12 in that run; met since commit 0fc6eb4 (9.40 mV in the CI run of commit 3a90d50)
-   * - s3_echo_residual_ui at tt, ss and ff
-     - out of reach after three recorded attempts (the row's ``out_of_reach``), listed in ``signoff/pending``
    * - deskew_rise_fall at tt, ss and ff
      - 14.7, 20.8 and 12.8 ps against 10 ps after four recorded attempts, listed in ``signoff/pending``
    * - byte_cases
-     - 3 of 9 runs fail (CI runs of commits 0a16bd4 and 3a90d50), listed in ``signoff/pending``
+     - 3 of 9 runs fail (skew_tt, skew_ff and skew_ss), listed in ``signoff/pending``
+   * - s3_echo_residual_ui at tt, ss and ff
+     - 16.5, 16.0 and 22.4 mV against 12, out of reach after three recorded attempts (the row's ``out_of_reach``), listed in ``signoff/pending``
+   * - energy_stretch at tt
+     - a stretch row, missed at 17.8 pJ against 14, which the release reports and does not fail on
    * - the open items of ``signoff/pending`` without a row
-     - parts not built yet (crossed configuration, D13, D14, the transistor byte run), each with its reason
+     - parts not built yet (the crossed configuration, D8, D13, D14, the byte's logic through the flow and its transistor run beyond two bits), each with its reason
 
-The planted faults were not reached before the run was stopped to give the machine to CI. A release needs every row met or out of reach, so this release is not cut.
+Every locked row of the specification was met at every corner it names. The release run of commit c58ebef (3,083 s, stopped before its planted faults) had failed every row at ff, because the strobe deck found no operating point there, and echo_residual at ss. A release needs every row met or out of reach, so this release is not cut.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
