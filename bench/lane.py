@@ -227,10 +227,6 @@ class Runner:
         except deck.DeckError as error:
             raise LaneError(str(error)) from error
 
-    def block(self, path, name):
-        """A block deck, run in this bench's own folder."""
-        return self.deck(path, name)
-
     def lane(self, name, vdd, stop, codes, write, step=ECHO_STEP, **conditions):
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -356,7 +352,7 @@ def block_figures(runner):
     """Block decks and the channel's step, run side by side."""
     figures = {}
     with ThreadPoolExecutor(max_workers=min(runner.jobs, len(BLOCK_DECKS))) as pool:
-        futures = [pool.submit(runner.block, path, Path(path).stem if "/" not in path
+        futures = [pool.submit(runner.deck, path, Path(path).stem if "/" not in path
                                else f"block_{Path(path).stem}") for path in BLOCK_DECKS]
         for future in futures:
             figures.update(future.result())
