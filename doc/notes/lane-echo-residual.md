@@ -85,3 +85,5 @@ Cause: the third item above, echo_dac's bend. The model took the DAC as a straig
 Change (commit 0fc6eb4): the echo_dac block deck (`bench/blocks/echo_dac.sp`) steps the weight over all 64 codes at the operating point with the data held at one and at zero, into tia_copy's 200 ohm pad side, and prints the mean of the two currents at each code. The lane and model benches run it with the other block decks (3 s), `model/params.py` writes the 64 currents as `dac_current_<code>`, and the model takes the replica's current from that table. Stated parameter files without the table keep the straight line. The deck's current at code 47 agrees with the txdrv deck's settled `echo_dac_w47_ua` within 0.03 % at tt, ss and ff (487.61 against 487.64 µA at tt).
 Result at ss (`bench/lane.py --corner ss --dir build/runs/dac_ss --jobs 2`, commit 0fc6eb4, schematic with tia, tia_copy and s2d extracted, 1,506 CPU seconds): the logic trains w = 43 on the model (44 before), os_e and os_o 12, deskew 11. The lane makes no read or write error in 142 and 149 bits, and the residual echo at the sampling instant is 9.40 mV against 12 (12.95 mV before), 16.04 mV over the whole UI. The model's eye height agrees with the transistors' within 1.99 %. The edges' ratio (0.12 code) and the unexplained 0.5 code remain in the model, but the rounding of attempt 1 now lands on the transistors' best code. tt and ff were not rerun here; CI runs them.
 
+### Headroom of echo_dac at full scale
+An operating point of the echo_dac bench at code 63 with the data at one (`bench/deck.py` on a copy of `bench/blocks/echo_dac.sp`, commit 4155396, schematic) puts the output at 0.736 V, the NMOS tail at 0.495 V with vbn at 0.967 V, and the PMOS tail at 1.301 V with vbp at 0.488 V at ss (1.71 V): the PMOS tail has 0.41 V across it against about 1.2 V of gate drive, so it leaves saturation near full scale. At ff the tails sit at 0.683 and 1.344 V. This is the likely source of the 1.39 LSB bend at ss, which the model now takes from the table; the cell was not changed.
