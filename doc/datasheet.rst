@@ -568,12 +568,12 @@ Channel
 
 The channel is the project's own single-ended 50 ohm RLGC model of package and board trace. It stands for 921 mm of stripline, 5 mil wide in 1 oz copper between two planes in FR4 (εr = 4.0, tan δ = 0.02), whose length is set by the loss. It is generated as 77 loss cells joined by lossless line sections. Each cell carries skin loss as parallel R-L branches in its series arm (R rising as the square root of frequency, from 3.6 ohm at DC to 27 ohm at 500 MHz over the whole line, as the copper's surface resistance gives) and dielectric loss as series R-C branches in its shunt arm, with 200 fF at each pad. The delay is 6.15 ns. The insertion loss between 50 ohm ends is 4.00 dB at 500 MHz and 14.9 dB at 3 GHz, and |S11| stays below 0.05 up to 500 MHz. A 1 V pulse of 1 UI arrives with a peak of 0.82 V and a first post-cursor of 8.6 % of that peak. S21 was taken from an ngspice ac run of the channel netlist. The pulse response from an ngspice transient run agrees with the inverse FFT of that S21 within 0.02 % of its peak, and the ladder is within 0.010 dB and 0.017° of the continuous line up to 3 GHz (tests/test_channel.py).
 
-The memory side of the bench is a current-mode driver of 4 mA swing with 50 ohm to VTT and about 100 ps edges, on DQ and on DQS_R, edge-aligned like a DRAM read. Write data are taken by an ideal directional tap at the memory pad and compared, on both edges of the received DQS_W, with the forward wave's own mean over the run, as a trained reference would do, because the line's DC level is the stage's trip point and not VTT. Two neighbouring DQ bits are coupled at the DQ pad with -26 dB of near-end crosstalk at 500 MHz, each from its own PRBS7.
+The memory side of the bench is a current-mode driver that swings ±2 mA about zero (4 mA, no DC current), with 50 ohm to VTT at VDD/2 of the slice's supply and about 100 ps edges, on DQ and on DQS_R, edge-aligned like a DRAM read. A memory driver that carries a DC current, such as one switching between 0 and 4 mA, moves the slicer input beyond the trims' range. Write data are taken by an ideal directional tap at the memory pad and compared, on both edges of the received DQS_W, with the forward wave's own mean over the run, as a trained reference would do, because the line's DC level is the stage's trip point and not VTT. Two neighbouring DQ bits are coupled at the DQ pad with -26 dB of near-end crosstalk at 500 MHz, each from its own PRBS7.
 
 Calibration
 -----------
 
-Training starts by itself when reset is released, and again when CONTROL bit 0 is written. The sequencer runs the steps below in order. Every step has a time-out in ``rtl/halsum_pkg.sv``, and the time-outs sum to 1,996 word clocks. The five steps that calibrate offsets and echo (idle offset, loopback lag, offset, echo and offset again) are the specification's calibration time. Their time-outs sum to 1,104 word clocks against its 1,250, and CAL_WORDS counts the word clocks spent in them. TRAINING_WORDS counts the whole bring-up from reset release or start to run. A stuck or out-of-range search, an echo beyond the replica's range, no clean run of deskew codes, a read strobe that stops, or a time-out ends training with cal_fail set, the driver idle, the codes held in their registers and the step named in STATUS.
+Training starts by itself when reset is released, and again when CONTROL bit 0 is written. The trims and the echo weight hold only near the temperature and supply at which training ran. Codes trained at 27 °C and 1.8 V fail the slicer-offset limit at -40 °C, 110 °C and 1.71 V and the residual-echo limit at 110 °C, so write CONTROL bit 0 to train again whenever the die temperature or the supply has moved. The sequencer runs the steps below in order. Every step has a time-out in ``rtl/halsum_pkg.sv``, and the time-outs sum to 1,996 word clocks. The five steps that calibrate offsets and echo (idle offset, loopback lag, offset, echo and offset again) are the specification's calibration time. Their time-outs sum to 1,104 word clocks against its 1,250, and CAL_WORDS counts the word clocks spent in them. TRAINING_WORDS counts the whole bring-up from reset release or start to run. A stuck or out-of-range search, an echo beyond the replica's range, no clean run of deskew codes, a read strobe that stops, or a time-out ends training with cal_fail set, the driver idle, the codes held in their registers and the step named in STATUS.
 
 .. list-table::
    :header-rows: 1
@@ -1022,8 +1022,8 @@ The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a cle
      - 0.90 UI
      - 0.89 UI
      - 0.89 UI
-   * - Residual echo at the sampling instant
-     - at most 12 mV
+   * - Residual echo at the sampling instant, at the lane bench's one read phase over 40 sampling instants (less than one PRBS7 period)
+     - at most 12 mV (not met at every read phase, ``s3_echo_residual_ui``)
      - 5.4 mV
      - 9.4 mV
      - 3.1 mV
@@ -1148,7 +1148,7 @@ The figures are from ``signoff run signoff/halsum.toml`` in ``.ci/run`` on a cle
      - 
      - 
 
-The residual echo at the sampling instant meets 12 mV at every corner since the model takes echo_dac's current at every code from the echo_dac block deck (commit 0fc6eb4): at ss the logic now trains w = 43 on the model, where the lane gives 9.4 mV, against w = 44 and 12.9 mV with the straight-line DAC (``doc/notes/lane-echo-residual.md``, attempt 3).
+The residual echo at the sampling instant meets 12 mV at every corner at the lane bench's read phase, and misses it at other read phases (Read phase, below). At ss it meets it there since the model takes echo_dac's current at every code from the echo_dac block deck (commit 0fc6eb4): the logic now trains w = 43 on the model, where the lane gives 9.4 mV, against w = 44 and 12.9 mV with the straight-line DAC (``doc/notes/lane-echo-residual.md``, attempt 3).
 
 The slicer's residual is bisected from one decision taken at the operating point after the trim search. That decision starts with the output latch near metastability, so at ff it can read a few millivolts away from the offset of the running slicer (``doc/notes/slicer-first-decision.md``). The residuals above are from that deck as it stands.
 
@@ -1173,7 +1173,7 @@ Release run
    * - the open items of ``signoff/pending`` without a row
      - parts not built yet (the crossed configuration, D8, D13, D14, the byte's logic through the flow and its transistor run beyond two bits), each with its reason
 
-Every locked row of the specification was met at every corner it names. The release run of commit c58ebef (3,083 s, stopped before its planted faults) had failed every row at ff, because the strobe deck found no operating point there, and echo_residual at ss. A release needs every row met or out of reach, so this release is not cut.
+Every locked row of the specification was met at every corner it names, at the lane bench's one read phase. The residual echo at the sampling instant misses 12 mV at other read phases (``s3_echo_residual_ui``). The release run of commit c58ebef (3,083 s, stopped before its planted faults) had failed every row at ff, because the strobe deck found no operating point there, and echo_residual at ss. A release needs every row met or out of reach, so this release is not cut.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -1725,7 +1725,7 @@ The sweep was run again after the repairs of this release, at every corner, with
 Benches and runs
 ----------------
 
-``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The two benches at one corner run the same block decks, each in its own run folder, because no bench takes another's results. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step, both with ngspice's KLU solver. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
+``signoff run signoff/halsum.toml`` runs every bench at every corner that a row asks for. The lane bench (``bench/lane.py``) is one command that first runs the block decks and the channel's step, writes the model's parameters, trains the logic on the model from reset to run, and then runs the far-end-silent lane and the lane with both directions and the neighbours active on the codes and the write stream that the logic produced, with the stage, its copy and the converter from their reduced extraction and every other block from its schematic, with the corner's kit models. The model bench is the same command with ``--model``, which stops after the training. The two benches at one corner run the same block decks, each in its own run folder, because no bench takes another's results. The logic bench (``tb/logic_bench.py``) runs once, with no transistor corner. The lane with both directions runs 180 ns (180 bits each way) with a 20 ps largest step, and the far-end-silent runs 60 ns with a 10 ps largest step, both with ngspice's KLU solver. The far-end-silent run's residual echo is therefore taken over 40 sampling instants after the 20 ns settling time, less than one PRBS7 period. A short run proves no low error rate, and ngspice's devices are silent in transient, so the error counts say only that the bits compared were right. The whole ``.ci/run`` on a clean clone of commit 198fcc6, with HOME unset and nothing else running, took 1,200 s on 8 cores (112 CPU minutes), of which the build and the tests took about 5 minutes, ``signoff run signoff/halsum.toml`` spent 779 s on the rows and 198 s on its three planted faults, and the three drawn blocks' configurations ran beside it. On 2 cores that CPU time would come to about an hour, an estimate, since CI was not run on 2 cores. Before that commit CI took 1,919 s (commit 9d522ca), because the strobe deck simulated a third channel and both the strobe and the front-end decks ran at a 2 ps largest step (doc/notes/ci-block-deck-time.md).
 
 With the deskew, the flow and the byte, CI grew to 3,998 s on a clean clone of commit b63e364 and 3,259 s on commit 0a16bd4. ``.ci/run`` on a clean clone of commit 3a90d50, with HOME unset and nothing else running on the 8 cores, took 1,760 s (29 min 20 s) and ended with exit 0. The build took 1 min 48 s, with the two Verilator builds beside the netlists, layout and extraction, and the tests ran beside the sign-off. The rows took 1,519 s: the lane benches ended 22, 22 and 27 minutes into the run at tt, ss and ff, the model benches, which run at a lower priority, 20 to 22 minutes in, and the flow on 4 threads took 11 min 31 s. The planted faults took 136 s after the rows, the echo_dac fault now being caught by the echo_dac bench. What shortened it: the flow's settings (about 19 CPU minutes against 70), the echo_dac fault's own bench, the model bench's lower priority, and the build and tests beside the rest. Each bench now runs its own block decks, so the model and lane benches at one corner both run the strobe deck, which with its two deskew cells takes about 8 minutes at ff (``doc/notes/ci-run-time.md``). The margin to 30 minutes is small, and a run on 2 cores was not made; by the benches' single-run times the whole run needs about 170 CPU minutes (an estimate), about 85 minutes on 2 cores.
 

@@ -29,7 +29,7 @@ The transistor and model figures come from `signoff run signoff/halsum.toml` in 
 | PRBS7 errors, both directions (read + write bits compared) | 0 | 0 (142 + 149) | 0 (142 + 149) | 0 (143 + 150) | extracted front end |
 | Eye height at the slicer input, both directions active | at least 50 mV at ss | 245 mV | 234 mV | 237 mV | extracted front end |
 | Eye width at the slicer input | at least 0.55 UI at ss | 0.90 UI | 0.89 UI | 0.89 UI | extracted front end |
-| Residual local echo at the sampling instant, far end silent | at most 12 mV | 5.4 mV | 9.4 mV | 3.1 mV | extracted front end |
+| Residual local echo at the sampling instant, far end silent, at the lane bench's one read phase over 40 sampling instants (less than one PRBS7 period) | at most 12 mV, not met at every read phase (`s3_echo_residual_ui`) | 5.4 mV | 9.4 mV | 3.1 mV | extracted front end |
 | Residual local echo over the whole local UI (project row S3) | at most 12 mV | 16.5 mV, not met | 16.0 mV, not met | 22.4 mV, not met | extracted front end |
 | Return loss at the pad up to 500 MHz | at least 10 dB | 32.3 dB | 17.7 dB | 17.6 dB | extracted front end |
 | Slicer residual offset after trim, 16 mismatch samples | at most 8 mV | 2.6 mV | | | schematic |
@@ -49,7 +49,7 @@ The transistor and model figures come from `signoff run signoff/halsum.toml` in 
 | Byte cases (project row) | 0 failures | 3 of 9 runs fail | | | model |
 | Two bits of the byte sharing the strobe paths, bit 1 read 0.125 UI late (`make byte-pair`, commit fbe7b81, outside CI) | 0 errors | 0 (both bits, both directions) | 0 (both bits, both directions) | | extracted front end |
 
-The slice trains its own read sampling phase: the read-centring step steps each bit's deskew code over its 64 codes and takes the middle of the longest run of codes that pass a PRBS7 recurrence check. The residual echo at the sampling instant meets 12 mV at every corner since the model takes echo_dac's current at every code from its block deck, so that at ss the logic trains w = 43 on the model. The residual over the whole local UI (S3) stands in `signoff/pending`. The datasheet gives the release run's result, the crossed corners and the read-phase sweep of earlier commits, and what is not met.
+The slice trains its own read sampling phase: the read-centring step steps each bit's deskew code over its 64 codes and takes the middle of the longest run of codes that pass a PRBS7 recurrence check. The residual echo at the sampling instant meets 12 mV at every corner at the lane bench's read phase, and misses it at other read phases. At ss it meets it there since the model takes echo_dac's current at every code from its block deck, so that the logic trains w = 43 on the model. The residual over the whole local UI (S3) stands in `signoff/pending`. The datasheet gives the release run's result, the crossed corners and the read-phase sweep of earlier commits, and what is not met.
 
 `doc/plots/training_tt.png` shows the codes against word clocks during training at tt, `doc/plots/bathtub_tt.png` the model's bathtub, `doc/plots/channel_loss.png` the channel's loss (`make plots`), and `doc/plots/logic_layout.png` the routed logic. `doc/plots/eye_ss.png` is the eye at the slicer input at ss from the run of commit 117735d (`make eye`). `doc/plots/layout_*.png` are the three drawn blocks (`make layout-plots`).
 
